@@ -1,0 +1,30 @@
+from swarm_tally.cells.common import column_pin, gate_pin, row_cell
+from swarm_tally.layout import Diff, Gate
+
+PORTS = [("A", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
+
+# two long-channel stages set the delay; 1.1 um keeps the fast corner above 500 ps
+DELAY_W, DELAY_L = 150, 1100
+INPUT_N, INPUT_P = 300, 300
+OUTPUT_N, OUTPUT_P = 500, 740
+
+
+def draw(rules, layers):
+    first = Gate("A", INPUT_N, INPUT_P, pad="lo")
+    second = Gate("n1", DELAY_W, DELAY_W, DELAY_L, pad="hi")
+    third = Gate("n2", DELAY_W, DELAY_W, DELAY_L, pad="lo")
+    fourth = Gate("n3", OUTPUT_N, OUTPUT_P, pad="lo")
+    n1, n2, n3, y = Diff("n1", "n1"), Diff("n2", "n2"), Diff("n3", "n3"), Diff("Y", "Y")
+    islands = [
+        [n1, first, Diff("VSS", "VDD"), second, n2],
+        [Diff("VSS", "VDD"), third, n3],
+        [Diff("VSS", "VDD"), fourth, y],
+    ]
+    cell, stacks = row_cell("sw_dly_1", rules, layers, islands)
+
+    for diff, gate, level in ((n1, second, "hi"), (n2, third, "lo"), (n3, fourth, "lo")):
+        stacks.column(diff)
+        stacks.track(level, diff.x, gate.x)
+    gate_pin(cell, stacks, first, "A")
+    column_pin(cell, stacks, y, "Y")
+    return cell

@@ -1,0 +1,296 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from swarm_tally import FlowError
+from swarm_tally import conventions as cv
+
+DBU = 0.001
+
+
+class CellLayout:
+    """One standard cell drawn in plain klayout.db shapes, in nm."""
+
+    def __init__(self, name, rules, layer_map, sites):
+        self.name = name
+        self.rules = rules
+        self.sites = sites
+        self.width = sites * cv.SITE_WIDTH
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(name)
+        self.layer_map = layer_map
+        self.pins = {}
+
+    def layer(self, name):
+        try:
+            number, datatype = self.layer_map[name]
+        except KeyError:
+            raise FlowError(f"kit layer {name} not in the layer definitions") from None
+        return self.layout.layer(number, datatype)
+
+    def box(self, layer, x1, y1, x2, y2):
+        left, right = sorted((round(x1), round(x2)))
+        bottom, top = sorted((round(y1), round(y2)))
+        if left == right or bottom == top:
+            raise FlowError(f"{self.name}: empty {layer} box at ({x1}, {y1})")
+        self.cell.shapes(self.layer(f"{layer}.drawing")).insert(db.Box(left, bottom, right, top))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def contact(self, x, y):
+        self.square("Cont", x, y, self.rules.nm("Cnt.a"))
+
+    def via1(self, x, y):
+        """Via1 with Metal1 and Metal2 end caps along x."""
+        size = self.rules.nm("V1.a")
+        self.square("Via1", x, y, size)
+        m1 = size / 2 + self.rules.nm("V1.c1")
+        m2 = size / 2 + self.rules.nm("M2.c1")
+        self.box("Metal1", x - m1, y - size / 2, x + m1, y + size / 2)
+        self.box("Metal2", x - m2, y - m2 if 2 * m2 >= self.rules.nm("M2.a") else y - size / 2, x + m2, y + m2)
+
+    def metal1(self, x1, y1, x2, y2):
+        self.box("Metal1", x1, y1, x2, y2)
+
+    def wire(self, points, width=None, layer="Metal1"):
+        """Manhattan wire through the points, drawn as boxes with square ends."""
+        width = width or self.rules.nm("M1.a" if layer == "Metal1" else "M2.a")
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if xa != xb and ya != yb:
+                raise FlowError(f"{self.name}: wire segment ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
+            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+    def frame(self):
+        """Boundary, rails, ties, NWell and pSD of a row cell."""
+        r = self.rules
+        w = self.width
+        self.cell.shapes(self.layer("prBoundary.boundary")).insert(db.Box(0, 0, w, cv.ROW_HEIGHT))
+        self.box("Metal1", 0, cv.VSS_RAIL[0], w, cv.VSS_RAIL[1])
+        self.box("Metal1", 0, cv.VDD_RAIL[0], w, cv.VDD_RAIL[1])
+        self.box("Activ", 0, cv.SUBSTRATE_TIE[0], w, cv.SUBSTRATE_TIE[1])
+        self.box("Activ", 0, cv.WELL_TIE[0], w, cv.WELL_TIE[1])
+        for k in range(self.sites):
+            x = cv.TIE_CONTACT_OFFSET + k * cv.SITE_WIDTH
+            self.contact(x, sum(cv.SUBSTRATE_TIE) / 2)
+            self.contact(x, sum(cv.WELL_TIE) / 2)
+        self.box("NWell", -cv.NWELL_OVERHANG, cv.NWELL[0], w + cv.NWELL_OVERHANG, cv.NWELL[1])
+        enclosure = r.nm("pSD.c1")
+        self.box("pSD", -enclosure, cv.SUBSTRATE_TIE[0] - enclosure, w + enclosure, cv.SUBSTRATE_TIE[1] + enclosure)
+        self.box("pSD", -enclosure, cv.NWELL[0], w + enclosure, self.pmos_top() + r.nm("pSD.i"))
+        for net, rail in (("VSS", cv.VSS_RAIL), ("VDD", cv.VDD_RAIL)):
+            self.pin(net, (0, rail[0], w, rail[1]))
+
+    def nmos_bottom(self):
+        return cv.SUBSTRATE_TIE[1] + self.rules.nm("pSD.c1") + self.rules.nm("pSD.j")
+
+    def pmos_top(self):
+        return cv.WELL_TIE[0] - self.rules.nm("pSD.d1") - self.rules.nm("pSD.i")
+
+    def pin(self, net, rect):
+        """Metal1 pin shape with its label; the drawn metal must already cover it."""
+        x1, y1, x2, y2 = (round(v) for v in rect)
+        self.cell.shapes(self.layer("Metal1.pin")).insert(db.Box(x1, y1, x2, y2))
+        text = db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, (y1 + y2) // 2)))
+        self.cell.shapes(self.layer("Metal1.text")).insert(text)
+        self.pins.setdefault(net, []).append((x1, y1, x2, y2))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+@dataclass
+class Gate:
+    net: str
+    wn: int
+    wp: int
+    length: int = 0
+    pad: str = "lo"
+    x: int = 0
+
+
+@dataclass
+class Diff:
+    """A source or drain column; None leaves that row uncontacted."""
+    n: str | None
+    p: str | None
+    x: int = 0
+    contacts: dict = field(default_factory=dict)
+
+
+class Stacks:
+    """Rows of NMOS and PMOS devices that share vertical gates, placed on the access grid."""
+
+    def __init__(self, cell, islands, start):
+        self.cell = cell
+        self.rules = cell.rules
+        self.islands = islands
+        for island in islands:
+            for gate in island[1::2]:
+                gate.length = gate.length or self.rules.nm("Gat.a")
+            self._check(island)
+        self._place(start)
+        self.levels = self._levels()
+
+    def _check(self, island):
+        if len(island) < 3 or len(island) % 2 == 0:
+            raise FlowError(f"{self.cell.name}: an island runs diffusion, gate, diffusion, ...")
+        for index, item in enumerate(island):
+            expected = Diff if index % 2 == 0 else Gate
+            if not isinstance(item, expected):
+                raise FlowError(f"{self.cell.name}: island item {index} must be a {expected.__name__}")
+        for end in (island[0], island[-1]):
+            if end.n is None or end.p is None:
+                raise FlowError(f"{self.cell.name}: an island must end in contacted diffusion")
+        for gate in island[1::2]:
+            if min(gate.wn, gate.wp) < self.rules.nm("Act.a") or gate.length < self.rules.nm("Gat.a"):
+                raise FlowError(f"{self.cell.name}: gate {gate.net} is below the least width or length")
+
+    def _grid_up(self, value):
+        pitch = cv.ACCESS_X_PITCH
+        return -(-value // pitch) * pitch
+
+    def _place(self, start):
+        r = self.rules
+        half_contact = r.nm("Cnt.a") // 2
+
+        def reach(gate):
+            return self._grid_up(round(gate.length / 2 + r.nm("Cnt.f") + half_contact))
+
+        def step(a, b):
+            spacing = r.nm("Gat.b")
+            return self._grid_up(round(max((a.length + b.length) / 2, (self.pad_width(a) + self.pad_width(b)) / 2) + spacing))
+
+        x = start
+        for number, island in enumerate(self.islands):
+            if number:
+                x = self._grid_up(self.islands[number - 1][-1].x + 2 * (half_contact + r.nm("Cnt.c")) + r.nm("Act.b"))
+            island[0].x = x
+            index = 1
+            while index < len(island):
+                last = index
+                while last + 1 < len(island) - 1 and self._uncontacted(island[last + 1]):
+                    last += 2
+                gates = island[index:last + 1:2]
+                left, right = island[index - 1], island[last + 1]
+                if len(gates) == 1:
+                    span = self._grid_up(round(gates[0].length + 2 * (r.nm("Cnt.f") + half_contact)))
+                    gates[0].x = left.x + span // 2
+                    right.x = left.x + span
+                else:
+                    gates[0].x = left.x + reach(gates[0])
+                    for a, b in zip(gates, gates[1:]):
+                        b.x = a.x + step(a, b)
+                    for gap, a, b in zip(island[index + 1:last:2], gates, gates[1:]):
+                        gap.x = (a.x + b.x) // 2
+                    right.x = gates[-1].x + reach(gates[-1])
+                index = last + 2
+
+    def _uncontacted(self, diff):
+        return diff.n is None and diff.p is None
+
+    def pad_width(self, gate):
+        return max(gate.length, self.rules.nm("Cnt.a") + 2 * self.rules.nm("Cnt.d"))
+
+    def _levels(self):
+        r = self.rules
+        reach = r.nm("Cnt.e") + r.nm("Cnt.a") // 2
+        nmos_top = max(self.cell.nmos_bottom() + g.wn for island in self.islands for g in island[1::2])
+        pmos_bottom = min(self.cell.pmos_top() - g.wp for island in self.islands for g in island[1::2])
+        low, high = nmos_top + reach, pmos_bottom - reach
+        if high - low < r.nm("M1.a") + r.nm("M1.b"):
+            raise FlowError(f"{self.cell.name}: no room for two tracks between the device rows")
+        return {"lo": low, "hi": high}
+
+    def right_edge(self):
+        return self.islands[-1][-1].x + self.rules.nm("Cnt.a") // 2 + self.rules.nm("Cnt.c")
+
+    def draw(self):
+        for island in self.islands:
+            self._draw_diffusion(island)
+            for gate in island[1::2]:
+                self._draw_gate(gate)
+
+    def _contact_rows(self, bottom, top):
+        r = self.rules
+        size, space, enclosure = r.nm("Cnt.a"), r.nm("Cnt.b"), r.nm("Cnt.c")
+        room = top - bottom - 2 * enclosure
+        count = (room + space) // (size + space)
+        if count < 1:
+            raise FlowError(f"{self.cell.name}: no room for a contact between {bottom} and {top}")
+        used = count * size + (count - 1) * space
+        first = bottom + enclosure + (room - used) // 2 + size // 2
+        return [first + k * (size + space) for k in range(count)]
+
+    def _draw_diffusion(self, island):
+        r = self.rules
+        cell = self.cell
+        half_contact = r.nm("Cnt.a") // 2
+        reach = half_contact + r.nm("Cnt.c")
+        pad_height = r.nm("Cnt.a") + 2 * r.nm("Cnt.c")
+        for row in ("n", "p"):
+            widths = {}
+            for index in range(1, len(island), 2):
+                gate = island[index]
+                width = gate.wn if row == "n" else gate.wp
+                left, right = island[index - 1], island[index + 1]
+                self._row_box(row, left.x, right.x, width)
+                for side in (left, right):
+                    widths[id(side)] = max(widths.get(id(side), 0), width)
+            for diff in island[::2]:
+                net = diff.n if row == "n" else diff.p
+                if net is None:
+                    continue
+                height = max(widths[id(diff)], pad_height)
+                self._row_box(row, diff.x - reach, diff.x + reach, height)
+                ys = self._contact_rows(*self._row_span(row, height))
+                for y in ys:
+                    cell.contact(diff.x, y)
+                cap = r.nm("M1.c1")
+                cell.metal1(diff.x - half_contact, ys[0] - half_contact - cap, diff.x + half_contact, ys[-1] + half_contact + cap)
+                diff.contacts[row] = (ys[0] - half_contact - cap, ys[-1] + half_contact + cap)
+
+    def _row_span(self, row, height):
+        if row == "n":
+            return self.cell.nmos_bottom(), self.cell.nmos_bottom() + height
+        return self.cell.pmos_top() - height, self.cell.pmos_top()
+
+    def _row_box(self, row, x1, x2, height):
+        bottom, top = self._row_span(row, height)
+        self.cell.box("Activ", x1, bottom, x2, top)
+
+    def _draw_gate(self, gate):
+        r = self.rules
+        cell = self.cell
+        bottom = cell.nmos_bottom() - r.nm("Gat.c")
+        top = cell.pmos_top() + r.nm("Gat.c")
+        half = gate.length / 2
+        cell.box("GatPoly", gate.x - half, bottom, gate.x + half, top)
+        y = self.levels[gate.pad]
+        pad = self.pad_width(gate) / 2
+        cell.box("GatPoly", gate.x - pad, y - pad if gate.length < 2 * pad else y - r.nm("Cnt.a") / 2 - r.nm("Cnt.d"),
+                 gate.x + pad, y + (pad if gate.length < 2 * pad else r.nm("Cnt.a") / 2 + r.nm("Cnt.d")))
+        cell.contact(gate.x, y)
+        half_contact = r.nm("Cnt.a") / 2
+        cap = r.nm("M1.c1")
+        cell.metal1(gate.x - half_contact, y - half_contact - cap, gate.x + half_contact, y + half_contact + cap)
+
+    def column(self, diff):
+        """Metal1 joining a column's NMOS and PMOS contacts through the gap."""
+        half = self.rules.nm("M1.a") // 2
+        self.cell.metal1(diff.x - half, diff.contacts["n"][0], diff.x + half, diff.contacts["p"][1])
+
+    def to_rail(self, diff):
+        """Metal1 from a column's contacts to the rail of its row."""
+        half = self.rules.nm("M1.a") // 2
+        if "n" in diff.contacts and diff.n == "VSS":
+            self.cell.metal1(diff.x - half, cv.VSS_RAIL[1] - half, diff.x + half, diff.contacts["n"][1])
+        if "p" in diff.contacts and diff.p == "VDD":
+            self.cell.metal1(diff.x - half, diff.contacts["p"][0], diff.x + half, cv.VDD_RAIL[0] + half)
+
+    def track(self, level, x1, x2):
+        y = self.levels[level]
+        half = self.rules.nm("M1.a") // 2
+        self.cell.metal1(min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)

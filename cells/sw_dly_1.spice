@@ -3,10 +3,10 @@
 XMP1 n1 A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMN1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * long-channel stages
-XMP2 n2 n1 VDD VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 m=1
-XMN2 n2 n1 VSS VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 m=1
-XMP3 n3 n2 VDD VDD sg13_lv_pmos w=0.15u l=1.1u ng=1 m=1
-XMN3 n3 n2 VSS VSS sg13_lv_nmos w=0.15u l=1.1u ng=1 m=1
+XMP2 n2 n1 VDD VDD sg13_lv_pmos w=0.2u l=1u ng=1 m=1
+XMN2 n2 n1 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XMP3 n3 n2 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+XMN3 n3 n2 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
 * output
 XMP4 Y n3 VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1 m=1
 XMN4 Y n3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -42,26 +42,8 @@ class CellLayout:
     def contact(self, x, y):
         self.square("Cont", x, y, self.rules.nm("Cnt.a"))
 
-    def via1(self, x, y):
-        """Via1 with Metal1 and Metal2 end caps along x."""
-        size = self.rules.nm("V1.a")
-        self.square("Via1", x, y, size)
-        m1 = size / 2 + self.rules.nm("V1.c1")
-        m2 = size / 2 + self.rules.nm("M2.c1")
-        self.box("Metal1", x - m1, y - size / 2, x + m1, y + size / 2)
-        self.box("Metal2", x - m2, y - m2 if 2 * m2 >= self.rules.nm("M2.a") else y - size / 2, x + m2, y + m2)
-
     def metal1(self, x1, y1, x2, y2):
         self.box("Metal1", x1, y1, x2, y2)
-
-    def wire(self, points, width=None, layer="Metal1"):
-        """Manhattan wire through the points, drawn as boxes with square ends."""
-        width = width or self.rules.nm("M1.a" if layer == "Metal1" else "M2.a")
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if xa != xb and ya != yb:
-                raise FlowError(f"{self.name}: wire segment ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
-            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
 
     def frame(self):
         """Boundary, rails, ties, NWell and pSD of a row cell."""

@@ -22,16 +22,14 @@ def row_cell(name, rules, layers, islands):
 
 
 def gate_pin(cell, stacks, gate, net):
-    """Vertical Metal1 pin over a gate column, from its pad to two access rows."""
+    """Vertical Metal1 pin over a gate column, through its pad and the two access rows around it."""
     half = cell.rules.nm("M1.a") // 2
     y = stacks.levels[gate.pad]
     cap = cell.rules.nm("Cnt.a") // 2 + cell.rules.nm("M1.c1")
     rows = [cv.ACCESS_Y_PITCH * j for j in cv.ACCESS_Y_INDICES]
-    below = [row for row in rows if row <= y]
-    above = [row for row in rows if row > y]
-    low = below[-2] if len(below) >= 2 else below[-1] if below else y
-    high = max(y + cap, (above[0] if len(below) < 2 else y) + half)
-    rect = (gate.x - half, min(low - half, y - cap), gate.x + half, high)
+    low = max((row for row in rows if row <= y), default=rows[0])
+    high = min((row for row in rows if row > low), default=rows[-1])
+    rect = (gate.x - half, min(low - half, y - cap), gate.x + half, max(high + half, y + cap))
     cell.metal1(*rect)
     cell.pin(net, rect)
 

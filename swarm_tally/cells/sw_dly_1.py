@@ -3,15 +3,16 @@ from swarm_tally.layout import Diff, Gate
 
 PORTS = [("A", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
 
-# two long-channel stages set the delay; 1.1 um keeps the fast corner above 500 ps
-DELAY_W, DELAY_L = 150, 1100
+# two long-channel stages set the delay; the wider PMOS of the first evens out rise and fall
+DELAY_W, DELAY_L = 150, 1000
+DELAY_WP = 200
 INPUT_N, INPUT_P = 300, 300
 OUTPUT_N, OUTPUT_P = 500, 740
 
 
 def draw(rules, layers):
     first = Gate("A", INPUT_N, INPUT_P, pad="lo")
-    second = Gate("n1", DELAY_W, DELAY_W, DELAY_L, pad="hi")
+    second = Gate("n1", DELAY_W, DELAY_WP, DELAY_L, pad="hi")
     third = Gate("n2", DELAY_W, DELAY_W, DELAY_L, pad="lo")
     fourth = Gate("n3", OUTPUT_N, OUTPUT_P, pad="lo")
     n1, n2, n3, y = Diff("n1", "n1"), Diff("n2", "n2"), Diff("n3", "n3"), Diff("Y", "Y")

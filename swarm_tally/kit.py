@@ -121,3 +121,32 @@ def compare_table(table, root):
         if deck.stated is not None and abs(deck.stated - row.value) > 1e-9:
             problems.append(f"{row.name}: table has {row.value}, {deck.file} states {deck.stated}")
     return problems
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from swarm_tally import rules
+
+    parser = argparse.ArgumentParser(prog="python -m swarm_tally.kit",
+                                     description="Compare the rule table with the kit's DRC deck.")
+    parser.add_argument("table", nargs="?", default="rules/sg13g2.csv")
+    parser.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    args = parser.parse_args(argv)
+    try:
+        table = rules.load(args.table)
+        problems = compare_table(table, kit_root(args.pdk_root))
+    except FlowError as error:
+        print(f"kit: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"kit: {args.table}: {problem}")
+    if problems:
+        return 1
+    print(f"kit: {len(table)} rules of {args.table} agree with the kit's deck")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -45,8 +45,34 @@ class CellLayout:
     def metal1(self, x1, y1, x2, y2):
         self.box("Metal1", x1, y1, x2, y2)
 
+    def check_conventions(self):
+        """Fail where the row conventions and the rule table disagree, before anything is drawn."""
+        r = self.rules
+        half_tie = (cv.SUBSTRATE_TIE[1] - cv.SUBSTRATE_TIE[0]) // 2
+        checks = [
+            ("NW.e", min(cv.NWELL[1] - cv.WELL_TIE[1], cv.NWELL_OVERHANG)),
+            ("NW.f", cv.NWELL[0] - cv.SUBSTRATE_TIE[1]),
+            ("Cnt.c", half_tie - r.nm("Cnt.a") // 2),
+            ("Cnt.g2", r.nm("pSD.c1") + half_tie - r.nm("Cnt.a") // 2),
+            ("Gat.d", self.nmos_bottom() - r.nm("Gat.c") - cv.SUBSTRATE_TIE[1]),
+            ("Gat.d", cv.WELL_TIE[0] - self.pmos_top() - r.nm("Gat.c")),
+            ("Act.c", r.nm("Cnt.f") + r.nm("Cnt.a") + r.nm("Cnt.c")),
+        ]
+        for rule, value in checks:
+            if value < r.nm(rule):
+                raise FlowError(f"{self.name}: the row conventions break {rule} ({value} nm)")
+
+    def nmos_limit(self):
+        """Highest NMOS diffusion edge below the NWell and the PMOS pSD."""
+        return cv.NWELL[0] - max(self.rules.nm("NW.d"), self.rules.nm("pSD.d"), self.rules.nm("pSD.j"))
+
+    def pmos_limit(self):
+        """Lowest PMOS diffusion edge inside the NWell and its pSD."""
+        return cv.NWELL[0] + max(self.rules.nm("NW.c"), self.rules.nm("pSD.c"), self.rules.nm("pSD.i"))
+
     def frame(self):
         """Boundary, rails, ties, NWell and pSD of a row cell."""
+        self.check_conventions()
         r = self.rules
         w = self.width
         self.cell.shapes(self.layer("prBoundary.boundary")).insert(db.Box(0, 0, w, cv.ROW_HEIGHT))
@@ -129,6 +155,10 @@ class Stacks:
         for gate in island[1::2]:
             if min(gate.wn, gate.wp) < self.rules.nm("Act.a") or gate.length < self.rules.nm("Gat.a"):
                 raise FlowError(f"{self.cell.name}: gate {gate.net} is below the least width or length")
+            if self.cell.nmos_bottom() + gate.wn > self.cell.nmos_limit():
+                raise FlowError(f"{self.cell.name}: NMOS of gate {gate.net} is too wide for the row ({gate.wn} nm)")
+            if self.cell.pmos_top() - gate.wp < self.cell.pmos_limit():
+                raise FlowError(f"{self.cell.name}: PMOS of gate {gate.net} is too wide for the row ({gate.wp} nm)")
 
     def _grid_up(self, value):
         pitch = cv.ACCESS_X_PITCH

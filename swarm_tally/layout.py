@@ -117,6 +117,7 @@ class Gate:
     length: int = 0
     pad: str = "lo"
     x: int = 0
+    contacted: bool = True
 
 
 @dataclass
@@ -126,6 +127,17 @@ class Diff:
     p: str | None
     x: int = 0
     contacts: dict = field(default_factory=dict)
+
+
+def fingers(gate, source, drain, count, wn, wp, length=0, pad="lo"):
+    """Island items of one device folded into count gates, with a source column at the left end."""
+    if count < 1:
+        raise FlowError(f"gate {gate}: a device needs at least one finger")
+    items = [Diff(*source)]
+    for finger in range(count):
+        items.append(Gate(gate, wn, wp, length, pad, contacted=finger == 0))
+        items.append(Diff(*(drain if finger % 2 == 0 else source)))
+    return items
 
 
 class Stacks:
@@ -209,8 +221,9 @@ class Stacks:
     def _levels(self):
         r = self.rules
         reach = r.nm("Cnt.e") + r.nm("Cnt.a") // 2
-        nmos_top = max(self.cell.nmos_bottom() + g.wn for island in self.islands for g in island[1::2])
-        pmos_bottom = min(self.cell.pmos_top() - g.wp for island in self.islands for g in island[1::2])
+        column = r.nm("Cnt.a") + 2 * r.nm("Cnt.c")
+        nmos_top = max(self.cell.nmos_bottom() + max(g.wn, column) for island in self.islands for g in island[1::2])
+        pmos_bottom = min(self.cell.pmos_top() - max(g.wp, column) for island in self.islands for g in island[1::2])
         low, high = nmos_top + reach, pmos_bottom - reach
         if high - low < r.nm("M1.a") + r.nm("M1.b"):
             raise FlowError(f"{self.cell.name}: no room for two tracks between the device rows")
@@ -224,6 +237,8 @@ class Stacks:
             self._draw_diffusion(island)
             for gate in island[1::2]:
                 self._draw_gate(gate)
+            for net in {gate.net for gate in island[1::2] if not gate.contacted}:
+                self.poly_strap([gate for gate in island[1::2] if gate.net == net])
 
     def _contact_rows(self, bottom, top):
         r = self.rules
@@ -284,6 +299,8 @@ class Stacks:
         pad = self.pad_width(gate) / 2
         cell.box("GatPoly", gate.x - pad, y - pad if gate.length < 2 * pad else y - r.nm("Cnt.a") / 2 - r.nm("Cnt.d"),
                  gate.x + pad, y + (pad if gate.length < 2 * pad else r.nm("Cnt.a") / 2 + r.nm("Cnt.d")))
+        if not gate.contacted:
+            return
         cell.contact(gate.x, y)
         half_contact = r.nm("Cnt.a") / 2
         cap = r.nm("M1.c1")
@@ -301,6 +318,17 @@ class Stacks:
             self.cell.metal1(diff.x - half, cv.VSS_RAIL[1] - half, diff.x + half, diff.contacts["n"][1])
         if "p" in diff.contacts and diff.p == "VDD":
             self.cell.metal1(diff.x - half, diff.contacts["p"][0], diff.x + half, cv.VDD_RAIL[0] + half)
+
+    def poly_strap(self, gates):
+        """GatPoly bar through the pads of gates that share a net, as the fingers of one device."""
+        r = self.rules
+        levels = {gate.pad for gate in gates}
+        if len(levels) != 1 or len({gate.net for gate in gates}) != 1:
+            raise FlowError(f"{self.cell.name}: strapped gates need one net and one pad level")
+        y = self.levels[levels.pop()]
+        half = r.nm("Cnt.a") // 2 + r.nm("Cnt.d")
+        xs = [gate.x for gate in gates]
+        self.cell.box("GatPoly", min(xs), y - half, max(xs), y + half)
 
     def track(self, level, x1, x2):
         y = self.levels[level]

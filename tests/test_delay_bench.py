@@ -2,21 +2,18 @@ import pytest
 
 from swarm_tally import FlowError, spice
 
-STUB = """.subckt sw_dly_1 A Y VDD VSS
-* rises through {rise} ohm and falls through {fall} ohm into 1 pF
-bcharge Y 0 I = (V(Y) - V(A)) / (V(A) > V(Y) ? {rise} : {fall})
-cstore Y 0 1p
-.ends
-"""
+from conftest import CASES
 
 
 def bench(root, cell, corner="typ"):
     return spice.header(corner) + cell + (root / "benches" / "delay_sw_dly_1.sp").read_text()
 
 
+# the RC stand-in delays each edge by R C ln 2
 @pytest.mark.parametrize("rise, fall", [(400, 800), (800, 400)])
 def test_smaller_edge_is_reported_in_both_orders(root, tmp_path, rise, fall):
-    figures = spice.run(bench(root, STUB.format(rise=rise, fall=fall)), tmp_path)
+    stub = f".param rise_ohm={rise} fall_ohm={fall}\n" + (CASES / "dly_stub_rc.spice").read_text()
+    figures = spice.run(bench(root, stub), tmp_path)
     assert figures["rise_ps"] == pytest.approx(rise * 0.693, rel=0.03)
     assert figures["fall_ps"] == pytest.approx(fall * 0.693, rel=0.03)
     assert figures["delay_min_ps"] == pytest.approx(min(rise, fall) * 0.693, rel=0.03)
@@ -28,7 +25,7 @@ def test_missing_cell_fails(root, tmp_path):
 
 
 def test_output_that_never_switches_gives_no_figure(root, tmp_path):
-    stuck = ".subckt sw_dly_1 A Y VDD VSS\nrlow Y 0 1k\n.ends\n"
+    stuck = (CASES / "dly_stub_stuck.spice").read_text()
     figures = {}
     try:
         figures = spice.run(bench(root, stuck), tmp_path)

@@ -3,26 +3,14 @@ import pytest
 from swarm_tally import FlowError, pins
 from swarm_tally.cells import NAMES
 
-LEF = """MACRO probe
-  SIZE 1.44 BY 3.78 ;
-  PIN A
-    PORT
-      LAYER Metal1 ;
-        RECT {x1} {y1} {x2} {y2} ;
-    END
-  END A
-  PIN VDD
-    PORT
-      LAYER Metal1 ;
-        RECT 0 3.56 1.44 4 ;
-    END
-  END VDD
-END probe
-"""
+from conftest import CASES
+
+PROBE = (CASES / "probe_pin.lef").read_text()
+RECT = "RECT 0.4 0.84 0.56 1.26 ;"
 
 
 def probe(x1, y1, x2, y2):
-    return pins.parse_lef(LEF.format(x1=x1, y1=y1, x2=x2, y2=y2))
+    return pins.parse_lef(PROBE.replace(RECT, f"RECT {x1} {y1} {x2} {y2} ;"))
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -51,7 +39,7 @@ def test_half_track_off_fails():
 
 def test_garbled_lef_fails():
     with pytest.raises(FlowError, match="unreadable line"):
-        pins.parse_lef(LEF.format(x1=0.4, y1="wide", x2=0.56, y2=1.26))
+        pins.parse_lef(PROBE.replace(RECT, "RECT 0.4 wide 0.56 1.26 ;"))
 
 
 def test_empty_lef_fails():
@@ -60,7 +48,7 @@ def test_empty_lef_fails():
 
 
 def test_missing_size_is_reported():
-    macros = pins.parse_lef(LEF.format(x1=0.4, y1=0.84, x2=0.56, y2=1.26).replace("  SIZE 1.44 BY 3.78 ;\n", ""))
+    macros = pins.parse_lef(PROBE.replace("  SIZE 1.44 BY 3.78 ;\n", ""))
     assert pins.check(macros) == ["probe: no SIZE"]
 
 

@@ -8,6 +8,26 @@ from swarm_tally import conventions as cv
 DBU = 0.001
 
 
+def nmos_bottom(rules):
+    """Lowest NMOS diffusion edge, a pSD.j clear of the substrate tie's pSD."""
+    return cv.SUBSTRATE_TIE[1] + rules.nm("pSD.c1") + rules.nm("pSD.j")
+
+
+def pmos_top(rules):
+    """Highest PMOS diffusion edge, a pSD.i inside the pSD that stops short of the well tie."""
+    return cv.WELL_TIE[0] - rules.nm("pSD.d1") - rules.nm("pSD.i")
+
+
+def nmos_limit(rules):
+    """Highest NMOS diffusion edge below the NWell and the PMOS pSD."""
+    return cv.NWELL[0] - max(rules.nm("NW.d"), rules.nm("pSD.d"), rules.nm("pSD.j"))
+
+
+def pmos_limit(rules):
+    """Lowest PMOS diffusion edge inside the NWell and its pSD."""
+    return cv.NWELL[0] + max(rules.nm("NW.c"), rules.nm("pSD.c"), rules.nm("pSD.i"))
+
+
 class CellLayout:
     """One standard cell drawn in plain klayout.db shapes, in nm."""
 
@@ -20,7 +40,6 @@ class CellLayout:
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
         self.layer_map = layer_map
-        self.pins = {}
 
     def layer(self, name):
         try:
@@ -54,21 +73,13 @@ class CellLayout:
             ("NW.f", cv.NWELL[0] - cv.SUBSTRATE_TIE[1]),
             ("Cnt.c", half_tie - r.nm("Cnt.a") // 2),
             ("Cnt.g2", r.nm("pSD.c1") + half_tie - r.nm("Cnt.a") // 2),
-            ("Gat.d", self.nmos_bottom() - r.nm("Gat.c") - cv.SUBSTRATE_TIE[1]),
-            ("Gat.d", cv.WELL_TIE[0] - self.pmos_top() - r.nm("Gat.c")),
+            ("Gat.d", nmos_bottom(r) - r.nm("Gat.c") - cv.SUBSTRATE_TIE[1]),
+            ("Gat.d", cv.WELL_TIE[0] - pmos_top(r) - r.nm("Gat.c")),
             ("Act.c", r.nm("Cnt.f") + r.nm("Cnt.a") + r.nm("Cnt.c")),
         ]
         for rule, value in checks:
             if value < r.nm(rule):
                 raise FlowError(f"{self.name}: the row conventions break {rule} ({value} nm)")
-
-    def nmos_limit(self):
-        """Highest NMOS diffusion edge below the NWell and the PMOS pSD."""
-        return cv.NWELL[0] - max(self.rules.nm("NW.d"), self.rules.nm("pSD.d"), self.rules.nm("pSD.j"))
-
-    def pmos_limit(self):
-        """Lowest PMOS diffusion edge inside the NWell and its pSD."""
-        return cv.NWELL[0] + max(self.rules.nm("NW.c"), self.rules.nm("pSD.c"), self.rules.nm("pSD.i"))
 
     def frame(self):
         """Boundary, rails, ties, NWell and pSD of a row cell."""
@@ -87,15 +98,9 @@ class CellLayout:
         self.box("NWell", -cv.NWELL_OVERHANG, cv.NWELL[0], w + cv.NWELL_OVERHANG, cv.NWELL[1])
         enclosure = r.nm("pSD.c1")
         self.box("pSD", -enclosure, cv.SUBSTRATE_TIE[0] - enclosure, w + enclosure, cv.SUBSTRATE_TIE[1] + enclosure)
-        self.box("pSD", -enclosure, cv.NWELL[0], w + enclosure, self.pmos_top() + r.nm("pSD.i"))
+        self.box("pSD", -enclosure, cv.NWELL[0], w + enclosure, pmos_top(r) + r.nm("pSD.i"))
         for net, rail in (("VSS", cv.VSS_RAIL), ("VDD", cv.VDD_RAIL)):
             self.pin(net, (0, rail[0], w, rail[1]))
-
-    def nmos_bottom(self):
-        return cv.SUBSTRATE_TIE[1] + self.rules.nm("pSD.c1") + self.rules.nm("pSD.j")
-
-    def pmos_top(self):
-        return cv.WELL_TIE[0] - self.rules.nm("pSD.d1") - self.rules.nm("pSD.i")
 
     def pin(self, net, rect):
         """Metal1 pin shape with its label; the drawn metal must already cover it."""
@@ -103,7 +108,6 @@ class CellLayout:
         self.cell.shapes(self.layer("Metal1.pin")).insert(db.Box(x1, y1, x2, y2))
         text = db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, (y1 + y2) // 2)))
         self.cell.shapes(self.layer("Metal1.text")).insert(text)
-        self.pins.setdefault(net, []).append((x1, y1, x2, y2))
 
     def write(self, path):
         self.layout.write(str(path))
@@ -143,9 +147,10 @@ def fingers(gate, source, drain, count, wn, wp, length=0, pad="lo"):
 class Stacks:
     """Rows of NMOS and PMOS devices that share vertical gates, placed on the access grid."""
 
-    def __init__(self, cell, islands, start):
-        self.cell = cell
-        self.rules = cell.rules
+    def __init__(self, name, rules, islands, start):
+        self.name = name
+        self.rules = rules
+        self.cell = None
         self.islands = islands
         for island in islands:
             for gate in island[1::2]:
@@ -156,21 +161,21 @@ class Stacks:
 
     def _check(self, island):
         if len(island) < 3 or len(island) % 2 == 0:
-            raise FlowError(f"{self.cell.name}: an island runs diffusion, gate, diffusion, ...")
+            raise FlowError(f"{self.name}: an island runs diffusion, gate, diffusion, ...")
         for index, item in enumerate(island):
             expected = Diff if index % 2 == 0 else Gate
             if not isinstance(item, expected):
-                raise FlowError(f"{self.cell.name}: island item {index} must be a {expected.__name__}")
+                raise FlowError(f"{self.name}: island item {index} must be a {expected.__name__}")
         for end in (island[0], island[-1]):
             if end.n is None or end.p is None:
-                raise FlowError(f"{self.cell.name}: an island must end in contacted diffusion")
+                raise FlowError(f"{self.name}: an island must end in contacted diffusion")
         for gate in island[1::2]:
             if min(gate.wn, gate.wp) < self.rules.nm("Act.a") or gate.length < self.rules.nm("Gat.a"):
-                raise FlowError(f"{self.cell.name}: gate {gate.net} is below the least width or length")
-            if self.cell.nmos_bottom() + gate.wn > self.cell.nmos_limit():
-                raise FlowError(f"{self.cell.name}: NMOS of gate {gate.net} is too wide for the row ({gate.wn} nm)")
-            if self.cell.pmos_top() - gate.wp < self.cell.pmos_limit():
-                raise FlowError(f"{self.cell.name}: PMOS of gate {gate.net} is too wide for the row ({gate.wp} nm)")
+                raise FlowError(f"{self.name}: gate {gate.net} is below the least width or length")
+            if nmos_bottom(self.rules) + gate.wn > nmos_limit(self.rules):
+                raise FlowError(f"{self.name}: NMOS of gate {gate.net} is too wide for the row ({gate.wn} nm)")
+            if pmos_top(self.rules) - gate.wp < pmos_limit(self.rules):
+                raise FlowError(f"{self.name}: PMOS of gate {gate.net} is too wide for the row ({gate.wp} nm)")
 
     def _grid_up(self, value):
         pitch = cv.ACCESS_X_PITCH
@@ -222,17 +227,18 @@ class Stacks:
         r = self.rules
         reach = r.nm("Cnt.e") + r.nm("Cnt.a") // 2
         column = r.nm("Cnt.a") + 2 * r.nm("Cnt.c")
-        nmos_top = max(self.cell.nmos_bottom() + max(g.wn, column) for island in self.islands for g in island[1::2])
-        pmos_bottom = min(self.cell.pmos_top() - max(g.wp, column) for island in self.islands for g in island[1::2])
+        nmos_top = max(nmos_bottom(r) + max(g.wn, column) for island in self.islands for g in island[1::2])
+        pmos_bottom = min(pmos_top(r) - max(g.wp, column) for island in self.islands for g in island[1::2])
         low, high = nmos_top + reach, pmos_bottom - reach
         if high - low < r.nm("M1.a") + r.nm("M1.b"):
-            raise FlowError(f"{self.cell.name}: no room for two tracks between the device rows")
+            raise FlowError(f"{self.name}: no room for two tracks between the device rows")
         return {"lo": low, "hi": high}
 
     def right_edge(self):
         return self.islands[-1][-1].x + self.rules.nm("Cnt.a") // 2 + self.rules.nm("Cnt.c")
 
-    def draw(self):
+    def draw(self, cell):
+        self.cell = cell
         for island in self.islands:
             self._draw_diffusion(island)
             for gate in island[1::2]:
@@ -246,7 +252,7 @@ class Stacks:
         room = top - bottom - 2 * enclosure
         count = (room + space) // (size + space)
         if count < 1:
-            raise FlowError(f"{self.cell.name}: no room for a contact between {bottom} and {top}")
+            raise FlowError(f"{self.name}: no room for a contact between {bottom} and {top}")
         used = count * size + (count - 1) * space
         first = bottom + enclosure + (room - used) // 2 + size // 2
         return [first + k * (size + space) for k in range(count)]
@@ -281,8 +287,8 @@ class Stacks:
 
     def _row_span(self, row, height):
         if row == "n":
-            return self.cell.nmos_bottom(), self.cell.nmos_bottom() + height
-        return self.cell.pmos_top() - height, self.cell.pmos_top()
+            return nmos_bottom(self.rules), nmos_bottom(self.rules) + height
+        return pmos_top(self.rules) - height, pmos_top(self.rules)
 
     def _row_box(self, row, x1, x2, height):
         bottom, top = self._row_span(row, height)
@@ -291,14 +297,14 @@ class Stacks:
     def _draw_gate(self, gate):
         r = self.rules
         cell = self.cell
-        bottom = cell.nmos_bottom() - r.nm("Gat.c")
-        top = cell.pmos_top() + r.nm("Gat.c")
+        bottom = nmos_bottom(r) - r.nm("Gat.c")
+        top = pmos_top(r) + r.nm("Gat.c")
         half = gate.length / 2
         cell.box("GatPoly", gate.x - half, bottom, gate.x + half, top)
         y = self.levels[gate.pad]
-        pad = self.pad_width(gate) / 2
-        cell.box("GatPoly", gate.x - pad, y - pad if gate.length < 2 * pad else y - r.nm("Cnt.a") / 2 - r.nm("Cnt.d"),
-                 gate.x + pad, y + (pad if gate.length < 2 * pad else r.nm("Cnt.a") / 2 + r.nm("Cnt.d")))
+        half_width = self.pad_width(gate) / 2
+        half_height = r.nm("Cnt.a") / 2 + r.nm("Cnt.d")
+        cell.box("GatPoly", gate.x - half_width, y - half_height, gate.x + half_width, y + half_height)
         if not gate.contacted:
             return
         cell.contact(gate.x, y)
@@ -324,7 +330,7 @@ class Stacks:
         r = self.rules
         levels = {gate.pad for gate in gates}
         if len(levels) != 1 or len({gate.net for gate in gates}) != 1:
-            raise FlowError(f"{self.cell.name}: strapped gates need one net and one pad level")
+            raise FlowError(f"{self.name}: strapped gates need one net and one pad level")
         y = self.levels[levels.pop()]
         half = r.nm("Cnt.a") // 2 + r.nm("Cnt.d")
         xs = [gate.x for gate in gates]

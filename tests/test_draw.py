@@ -95,11 +95,9 @@ def test_kit_root_that_does_not_exist_fails(tmp_path, root, capsys):
     assert not (tmp_path / "gds").exists()
 
 
-def test_device_too_wide_for_row_is_refused(table, pdk_root):
-    from swarm_tally.layout import CellLayout, Diff, Gate, Stacks
-    layers = kit.layers(kit.kit_root(pdk_root))
-    cell = CellLayout("wide", table, layers, 4)
-    too_wide = cell.nmos_limit() - cell.nmos_bottom() + 5
+def test_device_too_wide_for_row_is_refused(table):
+    from swarm_tally.layout import Diff, Gate, Stacks, nmos_bottom, nmos_limit
+    too_wide = nmos_limit(table) - nmos_bottom(table) + 5
     with pytest.raises(FlowError, match="NMOS of gate A is too wide"):
-        Stacks(cell, [[Diff("VSS", "VDD"), Gate("A", too_wide, 500), Diff("Y", "Y")]], cv.SITE_WIDTH)
-    Stacks(cell, [[Diff("VSS", "VDD"), Gate("A", too_wide - 5, 500), Diff("Y", "Y")]], cv.SITE_WIDTH)
+        Stacks("wide", table, [[Diff("VSS", "VDD"), Gate("A", too_wide, 500), Diff("Y", "Y")]], cv.SITE_WIDTH)
+    Stacks("wide", table, [[Diff("VSS", "VDD"), Gate("A", too_wide - 5, 500), Diff("Y", "Y")]], cv.SITE_WIDTH)

@@ -9,12 +9,10 @@ def sites_for(rules, right_edge):
 
 
 def row_cell(name, rules, layers, islands):
-    probe = CellLayout(name, rules, layers, 1)
-    stacks = Stacks(probe, islands, cv.SITE_WIDTH)
+    stacks = Stacks(name, rules, islands, cv.SITE_WIDTH)
     cell = CellLayout(name, rules, layers, sites_for(rules, stacks.right_edge()))
-    stacks.cell = cell
     cell.frame()
-    stacks.draw()
+    stacks.draw(cell)
     for island in islands:
         for diff in island[::2]:
             stacks.to_rail(diff)

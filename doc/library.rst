@@ -107,7 +107,7 @@ The NMOS diffusion starts at y = 0.48 µm, where pSD.j holds against the substra
 Drawing
 -------
 
-``python -m swarm_tally.draw CELL --rules rules/sg13g2.csv`` writes build/gds/CELL.gds. A cell script lists its devices as islands of shared diffusion, in which source and drain columns alternate with vertical gates that cross both rows. Every contacted column and every gate of a series stack sits on the 0.48 µm grid, and a single gate between two contacted columns sits midway. Gate contacts lie between the rows at two levels, so that a Metal1 track at one level can pass a gate contacted at the other. Device widths are the script's, and every spacing, width and enclosure comes from the rule table. Before anything is drawn, the row conventions and each device width are checked against the rules, and a mismatch stops the run with the rule's name.
+``python -m swarm_tally.draw CELL --rules rules/sg13g2.csv`` writes build/gds/CELL.gds. A cell script lists its devices as islands of shared diffusion, in which source and drain columns alternate with vertical gates that cross both rows. Every contacted column and every gate of a series stack sits on the 0.48 µm grid, and a single gate between two contacted columns sits midway. Gate contacts lie between the rows at two levels, so that a Metal1 track at one level can pass a gate contacted at the other. A device folded into several fingers alternates source and drain columns, and its gates are joined by a GatPoly bar at their pad level with one contact. Where two Metal1 paths must cross, a Metal2 wire between two Via1 jumps over the columns between them, and it keeps 0.1 µm clear of the cell sides. Device widths are the script's, and every spacing, width and enclosure comes from the rule table. Before anything is drawn, the row conventions and each device width are checked against the rules, and a mismatch stops the run with the rule's name.
 
 rules/sg13g2.csv holds each rule as the kit's deck names it, with its value, its unit and the kit file and key it is read from. ``python -m swarm_tally.kit`` compares every row with the kit's deck under $PDK_ROOT, both the JSON of default values and the rule files that read it or state a value.
 

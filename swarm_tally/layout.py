@@ -64,6 +64,26 @@ class CellLayout:
     def metal1(self, x1, y1, x2, y2):
         self.box("Metal1", x1, y1, x2, y2)
 
+    def via1(self, x, y):
+        """Via1 whose Metal1 pad runs along y, as a column does, and whose Metal2 pad runs along x."""
+        r = self.rules
+        half = r.nm("V1.a") / 2
+        self.square("Via1", x, y, r.nm("V1.a"))
+        self.box("Metal1", x - half - r.nm("V1.c"), y - half - r.nm("V1.c1"), x + half + r.nm("V1.c"), y + half + r.nm("V1.c1"))
+        self.box("Metal2", x - half - r.nm("M2.c1"), y - half - r.nm("M2.c"), x + half + r.nm("M2.c1"), y + half + r.nm("M2.c"))
+
+    def metal2(self, x1, x2, y):
+        """Horizontal Metal2 wire between two vias at height y, long enough for the least area."""
+        r = self.rules
+        half = r.nm("V1.a") / 2 + r.nm("M2.c")
+        left, right = sorted((x1, x2))
+        reach = r.nm("V1.a") / 2 + r.nm("M2.c1")
+        if 2 * half < r.nm("M2.a") or (right - left + 2 * reach) * 2 * half < r.nm("M2.d"):
+            raise FlowError(f"{self.name}: Metal2 from {left} to {right} is below the least width or area")
+        if min(left - reach, self.width - right - reach) < cv.METAL2_SIDE_CLEARANCE:
+            raise FlowError(f"{self.name}: Metal2 from {left} to {right} comes too close to a cell side")
+        self.box("Metal2", left - reach, y - half, right + reach, y + half)
+
     def check_conventions(self):
         """Fail where the row conventions and the rule table disagree, before anything is drawn."""
         r = self.rules

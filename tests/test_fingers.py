@@ -23,7 +23,10 @@ def fingered(table, pdk_root, tmp_path_factory):
     gate_pin(cell, stacks, three[1], "B")
     column_pin(cell, stacks, three[2], "Z")
     stacks.column(three[6])
-    stacks.track("hi", three[2].x, three[6].x)
+    middle = sum(stacks.levels.values()) // 2
+    for column in (three[2], three[6]):
+        cell.via1(column.x, middle)
+    cell.metal2(three[2].x, three[6].x, middle)
     path = tmp_path_factory.mktemp("fingered") / "fingered.gds"
     cell.write(path)
     return path, layers
@@ -79,6 +82,26 @@ def test_drc_helper_sees_a_narrow_wire(fingered, pdk_root, tmp_path):
     broken = tmp_path / "broken.gds"
     layout.write(str(broken))
     assert "M1.a" in kit_drc(broken, pdk_root, tmp_path)
+
+
+def test_drains_joined_in_metal2(fingered):
+    path, layers = fingered
+    metal2, keep = region(path, layers, "Metal2.drawing")
+    vias, keep_too = region(path, layers, "Via1.drawing")
+    assert metal2.count() == 1 and vias.count() == 2
+
+
+def test_short_or_side_metal2_refused(table, pdk_root):
+    from swarm_tally.layout import CellLayout
+    cell = CellLayout("probe", table, kit.layers(kit.kit_root(pdk_root)), 4)
+    # a 0.20 um wire with 0.145 um end caps meets 0.144 um2 at 0.43 um between vias
+    with pytest.raises(FlowError, match="least width or area"):
+        cell.metal2(960, 1385, 1800)
+    cell.metal2(960, 1390, 1800)
+    # the end cap reaches 0.145 um past the via, and 0.1 um must stay clear of the side
+    with pytest.raises(FlowError, match="too close to a cell side"):
+        cell.metal2(240, 960, 1800)
+    cell.metal2(245, 960, 1800)
 
 
 def test_no_finger_is_refused():

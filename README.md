@@ -11,7 +11,7 @@ make          # installs the package, draws every cell, writes its views and run
 make test     # installs the package and runs the unit tests
 ```
 
-The project needs these tools on the machine, where the `chip` machine image puts them: `signoff`, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout's Python module and Python 3.11. `make` installs the Python packages it needs with pip.
+The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout's Python module and Python 3.11. `make` installs the Python packages it needs with pip.
 
 `signoff run signoff/swarm_tally.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, which is the state while cells of the architecture are still being built.
 

@@ -3,7 +3,7 @@ from swarm_tally.layout import Diff, Gate
 
 PORTS = [("A", "input"), ("B", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
 
-# series stack at kit inverter width, keeper weak enough for the stack to win by about 5x
+# series stack at kit inverter width, keeper W/L a tenth of either stack's or less
 STACK_N, STACK_P = 740, 1120
 SENSE_N, SENSE_P = 300, 300
 KEEPER_W, KEEPER_L = 150, 500

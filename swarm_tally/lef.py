@@ -77,7 +77,7 @@ def abstract(gds, cell_name, ports, layer_map):
         pins.append((name, direction, _rects(metal)))
 
     obstruction1 = metal1 - used
-    lines = [HEADER.format(gds=gds.name if gds.is_absolute() else gds.as_posix()), "VERSION 5.7 ;\n", 'BUSBITCHARS "[]" ;\n', 'DIVIDERCHAR "/" ;\n\n']
+    lines = [HEADER.format(gds=gds.name), "VERSION 5.7 ;\n", 'BUSBITCHARS "[]" ;\n', 'DIVIDERCHAR "/" ;\n\n']
     lines += [f"MACRO {cell_name}\n", "  CLASS CORE ;\n", "  ORIGIN 0 0 ;\n", f"  FOREIGN {cell_name} 0 0 ;\n",
               f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;\n", "  SYMMETRY X Y ;\n",
               f"  SITE {cv.SITE_NAME} ;\n"]

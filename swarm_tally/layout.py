@@ -243,10 +243,14 @@ class Stacks:
     def pad_width(self, gate):
         return max(gate.length, self.rules.nm("Cnt.a") + 2 * self.rules.nm("Cnt.d"))
 
+    def column_height(self):
+        """Least diffusion height of a contacted column."""
+        return self.rules.nm("Cnt.a") + 2 * self.rules.nm("Cnt.c")
+
     def _levels(self):
         r = self.rules
         reach = r.nm("Cnt.e") + r.nm("Cnt.a") // 2
-        column = r.nm("Cnt.a") + 2 * r.nm("Cnt.c")
+        column = self.column_height()
         nmos_top = max(nmos_bottom(r) + max(g.wn, column) for island in self.islands for g in island[1::2])
         pmos_bottom = min(pmos_top(r) - max(g.wp, column) for island in self.islands for g in island[1::2])
         low, high = nmos_top + reach, pmos_bottom - reach
@@ -282,7 +286,7 @@ class Stacks:
         cell = self.cell
         half_contact = r.nm("Cnt.a") // 2
         reach = half_contact + r.nm("Cnt.c")
-        pad_height = r.nm("Cnt.a") + 2 * r.nm("Cnt.c")
+        pad_height = self.column_height()
         for row in ("n", "p"):
             widths = {}
             for index in range(1, len(island), 2):
@@ -354,6 +358,10 @@ class Stacks:
         y = self.levels[levels.pop()]
         half = r.nm("Cnt.a") // 2 + r.nm("Cnt.d")
         xs = [gate.x for gate in gates]
+        crossed = [g.net for island in self.islands for g in island[1::2]
+                   if g.net != gates[0].net and min(xs) < g.x < max(xs)]
+        if crossed:
+            raise FlowError(f"{self.name}: the strap of gate {gates[0].net} would cross gate {crossed[0]}")
         self.cell.box("GatPoly", min(xs), y - half, max(xs), y + half)
 
     def track(self, level, x1, x2):

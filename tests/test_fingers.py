@@ -104,6 +104,16 @@ def test_short_or_side_metal2_refused(table, pdk_root):
     cell.metal2(245, 960, 1800)
 
 
+def test_strap_across_another_gate_refused(table, pdk_root):
+    from swarm_tally.cells.common import row_cell
+    from swarm_tally.layout import Diff, Gate
+    layers = kit.layers(kit.kit_root(pdk_root))
+    island = [Diff("VSS", "VDD"), Gate("A", 500, 740), Diff("Y", "Y"), Gate("B", 500, 740),
+              Diff("VSS", "VDD"), Gate("A", 500, 740, contacted=False), Diff("Y", "Y")]
+    with pytest.raises(FlowError, match="strap of gate A would cross gate B"):
+        row_cell("crossed", table, layers, [island])
+
+
 def test_no_finger_is_refused():
     with pytest.raises(FlowError, match="at least one finger"):
         fingers("A", ("VSS", "VDD"), ("Y", "Y"), 0, 500, 740)

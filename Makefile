@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/swarm_tally.toml
 CELLS ?= $(shell $(PYTHON) -c 'from swarm_tally.cells import NAMES; print(*NAMES)')
+CORNERS ?= typ,slow,fast
 STAMP := build/.installed
 
 .PHONY: all install draw views update-views signoff test clean
@@ -18,14 +19,16 @@ draw: $(STAMP)
 	$(PYTHON) -m swarm_tally.draw $(CELLS) --rules rules/sg13g2.csv
 
 views: draw
-	$(PYTHON) -m swarm_tally.views $(CELLS)
-	@mkdir -p build/lef
-	for cell in $(CELLS); do cp build/views/$$cell/$$cell.lef build/lef/; done
+	$(PYTHON) -m swarm_tally.views $(CELLS) --corners $(CORNERS)
+	$(PYTHON) -m swarm_tally.library $(CELLS)
 
 # the only target that writes the committed views
 update-views: views
-	@mkdir -p lef
+	@mkdir -p lef lib verilog doc/datasheets
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/* doc/datasheets/
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG)

@@ -12,6 +12,8 @@ DECK_DIR = "libs.tech/klayout/tech/drc/rule_decks"
 DECK_JSON = f"{DECK_DIR}/sg13g2_tech_default.json"
 STDCELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+STDCELL_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
 
 def kit_root(pdk_root=None):
@@ -40,6 +42,13 @@ def layers(root):
     if not found:
         raise FlowError(f"{path}: no layers found")
     return found
+
+
+def delay_index(root):
+    """Input slews (ns) and output loads (pF) of the kit's own delay tables."""
+    from swarm_tally import liberty
+
+    return liberty.template_index(liberty.read(Path(root) / STDCELL_LIB), DELAY_TEMPLATE)
 
 
 @dataclass

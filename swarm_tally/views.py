@@ -1,16 +1,27 @@
 import argparse
 import importlib
+import os
+import re
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from swarm_tally import FlowError, kit, lef, schematic
+from swarm_tally import FlowError, characterise, datasheet, kit, lef, liberty, schematic, spice, verilog
 from swarm_tally.cells import NAMES
+
+CONFIG = "signoff/swarm_tally.toml"
+
+
+def cell_module(name):
+    if name not in NAMES:
+        raise FlowError(f"unknown cell {name} (known: {', '.join(NAMES)})")
+    return importlib.import_module(f"swarm_tally.cells.{name}")
 
 
 def cell_ports(name, root="."):
-    if name not in NAMES:
-        raise FlowError(f"unknown cell {name} (known: {', '.join(NAMES)})")
-    ports = importlib.import_module(f"swarm_tally.cells.{name}").PORTS
+    ports = cell_module(name).PORTS
     order = schematic.subckt_ports(Path(root) / "cells" / f"{name}.spice", name)
     if order != [port for port, _ in ports]:
         raise FlowError(f"cells/{name}.spice: ports {' '.join(order)} differ from the drawing script's "
@@ -27,20 +38,117 @@ def write_lef(name, gds, out, pdk_root=None):
     return path
 
 
+def lef_size(path):
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", Path(path).read_text(), re.M)
+    if match is None:
+        raise FlowError(f"{path}: no SIZE")
+    return float(match.group(1)), float(match.group(2))
+
+
+def extract(names, config=CONFIG):
+    """build/extracted/CELL.spice for each cell, by signoff's own extraction."""
+    try:
+        result = subprocess.run(["signoff", "extract", config, *names], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise FlowError("signoff is not installed, so no netlist can be extracted") from None
+    if result.returncode != 0:
+        message = (result.stderr or result.stdout).strip().splitlines()
+        raise FlowError(f"signoff extract {' '.join(names)} failed: {message[-1] if message else f'exit {result.returncode}'}")
+    return Path("build/extracted")
+
+
+def liberty_path(out, name, corner):
+    return Path(out) / name / f"{name}__{corner}.lib"
+
+
+def parse_corners(text):
+    names = [name for name in text.split(",") if name]
+    known = spice.corners()
+    for name in names:
+        if name not in known:
+            raise FlowError(f"unknown corner {name} (known: {', '.join(known)})")
+    if not names:
+        raise FlowError("no corner given")
+    return names
+
+
+def build(names, corners, gds, out, extracted, pdk_root=None, workers=None):
+    """LEF, Liberty of each corner, Verilog and datasheet of each cell, under out/CELL only."""
+    root = kit.kit_root(pdk_root)
+    slews, loads = kit.delay_index(root)
+    modules = {name: cell_module(name) for name in names}
+    ports = {name: cell_ports(name) for name in names}
+    for name in names:
+        typical = liberty_path(out, name, "typ")
+        if "typ" not in corners and not typical.is_file():
+            raise FlowError(f"{name}: the Verilog model takes its delays from {typical}, which is neither built nor asked for")
+        for corner in corners:
+            liberty_path(out, name, corner).unlink(missing_ok=True)
+        write_lef(name, Path(gds) / f"{name}.gds", Path(out) / name, pdk_root)
+
+    def one(job):
+        name, corner = job
+        module = modules[name]
+        started = time.monotonic()
+        timing = characterise.characterise(
+            name, [port for port, _ in ports[name]], module.LOGIC, module.SEQUENCE,
+            Path(extracted) / f"{name}.spice", corner, slews, loads, Path(out) / name / "sim" / corner, pdk_root)
+        return timing, time.monotonic() - started
+
+    jobs = [(name, corner) for name in names for corner in corners]
+    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+        futures = {job: pool.submit(one, job) for job in jobs}
+    results, seconds, errors = {}, {}, []
+    for job, future in futures.items():
+        try:
+            results[job], seconds[job] = future.result()
+        except FlowError as error:
+            errors.append(error)
+    if errors:
+        raise errors[0]
+    for corner in corners:
+        spent = [seconds[(name, corner)] for name in names]
+        print(f"views: {corner}: {len(names)} cells, {len(names) * len(slews) * len(loads)} transients, "
+              f"{sum(spent):.1f} s of ngspice ({', '.join(f'{name} {time:.1f} s' for name, time in zip(names, spent))})")
+
+    for name in names:
+        module = modules[name]
+        width, height = lef_size(Path(out) / name / f"{name}.lef")
+        area = width * height
+        timings = {corner: results[(name, corner)] for corner in corners}
+        texts = {corner: liberty.cell_group(timing, module.LOGIC, [port for port, _ in ports[name]], area)
+                 for corner, timing in timings.items()}
+        for corner, text in texts.items():
+            liberty.write(liberty_path(out, name, corner), timings[corner].corner, slews, loads, [text])
+        typical = liberty_path(out, name, "typ")
+        (Path(out) / name / f"{name}.v").write_text(verilog.model(name, ports[name], module.LOGIC, typical))
+        datasheet.write(name, module.SUMMARY, ports[name], module.LOGIC, area, round(width / 0.48), timings, Path(out) / name)
+    return results
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m swarm_tally.views", description="Write a cell's views under build/views/CELL.")
+    parser = argparse.ArgumentParser(prog="python -m swarm_tally.views",
+                                     description="Extract and characterise cells; write their views under build/views/CELL.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--corners", default="typ,slow,fast", help="any of the specification's corners, comma-separated")
     parser.add_argument("--gds", default="build/gds", help="folder of drawn layouts")
     parser.add_argument("--out", default="build/views")
+    parser.add_argument("--extracted", default=None,
+                        help="folder of extracted netlists to use; without it, signoff extract writes build/extracted")
     parser.add_argument("--pdk-root", default=None)
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the core count)")
     args = parser.parse_args(argv)
+    started = time.monotonic()
     try:
+        corners = parse_corners(args.corners)
         for name in args.cells:
-            path = write_lef(name, Path(args.gds) / f"{name}.gds", Path(args.out) / name, args.pdk_root)
-            print(f"views: {path}")
+            cell_module(name)
+        extracted = Path(args.extracted) if args.extracted else extract(args.cells)
+        build(args.cells, corners, args.gds, args.out, extracted, args.pdk_root, args.workers)
     except FlowError as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
+    print(f"views: {' '.join(args.cells)} at {','.join(corners)} in {time.monotonic() - started:.1f} s")
     return 0
 
 

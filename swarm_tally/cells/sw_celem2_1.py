@@ -1,7 +1,13 @@
 from swarm_tally.cells.common import column_pin, gate_pin, row_cell
 from swarm_tally.layout import Diff, Gate
+from swarm_tally.logic import Logic
 
+SUMMARY = "Inverting two-input Muller C-element. Y falls when A and B are both high, rises when both are low, and holds while they differ."
 PORTS = [("A", "input"), ("B", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
+LOGIC = Logic(("A", "B"), {"Y": "IQ"}, "IQ", ("H H : - : L", "L L : - : H", "H L : - : N", "L H : - : N"))
+
+# every arc and every hold edge once, from A and B low
+SEQUENCE = "B+ A+ A- B- A+ B+ B- A-"
 
 # series stack at kit inverter width, keeper W/L a tenth of either stack's or less
 STACK_N, STACK_P = 740, 1120

@@ -1,7 +1,11 @@
 from swarm_tally.cells.common import column_pin, gate_pin, row_cell
 from swarm_tally.layout import Diff, Gate
+from swarm_tally.logic import Logic
 
+SUMMARY = "Non-inverting delay element, the δ of the hardened latch and of the column's hit filters."
 PORTS = [("A", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
+LOGIC = Logic(("A",), {"Y": "A"})
+SEQUENCE = "A+ A-"
 
 # two long-channel stages set the delay; the wider PMOS of the first evens out rise and fall
 DELAY_W, DELAY_L = 150, 1000

@@ -1,0 +1,106 @@
+"""One-page datasheet of a cell, in Markdown, with a delay-versus-load plot."""
+from pathlib import Path
+
+from swarm_tally.verilog import SPECIFY_COLUMN, SPECIFY_ROW
+
+RUN = "python -m swarm_tally.views {cell} --corners {corners}"
+
+
+def _main_arc(timing):
+    """The arc whose slower edge is the slowest at the specify point."""
+    return max(sorted(timing.arcs.values(), key=lambda arc: (arc.pin, arc.output, arc.rising)),
+               key=lambda arc: arc.delay[SPECIFY_ROW][SPECIFY_COLUMN])
+
+
+def plot(timings, arc_key, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(4.8, 3.0), dpi=100)
+    for name, timing in timings.items():
+        arc = timing.arcs[arc_key]
+        axes.plot([load * 1000 for load in timing.loads], [value * 1000 for value in arc.delay[SPECIFY_ROW]],
+                  marker="o", markersize=3, label=name)
+    pin, output, rising = arc_key
+    axes.set_xlabel("load (fF)")
+    axes.set_ylabel("delay (ps)")
+    axes.set_title(f"{pin} to {output} {'rising' if rising else 'falling'}, input slew "
+                   f"{next(iter(timings.values())).slews[SPECIFY_ROW] * 1000:.1f} ps", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def write(cell, summary, ports, logic, area, sites, timings, folder):
+    """build/views/CELL/CELL.md and CELL.png from the corners just characterised."""
+    folder = Path(folder)
+    corners = list(timings)
+    run = RUN.format(cell=cell, corners=",".join(corners))
+    shown = [name for name in ("typ", "slow") if name in timings] or corners[:1]
+    first = timings[shown[0]]
+    slew, load = first.slews[SPECIFY_ROW], first.loads[SPECIFY_COLUMN]
+    lines = [f"# {cell}", "", f"{summary}", ""]
+
+    lines += ["## Function", ""]
+    if logic.state:
+        lines += ["| " + " | ".join(logic.inputs) + f" | {logic.state} next |",
+                  "|" + "---|" * (len(logic.inputs) + 1)]
+        spell = {"H": "1", "L": "0", "-": "any", "N": "holds"}
+        for inputs, _, after in logic.rows:
+            lines.append("| " + " | ".join(spell[level] for level in inputs) + f" | {spell[after]} |")
+        lines += ["", ", ".join(f"{output} = {expression}" for output, expression in logic.outputs.items()) + "."]
+    else:
+        lines.append(", ".join(f"{output} = {expression}" for output, expression in logic.outputs.items()) + ".")
+
+    lines += ["", "## Ports", "", f"| Port | Direction | Capacitance at {shown[0]} (fF) |", "|---|---|---|"]
+    for port, direction in ports:
+        values = first.capacitance.get((port, True), []) + first.capacitance.get((port, False), [])
+        capacitance = f"{sum(values) / len(values) * 1000:.2f}" if values else ""
+        lines.append(f"| {port} | {direction} | {capacitance} |")
+
+    lines += ["", "## Area", "", f"{area:.2f} µm², {sites} sites of 0.48 µm in a 3.78 µm row.", ""]
+
+    lines += ["## Delay", "", f"At an input slew of {slew * 1000:.1f} ps and a load of {load * 1000:.1f} fF "
+              "(the Verilog model's specify point), 50 % to 50 %.", ""]
+    lines += ["| Arc | " + " | ".join(f"{name} (ps)" for name in shown) + " |", "|---|" + "---|" * len(shown)]
+    for key in first.arcs:
+        pin, output, rising = key
+        cells = [f"{timings[name].arcs[key].delay[SPECIFY_ROW][SPECIFY_COLUMN] * 1000:.1f}" for name in shown]
+        lines.append(f"| {pin} to {output} {'rising' if rising else 'falling'} | " + " | ".join(cells) + " |")
+    lines += ["", f"At the least slew and load of the index ({first.slews[0] * 1000:.1f} ps, {first.loads[0] * 1000:.0f} fF), "
+              "at every corner characterised.", "",
+              "| Arc | " + " | ".join(f"{name} (ps)" for name in corners) + " |", "|---|" + "---|" * len(corners)]
+    for key in first.arcs:
+        pin, output, rising = key
+        cells = [f"{timings[name].arcs[key].delay[0][0] * 1000:.1f}" for name in corners]
+        lines.append(f"| {pin} to {output} {'rising' if rising else 'falling'} | " + " | ".join(cells) + " |")
+    lines += ["", f"![delay against load](./{cell}.png)", ""]
+
+    lines += ["## Energy and leakage", "",
+              "Internal energy per output transition at the specify point, less the load's CV², and leakage "
+              "averaged over the input states, with the least and greatest state.", "",
+              "| Figure | " + " | ".join(shown) + " |", "|---|" + "---|" * len(shown)]
+    for key in first.arcs:
+        pin, output, rising = key
+        cells = [f"{timings[name].arcs[key].energy[SPECIFY_ROW][SPECIFY_COLUMN] * 1000:.2f}" for name in shown]
+        lines.append(f"| energy, {pin} to {output} {'rising' if rising else 'falling'} (fJ) | " + " | ".join(cells) + " |")
+    cells = []
+    for name in shown:
+        values = list(timings[name].leakage.values())
+        cells.append(f"{sum(values) / len(values):.0f} ({min(values):.0f} to {max(values):.0f})")
+    lines.append("| leakage (pW) | " + " | ".join(cells) + " |")
+
+    lines += ["", "## Source of the figures", "",
+              f"Every figure on this page comes from `{run}`, which simulates the netlist that `signoff extract` "
+              f"writes (build/extracted/{cell}.spice) in ngspice with the kit's models at each corner. "
+              f"Corners: " + "; ".join(f"{name} ({timing.corner.process}, {timing.corner.vdd:g} V, "
+                                        f"{timing.corner.temp:g} °C)" for name, timing in timings.items()) + "."]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = "<!-- Generated by " + run + "; edit the generator, not this file. -->\n"
+    (folder / f"{cell}.md").write_text(header + "\n".join(lines) + "\n")
+    main = _main_arc(first)
+    plot({name: timings[name] for name in shown}, (main.pin, main.output, main.rising), folder / f"{cell}.png")

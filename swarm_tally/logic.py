@@ -1,0 +1,166 @@
+"""A cell's function: Liberty expressions of its outputs, and for a cell with memory a level-sensitive state table."""
+import itertools
+import re
+from dataclasses import dataclass, field
+
+from swarm_tally import FlowError
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+LEVELS = {"H": (1,), "L": (0,), "-": (0, 1)}
+
+
+@dataclass
+class Logic:
+    inputs: tuple
+    outputs: dict
+    state: str | None = None
+    table: tuple = field(default_factory=tuple)
+
+    def __post_init__(self):
+        names = set(self.inputs) | ({self.state} if self.state else set())
+        for output, expression in self.outputs.items():
+            unknown = set(variables(expression)) - names
+            if unknown:
+                raise FlowError(f"function of {output} names {', '.join(sorted(unknown))}, which is no input or state")
+        if bool(self.state) != bool(self.table):
+            raise FlowError("a state node needs a table, and a table needs a state node")
+        self.rows = [self._row(text) for text in self.table]
+
+    def _row(self, text):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(self.inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise FlowError(f"state table row '{text}' is not 'inputs : state : next' for {' '.join(self.inputs)}")
+        inputs, (now,), (after,) = parts
+        if any(level not in LEVELS for level in inputs + [now]) or after not in ("H", "L", "N"):
+            raise FlowError(f"state table row '{text}' has a level other than H, L, - (or N as next)")
+        return inputs, now, after
+
+    def next_state(self, values, state):
+        """The state after the inputs have settled at values, or None where no row decides it."""
+        if not self.state:
+            return None
+        for inputs, now, after in self.rows:
+            if all(values[name] in LEVELS[level] for name, level in zip(self.inputs, inputs)) and (now == "-" or state in LEVELS[now]):
+                return state if after == "N" else int(after == "H")
+        return None
+
+    def settle(self, values, state):
+        """Output values and state once the inputs have been at values long enough."""
+        state = self.next_state(values, state) if self.state else None
+        known = dict(values, **({self.state: state} if self.state else {}))
+        if self.state and state is None:
+            return {output: None for output in self.outputs}, None
+        return {output: evaluate(expression, known) for output, expression in self.outputs.items()}, state
+
+    def liberty(self, indent="    "):
+        """The statetable group of the cell, or nothing for a combinational cell."""
+        if not self.state:
+            return ""
+        rows = [f"{' '.join(inputs)} : {now} : {after}" for inputs, now, after in self.rows]
+        joined = f", \\\n{indent}           ".join(rows)
+        return (f"{indent}statetable (\"{' '.join(self.inputs)}\", \"{self.state}\") {{\n"
+                f"{indent}  table : \"{joined}\";\n{indent}}}\n")
+
+    def udp(self, name):
+        """A Verilog primitive of the state table, every row spelled out over 0, 1 and x."""
+        lines = [f"primitive {name} ({self.state}, {', '.join(self.inputs)});",
+                 f"  output {self.state};", f"  input {', '.join(self.inputs)};", f"  reg {self.state};",
+                 "  table"]
+        for combination in itertools.product((0, 1, None), repeat=len(self.inputs) + 1):
+            outcomes = set()
+            for resolved in itertools.product(*[(value,) if value is not None else (0, 1) for value in combination]):
+                values = dict(zip(self.inputs, resolved[:-1]))
+                outcomes.add(self.next_state(values, resolved[-1]))
+            if len(outcomes) == 1 and None not in outcomes:
+                spelled = ["x" if value is None else str(value) for value in combination]
+                lines.append(f"    {' '.join(spelled[:-1])} : {spelled[-1]} : {outcomes.pop()};")
+        lines += ["  endtable", "endprimitive"]
+        return "\n".join(lines) + "\n"
+
+
+def variables(expression):
+    return [name for name, _, _ in TOKEN.findall(expression) if name]
+
+
+def _parse(expression):
+    tokens = [name or digit or other for name, digit, other in TOKEN.findall(expression) if (name or digit or other).strip()]
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        node = exclusive()
+        while peek() in ("+", "|"):
+            take()
+            node = ("or", node, exclusive())
+        return node
+
+    def exclusive():
+        node = both()
+        while peek() == "^":
+            take()
+            node = ("xor", node, both())
+        return node
+
+    def both():
+        node = unary()
+        while peek() in ("*", "&"):
+            take()
+            node = ("and", node, unary())
+        return node
+
+    def unary():
+        token = peek()
+        if token == "!":
+            take()
+            return ("not", unary())
+        if token == "(":
+            take()
+            node = either()
+            if take() != ")":
+                raise FlowError(f"unbalanced parentheses in '{expression}'")
+            return node
+        if token is None or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*|[01]", token):
+            raise FlowError(f"cannot read function '{expression}'")
+        take()
+        return ("const", int(token)) if token in "01" else ("name", token)
+
+    tree = either()
+    if position != len(tokens):
+        raise FlowError(f"cannot read function '{expression}'")
+    return tree
+
+
+def evaluate(expression, values):
+    def walk(node):
+        kind = node[0]
+        if kind == "name":
+            return values[node[1]]
+        if kind == "const":
+            return node[1]
+        if kind == "not":
+            return 1 - walk(node[1])
+        left, right = walk(node[1]), walk(node[2])
+        return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+    return walk(_parse(expression))
+
+
+def verilog(expression):
+    """A Liberty expression in Verilog's operators."""
+    def walk(node):
+        kind = node[0]
+        if kind == "name":
+            return node[1]
+        if kind == "const":
+            return f"1'b{node[1]}"
+        if kind == "not":
+            return f"~{walk(node[1])}"
+        operator = {"and": "&", "or": "|", "xor": "^"}[kind]
+        return f"({walk(node[1])} {operator} {walk(node[2])})"
+    return walk(_parse(expression))

@@ -49,7 +49,7 @@ First review
      - Views written straight into the committed files make the rebuilt check compare a file with itself.
      - medium
      - views writes build/views/CELL, make views merges under build/, and only make update-views writes the committed copies.
-     - LEF: signoff's rebuilt entry for lef/\*.lef. Liberty: planned, a unit test that two cells merge into one library.
+     - signoff's rebuilt entries for lef/\*.lef, lib/\*.lib and verilog/\*.v against build/. tests/test_views.py::test_two_cells_gather_into_one_library_per_corner and tests/test_liberty.py::test_two_cells_views_merge_into_one_library merge two cells into one library holding both.
    * - 8
      - The mismatch parameters are not in section mos_tt_mismatch but in the file it includes.
      - medium

@@ -20,15 +20,15 @@ Cells
      - A, B, Y
      - 9
      - 16.33
-     - drawn, signed off for drawing and logic
+     - drawn, characterised at three corners, signed off for drawing, logic, Liberty and arcs
    * - sw_dly_1
      - non-inverting delay element, the δ of the latch
      - A, Y
      - 16
      - 29.03
-     - drawn, signed off for drawing, logic and its delay row
+     - drawn, characterised at three corners, signed off for drawing, logic, Liberty, arcs and its delay row
 
-Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/swarm_tally.toml`` on the commit that last changed this table. The other cells of the architecture are not built yet and are rows of signoff/pending.
+Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/swarm_tally.toml`` on the commit that last changed this table. Each cell's datasheet, with its delays, energy and leakage at typ and slow, is doc/datasheets/CELL.md. The other cells of the architecture are not built yet and are rows of signoff/pending.
 
 sw_celem2_1
 ~~~~~~~~~~~
@@ -114,7 +114,90 @@ rules/sg13g2.csv holds each rule as the kit's deck names it, with its value, its
 Views
 -----
 
-``python -m swarm_tally.views CELL`` writes build/views/CELL/CELL.lef from the drawn layout. A pin holds all Metal1 that touches its labelled pin shape, supplies included, and every other piece of Metal1 is an obstruction. Pins are written in the schematic's port order, which is the order signoff's LVS takes. ``make views`` gathers the LEF files under build/lef, and ``make update-views`` alone copies them to lef/, which signoff's rebuilt check compares with build/lef.
+``python -m swarm_tally.views CELL --corners typ,slow,fast`` runs ``signoff extract`` for the cell and characterises build/extracted/CELL.spice, the netlist that signoff itself simulates. It writes under build/views/CELL only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - CELL.lef
+     - abstract of the drawn layout
+   * - CELL__CORNER.lib
+     - a library of this cell alone, at one corner
+   * - CELL.v
+     - Verilog model with specify delays
+   * - CELL.md, CELL.png
+     - datasheet and its delay plot
+   * - sim/CORNER/
+     - the ngspice deck and log of each corner
+
+``make views`` then runs ``python -m swarm_tally.library``, which merges the one-cell libraries into build/lib/swarm_tally_CORNER.lib, one library per corner holding every cell, and copies the LEF, Verilog and datasheets to build/lef, build/verilog and build/datasheets. signoff reads build/. ``make update-views`` alone copies them to lef/, lib/, verilog/ and doc/datasheets/, and signoff's rebuilt entries compare lef/, lib/ and verilog/ with build/.
+
+In the LEF a pin holds all Metal1 that touches its labelled pin shape, supplies included, and every other piece of Metal1 is an obstruction. Pins are written in the schematic's port order, which is the order signoff's LVS takes.
+
+Characterisation
+~~~~~~~~~~~~~~~~
+
+Each corner of the specification is one ngspice session with one thread in its own folder, and the sessions of all cells and corners run side by side up to the core count. The cell's script gives its function, as Liberty expressions of the outputs and, for a cell with memory, a level-sensitive state table, and a sequence of input edges that starts from every input low. The C-element's sequence is B+ A+ A- B- A+ B+ B- A-. Before anything is simulated, the function is walked through every state that single input edges reach, and a sequence that misses an output edge of any input in any side state is refused.
+
+For every slew and load of the kit's 7 by 7 index, read from the kit's typical Liberty (template TIMING_DELAY_7x7ds1), one transient runs the whole sequence. Each input edge is a straight ramp whose 20 % to 80 % time is the index slew. A step lasts the full ramp plus 3 ns plus 20 ns per pF of load, and every output must then lie within 5 % of its rail, or the run fails. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %. Where an arc occurs in several side states, each table entry keeps the greatest delay, slew and energy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - internal energy
+     - VDD times the charge drawn from VDD during the step, less leakage, and less the load's C·VDD² where the output rises
+   * - hidden energy
+     - the same for an input edge that moves no output, at the least load, on the input pin under the side state as ``when``
+   * - pin capacitance
+     - input charge over the swing, for every edge and grid point. ``capacitance`` is the mean of the rise and fall means, and the ranges give the least and greatest
+   * - leakage
+     - power of every source at the DC operating point of each state of the sequence, with the held outputs set by ``.nodeset``. ``cell_leakage_power`` is the mean over the states
+   * - max_capacitance
+     - the largest load at which no output slew of the tables passes the greatest index slew (2.5074 ns), interpolated between loads
+
+The C-element is written as a statetable with ``state_function``, which OpenSTA 3.1 and Yosys read without warning and which signoff's logic, liberty and arcs checks judge. The Verilog model is written from the same function, a primitive that spells out the state table over 0, 1 and x for a cell with memory and a buffered assignment for a combinational output. Its specify delays are cell_rise and cell_fall of the typical Liberty at the second slew and second load of the index (96.6 ps, 23.4 fF), read back from build/views/CELL/CELL__typ.lib.
+
+An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger and an output that does not settle each stop views with the cell, corner and arc named, and no Liberty of that cell is left for the corners asked for.
+
+Checks of the characteriser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's arcs check simulates each table again at one grid point and at sharp bends, and compares pin capacitance, three leakage states and each pin's energy. For both cells it passes at typ, slow and fast (``signoff run signoff/swarm_tally.toml`` on the commit that last changed this section). The figures that it does not simulate again are compared in tests/test_crosscheck.py with a second bench or a hand estimate from the extracted netlist and the kit's nominal model cards (sg13g2_moslv_parm.lib).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Bound
+     - Result at typ
+   * - delay, sw_celem2_1 A to Y falling at 96.6 ps and 23.4 fF
+     - a hand-built deck with a pulse source and a 1 ps step
+     - 2 %
+     - within the bound
+   * - internal energy, sw_dly_1 rise plus fall at 18.6 ps and 1 fF
+     - C·VDD² of n1, n2, n3 and Y, from wire, gate and junction capacitance
+     - factor of 2
+     - 25.9 fJ against 20.6 fJ
+   * - pin capacitance, sw_dly_1 A
+     - gate, overlap and wire capacitance on the pin
+     - 25 %
+     - 1.41 fF against 1.30 fF
+   * - pin capacitance, sw_celem2_1 A and B
+     - the same
+     - 25 %
+     - 2.29 and 2.31 fF against 3.01 and 3.06 fF
+
+The gate estimate takes two thirds of Cox·W·Leff for the channel, because the channel only inverts above threshold. It overestimates the stacked C-element inputs by 24 %, close to the bound, where a series device whose source is an internal node inverts later still. The results are those of ``python -m pytest tests/test_crosscheck.py`` on the commit that last changed this section.
+
+Run time
+~~~~~~~~
+
+``make views`` on 8 cores characterised both cells at three corners in 36 s, running 98 transients of the 7 by 7 grid per corner with 41 to 43 s of ngspice time per corner (sw_celem2_1 about 31 s, sw_dly_1 about 11 s). The architecture's budget gives characterisation of the first group about 1 h of CPU time and 8 minutes on 8 cores, so the two cells take about 3.5 % of that CPU time. .ci/run prints each corner's time at every landing.
 
 Rules for cells not built yet
 -----------------------------

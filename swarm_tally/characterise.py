@@ -1,5 +1,6 @@
 """Delay, slew, energy, pin capacitance and leakage of a cell at one corner, from one ngspice session."""
 import itertools
+import re
 from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,7 +15,7 @@ TAIL_NS = 0.1
 STEP_PS = 10
 MAX_STEP_PS = 20
 SETTLED = 0.05
-SUPPLIES = ("VDD", "VSS")
+MEASURE_ERROR = re.compile(r"Error: (measure\b|&\S+: no such variable)")
 
 
 @dataclass(frozen=True)
@@ -226,11 +227,12 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
     expected = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran ")]
     expected += [line.split()[1] for line in text.splitlines() if line.startswith("let leak")]
     missing = [name for name in expected if name not in found]
+    others = [line for line in errors if not MEASURE_ERROR.match(line)]
+    if others:
+        raise FlowError(f"{cell} {corner_name}: ngspice failed: {others[0]} (see {folder}/run.log)")
     if missing:
         raise FlowError(f"{cell} {corner_name}: measurement did not trigger: "
                         f"{_describe(missing[0], steps, slews, loads)} ({len(missing)} in all; see {folder}/run.log)")
-    if errors:
-        raise FlowError(f"{cell} {corner_name}: ngspice failed: {errors[0]} (see {folder}/run.log)")
     return collect(cell, corner, steps, slews, loads, found, logic)
 
 

@@ -67,6 +67,8 @@ def parse(text, source="Liberty"):
             index += 1
             value = []
             while index < len(tokens) and tokens[index] != ";":
+                if tokens[index] in ("{", "}", ":"):
+                    raise FlowError(f"{source}: expected ';' after the value of {name}")
                 value.append(_unquote(tokens[index]))
                 index += 1
             expect(";")

@@ -19,6 +19,7 @@ class Logic:
     def __post_init__(self):
         names = set(self.inputs) | ({self.state} if self.state else set())
         for output, expression in self.outputs.items():
+            _parse(expression)
             unknown = set(variables(expression)) - names
             if unknown:
                 raise FlowError(f"function of {output} names {', '.join(sorted(unknown))}, which is no input or state")
@@ -91,6 +92,8 @@ def _parse(expression):
 
     def take():
         nonlocal position
+        if position >= len(tokens):
+            raise FlowError(f"function '{expression}' ends too soon")
         position += 1
         return tokens[position - 1]
 
@@ -123,8 +126,9 @@ def _parse(expression):
         if token == "(":
             take()
             node = either()
-            if take() != ")":
+            if peek() != ")":
                 raise FlowError(f"unbalanced parentheses in '{expression}'")
+            take()
             return node
         if token is None or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*|[01]", token):
             raise FlowError(f"cannot read function '{expression}'")

@@ -45,16 +45,20 @@ def lef_size(path):
     return float(match.group(1)), float(match.group(2))
 
 
-def extract(names, config=CONFIG):
+def extract(names, root="."):
     """build/extracted/CELL.spice for each cell, by signoff's own extraction."""
     try:
-        result = subprocess.run(["signoff", "extract", config, *names], capture_output=True, text=True)
+        result = subprocess.run(["signoff", "extract", CONFIG, *names], capture_output=True, text=True, cwd=root)
     except FileNotFoundError:
         raise FlowError("signoff is not installed, so no netlist can be extracted") from None
     if result.returncode != 0:
         message = (result.stderr or result.stdout).strip().splitlines()
         raise FlowError(f"signoff extract {' '.join(names)} failed: {message[-1] if message else f'exit {result.returncode}'}")
-    return Path("build/extracted")
+    folder = Path(root) / "build" / "extracted"
+    for name in names:
+        if not (folder / f"{name}.spice").is_file():
+            raise FlowError(f"signoff extract wrote no {folder / f'{name}.spice'}")
+    return folder
 
 
 def liberty_path(out, name, corner):

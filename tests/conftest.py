@@ -37,3 +37,14 @@ def drawn(tmp_path_factory, pdk_root):
     for name in NAMES:
         views.write_lef(name, out / "gds" / f"{name}.gds", out / "lef", pdk_root)
     return out
+
+
+@pytest.fixture(scope="session")
+def extracted(pdk_root):
+    """Every cell drawn into build/gds and extracted by signoff into build/extracted, as make views does."""
+    from swarm_tally import draw, views
+    from swarm_tally.cells import NAMES
+
+    assert draw.main([*NAMES, "--rules", str(ROOT / "rules" / "sg13g2.csv"), "--out", str(ROOT / "build" / "gds"),
+                      "--pdk-root", pdk_root]) == 0
+    return views.extract(NAMES, ROOT)

@@ -7,11 +7,11 @@ Single-event hardened counter cells for the IHP SG13G2 process, and the pixel re
 On a fresh machine, from a clone of this repository:
 
 ```
-make          # installs the package, draws every cell, writes its views and runs signoff
+make          # installs the package, draws, extracts and characterises every cell, writes its views and runs signoff
 make test     # installs the package and runs the unit tests
 ```
 
-The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout's Python module and Python 3.11. `make` installs the Python packages it needs with pip.
+The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout's Python module and Python 3.11. `make` installs the Python packages it needs (klayout, matplotlib, pytest) with pip.
 
 `signoff run signoff/swarm_tally.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, which is the state while cells of the architecture are still being built.
 
@@ -20,8 +20,8 @@ The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in t
 | Target | Does |
 |---|---|
 | `make draw` | `python -m swarm_tally.draw CELL --rules rules/sg13g2.csv` for every cell, into build/gds |
-| `make views` | LEF of every cell into build/views/CELL and build/lef |
-| `make update-views` | copies the built views to the committed lef/ (the only target that writes it) |
+| `make views` | `python -m swarm_tally.views CELL... --corners typ,slow,fast`: signoff extract, then LEF, Liberty of each corner, Verilog and datasheet of every cell into build/views/CELL; `python -m swarm_tally.library` merges them into build/lib/swarm_tally_CORNER.lib, build/lef, build/verilog and build/datasheets |
+| `make update-views` | copies the built views to the committed lef/, lib/, verilog/ and doc/datasheets/ (the only target that writes them) |
 | `make signoff` | `signoff run signoff/swarm_tally.toml` |
 | `make test` | the unit tests |
 
@@ -31,13 +31,13 @@ The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in t
 
 | Path | Contents |
 |---|---|
-| swarm_tally/ | the package: rule table, drawing primitives, draw, views, LEF writer, checks |
+| swarm_tally/ | the package: rule table, drawing primitives, draw, views, characteriser, LEF, Liberty and Verilog writers, checks |
 | swarm_tally/cells/ | one drawing script per cell |
 | rules/sg13g2.csv | every rule the drawing code uses, with the kit file and key it was read from |
-| cells/ | schematics (CELL.spice) and functional Verilog models (CELL.v) |
-| lef/ | LEF abstracts, written by `make update-views` |
+| cells/ | schematics (CELL.spice) |
+| lef/, lib/, verilog/ | LEF abstracts, one Liberty library per corner and Verilog models, written by `make update-views` |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | reference manual and design review |
+| doc/ | reference manual, design review and datasheets (doc/datasheets/, written by `make update-views`) |
 | tests/ | unit tests; tests/cases/ holds inputs written here, tests/fixtures/ files from elsewhere, tests/faults/ fault patches |
 | .ci/run | CI |

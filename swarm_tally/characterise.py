@@ -146,7 +146,8 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic):
         for index, step in enumerate(steps):
             if step.pin == pin:
                 start = f"lead+{index}*win"
-                points.append(f"{{{start}}} {level and '{vdd}' or 0} {{{start}+slew/{RAMP}}} {step.rising and '{vdd}' or 0}")
+                before, after = ("{vdd}" if level else "0"), ("{vdd}" if step.rising else "0")
+                points.append(f"{{{start}}} {before} {{{start}+slew/{RAMP}}} {after}")
                 level = int(step.rising)
         lines.append(f"v_{_node(pin)} {_node(pin)} 0 dc {{dc_{_node(pin)}*vdd}} pwl({' '.join(points)})")
     lines.append(f"xdut {' '.join(_node(port) for port in ports)} {cell}")
@@ -217,7 +218,7 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FlowError(f"{cell} {corner_name}: extracted netlist {netlist} not found")
-    if f".subckt {cell} " not in netlist.read_text().lower().replace("\t", " ") + " ":
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", netlist.read_text(), re.M | re.I):
         raise FlowError(f"{cell} {corner_name}: {netlist} holds no .subckt {cell}")
     steps = plan(logic, sequence)
     check_coverage(logic, steps)
@@ -293,11 +294,13 @@ def collect(cell, corner, steps, slews, loads, found, logic):
                 arc.slew[row][column] = found[f"{prefix}_s{index}_{_node(output)}"] * 1e9
                 arc.energy[row][column] = share * 1e12
 
-    # the slowest side state of each arc
+    # the slowest side state of each arc; an arc reached from both input edges has no single pin edge
     for key in sorted({(pin, output, rising) for pin, output, rising, _ in arcs}):
         group = [arc for (pin, output, rising, _), arc in arcs.items() if (pin, output, rising) == key]
-        timing.arcs[key] = Arc(key[0], key[1], key[2], group[0].pin_rising, worst([arc.delay for arc in group]),
-                               worst([arc.slew for arc in group]), worst([arc.energy for arc in group]))
+        edges = {arc.pin_rising for arc in group}
+        timing.arcs[key] = Arc(key[0], key[1], key[2], edges.pop() if len(edges) == 1 else None,
+                               worst([arc.delay for arc in group]), worst([arc.slew for arc in group]),
+                               worst([arc.energy for arc in group]))
     timing.hidden = hidden
     timing.capacitance = capacitance
     return timing

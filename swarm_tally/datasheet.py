@@ -1,6 +1,7 @@
 """One-page datasheet of a cell, in Markdown, with a delay-versus-load plot."""
 from pathlib import Path
 
+from swarm_tally import conventions as cv
 from swarm_tally.verilog import SPECIFY_COLUMN, SPECIFY_ROW
 
 RUN = "python -m swarm_tally.views {cell} --corners {corners}"
@@ -62,7 +63,7 @@ def write(cell, summary, ports, logic, area, sites, timings, folder):
         capacitance = f"{sum(values) / len(values) * 1000:.2f}" if values else ""
         lines.append(f"| {port} | {direction} | {capacitance} |")
 
-    lines += ["", "## Area", "", f"{area:.2f} µm², {sites} sites of 0.48 µm in a 3.78 µm row.", ""]
+    lines += ["", "## Area", "", f"{area:.2f} µm², {sites} sites of {cv.SITE_WIDTH / 1000:g} µm in a {cv.ROW_HEIGHT / 1000:g} µm row.", ""]
 
     lines += ["## Delay", "", f"At an input slew of {slew * 1000:.1f} ps and a load of {load * 1000:.1f} fF "
               "(the Verilog model's specify point), 50 % to 50 %.", ""]

@@ -266,7 +266,10 @@ def cell_group(timing, logic, ports, area):
             fall = timing.arcs.get((pin, output, False))
             if rise is None and fall is None:
                 continue
-            senses = {arc.pin_rising == arc.rising for arc in (rise, fall) if arc}
+            senses = set()
+            for arc in (rise, fall):
+                if arc:
+                    senses |= {True, False} if arc.pin_rising is None else {arc.pin_rising == arc.rising}
             sense = "non_unate" if len(senses) > 1 else ("positive_unate" if senses.pop() else "negative_unate")
             lines += ["      timing () {", f"        related_pin : \"{pin}\";", f"        timing_sense : {sense};",
                       "        timing_type : combinational;"]

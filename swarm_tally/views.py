@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from swarm_tally import FlowError, characterise, datasheet, kit, lef, liberty, schematic, spice, verilog
+from swarm_tally import conventions as cv
 from swarm_tally.cells import NAMES
 
 CONFIG = "signoff/swarm_tally.toml"
@@ -126,7 +127,7 @@ def build(names, corners, gds, out, extracted, pdk_root=None, workers=None):
             liberty.write(liberty_path(out, name, corner), timings[corner].corner, slews, loads, [text])
         typical = liberty_path(out, name, "typ")
         (Path(out) / name / f"{name}.v").write_text(verilog.model(name, ports[name], module.LOGIC, typical))
-        datasheet.write(name, module.SUMMARY, ports[name], module.LOGIC, area, round(width / 0.48), timings, Path(out) / name)
+        datasheet.write(name, module.SUMMARY, ports[name], module.LOGIC, area, round(width * 1000 / cv.SITE_WIDTH), timings, Path(out) / name)
     return results
 
 

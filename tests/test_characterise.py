@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from swarm_tally import FlowError, characterise, spice
+from swarm_tally import FlowError, characterise, liberty, spice
 from swarm_tally.cells import sw_celem2_1, sw_dly_1
 from swarm_tally.logic import Logic
 
@@ -102,6 +102,18 @@ def test_slowest_side_state_is_kept_in_both_orders(first, second):
                                      {"c0_0_d0_y": first, "c0_0_d3_y": second})
     timing = characterise.collect("mux", corner, steps, slews, loads, found, MUX)
     assert timing.arcs[("A", "Y", True)].delay == [[pytest.approx(0.2)]]
+
+
+def test_arc_from_both_input_edges_is_non_unate():
+    xor = Logic(("A", "B"), {"Y": "A^B"})
+    slews, loads = [0.1], [0.01]
+    steps, corner, found = synthetic(xor, "A+ B+ A- B-", slews, loads, 1.2)
+    timing = characterise.collect("xor", corner, steps, slews, loads, found, xor)
+    # Y rises after A rising with B low and after A falling with B high
+    assert timing.arcs[("A", "Y", True)].pin_rising is None
+    assert timing.arcs[("B", "Y", False)].pin_rising is None
+    text = liberty.cell_group(timing, xor, ["A", "B", "Y", "VDD", "VSS"], 1.0)
+    assert "timing_sense : non_unate;" in text
 
 
 @pytest.mark.parametrize("share, settled", [(0.049, True), (0.051, False)])

@@ -102,6 +102,10 @@ def reachable_arcs(logic):
 
 
 def check_coverage(logic, steps):
+    for pin in logic.inputs:
+        edges = {step.rising for step in steps if step.pin == pin}
+        if edges != {True, False}:
+            raise FlowError(f"the sequence does not move {pin} both ways, so its capacitance is not measured")
     covered = {(step.pin, step.rising, output, bool(level), step.side) for step in steps for output, level in step.switched()}
     missing = reachable_arcs(logic) - covered
     if missing:

@@ -29,9 +29,14 @@ def test_short_sequence_is_refused():
         characterise.check_coverage(sw_celem2_1.LOGIC, steps)
 
 
+def test_input_moved_one_way_only_is_refused():
+    with pytest.raises(FlowError, match="does not move A both ways"):
+        characterise.check_coverage(sw_dly_1.LOGIC, characterise.plan(sw_dly_1.LOGIC, "A+"))
+
+
 def test_every_side_state_must_be_covered():
     with pytest.raises(FlowError, match="never makes Y"):
-        characterise.check_coverage(MUX, characterise.plan(MUX, "A+ A- B+ B-"))
+        characterise.check_coverage(MUX, characterise.plan(MUX, "A+ A- B+ B- S+ S-"))
 
 
 @pytest.mark.parametrize("sequence, message", [
@@ -57,7 +62,7 @@ def test_worst_refuses_unequal_shapes_and_nothing():
 
 
 def synthetic(logic, sequence, slews, loads, vdd, overrides=None):
-    """Figures a deck would print, with round numbers, so that collect() can be checked by hand."""
+    """Figures a deck would print, with round numbers, so that each figure collect() derives has an exact expected value."""
     steps = characterise.plan(logic, sequence)
     corner = spice.corner("typ")
     text = characterise.deck("cell", list(logic.inputs) + list(logic.outputs) + ["VDD", "VSS"], CASES / "dly_stub_rc.spice",

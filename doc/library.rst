@@ -54,7 +54,7 @@ Y falls when A and B are both high, rises when both are low, and holds while the
      - keeper, YB to Y
      - 0.15 / 0.50
 
-In W/L the keeper is 0.3, against 2.8 for the NMOS stack and 4.3 for the PMOS stack, so the stack that both inputs turn on overrides it. The stack devices have the kit inverter's widths (0.74 µm NMOS, 1.12 µm PMOS). signoff's logic check holds the transistors to the Verilog model at every corner, hold states included.
+In W/L the keeper is 0.3, against 2.8 for the NMOS stack and 4.3 for the PMOS stack, so the stack that both inputs turn on overrides it. The stack devices have the kit inverter's widths (0.74 µm NMOS, 1.12 µm PMOS). signoff's logic check holds the transistors to the Verilog model at every corner, hold states included. Its series stacks drive less than a kit inverter of the same widths, so the output reaches the 2.5 ns slew limit at 264 fF at typ and at 169 fF at slow, which the Liberty files give as max_capacitance (the kit's inverters allow 0.3 pF). The figures are from ``make views`` on the commit that last changed this paragraph.
 
 sw_dly_1
 ~~~~~~~~

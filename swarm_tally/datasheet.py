@@ -2,6 +2,7 @@
 from pathlib import Path
 
 from swarm_tally import conventions as cv
+from swarm_tally import liberty
 from swarm_tally.verilog import SPECIFY_COLUMN, SPECIFY_ROW
 
 RUN = "python -m swarm_tally.views {cell} --corners {corners}"
@@ -79,6 +80,12 @@ def write(cell, summary, ports, logic, area, sites, timings, folder):
         pin, output, rising = key
         cells = [f"{timings[name].arcs[key].delay[0][0] * 1000:.1f}" for name in corners]
         lines.append(f"| {pin} to {output} {'rising' if rising else 'falling'} | " + " | ".join(cells) + " |")
+    lines += ["", f"The largest load on an output is the one at which no output slew passes the greatest input slew "
+              f"of the index ({first.slews[-1] * 1000:.0f} ps), the Liberty's max_capacitance.", "",
+              "| Output | " + " | ".join(f"{name} (fF)" for name in corners) + " |", "|---|" + "---|" * len(corners)]
+    for output in logic.outputs:
+        cells = [f"{liberty.max_capacitance(timings[name], output) * 1000:.0f}" for name in corners]
+        lines.append(f"| {output} | " + " | ".join(cells) + " |")
     lines += ["", f"![delay against load](./{cell}.png)", ""]
 
     lines += ["## Energy and leakage", "",

@@ -48,6 +48,12 @@ At the least slew and load of the index (18.6 ps, 1 fF), at every corner charact
 | B to Y falling | 34.6 | 52.2 | 25.8 |
 | B to Y rising | 50.5 | 73.7 | 34.5 |
 
+The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
+
+| Output | typ (fF) | slow (fF) | fast (fF) |
+|---|---|---|---|
+| Y | 264 | 169 | 300 |
+
 ![delay against load](./sw_celem2_1.png)
 
 ## Energy and leakage

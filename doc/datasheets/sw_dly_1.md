@@ -36,6 +36,12 @@ At the least slew and load of the index (18.6 ps, 1 fF), at every corner charact
 | A to Y falling | 954.7 | 1691.9 | 611.3 |
 | A to Y rising | 942.6 | 1602.3 | 613.8 |
 
+The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
+
+| Output | typ (fF) | slow (fF) | fast (fF) |
+|---|---|---|---|
+| Y | 300 | 265 | 300 |
+
 ![delay against load](./sw_dly_1.png)
 
 ## Energy and leakage

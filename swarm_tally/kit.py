@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from swarm_tally import FlowError
+from swarm_tally import FlowError, liberty
 
 KIT = "ihp-sg13g2"
 LAYER_FILE = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -46,8 +46,6 @@ def layers(root):
 
 def delay_index(root):
     """Input slews (ns) and output loads (pF) of the kit's own delay tables."""
-    from swarm_tally import liberty
-
     return liberty.template_index(liberty.read(Path(root) / STDCELL_LIB), DELAY_TEMPLATE)
 
 

@@ -7,6 +7,8 @@ from swarm_tally import FlowError
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 LEVELS = {"H": (1,), "L": (0,), "-": (0, 1)}
+# binary operators, loosest first
+BINDING = ((("+", "|"), "or"), (("^",), "xor"), (("*", "&"), "and"))
 
 
 @dataclass
@@ -97,25 +99,14 @@ def _parse(expression):
         position += 1
         return tokens[position - 1]
 
-    def either():
-        node = exclusive()
-        while peek() in ("+", "|"):
+    def binary(level=0):
+        if level == len(BINDING):
+            return unary()
+        operators, kind = BINDING[level]
+        node = binary(level + 1)
+        while peek() in operators:
             take()
-            node = ("or", node, exclusive())
-        return node
-
-    def exclusive():
-        node = both()
-        while peek() == "^":
-            take()
-            node = ("xor", node, both())
-        return node
-
-    def both():
-        node = unary()
-        while peek() in ("*", "&"):
-            take()
-            node = ("and", node, unary())
+            node = (kind, node, binary(level + 1))
         return node
 
     def unary():
@@ -125,7 +116,7 @@ def _parse(expression):
             return ("not", unary())
         if token == "(":
             take()
-            node = either()
+            node = binary()
             if peek() != ")":
                 raise FlowError(f"unbalanced parentheses in '{expression}'")
             take()
@@ -135,7 +126,7 @@ def _parse(expression):
         take()
         return ("const", int(token)) if token in "01" else ("name", token)
 
-    tree = either()
+    tree = binary()
     if position != len(tokens):
         raise FlowError(f"cannot read function '{expression}'")
     return tree

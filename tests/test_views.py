@@ -101,3 +101,13 @@ def test_cells_at_different_corners_do_not_gather(tmp_path):
 def test_cell_without_views_does_not_gather(tmp_path, capsys):
     assert library.main(["none_1", "--views", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
     assert "no Liberty file" in capsys.readouterr().err
+
+
+def test_specify_refuses_a_timing_group_without_delays(tmp_path):
+    path = write_cell(tmp_path, "sw_dly_1", "typ")
+    text = path.read_text()
+    start = text.index("        cell_rise (")
+    end = text.index("      internal_power")
+    path.write_text(text[:start] + "      }\n" + text[end:])
+    with pytest.raises(FlowError, match="from A has no delay table"):
+        verilog.specify_delays(path, "sw_dly_1")

@@ -1,8 +1,9 @@
 """One-page datasheet of a cell, in Markdown, with a delay-versus-load plot."""
+import itertools
 from pathlib import Path
 
+from swarm_tally import characterise, liberty
 from swarm_tally import conventions as cv
-from swarm_tally import liberty
 from swarm_tally.verilog import SPECIFY_COLUMN, SPECIFY_ROW
 
 RUN = "python -m swarm_tally.views {cell} --corners {corners}"
@@ -35,6 +36,30 @@ def plot(timings, arc_key, path):
     figure.tight_layout()
     figure.savefig(path, metadata={"Software": None})
     pyplot.close(figure)
+
+
+def checks(logic, timings, shown):
+    """Setup, hold and least pulse of a latch at the least slew of the constraint index."""
+    first = timings[shown[0]]
+    if not first.constraints:
+        return []
+    constrained, related, _ = first.constraint_index
+    closing = "falling" if logic.enable_level else "rising"
+    lines = ["## Timing checks", "",
+             f"Setup and hold of {logic.data} against {logic.enable} {closing}, and the least "
+             f"{'high' if logic.enable_level else 'low'} pulse on {logic.enable} that stores a changed {logic.data}, "
+             f"at an edge of {constrained[0] * 1000:.1f} ps on {logic.data} and {related[0] * 1000:.1f} ps on {logic.enable}. "
+             f"Each is found by bisection to {characterise.RESOLUTION_NS * 1000:g} ps on the sampled output and storage nets. "
+             "A negative hold lets the data change before the closing edge.", "",
+             "| Check | " + " | ".join(f"{name} (ps)" for name in shown) + " |", "|---|" + "---|" * len(shown)]
+    for kind, rising in itertools.product(("setup", "hold"), (True, False)):
+        key = (kind, logic.data, logic.enable, rising)
+        cells = [f"{timings[name].constraints[key][0][0] * 1000:.0f}" for name in shown]
+        lines.append(f"| {kind}, {logic.data} {'rising' if rising else 'falling'} | " + " | ".join(cells) + " |")
+    key = ("pulse", logic.enable, logic.enable, bool(logic.enable_level))
+    cells = [f"{timings[name].constraints[key][0][0] * 1000:.0f}" for name in shown]
+    lines += [f"| least {'high' if logic.enable_level else 'low'} pulse on {logic.enable} | " + " | ".join(cells) + " |", ""]
+    return lines
 
 
 def write(cell, summary, ports, logic, area, sites, timings, folder):
@@ -87,6 +112,7 @@ def write(cell, summary, ports, logic, area, sites, timings, folder):
         cells = [f"{liberty.max_capacitance(timings[name], output) * 1000:.0f}" for name in corners]
         lines.append(f"| {output} | " + " | ".join(cells) + " |")
     lines += ["", f"![delay against load](./{cell}.png)", ""]
+    lines += checks(logic, timings, shown)
 
     lines += ["## Energy and leakage", "",
               "Internal energy per output transition at the specify point, less the load's CV², and leakage "

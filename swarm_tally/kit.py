@@ -1,3 +1,4 @@
+import functools
 import json
 import os
 import re
@@ -14,6 +15,8 @@ STDCELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 STDCELL_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
 
 def kit_root(pdk_root=None):
@@ -44,9 +47,24 @@ def layers(root):
     return found
 
 
+@functools.lru_cache(maxsize=4)
+def _stdcell_library(path):
+    return liberty.read(path)
+
+
 def delay_index(root):
     """Input slews (ns) and output loads (pF) of the kit's own delay tables."""
-    return liberty.template_index(liberty.read(Path(root) / STDCELL_LIB), DELAY_TEMPLATE)
+    return liberty.template_index(_stdcell_library(str(Path(root) / STDCELL_LIB)), DELAY_TEMPLATE)
+
+
+def constraint_index(root):
+    """Constrained and related pin slews (ns) of the kit's setup and hold tables, and the slews of its pulse widths."""
+    library = _stdcell_library(str(Path(root) / STDCELL_LIB))
+    constrained, related = liberty.template_index(library, CONSTRAINT_TEMPLATE)
+    pulsed, _ = liberty.template_index(library, PULSE_TEMPLATE)
+    if not related:
+        raise FlowError(f"{Path(root) / STDCELL_LIB}: template {CONSTRAINT_TEMPLATE} has no index_2")
+    return constrained, related, pulsed
 
 
 @dataclass

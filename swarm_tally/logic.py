@@ -17,6 +17,8 @@ class Logic:
     outputs: dict
     state: str | None = None
     table: tuple = field(default_factory=tuple)
+    # data_in and enable of a latch, which Liberty states as a latch group; Verilog still takes the table
+    latch: dict | None = None
 
     def __post_init__(self):
         names = set(self.inputs) | ({self.state} if self.state else set())
@@ -28,6 +30,44 @@ class Logic:
         if bool(self.state) != bool(self.table):
             raise FlowError("a state node needs a table, and a table needs a state node")
         self.rows = [self._row(text) for text in self.table]
+        if self.latch is not None:
+            self._check_latch()
+
+    def _check_latch(self):
+        found = self.latch if isinstance(self.latch, dict) else {}
+        data, enable = found.get("data_in"), found.get("enable")
+        if not data or not enable or set(found) - {"data_in", "enable"}:
+            raise FlowError("a latch needs exactly a data pin (data_in) and an enable pin (enable)")
+        if not self.state:
+            raise FlowError("a latch needs a state node")
+        if data not in self.inputs:
+            raise FlowError(f"the latch's data_in {data} is no input of {' '.join(self.inputs)}")
+        if not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", enable) or enable.lstrip("!") not in self.inputs:
+            raise FlowError(f"the latch's enable '{enable}' is not an input or its inverse")
+        if enable.lstrip("!") == data:
+            raise FlowError(f"the latch's data_in and enable are both {data}")
+        # the state table must store exactly what the latch group says, since Verilog is written from the table
+        for values in itertools.product((0, 1), repeat=len(self.inputs)):
+            levels = dict(zip(self.inputs, values))
+            for state in (0, 1):
+                wanted = levels[data] if levels[self.enable] == self.enable_level else state
+                if self.next_state(levels, state) != wanted:
+                    condition = " ".join(f"{name}={value}" for name, value in levels.items())
+                    raise FlowError(f"with {condition} and {self.state}={state} the state table does not store "
+                                    f"what a latch with data_in {data} and enable {enable} stores")
+
+    @property
+    def data(self):
+        return self.latch["data_in"] if self.latch else None
+
+    @property
+    def enable(self):
+        return self.latch["enable"].lstrip("!") if self.latch else None
+
+    @property
+    def enable_level(self):
+        """The level of the enable pin at which the latch is transparent."""
+        return int(not self.latch["enable"].startswith("!")) if self.latch else None
 
     def _row(self, text):
         parts = [part.split() for part in text.split(":")]
@@ -56,9 +96,12 @@ class Logic:
         return {output: evaluate(expression, known) for output, expression in self.outputs.items()}, state
 
     def liberty(self, indent="    "):
-        """The statetable group of the cell, or nothing for a combinational cell."""
+        """The latch or statetable group of the cell, or nothing for a combinational cell."""
         if not self.state:
             return ""
+        if self.latch:
+            return (f"{indent}latch ({self.state},{self.state}N) {{\n{indent}  data_in : \"{self.latch['data_in']}\";\n"
+                    f"{indent}  enable : \"{self.latch['enable']}\";\n{indent}}}\n")
         rows = [f"{' '.join(inputs)} : {now} : {after}" for inputs, now, after in self.rows]
         joined = f", \\\n{indent}           ".join(rows)
         return (f"{indent}statetable (\"{' '.join(self.inputs)}\", \"{self.state}\") {{\n"

@@ -4,8 +4,9 @@ from pathlib import Path
 from swarm_tally import FlowError, liberty, logic as functions
 from swarm_tally import conventions as cv
 
-# the specify point: second slew and second load of the kit's index
+# the specify point: second slew and second load of the kit's index; constraints at the least slew of both pins
 SPECIFY_ROW, SPECIFY_COLUMN = 1, 1
+CONSTRAINT_ROW, CONSTRAINT_COLUMN = 0, 0
 
 
 def specify_delays(library_path, cell):
@@ -17,6 +18,8 @@ def specify_delays(library_path, cell):
             related = timing.attributes.get("related_pin")
             if related is None:
                 raise FlowError(f"{library_path}: a timing group of {cell}/{pin.args[0]} has no related_pin")
+            if timing.attributes.get("timing_type", "").startswith(liberty.CONSTRAINT_TYPES):
+                continue
             delays = []
             for kind in ("cell_rise", "cell_fall"):
                 tables = timing.all(kind)
@@ -31,6 +34,32 @@ def specify_delays(library_path, cell):
     if not found:
         raise FlowError(f"{library_path}: {cell} has no timing arc")
     return found
+
+
+def specify_limits(library_path, cell, logic):
+    """$setuphold and $width lines of a latch, from the constraint tables of the typical Liberty file."""
+    if not logic.latch:
+        return []
+    group = liberty.read(library_path).one("cell", cell)
+    closing, opening = ("negedge", "posedge") if logic.enable_level else ("posedge", "negedge")
+
+    def entry(pin, kind, edge):
+        found = [timing for timing in group.one("pin", pin).all("timing") if timing.attributes.get("timing_type") == kind]
+        if len(found) != 1 or not found[0].all(edge):
+            raise FlowError(f"{library_path}: {cell}/{pin} has no {kind} {edge} table")
+        _, _, rows = liberty.table(found[0].one(edge))
+        return rows[CONSTRAINT_ROW][CONSTRAINT_COLUMN]
+
+    edge_name = "falling" if logic.enable_level else "rising"
+    lines = []
+    for rising in (True, False):
+        edge = "rise_constraint" if rising else "fall_constraint"
+        setup, hold = (entry(logic.data, f"{kind}_{edge_name}", edge) for kind in ("setup", "hold"))
+        lines.append(f"    $setuphold ({closing} {logic.enable}, {'posedge' if rising else 'negedge'} {logic.data}, "
+                     f"{setup:.3f}, {hold:.3f});")
+    width = entry(logic.enable, "min_pulse_width", "rise_constraint" if logic.enable_level else "fall_constraint")
+    lines.append(f"    $width ({opening} {logic.enable}, {width:.3f});")
+    return lines
 
 
 def model(cell, ports, logic, library_path):
@@ -55,5 +84,6 @@ def model(cell, ports, logic, library_path):
         rise = fall if rise is None else rise
         fall = rise if fall is None else fall
         lines.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+    lines += specify_limits(library_path, cell, logic)
     lines += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"

@@ -79,52 +79,61 @@ def parse_corners(text):
 
 def build(names, corners, gds, out, extracted, pdk_root=None, workers=None):
     """LEF, Liberty of each corner, Verilog and datasheet of each cell, under out/CELL only."""
-    root = kit.kit_root(pdk_root)
-    slews, loads = kit.delay_index(root)
     modules = {name: cell_module(name) for name in names}
     ports = {name: cell_ports(name) for name in names}
+    sizes = {}
     for name in names:
         typical = liberty_path(out, name, "typ")
         if "typ" not in corners and not typical.is_file():
             raise FlowError(f"{name}: the Verilog model takes its delays from {typical}, which is neither built nor asked for")
         for corner in corners:
             liberty_path(out, name, corner).unlink(missing_ok=True)
-        write_lef(name, Path(gds) / f"{name}.gds", Path(out) / name, pdk_root)
+        sizes[name] = lef_size(write_lef(name, Path(gds) / f"{name}.gds", Path(out) / name, pdk_root))
+    return characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root, workers)
+
+
+def characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root=None, workers=None):
+    """Characterise each cell module at each corner on extracted/CELL.spice, then write its Liberty of each corner,
+    Verilog and datasheet under out/CELL. sizes holds each cell's width and height in µm."""
+    root = kit.kit_root(pdk_root)
+    slews, loads = kit.delay_index(root)
+    index = kit.constraint_index(root)
+    names = list(modules)
 
     def one(job):
         name, corner = job
         module = modules[name]
-        started = time.monotonic()
-        timing = characterise.characterise(
+        return characterise.characterise(
             name, [port for port, _ in ports[name]], module.LOGIC, module.SEQUENCE,
-            Path(extracted) / f"{name}.spice", corner, slews, loads, Path(out) / name / "sim" / corner, pdk_root)
-        return timing, time.monotonic() - started
+            Path(extracted) / f"{name}.spice", corner, slews, loads, Path(out) / name / "sim" / corner, pdk_root,
+            storage=getattr(module, "STORAGE", None), constraint_index=index)
 
     jobs = [(name, corner) for name in names for corner in corners]
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
         futures = {job: pool.submit(one, job) for job in jobs}
-    results, seconds, errors = {}, {}, []
+    results, errors = {}, []
     for job, future in futures.items():
         try:
-            results[job], seconds[job] = future.result()
+            results[job] = future.result()
         except FlowError as error:
             errors.append(error)
     if errors:
         raise errors[0]
     for corner in corners:
-        spent = [seconds[(name, corner)] for name in names]
-        print(f"views: {corner}: {len(names)} cells, {len(names) * len(slews) * len(loads)} transients, "
-              f"{sum(spent):.1f} s of ngspice ({', '.join(f'{name} {time:.1f} s' for name, time in zip(names, spent))})")
+        done = [results[(name, corner)] for name in names]
+        print(f"views: {corner}: {len(names)} cells, {sum(timing.runs for timing in done)} transients, "
+              f"{sum(timing.seconds for timing in done):.1f} s of ngspice ("
+              + ", ".join(f"{name} {timing.runs} runs {timing.seconds:.1f} s" for name, timing in zip(names, done)) + ")")
 
     for name in names:
         module = modules[name]
-        width, height = lef_size(Path(out) / name / f"{name}.lef")
+        width, height = sizes[name]
         area = width * height
         timings = {corner: results[(name, corner)] for corner in corners}
         texts = {corner: liberty.cell_group(timing, module.LOGIC, [port for port, _ in ports[name]], area)
                  for corner, timing in timings.items()}
         for corner, text in texts.items():
-            liberty.write(liberty_path(out, name, corner), timings[corner].corner, slews, loads, [text])
+            liberty.write(liberty_path(out, name, corner), timings[corner].corner, slews, loads, index, [text])
         typical = liberty_path(out, name, "typ")
         (Path(out) / name / f"{name}.v").write_text(verilog.model(name, ports[name], module.LOGIC, typical))
         datasheet.write(name, module.SUMMARY, ports[name], module.LOGIC, area, round(width * 1000 / cv.SITE_WIDTH), timings, Path(out) / name)

@@ -67,6 +67,7 @@ def synthetic(logic, sequence, slews, loads, vdd, overrides=None):
     corner = spice.corner("typ")
     text = characterise.deck("cell", list(logic.inputs) + list(logic.outputs) + ["VDD", "VSS"], CASES / "dly_stub_rc.spice",
                              corner, steps, slews, loads, logic)
+    held = characterise.stable_states(logic)
     found = {}
     for line in text.splitlines():
         if line.startswith("meas tran "):
@@ -80,6 +81,10 @@ def synthetic(logic, sequence, slews, loads, vdd, overrides=None):
                 found[name] = {"q": -10e-15, "p": -2e-15 if steps[index].rising else 2e-15, "d": 100e-12, "s": 50e-12}[kind]
         elif line.startswith("let leak"):
             found[line.split()[1]] = 100e-12
+        elif line.startswith("let lev"):
+            name = line.split()[1]
+            index, output = name[3:].split("_")
+            found[name] = held[int(index)][1][output.upper()] * vdd
     found.update(overrides or {})
     return steps, corner, found
 

@@ -6,6 +6,8 @@ from swarm_tally.characterise import Arc, Timing
 
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 KIT_LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+KIT_CONSTRAINTS = [0.0186, 0.51636, 1.263, 2.5074]
+INDEX = ([0.02, 0.5], [0.03, 0.6], [0.04, 0.7])
 SLEWS = [0.1, 1.0]
 LOADS = [0.001, 0.1, 0.3]
 FAST = [[0.1, 0.2, 0.4], [0.2, 0.4, 0.8]]
@@ -60,7 +62,7 @@ def buffer_group(cell, corner="typ", **senses):
 
 def written(tmp_path, name, groups, corner="typ"):
     path = tmp_path / f"{name}.lib"
-    liberty.write(path, spice.corner(corner), SLEWS, LOADS, groups)
+    liberty.write(path, spice.corner(corner), SLEWS, LOADS, INDEX, groups)
     return path
 
 

@@ -54,7 +54,7 @@ def write_cell(folder, name, corner, delay=1.0):
     timing = hand_timing(name, corner, delay)
     group = liberty.cell_group(timing, sw_dly_1.LOGIC, ["A", "Y", "VDD", "VSS"], 7.0)
     path = folder / name / f"{name}__{corner}.lib"
-    liberty.write(path, timing.corner, timing.slews, timing.loads, [group])
+    liberty.write(path, timing.corner, timing.slews, timing.loads, (timing.slews, timing.slews, timing.slews), [group])
     return path
 
 

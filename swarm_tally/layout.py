@@ -135,6 +135,7 @@ class CellLayout:
 
 @dataclass
 class Gate:
+    """A gate column; with net_p set, the poly is cut in the gap and the PMOS gate is a net of its own."""
     net: str
     wn: int
     wp: int
@@ -142,6 +143,12 @@ class Gate:
     pad: str = "lo"
     x: int = 0
     contacted: bool = True
+    net_p: str | None = None
+    grid: bool = False
+
+    @property
+    def split(self):
+        return self.net_p is not None and self.net_p != self.net
 
 
 @dataclass
@@ -151,6 +158,7 @@ class Diff:
     p: str | None
     x: int = 0
     contacts: dict = field(default_factory=dict)
+    grid: bool = False
 
 
 def fingers(gate, source, drain, count, wn, wp, length=0, pad="lo"):
@@ -167,7 +175,7 @@ def fingers(gate, source, drain, count, wn, wp, length=0, pad="lo"):
 class Stacks:
     """Rows of NMOS and PMOS devices that share vertical gates, placed on the access grid."""
 
-    def __init__(self, name, rules, islands, start):
+    def __init__(self, name, rules, islands, start, tight=False, feeds=()):
         self.name = name
         self.rules = rules
         self.cell = None
@@ -176,7 +184,11 @@ class Stacks:
             for gate in island[1::2]:
                 gate.length = gate.length or self.rules.nm("Gat.a")
             self._check(island)
-        self._place(start)
+        self.feed_before = set(feeds)
+        if tight:
+            self._place_tight(start)
+        else:
+            self._place(start)
         self.levels = self._levels()
 
     def _check(self, island):
@@ -236,6 +248,56 @@ class Stacks:
                         gap.x = (a.x + b.x) // 2
                     right.x = gates[-1].x + reach(gates[-1])
                 index = last + 2
+
+    def feeds(self):
+        """Middles of the island gaps wide enough for a Metal1 wire clear of both contact columns."""
+        found = []
+        for left, right in zip(self.islands, self.islands[1:]):
+            if right[0].x - left[-1].x >= 2 * self.route_clearance():
+                found.append(left[-1].x + self.route_clearance())
+        return found
+
+    def route_clearance(self):
+        """Least distance from a contact column to a gate, so that Metal1 with a Via1 pad runs on both."""
+        r = self.rules
+        return -(-(r.nm("V1.a") // 2 + r.nm("V1.c") + r.nm("M1.b") + r.nm("M1.a") // 2) // 10) * 10
+
+    def _place_tight(self, start):
+        """Pack the islands at the least pitch that still leaves Metal1 room over every gate and contact."""
+        r = self.rules
+        half_contact = r.nm("Cnt.a") // 2
+
+        def up(value):
+            return -(-round(value) // 10) * 10
+
+        def reach(gate):
+            # a contact pad taller than a long gate's channel must keep Gat.d from its poly
+            pad_room = gate.length / 2 + r.nm("Gat.d") + half_contact + r.nm("Cnt.c")
+            return up(max(gate.length / 2 + r.nm("Cnt.f") + half_contact, pad_room, self.route_clearance()))
+
+        def step(a, b):
+            return up(max((a.length + b.length) / 2, (self.pad_width(a) + self.pad_width(b)) / 2) + r.nm("Gat.b"))
+
+        def snap(item, x):
+            return self._grid_up(x) if item.grid else x
+
+        x = start
+        for number, island in enumerate(self.islands):
+            if number:
+                x = up(self.islands[number - 1][-1].x + 2 * (half_contact + r.nm("Cnt.c")) + r.nm("Act.b"))
+                if number in self.feed_before:
+                    x = max(x, self.islands[number - 1][-1].x + 2 * self.route_clearance())
+            island[0].x = snap(island[0], x)
+            for index in range(1, len(island), 2):
+                gate, left, right = island[index], island[index - 1], island[index + 1]
+                if self._uncontacted(left):
+                    previous = island[index - 2]
+                    gate.x = snap(gate, previous.x + step(previous, gate))
+                    left.x = (previous.x + gate.x) // 2
+                else:
+                    gate.x = snap(gate, left.x + reach(gate))
+                if not self._uncontacted(right):
+                    right.x = snap(right, gate.x + reach(gate))
 
     def _uncontacted(self, diff):
         return diff.n is None and diff.p is None
@@ -320,12 +382,24 @@ class Stacks:
 
     def _draw_gate(self, gate):
         r = self.rules
-        cell = self.cell
         bottom = nmos_bottom(r) - r.nm("Gat.c")
         top = pmos_top(r) + r.nm("Gat.c")
         half = gate.length / 2
-        cell.box("GatPoly", gate.x - half, bottom, gate.x + half, top)
-        y = self.levels[gate.pad]
+        if not gate.split:
+            self.cell.box("GatPoly", gate.x - half, bottom, gate.x + half, top)
+            self._draw_pad(gate, self.levels[gate.pad])
+            return
+        if not gate.contacted:
+            raise FlowError(f"{self.name}: split gate {gate.net}/{gate.net_p} must be contacted")
+        low, high = self.levels["lo"], self.levels["hi"]
+        self.cell.box("GatPoly", gate.x - half, bottom, gate.x + half, low)
+        self.cell.box("GatPoly", gate.x - half, high, gate.x + half, top)
+        self._draw_pad(gate, low)
+        self._draw_pad(gate, high)
+
+    def _draw_pad(self, gate, y):
+        r = self.rules
+        cell = self.cell
         half_width = self.pad_width(gate) / 2
         half_height = r.nm("Cnt.a") / 2 + r.nm("Cnt.d")
         cell.box("GatPoly", gate.x - half_width, y - half_height, gate.x + half_width, y + half_height)
@@ -335,6 +409,13 @@ class Stacks:
         half_contact = r.nm("Cnt.a") / 2
         cap = r.nm("M1.c1")
         cell.metal1(gate.x - half_contact, y - half_contact - cap, gate.x + half_contact, y + half_contact + cap)
+
+    def pad_span(self, gate, half="n"):
+        """Metal1 of a gate's contact pad; half picks the NMOS or PMOS pad of a split gate."""
+        r = self.rules
+        y = self.levels[("lo" if half == "n" else "hi") if gate.split else gate.pad]
+        reach = r.nm("Cnt.a") // 2 + r.nm("M1.c1")
+        return y - reach, y + reach
 
     def column(self, diff):
         """Metal1 joining a column's NMOS and PMOS contacts through the gap."""

@@ -23,20 +23,24 @@ def test_size_is_the_boundary(drawn):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_pin_and_obs_cover_all_metal(drawn, pdk_root, name):
+@pytest.mark.parametrize("metal", ["Metal1", "Metal2"])
+def test_pin_and_obs_cover_all_metal(drawn, pdk_root, name, metal):
     layers = kit.layers(kit.kit_root(pdk_root))
     layout = db.Layout()
     layout.read(str(drawn / "gds" / f"{name}.gds"))
-    index = layout.find_layer(*layers["Metal1.drawing"])
-    metal = db.Region(layout.cell(name).begin_shapes_rec(index)).merged()
+    index = layout.find_layer(*layers[f"{metal}.drawing"])
+    drawn_metal = db.Region() if index is None else db.Region(layout.cell(name).begin_shapes_rec(index)).merged()
     text = (drawn / "lef" / f"{name}.lef").read_text()
     covered = db.Region()
+    layer = None
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["RECT"]:
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        if words[:1] == ["RECT"] and layer == metal:
             covered.insert(db.Box(*(round(float(w) * 1000) for w in words[1:5])))
-    assert (metal - covered).is_empty()
-    assert (covered - metal).is_empty()
+    assert (drawn_metal - covered).is_empty()
+    assert (covered - drawn_metal).is_empty()
 
 
 def test_keeper_metal_is_an_obstruction(drawn):

@@ -33,8 +33,8 @@ module sw_celem2_1 (A, B, Y);
   buf (Y, Y_function);
 
   specify
-    (A => Y) = (0.240, 0.158);
-    (B => Y) = (0.246, 0.164);
+    (A => Y) = (0.239, 0.158);
+    (B => Y) = (0.246, 0.163);
   endspecify
 endmodule
 `endcelldefine

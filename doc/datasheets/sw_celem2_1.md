@@ -18,8 +18,8 @@ Y = IQ.
 
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
-| A | input | 2.37 |
-| B | input | 2.43 |
+| A | input | 2.38 |
+| B | input | 2.44 |
 | Y | output |  |
 | VDD | inout |  |
 | VSS | inout |  |
@@ -34,19 +34,19 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| A to Y falling | 158.2 | 241.2 |
-| A to Y rising | 240.0 | 351.2 |
-| B to Y falling | 163.5 | 246.3 |
-| B to Y rising | 246.3 | 357.0 |
+| A to Y falling | 157.9 | 240.5 |
+| A to Y rising | 239.5 | 350.2 |
+| B to Y falling | 162.9 | 245.2 |
+| B to Y rising | 245.9 | 356.3 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| A to Y falling | 31.6 | 48.1 | 23.7 |
-| A to Y rising | 48.1 | 70.2 | 32.8 |
-| B to Y falling | 34.6 | 52.2 | 25.8 |
-| B to Y rising | 50.5 | 73.7 | 34.5 |
+| A to Y falling | 32.4 | 49.0 | 24.0 |
+| A to Y rising | 48.5 | 70.4 | 32.0 |
+| B to Y falling | 34.5 | 52.0 | 26.0 |
+| B to Y rising | 50.1 | 73.0 | 33.7 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -62,10 +62,10 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, A to Y falling (fJ) | 5.47 | 4.43 |
-| energy, A to Y rising (fJ) | 16.99 | 12.76 |
-| energy, B to Y falling (fJ) | 6.59 | 5.27 |
-| energy, B to Y rising (fJ) | 16.87 | 12.73 |
+| energy, A to Y falling (fJ) | 5.45 | 4.42 |
+| energy, A to Y rising (fJ) | 16.85 | 12.69 |
+| energy, B to Y falling (fJ) | 6.57 | 5.26 |
+| energy, B to Y rising (fJ) | 16.81 | 12.69 |
 | leakage (pW) | 134 (101 to 178) | 508 (329 to 707) |
 
 ## Source of the figures

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding of the plan's design review has a test or a run that covers it. A row reads *planned* until that test exists in this repository, and then names it. The second table holds the cases of the second plan review, which were found by reading the plan and not by simulation.
+Each finding of the plan's design review has a test or a run that covers it. A row reads *planned* until that test exists in this repository, and then names it. The second table holds the second round: the cases of the second plan review, found by reading the plan, and the review of the plan's changes that followed.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - A kit-sized output stage upsets at about 12 fC at slow, below the 25 fC row.
      - high
      - inv1, CE1 and the keeper start near three times the kit inverter's width.
-     - planned: the strike row of each storage cell at slow.
+     - tests/test_trlat.py::test_output_stage_holds_25fc_at_slow strikes Q and NQ of the sw_trlat_1 schematic with 25 fC at slow and the fastest τ pair, and test_kit_sized_output_stage_is_upset_by_25fc_at_slow shows the same latch with a kit-sized output stage upset. The strike rows of each storage cell at slow are planned (signoff/pending).
    * - 5
      - CE1's series nodes counted as internal fail 250 fC on a clean design, so the reset fault could not be caught.
      - high
@@ -86,36 +86,67 @@ First review
      - Once the cell holds, D or SI is driven to the opposite of the stored value.
      - planned: a strike-tool unit case in which a clock-net strike upsets a plain latch.
 
-Second review
--------------
+Second round
+------------
 
-None of these parts is built yet, so each case stands as a rule in the reference manual (doc/library.rst, section Rules for cells not built yet) and as a row of signoff/pending.
+The reviewer found sound the delayed RB2 against a transparent stage and against a clock edge, the change from shift to count during a minimum RESET_B pulse, the change from count to shift at the falling edge, MASK_LOAD against RESET_B, the 32-edge read-out through the lock-up latch, the two-level strike rule and the mismatch placement rule.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 26 30
+   :widths: 4 34 8 26 28
 
    * - #
-     - Case
-     - State
-     - Pending row
-   * - 1
-     - A strike on a buffer of RESET_B, the mode net, SCLK or a latch GATE net reaches many bits at once; no bench strikes those drivers.
-     - not built yet
-     - case:column_control_strike
-   * - 2
-     - A flip-flop strike screen at one clock level reaches the least case count without ever striking the master's output stage while the slave is open.
-     - not built yet
-     - case:flipflop_both_clock_levels
-   * - 3
-     - The latch SET bench ends its pulse 2 ns before GATE falls, so a pulse just shorter than δ that unbalances X3 and X4 at the closing edge is never tried.
-     - not built yet
-     - case:latch_closing_edge_pulse
-   * - 4
-     - The mask latches of pixels 2 and 3 follow the chain while it is reset and read, so a mask loaded from the chain is lost.
-     - not built yet
-     - case:mask_latch_load
-   * - 5
-     - A rising-edge mode register changes the clock multiplexers while SCLK is high, which gives a counter bit a rising edge before read-out.
-     - not built yet
-     - case:mode_register_edge
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A strike on a RESET_B buffer clears every count behind it, and one on a mode buffer gives false clock edges. No bench struck those drivers.
+     - high
+     - RB2 takes RESET_B through a delay of its own, and the column strike study covers every driver of a clock, gate, reset or select net.
+     - planned: the reset filter rows and the column strike study (swarm_tally:spec:*_reset_filter, column:strike_list, case:column_control_strike).
+   * - 16
+     - A flip-flop struck at one clock level reaches its least case count without striking the master's output stage while the slave is open.
+     - high
+     - Every flip-flop strike is made with CLK low and with CLK high, and each level reaches the least count on its own.
+     - planned: the locked rows *_strike_cases_clk_low and *_strike_cases_clk_high (signoff/pending).
+   * - 17
+     - A latch pulse just shorter than δ that ends at the closing edge leaves X1 and X5 unequal while HC1 and HC2 fight or float, and can be stored.
+     - high
+     - The pulse also ends at five offsets around the closing edge, Q is checked after closing, and the least over placements and polarities is reported, under mismatch too.
+     - swarm_tally/setwidth.py with tests/test_setwidth.py, and signoff's rows sw_trlat_1_setwidth and sw_trlat_1_setwidth_mc, which pass. On the extracted sw_trlat_1 the least width is 1125 ps at typ, 1964 ps at slow and 718 ps at fast, each set by a high pulse ending 0.5 δ before the closing edge, below the middle placement (1398, at least 2000 and 886 ps) at every corner. The 3-sigma low of 50 mismatch samples at typ is 1069 ps. Figures from ``signoff run signoff/swarm_tally.toml`` and ``python -m swarm_tally.setwidth`` (doc/trlat.rst).
+   * - 18
+     - The mask latches followed the chain while it was reset and read, so a mask loaded from the chain was lost.
+     - medium
+     - A MASK_LOAD strobe, pulsed after the mask is shifted in and before RESET_B, stays low through counting and read-out.
+     - planned: the column testbench checks both mask values after a reset and after a read-out (case:mask_latch_load).
+   * - 19
+     - A rising-edge mode register changed the clock multiplexers while SCLK was high, which gave a bit a rising edge before read-out.
+     - medium
+     - The mode register samples SHIFT on the falling edge of SCLK, and RESET_B clears MODE.
+     - planned: the column read-out with a count of 1 in pixel 2 (case:mode_register_edge).
+   * - 20
+     - The reset delay sized at 500 ps at fast leaves about 420 to 460 ps of filter once RB1's release and the ring's restore are taken off.
+     - high
+     - The delay is sized from the reset filter row with that loss and a margin, and a bench bisects the RESET_B pulse for both values and both clock levels.
+     - planned: the reset filter rows at every corner (signoff/pending).
+   * - 21
+     - CI did not fit in 60 minutes by the plan's own numbers once the placements, the mismatch rows and the second group were counted.
+     - high
+     - The budget is written per locked row, benches run many cases per process and end each transient once decided, and the characteriser cuts its cost before the second group.
+     - .ci/run prints the time of every stage and the cost of the SET width rows. For sw_trlat_1 those rows took 4,583 simulations and 2,672 s of ngspice in 53 bench runs (3 corners and 50 samples, ``signoff run --only spec``), against the first group's 1,600 simulations and 0.3 h. Each sample bisects 7 of the 12 placements and polarities, about 83 simulations. Characterisation of the three cells took 2,046 s of ngspice and 12.5 minutes, against 8 minutes on 8 cores, because the latch's constraint bisections run one after another within a corner. Both misses stand in doc/library.rst, section Run time.
+   * - 22
+     - The second version's shift stages of pixels 0 and 1 selected on SHIFT, so the first read-out edge shifted them instead of loading the counts.
+     - medium
+     - Those multiplexers select on MODE, and the first version's read-out is written separately.
+     - planned: the Icarus read-out with a distinct count in every pixel, on RTL and routed netlist (column:second_version).
+   * - 23
+     - The mode register's clock inverter was struck by no bench, and a strike on it sets MODE early.
+     - medium
+     - The column strike study covers every net that reaches a clock, gate, reset or select pin.
+     - planned: the column strike study on that inverter at SCLK low and high (column:strike_list).
+   * - 24
+     - A column strike bench of a driver that feeds only a multiplexer holds no storage and can never fail.
+     - medium
+     - A driver that feeds logic is simulated with the whole path to the first storage cell, and a planted weak driver must make the study fail.
+     - planned: the column strike study with the planted weak-driver case (column:strike_list).

@@ -27,6 +27,12 @@ Cells
      - 16
      - 29.03
      - drawn, characterised at three corners, signed off for drawing, logic, Liberty, arcs and its delay row
+   * - sw_trlat_1
+     - time-redundant hardened latch, transparent while GATE is high
+     - D, GATE, Q
+     - 49
+     - 88.91
+     - drawn, characterised at three corners; doc/trlat.rst gives its design, SET filter width and the comparison with sg13g2_dlhq_1
 
 Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/swarm_tally.toml`` on the commit that last changed this table. Each cell's datasheet, with its delays, energy and leakage at typ and slow, is doc/datasheets/CELL.md. The other cells of the architecture are not built yet and are rows of signoff/pending.
 
@@ -109,6 +115,8 @@ Drawing
 
 ``python -m swarm_tally.draw CELL --rules rules/sg13g2.csv`` writes build/gds/CELL.gds. A cell script lists its devices as islands of shared diffusion, in which source and drain columns alternate with vertical gates that cross both rows. Every contacted column and every gate of a series stack sits on the 0.48 µm grid, and a single gate between two contacted columns sits midway. Gate contacts lie between the rows at two levels, so that a Metal1 track at one level can pass a gate contacted at the other. A device folded into several fingers alternates source and drain columns, and its gates are joined by a GatPoly bar at their pad level with one contact. Where two Metal1 paths must cross, a Metal2 wire between two Via1 jumps over the columns between them, and it keeps 0.1 µm clear of the cell sides. Device widths are the script's, and every spacing, width and enclosure comes from the rule table. Before anything is drawn, the row conventions and each device width are checked against the rules, and a mismatch stops the run with the rule's name.
 
+A cell with many nets, sw_trlat_1 first, is packed and routed instead of drawn on the grid. Its islands are placed at the least pitch that still leaves room for a Metal1 wire with a Via1 pad over every gate and every contact column (0.37 µm from contact to gate), and only the items that carry a pin sit on the 0.48 µm grid. A gate may be split in the gap between the rows, so that its NMOS and PMOS halves take different nets, as the transmission gates and half C-elements need. Nets are then routed by swarm_tally/maze.py on a grid whose columns are the contact and gate positions and whose rows are the seven Metal2 tracks that fit between the rails, 0.41 µm apart. Metal1 runs along both, Metal2 along the tracks, and every net's Metal1 that the stacks already drew (contact strips, gate pads, columns, pins) is fixed. The router negotiates congestion: each round routes every net as a tree from its pieces and raises the cost of places that two nets share, until none is shared. It keeps Via1 pads one column apart on a track, Metal2 of two nets one column apart, and a lone via on a short strip or gate pad has the next track of its column for the Metal1 area. A fixed list of congestion schedules is tried in turn, and routing fails with the places still shared if none succeeds. A gap between two islands can be widened by one wire to give the router a free column, as sw_trlat_1 does between the halves of its ring.
+
 rules/sg13g2.csv holds each rule as the kit's deck names it, with its value, its unit and the kit file and key it is read from. ``python -m swarm_tally.kit`` compares every row with the kit's deck under $PDK_ROOT, both the JSON of default values and the rule files that read it or state a value.
 
 Views
@@ -161,6 +169,8 @@ For every slew and load of the kit's 7 by 7 index, read from the kit's typical L
 
 The C-element is written as a statetable with ``state_function``, which OpenSTA 3.1 and Yosys read without warning and which signoff's logic, liberty and arcs checks judge. The Verilog model is written from the same function, a primitive that spells out the state table over 0, 1 and x for a cell with memory and a buffered assignment for a combinational output. Its specify delays are cell_rise and cell_fall of the typical Liberty at the second slew and second load of the index (96.6 ps, 23.4 fF), read back from build/views/CELL/CELL__typ.lib.
 
+A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. The first entry of a table is bisected over a bracket of two D to Q delays and the input ramps on either side of the edge, and each later entry starts from a narrow bracket around its neighbour that is widened, at most four times, where it does not hold. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high.
+
 An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger and an output that does not settle each stop views with the cell, corner and arc named, and no Liberty of that cell is left for the corners asked for.
 
 Checks of the characteriser
@@ -197,7 +207,9 @@ The gate estimate takes two thirds of Cox·W·Leff for the channel, because the 
 Run time
 ~~~~~~~~
 
-``make views`` on 8 cores characterised both cells at three corners in 36 s, running 98 transients of the 7 by 7 grid per corner with 41 to 43 s of ngspice time per corner (sw_celem2_1 about 31 s, sw_dly_1 about 11 s). The architecture's budget gives characterisation of the first group about 1 h of CPU time and 8 minutes on 8 cores, so the two cells take about 3.5 % of that CPU time. .ci/run prints each corner's time at every landing.
+``make views`` on 8 cores characterised the three cells at three corners in 752 s, with 670 s of ngspice time at typ, 789 s at slow and 588 s at fast. sw_celem2_1 and sw_dly_1 run 49 transients per corner in about 30 s and 11 s. sw_trlat_1 runs 656 to 701 transients per corner in 546 to 746 s, most of them the constraint bisections, which run one after another within a corner, so the wall time is the slowest corner's. In all that is 2,046 s of CPU time, about 57 % of the architecture's hour for the first group, with sw_cnttff_1 still to come, and 12.5 minutes against its 8 minutes on 8 cores. .ci/run prints each corner's time at every landing.
+
+signoff's SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 4,583 simulations with 2,672 s of ngspice in 415 s of wall time (``signoff run signoff/swarm_tally.toml --only spec``). The architecture's budget for the first group is about 1,600 simulations, 0.3 h of CPU time and 2 minutes on 8 cores, so the rows take 2.9 times its simulations and 2.5 times its CPU time. Each sample bisects the 7 of 12 placements and polarities whose nominal width lies within 25 % of the least, from 0 to 2000 ps to 5 ps, about 83 simulations. .ci/run prints these figures after signoff.
 
 Rules for cells not built yet
 -----------------------------
@@ -206,6 +218,5 @@ These rules come from the second plan review. Each is a row of signoff/pending u
 
 - The column strike study strikes every driver of RESET_B, the mode net, SCLK and every latch GATE net, buffers inserted by the flow included, and no stored bit may change. Drivers are sized, filtered or duplicated until that holds.
 - The strike rows of a flip-flop run with CLK held low and with CLK held high, for both stored values, and each level on its own reaches the specification's least case count.
-- The SET bench of a latch also ends its pulse at offsets around the closing edge of GATE and checks Q after the latch closes. The reported width is the least over all offsets and both polarities, under mismatch too.
 - The mask latches of pixels 2 and 3 are loaded by a strobe of their own, which closes them before RESET_B is asserted and stays low during read-out. Their chain positions are stated, and the testbench checks both mask values after a reset and after a read-out.
 - The mode register changes only while SCLK is low (it is clocked by inverted SCLK), and the column's manual states which SCLK edge loads pixels 0 and 1 and which first shifts all four.

@@ -1,0 +1,181 @@
+sw_trlat_1, the time-redundant hardened latch
+=============================================
+
+sw_trlat_1 is transparent while GATE is high. D reaches the storage ring twice: at once through TG1 into X1, and through the delay element δ and TG2 into X5. The output C-element CE1 drives nq only while X1 and X5 agree, so a pulse on D shorter than δ never reaches Q. While GATE is low, HC4 and TG3 close the ring and every node is driven from its two neighbours, so a strike on one node is restored by the other three.
+
+The schematic is cells/sw_trlat_1.spice and the drawing script swarm_tally/cells/sw_trlat_1.py. The cell is 49 sites wide (23.52 µm by 3.78 µm, 88.91 µm²). Figures below come from the netlist that ``signoff extract`` writes from the drawn layout unless a paragraph says otherwise.
+
+Nodes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Driven by
+     - Carries
+   * - X1
+     - TG1 from D while GATE is high, clocked HC4 (PMOS gate X4, NMOS gate X3) while GATE is low
+     - data
+   * - X5
+     - TG2 from X6 while GATE is high, TG3 from X2 while GATE is low
+     - data, δ later
+   * - X3
+     - HC1 (PMOS gate X1, NMOS gate X5)
+     - complement
+   * - X4
+     - HC2 (PMOS gate X5, NMOS gate X1)
+     - complement
+   * - X2
+     - HC3 (PMOS gate X3, NMOS gate X4)
+     - data
+   * - X6
+     - δ from D
+     - data, δ later
+   * - NQ
+     - CE1 from X1 and X5, weak keeper from Q
+     - complement of Q
+   * - Q
+     - inv1 from NQ
+     - output
+   * - GB1, GB2
+     - two separate inverters from GATE
+     - GB1 controls TG1 and HC4, GB2 controls TG2 and TG3
+
+Devices
+-------
+
+All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm unless the table says otherwise. Widths are in µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - NMOS
+     - PMOS
+   * - clock inverters (two)
+     - 0.30
+     - 0.42
+   * - TG1, TG2, TG3, HC1 to HC4 (every device)
+     - 0.30
+     - 0.30
+   * - δ: input inverter, two long stages (L = 1 µm), output inverter
+     - 0.30, 0.15, 0.15, 0.50
+     - 0.30, 0.20, 0.15, 0.74
+   * - CE1 (three parallel stacks, each of two devices in series)
+     - 0.74
+     - 1.12
+   * - inv1 (three fingers)
+     - 3 × 0.74
+     - 3 × 1.12
+   * - keeper (L = 0.5 µm)
+     - 0.15
+     - 0.15
+
+δ uses the devices of sw_dly_1. inv1 and every CE1 device are three times the kit's inverter (0.74 µm and 1.12 µm), because a kit-sized output stage is upset by about 12 fC at the slow corner, below the 25 fC of the strike rows.
+
+SET filter width
+----------------
+
+The setwidth bench (python -m swarm_tally.setwidth) holds GATE high and applies a rectangular pulse of the opposite level on D. In the middle placement the pulse lies in the transparent phase. In the closing placements it ends 1.5 δ, 1 δ and 0.5 δ before the falling edge of GATE, at the edge and 0.5 δ after it, and Q must hold the old value 2 ns after the latch closes. Widths are bisected between 0 and 2000 ps to 5 ps. A high pulse starts from a stored 0 and a low pulse from a stored 1.
+
+Widths in ps, from ``python -m swarm_tally.setwidth sw_trlat_1 --corner CORNER`` on build/extracted/sw_trlat_1.spice, the netlist that signoff's setwidth bench also simulates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Placement
+     - typ high
+     - typ low
+     - slow high
+     - slow low
+     - fast high
+     - fast low
+   * - middle
+     - 1398
+     - 1484
+     - at least 2000
+     - at least 2000
+     - 886
+     - 929
+   * - 1.5 δ before
+     - 1398
+     - 1484
+     - at least 2000
+     - at least 2000
+     - 886
+     - 929
+   * - 1 δ before
+     - 1190
+     - 1444
+     - at least 2000
+     - at least 2000
+     - 781
+     - 921
+   * - 0.5 δ before
+     - 1125
+     - 1304
+     - 1964
+     - at least 2000
+     - 718
+     - 827
+   * - at the edge
+     - 1308
+     - 1406
+     - at least 2000
+     - at least 2000
+     - 819
+     - 867
+   * - 0.5 δ after
+     - 1890
+     - 1980
+     - at least 2000
+     - at least 2000
+     - 1187
+     - 1230
+
+The least width is 1125 ps at typ, 1964 ps at slow and 718 ps at fast, always set by a high pulse ending 0.5 δ before the closing edge, where X1 has already returned to the old value while X5 carries the delayed pulse when the ring closes, so HC1 and HC2 see unequal inputs (design review finding 17). Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 218 ps. δ measured from D to X6 in the same runs is 1190 ps at typ, 2136 ps at slow and 754 ps at fast. The wiring of the long-channel stages adds about a third to δ against the schematic (873 ps at typ, 1516 ps at slow, 572 ps at fast), so the schematic's least widths were lower (796, 1343 and 527 ps).
+
+The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) lets TG2 take D directly, and its least width at typ is 132 ps, so the row fails as it must.
+
+Output stage
+------------
+
+inv1 and CE1 must hold Q against a 25 fC strike at the slow corner with the fastest collection (τα = 50 ps, τβ = 10 ps). tests/test_trlat.py strikes Q and NQ of the schematic in hold with both stored values, with D at the other level, and Q holds. The same latch with inv1 and CE1 at the kit inverter's width is upset, which is design review finding 4. The strike rows themselves belong to the strike bench, which is not built yet.
+
+Layout
+------
+
+The devices stand in one row, left to right: the first two stages of δ, its last two with TG2, the clock inverter of GATE_B2, TG3 with HC3 and HC1, HC2 with the clocked HC4, the clock inverter of GATE_B1, TG1, then the keeper, CE1 and inv1. Each clock inverter stands between the two clocked columns it drives, so GATE and GATE_B change sides of the gap there. The transmission gates and half C-elements have split gates, whose NMOS and PMOS halves take different nets. Nets are routed by swarm_tally/maze.py on Metal1 and Metal2.
+
+Comparison with sg13g2_dlhq_1
+-----------------------------
+
+Figures at typ from lib/swarm_tally_typ.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, delays at an input slew of 96.6 ps and a load of 23.4 fF, setup and hold at 18.6 ps on both pins, and area from both LEF files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sw_trlat_1
+     - sg13g2_dlhq_1
+   * - area (µm²)
+     - 88.91
+     - 30.84
+   * - D to Q, rise / fall (ps)
+     - 1533 / 1622
+     - 277 / 246
+   * - GATE to Q, rise / fall (ps)
+     - 462 / 365
+     - 251 / 252
+   * - setup, D rise / fall (ps)
+     - 1288 / 1369
+     - 103 / 46
+   * - hold, D rise / fall (ps)
+     - −1276 / −1322
+     - −95 / −37
+   * - leakage (pW)
+     - 784
+     - 369
+
+The latch is 2.88 times the kit latch's area, above the goal of twice. Three parts set it, measured along the row from the drawing script's placement. δ takes the first 5.5 µm, most of it in the two 1 µm gates and the contacts beside them. The output stage at three times the kit inverter (the keeper, three CE1 stacks and three inv1 fingers) takes the last 7.7 µm. The ring with its write and clock devices takes the 10.3 µm between, because every contact stands 0.37 µm from its gates so that a wire and a via fit over both, and the gap between the ring halves carries one more wire. D to Q and the setup time are δ plus CE1 and inv1, the price of the filter, and a negative hold of about the same size lets D change up to δ before GATE falls.

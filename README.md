@@ -25,19 +25,19 @@ The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in t
 | `make signoff` | `signoff run signoff/swarm_tally.toml` |
 | `make test` | the unit tests |
 
-`python -m swarm_tally.kit` compares the rule table with the kit's DRC deck, and `python -m swarm_tally.pins LEF...` checks every signal pin against the access grid.
+`python -m swarm_tally.kit` compares the rule table with the kit's DRC deck, and `python -m swarm_tally.pins LEF...` checks every signal pin against the access grid. `python -m swarm_tally.setwidth CELL --corner typ` bisects the widest pulse on D that a latch does not store, at the placements of the architecture (doc/trlat.rst), on build/extracted/CELL.spice or the netlist that `--netlist` names; signoff's setwidth bench runs it at every corner and on 50 mismatch samples.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| swarm_tally/ | the package: rule table, drawing primitives, draw, views, characteriser, LEF, Liberty and Verilog writers, checks |
+| swarm_tally/ | the package: rule table, drawing primitives, router, draw, views, characteriser, LEF, Liberty and Verilog writers, setwidth, checks |
 | swarm_tally/cells/ | one drawing script per cell |
 | rules/sg13g2.csv | every rule the drawing code uses, with the kit file and key it was read from |
 | cells/ | schematics (CELL.spice) |
 | lef/, lib/, verilog/ | LEF abstracts, one Liberty library per corner and Verilog models, written by `make update-views` |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | reference manual, design review and datasheets (doc/datasheets/, written by `make update-views`) |
+| doc/ | reference manual, the latch's design (trlat.rst), design review and datasheets (doc/datasheets/, written by `make update-views`) |
 | tests/ | unit tests; tests/cases/ holds inputs written here, tests/fixtures/ files from elsewhere, tests/faults/ fault patches |
 | .ci/run | CI |

@@ -134,7 +134,7 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - CI did not fit in 60 minutes by the plan's own numbers once the placements, the mismatch rows and the second group were counted.
      - high
      - The budget is written per locked row, benches run many cases per process and end each transient once decided, and the characteriser cuts its cost before the second group.
-     - .ci/run prints the time of every stage and the cost of the SET width rows. For sw_trlat_1 those rows took 4,583 simulations and 2,672 s of ngspice in 53 bench runs (3 corners and 50 samples, ``signoff run --only spec``), against the first group's 1,600 simulations and 0.3 h. Each sample bisects 7 of the 12 placements and polarities, about 83 simulations. Characterisation of the three cells took 2,046 s of ngspice and 12.5 minutes, against 8 minutes on 8 cores, because the latch's constraint bisections run one after another within a corner. Both misses stand in doc/library.rst, section Run time.
+     - .ci/run prints the time of every stage and the cost of the SET width rows. For sw_trlat_1 those rows took 4,583 simulations and 2,672 s of ngspice in 53 bench runs (3 corners and 50 samples, ``signoff run --only spec``), against the first group's 1,600 simulations and 0.3 h. Each sample bisects 7 of the 12 placements and polarities, about 83 simulations. Characterisation of the three cells took about 2,200 s of ngspice and 9.6 minutes with the latch's constraint rounds shared over two sessions per corner, against 8 minutes on 8 cores. Both misses stand in doc/library.rst, section Run time.
    * - 22
      - The second version's shift stages of pixels 0 and 1 selected on SHIFT, so the first read-out edge shifted them instead of loading the counts.
      - medium

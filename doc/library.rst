@@ -207,7 +207,7 @@ The gate estimate takes two thirds of Cox·W·Leff for the channel, because the 
 Run time
 ~~~~~~~~
 
-``make views`` on 8 cores characterised the three cells at three corners in 752 s, with 670 s of ngspice time at typ, 789 s at slow and 588 s at fast. sw_celem2_1 and sw_dly_1 run 49 transients per corner in about 30 s and 11 s. sw_trlat_1 runs 656 to 701 transients per corner in 546 to 746 s, most of them the constraint bisections, which run one after another within a corner, so the wall time is the slowest corner's. In all that is 2,046 s of CPU time, about 57 % of the architecture's hour for the first group, with sw_cnttff_1 still to come, and 12.5 minutes against its 8 minutes on 8 cores. .ci/run prints each corner's time at every landing.
+``make views`` on 8 cores characterised the three cells at three corners in 576 s, with 728 s of ngspice time at typ, 861 s at slow and 648 s at fast, while a CI run shared the machine. sw_celem2_1 and sw_dly_1 run 49 transients per corner in about 35 s and 12 s. sw_trlat_1 runs 656 to 701 transients per corner in 597 to 811 s, most of them the constraint bisections. The probes of each bisection round are shared out over as many ngspice sessions as the cores allow per corner (two on 8 cores), which brought the wall time from 752 s to 576 s with the Liberty files unchanged. In all that is 2,237 s of CPU time, about 62 % of the architecture's hour for the first group, with sw_cnttff_1 still to come, and 9.6 minutes against its 8 minutes on 8 cores. .ci/run prints each corner's time at every landing.
 
 signoff's SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 4,583 simulations with 2,672 s of ngspice in 415 s of wall time (``signoff run signoff/swarm_tally.toml --only spec``). The architecture's budget for the first group is about 1,600 simulations, 0.3 h of CPU time and 2 minutes on 8 cores, so the rows take 2.9 times its simulations and 2.5 times its CPU time. Each sample bisects the 7 of 12 placements and polarities whose nominal width lies within 25 % of the least, from 0 to 2000 ps to 5 ps, about 83 simulations. .ci/run prints these figures after signoff.
 

@@ -2,8 +2,10 @@
 setup, hold and pulse width by bisection in further sessions."""
 import itertools
 import re
+import threading
 import time
 from collections import deque
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -291,7 +293,7 @@ def _describe(name, steps, slews, loads):
 
 
 def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, loads, folder, pdk_root=None,
-                 storage=None, constraint_index=None, run=spice.simulate):
+                 storage=None, constraint_index=None, run=spice.simulate, race_workers=1):
     """Timing of one cell at one corner. A latch also needs its storage nets and the constraint index
     (constrained slews, related slews, pulse slews)."""
     corner = spice.corner(corner_name)
@@ -327,7 +329,7 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
     if logic.latch:
         delay = max(arc.delay[0][0] for arc in timing.arcs.values())
         bench = RaceBench(cell, ports, netlist, corner, logic, storage, loads[0], RACE_SETTLE * delay, Path(folder) / "races",
-                          pdk_root, run)
+                          pdk_root, run, race_workers)
         timing.constraints = constraints(logic, constraint_index, delay, bench)
         timing.constraint_index = tuple(constraint_index)
         timing.runs += bench.runs
@@ -506,9 +508,12 @@ def stimulus(logic, race, value, pin_slew, related_slew):
 class RaceBench:
     """Runs races in one ngspice session per round, and judges each by the sampled outputs and storage nets."""
 
-    def __init__(self, cell, ports, netlist, corner, logic, storage, load, settle, folder, pdk_root=None, run=spice.simulate):
+    def __init__(self, cell, ports, netlist, corner, logic, storage, load, settle, folder, pdk_root=None, run=spice.simulate,
+                 workers=1):
         self.cell, self.ports, self.netlist, self.corner, self.logic = cell, ports, netlist, corner, logic
         self.storage, self.load, self.settle, self.folder, self.pdk_root, self.run = storage, load, settle, folder, pdk_root, run
+        self.workers = max(1, workers)
+        self.lock = threading.Lock()
         self.inputs = [port for port in ports if port in logic.inputs]
         self.outputs = [port for port in ports if port in logic.outputs]
         self.runs, self.seconds, self.rounds = 0, 0.0, 0
@@ -529,11 +534,7 @@ class RaceBench:
         lines += [SOLVER, ".control", "set num_threads=1"]
 
         # a reset costs about a third of a short transient, so probes that start from one state go together
-        def start(probe):
-            levels, state, *_ = stimulus(logic, probe[0], probe[3], probe[1], probe[2])
-            known = dict(levels, **{logic.state: state})
-            return (state, *(evaluate(logic.outputs[output], known) for output in self.outputs))
-
+        start = self._start
         now = (0,) * (1 + len(self.outputs))
         for index in sorted(range(len(probes)), key=lambda index: start(probes[index])):
             race, pin_slew, related_slew, value = probes[index]
@@ -601,18 +602,38 @@ class RaceBench:
         return bool(works)
 
     def __call__(self, probes):
-        """Whether each probe works, from one ngspice session."""
+        """Whether each probe works. The probes of a round are shared out, in order of their starting state, over
+        up to workers ngspice sessions that run side by side, each in a folder of its own."""
         if not probes:
             return []
-        text = self.deck(probes)
-        started = time.monotonic()
-        output, errors = self.run(text, self.folder, self.pdk_root)
-        self.seconds += time.monotonic() - started
+        order = sorted(range(len(probes)), key=lambda index: self._start(probes[index]))
+        size = -(-len(order) // self.workers)
+        parts = [order[first:first + size] for first in range(0, len(order), size)]
+        folders = [self.folder if len(parts) == 1 else Path(self.folder) / f"part{number}" for number in range(len(parts))]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            verdicts = list(pool.map(self._session, [[probes[index] for index in part] for part in parts], folders))
         self.runs += len(probes)
         self.rounds += 1
+        found = [None] * len(probes)
+        for part, answers in zip(parts, verdicts):
+            for index, works in zip(part, answers):
+                found[index] = works
+        return found
+
+    def _start(self, probe):
+        levels, state, *_ = stimulus(self.logic, probe[0], probe[3], probe[1], probe[2])
+        known = dict(levels, **{self.logic.state: state})
+        return (state, *(evaluate(self.logic.outputs[output], known) for output in self.outputs))
+
+    def _session(self, probes, folder):
+        text = self.deck(probes)
+        started = time.monotonic()
+        output, errors = self.run(text, folder, self.pdk_root)
+        with self.lock:
+            self.seconds += time.monotonic() - started
         others = [line for line in errors if not MEASURE_ERROR.match(line)]
         if others:
-            raise FlowError(f"{self.cell} {self.corner.name}: ngspice failed in a race: {others[0]} (see {self.folder}/run.log)")
+            raise FlowError(f"{self.cell} {self.corner.name}: ngspice failed in a race: {others[0]} (see {folder}/run.log)")
         found = spice.figures(output)
         return [self.judge(index, *probe, found) for index, probe in enumerate(probes)]
 

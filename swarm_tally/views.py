@@ -99,6 +99,9 @@ def characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root=
     slews, loads = kit.delay_index(root)
     index = kit.constraint_index(root)
     names = list(modules)
+    cores = workers or os.cpu_count() or 1
+    # the constraint rounds of a latch share the cores with the other corners
+    race_workers = max(1, cores // max(1, len(corners)))
 
     def one(job):
         name, corner = job
@@ -106,10 +109,10 @@ def characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root=
         return characterise.characterise(
             name, [port for port, _ in ports[name]], module.LOGIC, module.SEQUENCE,
             Path(extracted) / f"{name}.spice", corner, slews, loads, Path(out) / name / "sim" / corner, pdk_root,
-            storage=getattr(module, "STORAGE", None), constraint_index=index)
+            storage=getattr(module, "STORAGE", None), constraint_index=index, race_workers=race_workers)
 
     jobs = [(name, corner) for name in names for corner in corners]
-    with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=cores) as pool:
         futures = {job: pool.submit(one, job) for job in jobs}
     results, errors = {}, []
     for job, future in futures.items():

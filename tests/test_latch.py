@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -479,3 +480,20 @@ def test_storage_net_named_only_by_a_device_is_missing(tmp_path):
     characterise.check_storage("sw_trlat_1", netlist, {"X5": 1, "Q": 1})
     with pytest.raises(FlowError, match="storage net X1 is not in"):
         characterise.check_storage("sw_trlat_1", netlist, {"X5": 1, "X1": 1})
+
+
+def test_sessions_side_by_side_give_the_answers_of_one(tmp_path):
+    limits = {**LIMITS, ("pulse", True, "D=1 state=0"): 0.12, ("pulse", True, "D=0 state=1"): 0.2}
+    folders = []
+
+    def recorded(text, folder, pdk_root=None):
+        folders.append(Path(folder).name)
+        return fake_ngspice(limits)(text, folder, pdk_root)
+
+    alone = bench(tmp_path / "alone", fake_ngspice(limits))
+    shared = characterise.RaceBench("sw_trlat_1", PORTS, "cells/sw_trlat_1.spice", spice.corner("typ"), LATCH,
+                                    sw_trlat_1.STORAGE, 0.001, 2.5, tmp_path / "shared", run=recorded, workers=3)
+    index = ([0.0186, 0.51636], [0.0186, 0.51636], [0.0186, 0.51636])
+    assert characterise.constraints(LATCH, index, 1.0, shared) == characterise.constraints(LATCH, index, 1.0, alone)
+    assert {"part0", "part1", "part2"} <= set(folders)
+    assert shared.runs == alone.runs and shared.rounds == alone.rounds

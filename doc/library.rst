@@ -200,9 +200,9 @@ signoff's arcs check simulates each table again at one grid point and at sharp b
    * - pin capacitance, sw_celem2_1 A and B
      - the same
      - 25 %
-     - 2.29 and 2.31 fF against 3.01 and 3.06 fF
+     - 2.35 and 2.40 fF against 3.01 and 3.06 fF
 
-The gate estimate takes two thirds of Cox·W·Leff for the channel, because the channel only inverts above threshold. It overestimates the stacked C-element inputs by 24 %, close to the bound, where a series device whose source is an internal node inverts later still. The results are those of ``python -m pytest tests/test_crosscheck.py`` on the commit that last changed this section.
+The gate estimate takes two thirds of Cox·W·Leff for the channel, because the channel only inverts above threshold. The estimate lies 22 % above the stacked C-element inputs, close to the bound, where a series device whose source is an internal node inverts later still. The results are those of ``python -m pytest tests/test_crosscheck.py`` on the commit that last changed this section.
 
 Run time
 ~~~~~~~~

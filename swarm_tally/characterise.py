@@ -112,47 +112,42 @@ def plan(logic, sequence):
     return steps
 
 
-def reachable_arcs(logic):
-    """Every (pin, pin edge, output, output edge, side state) that one input edge can cause, from every input low."""
-    values = tuple(0 for _ in logic.inputs)
-    start_outputs, start_state = logic.settle(dict(zip(logic.inputs, values)), None)
-    seen = {(values, start_state)}
-    queue = deque(seen)
-    arcs = set()
+def walk(logic):
+    """Every state that single input edges reach from the start, with the edges out of it, in the order found:
+    (inputs, outputs, state, [(pin, flipped inputs, outputs after, state after)])."""
+    values, _, state = start(logic)
+    first = (tuple(values.values()), state)
+    seen, queue = {first}, deque([first])
     while queue:
-        values, state = queue.popleft()
-        now = dict(zip(logic.inputs, values))
+        levels, state = queue.popleft()
+        now = dict(zip(logic.inputs, levels))
         outputs, _ = logic.settle(now, state)
+        edges = []
         for index, pin in enumerate(logic.inputs):
-            flipped = values[:index] + (1 - values[index],) + values[index + 1:]
+            flipped = levels[:index] + (1 - levels[index],) + levels[index + 1:]
             after, new_state = logic.settle(dict(zip(logic.inputs, flipped)), state)
+            edges.append((pin, flipped, after, new_state))
+            if None not in after.values() and (flipped, new_state) not in seen:
+                seen.add((flipped, new_state))
+                queue.append((flipped, new_state))
+        yield now, outputs, state, edges
+
+
+def reachable_arcs(logic):
+    """Every (pin, pin edge, output, output edge, side state) that one input edge can cause, from the start."""
+    arcs = set()
+    for now, outputs, state, edges in walk(logic):
+        for pin, flipped, after, _ in edges:
             side = tuple((name, now[name]) for name in logic.inputs if name != pin) + ((("state", state),) if logic.state else ())
             for output in logic.outputs:
                 if after[output] is not None and outputs[output] is not None and after[output] != outputs[output]:
-                    arcs.add((pin, bool(flipped[index]), output, bool(after[output]), side))
-            if (flipped, new_state) not in seen and None not in after.values():
-                seen.add((flipped, new_state))
-                queue.append((flipped, new_state))
+                    arcs.add((pin, bool(flipped[logic.inputs.index(pin)]), output, bool(after[output]), side))
     return arcs
 
 
 def stable_states(logic):
     """Every (inputs, outputs, state) that single input edges reach from the start, in the order they are found."""
-    values, outputs, state = start(logic)
-    first = (tuple(values.values()), state)
-    seen, queue, found = {first}, deque([first]), []
-    while queue:
-        levels, state = queue.popleft()
-        now = dict(zip(logic.inputs, levels))
-        outputs, _ = logic.settle(now, state)
-        found.append((now, outputs, state))
-        for index in range(len(levels)):
-            flipped = levels[:index] + (1 - levels[index],) + levels[index + 1:]
-            after, new_state = logic.settle(dict(zip(logic.inputs, flipped)), state)
-            if None not in after.values() and (flipped, new_state) not in seen:
-                seen.add((flipped, new_state))
-                queue.append((flipped, new_state))
-    return found
+    return [(now, outputs, state) for now, outputs, state, _ in walk(logic)]
 
 
 def check_coverage(logic, steps):

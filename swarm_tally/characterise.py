@@ -501,7 +501,8 @@ def stimulus(logic, race, value, pin_slew, related_slew):
 
 
 class RaceBench:
-    """Runs races in one ngspice session per round, and judges each by the sampled outputs and storage nets."""
+    """Runs each round of races in up to workers ngspice sessions, and judges each race by the sampled outputs and
+    storage nets."""
 
     def __init__(self, cell, ports, netlist, corner, logic, storage, load, settle, folder, pdk_root=None, run=spice.simulate,
                  workers=1):
@@ -564,10 +565,11 @@ class RaceBench:
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def judge(self, index, race, pin_slew, related_slew, value, found):
+    def judge(self, index, race, pin_slew, related_slew, value, found, folder=None):
         """Whether race index left its state, every output within WORKS of its level and, where an output must stand,
         no glitch past GLITCH of the swing."""
         vdd, logic = self.corner.vdd, self.logic
+        folder = folder or self.folder
         levels, state, times, _, after, _ = stimulus(logic, race, value, pin_slew, related_slew)
         final = {pin: (level + len(times.get(pin, []))) % 2 for pin, level in levels.items()}
         works = True
@@ -576,14 +578,14 @@ class RaceBench:
             names = [f"r{index}_start_{node}", f"r{index}_{node}", f"r{index}_hi_{node}", f"r{index}_lo_{node}"]
             if any(name not in found for name in names):
                 raise FlowError(f"{self.cell} {self.corner.name}: no sample of {output} in the race {race.describe(logic)} at "
-                                f"{value:.6g} ns (see {self.folder}/run.log)")
+                                f"{value:.6g} ns (see {folder}/run.log)")
             before = evaluate(logic.outputs[output], dict(levels, **{logic.state: state}))
             wanted = evaluate(logic.outputs[output], dict(final, **{logic.state: after}))
             started, sampled, high, low = (found[name] for name in names)
             # a start that the nodesets did not hold would let a pulse that writes the old value pass
             if abs(started - before * vdd) >= WORKS * vdd:
                 raise FlowError(f"{self.cell} {self.corner.name}: {output} starts at {started:.3f} V, not at {before}, in the "
-                                f"race {race.describe(logic)} at {value:.6g} ns (see {self.folder}/run.log)")
+                                f"race {race.describe(logic)} at {value:.6g} ns (see {folder}/run.log)")
             works &= abs(sampled - wanted * vdd) < WORKS * vdd
             if before == wanted:
                 works &= (high < GLITCH * vdd) if wanted == 0 else (low > (1 - GLITCH) * vdd)
@@ -591,7 +593,7 @@ class RaceBench:
             name = f"r{index}_net_{net.lower()}"
             if name not in found:
                 raise FlowError(f"{self.cell} {self.corner.name}: no sample of storage net {net} in the race "
-                                f"{race.describe(logic)} at {value:.6g} ns (see {self.folder}/run.log)")
+                                f"{race.describe(logic)} at {value:.6g} ns (see {folder}/run.log)")
             level = after if same else 1 - after
             works &= abs(found[name] - level * vdd) < WORKS * vdd
         return bool(works)
@@ -630,7 +632,7 @@ class RaceBench:
         if others:
             raise FlowError(f"{self.cell} {self.corner.name}: ngspice failed in a race: {others[0]} (see {folder}/run.log)")
         found = spice.figures(output)
-        return [self.judge(index, *probe, found) for index, probe in enumerate(probes)]
+        return [self.judge(index, *probe, found, folder) for index, probe in enumerate(probes)]
 
 
 def bisect(low, high, resolution, floor=None):

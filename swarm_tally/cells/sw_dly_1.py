@@ -14,11 +14,16 @@ INPUT_N, INPUT_P = 300, 300
 OUTPUT_N, OUTPUT_P = 500, 740
 
 
+def stages(nets, pads=("lo", "hi", "lo", "lo"), grid=False):
+    """The four gates of δ, driven by nets[0] to nets[3] with their contacts at pads; the latch draws its δ from the
+    same gates."""
+    widths = ((INPUT_N, INPUT_P, 0), (DELAY_W, DELAY_WP, DELAY_L), (DELAY_W, DELAY_W, DELAY_L), (OUTPUT_N, OUTPUT_P, 0))
+    return tuple(Gate(net, wn, wp, length, pad=pad, grid=grid and number == 0)
+                 for number, (net, pad, (wn, wp, length)) in enumerate(zip(nets, pads, widths)))
+
+
 def draw(rules, layers):
-    first = Gate("A", INPUT_N, INPUT_P, pad="lo")
-    second = Gate("n1", DELAY_W, DELAY_WP, DELAY_L, pad="hi")
-    third = Gate("n2", DELAY_W, DELAY_W, DELAY_L, pad="lo")
-    fourth = Gate("n3", OUTPUT_N, OUTPUT_P, pad="lo")
+    first, second, third, fourth = stages(("A", "n1", "n2", "n3"))
     n1, n2, n3, y = Diff("n1", "n1"), Diff("n2", "n2"), Diff("n3", "n3"), Diff("Y", "Y")
     islands = [
         [n1, first, Diff("VSS", "VDD"), second, n2],

@@ -38,10 +38,8 @@ def ring(net, net_p=None):
 
 
 def draw(rules, layers):
-    d1 = Gate("D", sw_dly_1.INPUT_N, sw_dly_1.INPUT_P, grid=True)
-    d2 = Gate("DL1", sw_dly_1.DELAY_W, sw_dly_1.DELAY_WP, sw_dly_1.DELAY_L)
-    d3 = Gate("DL2", sw_dly_1.DELAY_W, sw_dly_1.DELAY_W, sw_dly_1.DELAY_L)
-    d4 = Gate("DL3", sw_dly_1.OUTPUT_N, sw_dly_1.OUTPUT_P)
+    # δ is sw_dly_1's own gates; two 1 µm gates take fewer sites than stacks of shorter ones
+    d1, d2, d3, d4 = sw_dly_1.stages(("D", "DL1", "DL2", "DL3"), pads=("lo",) * 4, grid=True)
     dl1, dl2, dl3 = Diff("DL1", "DL1"), Diff("DL2", "DL2"), Diff("DL3", "DL3")
 
     tg2, tg3 = ring("GATE", "GB2"), ring("GB2", "GATE")

@@ -3,9 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/swarm_tally.toml
 CELLS ?= $(shell $(PYTHON) -c 'from swarm_tally.cells import NAMES; print(*NAMES)')
 CORNERS ?= typ,slow,fast
+STORAGE ?= $(shell $(PYTHON) -c 'import importlib; from swarm_tally.cells import NAMES; print(*[name for name in NAMES if hasattr(importlib.import_module("swarm_tally.cells." + name), "STORAGE")])')
+WORKERS ?= $(shell nproc)
 STAMP := build/.installed
 
-.PHONY: all install draw views update-views signoff test clean
+.PHONY: all install draw views update-views strike-study signoff test clean
 
 all: signoff
 
@@ -29,6 +31,15 @@ update-views: views
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/* doc/datasheets/
+
+# the only target that writes doc/strike
+strike-study: draw
+	$(SIGNOFF) extract $(CONFIG) $(STORAGE)
+	@mkdir -p doc/strike
+	for cell in $(STORAGE); do \
+	  $(PYTHON) -m swarm_tally.strike $$cell --node all --corner $(CORNERS) --workers $(WORKERS) \
+	    --report doc/strike/$$cell.rst || exit 1; \
+	done
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG)

@@ -109,7 +109,7 @@ def read_devices(netlist, cell):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             inside, ports = True, [word for word in words[2:] if "=" not in word]
         elif inside and words[0].lower() == ".ends":
             break
@@ -449,33 +449,34 @@ class Runner:
         self.signs, self.output_levels = {}, {}
 
     def levels(self):
-        """Each node's level in the operating point of each stored value, and the outputs' held levels."""
-        folder = self.folder / "levels"
+        """Each node's level in the operating point of each hold and stored value, and the outputs' held levels."""
         names = list(dict.fromkeys([*self.nodes, *[net for net in self.classes if net.upper() in
                                                     {name.upper() for name in self.subject.outputs}]]))
-        lines = bench(self.subject, self.setting, self.subject.holds[0], [], {})
-        output, errors = spice.simulate(deck(lines, levels_control(self.subject, names)), folder)
-        text = log_text(folder, output)
-        if errors:
-            raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
-        check_log(folder, text)
-        found = read_levels(text, names)
-        half = self.setting.vdd / 2
-        self.signs = {node: tuple(1 if found[stored][node] > half else -1 for stored in (1, 0)) for node in self.nodes}
         by_name = {net.upper(): net for net in names}
-        for stored in (0, 1):
-            self.output_levels[stored] = {}
-            for name in self.subject.outputs:
-                level = int(found[stored][by_name[name.upper()]] > half)
-                self.output_levels[stored][name] = level
+        half = self.setting.vdd / 2
+        every = {}
+        for hold in self.subject.holds:
+            folder = self.folder / f"levels_{hold.name}"
+            lines = bench(self.subject, self.setting, hold, [], {})
+            output, errors = spice.simulate(deck(lines, levels_control(self.subject, names)), folder)
+            text = log_text(folder, output)
+            if errors:
+                raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
+            check_log(folder, text)
+            found = every[hold.name] = read_levels(text, names)
+            self.signs[hold.name] = {node: tuple(1 if found[stored][node] > half else -1 for stored in (1, 0))
+                                     for node in self.nodes}
+            self.output_levels[hold.name] = {stored: {name: int(found[stored][by_name[name.upper()]] > half)
+                                                      for name in self.subject.outputs} for stored in (0, 1)}
             first = self.subject.outputs[0]
-            if self.output_levels[stored][first] != stored:
-                raise FlowError(f"{first} is at {found[stored][by_name[first.upper()]]:.3f} V in hold with {stored} "
-                                f"stored, so the nodesets did not hold the stored value")
-        return found
+            for stored in (0, 1):
+                if self.output_levels[hold.name][stored][first] != stored:
+                    raise FlowError(f"{first} is at {found[stored][by_name[first.upper()]]:.3f} V in {hold.name} with "
+                                    f"{stored} stored, so the nodesets did not hold the stored value")
+        return every
 
     def _deck(self, hold, nodes, control):
-        return deck(bench(self.subject, self.setting, hold, nodes, self.signs), control)
+        return deck(bench(self.subject, self.setting, hold, nodes, self.signs[hold.name]), control)
 
     def _share(self, cases):
         """Cases split over the workers by node, so that each deck carries the sources of its own nodes."""
@@ -486,7 +487,7 @@ class Runner:
     def _simulate(self, name, hold, nodes, control, cases):
         folder = self.folder / name
         zeros = [line for stored in (0, 1) for line in
-                 zero_block(self.subject, self.output_levels, stored, hold.name, self.setting.vdd)]
+                 zero_block(self.subject, self.output_levels[hold.name], stored, hold.name, self.setting.vdd)]
         output, errors = spice.simulate(self._deck(hold, nodes, zeros + control), folder)
         text = log_text(folder, output)
         if errors:
@@ -507,7 +508,7 @@ class Runner:
             mine = [case for case in cases if case.hold == hold.name]
             for number, (nodes, share) in enumerate(self._share(mine)):
                 indexed = [(case, nodes.index(case.node)) for case in share]
-                jobs.append((f"{hold.name}_{number}", hold, nodes, make_control(indexed), share))
+                jobs.append((f"{hold.name}_{number}", hold, nodes, make_control(hold, indexed), share))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             futures = [pool.submit(self._simulate, *job) for job in jobs]
         runs, zeros = {}, {}
@@ -539,8 +540,8 @@ def screen(runner, classes, taus):
     cases = cases_for(runner.subject, runner.nodes, taus)
     charges = {case: [SCREEN_FC] + ([INTERNAL_FC] if classes[case.node] == "internal" else []) for case in cases}
     vdd = runner.setting.vdd
-    runs, zeros = runner.run(cases, lambda indexed: screen_control(runner.subject, runner.output_levels, indexed,
-                                                                   charges, vdd))
+    runs, zeros = runner.run(cases, lambda hold, indexed: screen_control(
+        runner.subject, runner.output_levels[hold.name], indexed, charges, vdd))
     upsets = {SCREEN_FC: [], INTERNAL_FC: []}
     by_hold = {}
     for case in cases:
@@ -561,7 +562,8 @@ def screen(runner, classes, taus):
 def study(runner, taus):
     cases = cases_for(runner.subject, runner.nodes, taus)
     vdd = runner.setting.vdd
-    runs, zeros = runner.run(cases, lambda indexed: study_control(runner.subject, runner.output_levels, indexed, vdd))
+    runs, zeros = runner.run(cases, lambda hold, indexed: study_control(
+        runner.subject, runner.output_levels[hold.name], indexed, vdd))
     return {case: judge(case.label, runs[case.label], zeros[(case.hold, case.stored)]) for case in cases}
 
 
@@ -637,13 +639,17 @@ def report(cell, command, corners, revision):
             lines.append(f"Every case is monotonic in charge: each run that holds lies below each run that upsets.")
         lines += [f"{runner.runs} runs, {seconds:.0f} s of ngspice.", ""]
         header = ["Node", "Class", "Stored", *[f"τ {alpha}/{beta} ps" for alpha, beta in taus]]
-        rows = []
+        rows, calm = [], []
+        for node in runner.nodes:
+            mine = [critical for case, critical in criticals.items() if case.node == node]
+            if mine and all(critical.charge is None for critical in mine):
+                calm.append(node)
         for hold in runner.subject.holds:
             for node in runner.nodes:
                 for stored in (0, 1):
                     found = {case.tau: critical for case, critical in criticals.items()
                              if case.node == node and case.stored == stored and case.hold == hold.name}
-                    if not found:
+                    if not found or node in calm:
                         continue
                     label = node if not node.lower().startswith("net_") else f"{node} ({describe(node, runner.subject.devices)})"
                     if len(runner.subject.holds) > 1:
@@ -655,6 +661,8 @@ def report(cell, command, corners, revision):
         lines += [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
         lines += [" ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
         lines += [rule, ""]
+        if calm:
+            lines += [f"No strike up to {TOP_FC} fC upsets {', '.join(calm)}, with either stored value and any τ pair.", ""]
     return "\n".join(lines)
 
 
@@ -703,16 +711,18 @@ def main(argv=None):
         for corner in corners:
             before = _ngspice_seconds()
             runner = prepare(args.cell, netlist, corner, args.header, args.folder, args.node, args.workers)
+            if len(corners) > 1:
+                text.append(f"corner {corner}")
             if args.screen:
                 text += screen_lines(screen(runner, runner.classes, taus), runner.classes)
             else:
                 criticals = study(runner, taus)
-                if len(corners) > 1:
-                    text.append(f"corner {corner}")
                 text += study_lines(criticals, runner.classes, runner.runs)
                 done.append((corner, criticals, runner, _ngspice_seconds() - before))
         if args.report:
-            command = " ".join(["python -m swarm_tally.strike", args.cell, "--node", *args.node, "--corner", args.corner])
+            command = " ".join(["python -m swarm_tally.strike", args.cell, "--node", *args.node, "--corner", args.corner,
+                                *(["--tau", *args.tau] if args.tau else []),
+                                *(["--netlist", args.netlist] if args.netlist else [])])
             page = report(args.cell, command, done, named)
     except FlowError as error:
         print(f"strike: {error}", file=sys.stderr)

@@ -2,47 +2,9 @@ import re
 
 import pytest
 
-from swarm_tally import spice
+from swarm_tally import strike
 
-TAU_FAST = (50e-12, 10e-12)
-
-
-def strike_deck(netlist_text, corner, node, stored, charge):
-    """Hold Q at the stored value, drive D to the other level, and strike one node at 1 ns."""
-    tau_a, tau_b = TAU_FAST
-    vdd = "{vdd}"
-    d_level = "0" if stored else vdd
-    level = 1 - stored if node.endswith("NQ") else stored
-    sign = 1 if level else -1
-    # current out of a node at 1, into a node at 0
-    amplitude = sign * charge / (tau_a - tau_b)
-    return f"""* sw_trlat_1 output strike
-{spice.header(corner)}
-{netlist_text}
-vdd VDD 0 {vdd}
-vss VSS 0 0
-vg GATE 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)
-vd D 0 pwl(0 {"{vdd}" if stored else "0"} 0.5n {"{vdd}" if stored else "0"} 0.52n {d_level})
-bstrike {node} 0 i = {{time > 1n ? {amplitude:.6e} * (exp(-(time - 1n) / {tau_a:.3e}) - exp(-(time - 1n) / {tau_b:.3e})) : 0}}
-xdut D GATE Q VDD VSS sw_trlat_1
-cq Q 0 1f
-.tran 2p 2.5n
-.control
-run
-meas tran qlow min v(q) from=0.9n to=2.5n
-meas tran qhigh max v(q) from=0.9n to=2.5n
-.endc
-.end
-"""
-
-
-def outcome(root, tmp_path, text, corner, node, stored, charge):
-    output, errors = spice.simulate(strike_deck(text, corner, node, stored, charge), tmp_path)
-    assert not errors, errors
-    values = spice.figures(output)
-    assert {"qlow", "qhigh"} <= set(values), output[-500:]
-    vdd = spice.corner(corner).vdd
-    return values["qlow"] < vdd / 2 if stored else values["qhigh"] > vdd / 2
+TAU_FAST = ((50, 10),)
 
 
 @pytest.fixture(scope="module")
@@ -57,19 +19,32 @@ def kit_sized(text):
     return re.sub(r"(?m)^XM[NP](19|20|21|22) .*\n", "", text)
 
 
-@pytest.mark.parametrize("node", ["Q", "xdut.NQ"])
-@pytest.mark.parametrize("stored", [0, 1])
-def test_output_stage_holds_25fc_at_slow(root, tmp_path, schematic, node, stored):
-    assert not outcome(root, tmp_path, schematic, "slow", node, stored, 25e-15)
+def upsets(tmp_path, text, charge_nodes, corner="slow"):
+    """Screen of Q and NQ at the fastest τ pair; (upsets at 25 fC, cases) of a schematic written to tmp_path."""
+    netlist = tmp_path / "sw_trlat_1.spice"
+    netlist.write_text(text)
+    runner = strike.prepare("sw_trlat_1", netlist, corner, folder=tmp_path / "run", nodes=charge_nodes, workers=2)
+    result = strike.screen(runner, runner.classes, TAU_FAST)
+    return result.upsets[strike.SCREEN_FC], result.cases_25fc
 
 
-def test_kit_sized_output_stage_is_upset_by_25fc_at_slow(root, tmp_path, schematic):
-    upset = [outcome(root, tmp_path / f"{node}{stored}", kit_sized(schematic), "slow", node, stored, 25e-15)
-             for node in ("Q", "xdut.NQ") for stored in (0, 1)]
-    assert any(upset)
+def test_output_stage_holds_25fc_at_slow(tmp_path, schematic):
+    found, cases = upsets(tmp_path, schematic, ["Q", "NQ"])
+    assert cases == 4
+    assert not found
 
 
-@pytest.mark.parametrize("node", ["Q", "xdut.NQ"])
-@pytest.mark.parametrize("stored", [0, 1])
-def test_bench_sees_a_large_strike(root, tmp_path, schematic, node, stored):
-    assert outcome(root, tmp_path, schematic, "slow", node, stored, 1000e-15)
+def test_kit_sized_output_stage_is_upset_by_25fc_at_slow(tmp_path, schematic):
+    found, _ = upsets(tmp_path, kit_sized(schematic), ["Q", "NQ"])
+    assert found
+
+
+def test_bench_sees_a_large_strike(tmp_path, schematic):
+    netlist = tmp_path / "sw_trlat_1.spice"
+    netlist.write_text(schematic)
+    runner = strike.prepare("sw_trlat_1", netlist, "slow", folder=tmp_path / "run", nodes=["Q", "NQ"], workers=2)
+    criticals = strike.study(runner, TAU_FAST)
+    assert len(criticals) == 4
+    for case, critical in criticals.items():
+        assert critical.charge is not None and critical.charge < strike.TOP_FC, case.label
+        assert critical.monotonic, case.label

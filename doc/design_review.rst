@@ -24,7 +24,7 @@ First review
      - Bisecting every node at every corner overruns CI by a wide margin.
      - high
      - CI screens at the specification's charges at typ and slow; bisection moves to the strike study; stage times are printed.
-     - planned for the strike rows. .ci/run already prints the time of every stage.
+     - The strike rows run ``python -m swarm_tally.strike CELL --screen`` at typ and slow, one run per case, and the bisection is ``make strike-study`` (doc/strike/). .ci/run prints the time of every stage and the simulations and ngspice seconds of the strike and setwidth rows beside the budget lines.
    * - 3
      - A flip-flop's SET bench with the clock held measures nothing, because one stage is always closed.
      - high
@@ -34,17 +34,17 @@ First review
      - A kit-sized output stage upsets at about 12 fC at slow, below the 25 fC row.
      - high
      - inv1, CE1 and the keeper start near three times the kit inverter's width.
-     - tests/test_trlat.py::test_output_stage_holds_25fc_at_slow strikes Q and NQ of the sw_trlat_1 schematic with 25 fC at slow and the fastest τ pair, and test_kit_sized_output_stage_is_upset_by_25fc_at_slow shows the same latch with a kit-sized output stage upset. The strike rows of each storage cell at slow are planned (signoff/pending).
+     - tests/test_trlat.py::test_output_stage_holds_25fc_at_slow strikes Q and NQ of the sw_trlat_1 schematic with 25 fC at slow and the fastest τ pair, and test_kit_sized_output_stage_is_upset_by_25fc_at_slow shows the same latch with a kit-sized output stage upset, both through the strike tool's screen. The strike rows of sw_trlat_1 run at typ and slow in signoff, and those of the other storage cells are planned (signoff/pending).
    * - 5
      - CE1's series nodes counted as internal fail 250 fC on a clean design, so the reset fault could not be caught.
      - high
      - The output set (outputs, nq and the nets of the stages driving them) is held to 25 fC.
-     - planned: the strike rows, and the shared-reset fault turning a clean row into a failing one.
+     - swarm_tally.strike.classify finds the output set from the netlist's channel connections. tests/test_strike.py::test_plain_latch_output_set_is_q_and_the_nq_stage and test_extracted_latch_output_set_is_q_nq_and_the_ce1_series_nodes check it, and the strike rows of sw_trlat_1 hold CE1's series nodes to 25 fC. The shared-reset fault that must turn a clean row into a failing one is planned with sw_cnttff_1.
    * - 6
      - A strike on a ripple clock net clocks the next bit, and a bench judging Q alone cannot see it.
      - high
      - An upset is any output, Q_N included, crossing VDD/2; a column strike list covers every clock-net driver.
-     - planned: strike rows on Q_N and the column strike list.
+     - The strike tool judges every output pin of the cell (Q_N where the cell has one). Strike rows on Q_N are planned with sw_cnttff_1, and the column strike list with the column.
    * - 7
      - Views written straight into the committed files make the rebuilt check compare a file with itself.
      - medium
@@ -84,7 +84,7 @@ First review
      - With D held at the stored value, a strike that opens a write path shows nothing.
      - high
      - Once the cell holds, D or SI is driven to the opposite of the stored value.
-     - planned: a strike-tool unit case in which a clock-net strike upsets a plain latch.
+     - tests/test_strike.py::test_clock_strike_with_d_opposite_upsets_a_plain_latch strikes GATE_B of the kit's sg13g2_dlhq_1 at typ (τ 50/10 ps), which upsets at 22 to 25 fC, and test_clock_strike_with_d_at_the_stored_value_shows_nothing finds no upset up to 1000 fC with D at the stored value.
 
 Second round
 ------------

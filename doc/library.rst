@@ -204,6 +204,54 @@ signoff's arcs check simulates each table again at one grid point and at sharp b
 
 The gate estimate takes two thirds of Cox·W·Leff for the channel, because the channel only inverts above threshold. The estimate lies 22 % above the stacked C-element inputs, close to the bound, where a series device whose source is an internal node inverts later still. The results are those of ``python -m pytest tests/test_crosscheck.py`` on the commit that last changed this section.
 
+Strikes
+~~~~~~~
+
+``python -m swarm_tally.strike CELL`` strikes the extracted netlist of a storage cell (one whose script names its STORAGE nets) in hold. The enable is at its closing level and D at the level opposite the stored value, so that a strike which opens a write path writes the other value and shows (design review finding 14). The operating point of each stored value is set by ``.nodeset`` on the storage nets, and a run without charge for each stored value must hold it, or the bench stops and names the cell as broken. One node at a time takes the current
+
+    I(t) = Q / (τα − τβ) · (e^(−t/τα) − e^(−t/τβ))
+
+from 20 ps on, drawn out of a node whose operating point lies above VDD/2 and driven into one below. A case upsets when any output crosses VDD/2 at any time, and the transient stops there. A case that holds runs 5 τα and 0.5 ns after the strike, with a step limit of τβ/5. The τ pairs are (50, 10), (100, 25), (164, 50) and (250, 50) ps.
+
+The nodes are every net of the cell's transistors except the supplies and the input pins. The output set is found from the netlist's connectivity, without a list of names. The nets joined to an output through transistor channels (never through a supply or an input pin) form the stages that drive the outputs. The nets at the gates of those stages (nq) and the nets joined to them through channels (the series nodes of CE1) complete the set. Every other node is internal. For sw_trlat_1 the output set is Q, nq and the six series nodes of CE1, which Magic names after their position (net_17_425_0_48 and the like), and the 13 internal nodes are X1 to X6, GB1, GB2, P6, N7 and DL1 to DL3.
+
+``--screen`` is the gate that signoff's strike bench runs at typ and slow: one run at 25 fC on every node and one at 250 fC on every internal node, for both stored values and every τ pair. It prints ``upsets_25fc``, ``upsets_internal_250fc`` and ``cases_25fc``, with every upset named. Without ``--screen`` the study runs each case at 1000 fC, 25 fC and 250 fC and bisects the cases that upset at 1000 fC between 0 and 1000 fC in 10 steps, to about 1 fC. A case that holds at 1000 fC is reported as "none up to 1000 fC". A case is monotonic when every charge that held lies below every charge that upset, and any other case is reported as not monotonic with its least upsetting charge. ``make strike-study`` runs the study for every storage cell at typ, slow and fast and writes doc/strike/CELL.rst, the only files it writes.
+
+The critical charge of Q is compared with a hand estimate in tests/test_strike_estimate.py. C is the whole capacitance of Q in hold, Im(Y)/ω of a small-signal run at 100 MHz, of which the extracted capacitors on Q are 3.38 fF. I is the current with which inv1 restores Q when Q is forced to VDD/2. The estimate is the least charge Q for which Q·F(t) − I·t reaches C·VDD/2 at some t, where F(t) is the share of the pulse's charge delivered by t. It lies above the bisected figure, because inv1 gives its full current only once Q has moved half way, and the bound is a factor of 1.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stored, τ pair
+     - C
+     - I
+     - Estimate
+     - Bisected
+   * - 0, 50/10 ps
+     - 9.01 fF
+     - 0.749 mA
+     - 79.0 fC
+     - 74.2 fC
+   * - 0, 250/50 ps
+     - 9.01 fF
+     - 0.749 mA
+     - 350.3 fC
+     - 299.8 fC
+   * - 1, 50/10 ps
+     - 9.41 fF
+     - 0.580 mA
+     - 63.9 fC
+     - 54.7 fC
+   * - 1, 250/50 ps
+     - 9.41 fF
+     - 0.580 mA
+     - 274.6 fC
+     - 224.6 fC
+
+The figures are those of ``python -m pytest -s tests/test_strike_estimate.py`` at typ on the commit that added it.
+
+The cases of one corner are shared out by node over ngspice sessions, each with the sources of its own nodes, and every case is an alterparam of one charge parameter. An unknown node, a netlist that lacks a pin of the cell, a τα not above τβ, an unreadable netlist line and an ngspice error each stop the bench with a message, and no report is written.
+
 Run time
 ~~~~~~~~
 

@@ -138,10 +138,44 @@ The least width is 1125 ps at typ, 1964 ps at slow and 718 ps at fast, always se
 
 The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) lets TG2 take D directly, and its least width at typ is 132 ps, so the row fails as it must.
 
-Output stage
-------------
+Strikes
+-------
 
-inv1 and CE1 must hold Q against a 25 fC strike at the slow corner with the fastest collection (τα = 50 ps, τβ = 10 ps). tests/test_trlat.py strikes Q and NQ of the schematic in hold with both stored values, with D at the other level, and Q holds. The same latch with inv1 and CE1 at the kit inverter's width is upset, which is design review finding 4. The strike rows themselves belong to the strike bench, which is not built yet.
+In hold a strike on one of X1 to X5 moves one input of CE1, which then drives nq neither way, and the keeper holds nq until the ring has restored the node. A strike on a clock net opens one write path only, because GATE_B1 and GATE_B2 are separate, and that path writes X1 or X5 alone. The nodes that can upset Q are therefore those of the output stage (Q, nq and the series nodes of CE1), which the strike rows hold to 25 fC, while the 13 internal nodes are held to 250 fC.
+
+signoff's strike bench runs ``python -m swarm_tally.strike sw_trlat_1 --screen`` on the extracted netlist at typ and slow. It strikes the 21 nodes with 25 fC and the 13 internal nodes with 250 fC, for both stored values and all four τ pairs, 168 and 104 cases at each corner, and no case upsets. The three rows sw_trlat_1_strike, sw_trlat_1_strike_internal and sw_trlat_1_strike_cases pass at both corners.
+
+The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects the critical charge of every node at typ, slow and fast. No strike up to 1000 fC on an internal node moves Q past VDD/2, nor one on the NMOS series nodes of CE1. The least critical charges are on nq with 0 stored at the fastest τ pair:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, stored value
+     - typ
+     - slow
+     - fast
+   * - nq, 0
+     - 49 fC
+     - 36 fC
+     - 70 fC
+   * - nq, 1
+     - 67 fC
+     - 46 fC
+     - 93 fC
+   * - Q, 0
+     - 74 fC
+     - 45 fC
+     - 110 fC
+   * - Q, 1
+     - 55 fC
+     - 36 fC
+     - 88 fC
+   * - PMOS series nodes of CE1, 0
+     - 161 fC
+     - 166 fC
+     - 220 fC
+
+All at τ 50/10 ps, the pair that gives the least charge for every node. The output stage thus clears the 25 fC rows by 11 fC at slow, on nq with 0 stored and on Q with 1 stored. In every case of the study each charge that held lies below each charge that upset, so the screen's single run at 25 fC and 250 fC stands for all smaller charges. The same latch with inv1 and CE1 at the kit inverter's width is upset by 25 fC at slow (tests/test_trlat.py), which is design review finding 4. With three times the width the area of the output stage is 7.7 µm of the row's 23.52 µm.
 
 Layout
 ------

@@ -22,22 +22,23 @@ The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in t
 | `make draw` | `python -m swarm_tally.draw CELL --rules rules/sg13g2.csv` for every cell, into build/gds |
 | `make views` | `python -m swarm_tally.views CELL... --corners typ,slow,fast`: signoff extract, then LEF, Liberty of each corner, Verilog and datasheet of every cell into build/views/CELL; `python -m swarm_tally.library` merges them into build/lib/swarm_tally_CORNER.lib, build/lef, build/verilog and build/datasheets |
 | `make update-views` | copies the built views to the committed lef/, lib/, verilog/ and doc/datasheets/ (the only target that writes them) |
+| `make strike-study` | `python -m swarm_tally.strike CELL --node all --corner typ,slow,fast` for every storage cell, with the critical charge of every node written to doc/strike/CELL.rst (the only target that writes them) |
 | `make signoff` | `signoff run signoff/swarm_tally.toml` |
 | `make test` | the unit tests |
 
-`python -m swarm_tally.kit` compares the rule table with the kit's DRC deck, and `python -m swarm_tally.pins LEF...` checks every signal pin against the access grid. `python -m swarm_tally.setwidth CELL --corner typ` bisects the widest pulse on D that a latch does not store, at the placements of the architecture (doc/trlat.rst), on build/extracted/CELL.spice or the netlist that `--netlist` names; signoff's setwidth bench runs it at every corner and on 50 mismatch samples.
+`python -m swarm_tally.kit` compares the rule table with the kit's DRC deck, and `python -m swarm_tally.pins LEF...` checks every signal pin against the access grid. `python -m swarm_tally.setwidth CELL --corner typ` bisects the widest pulse on D that a latch does not store, at the placements of the architecture (doc/trlat.rst), on build/extracted/CELL.spice or the netlist that `--netlist` names; signoff's setwidth bench runs it at every corner and on 50 mismatch samples. `python -m swarm_tally.strike CELL --screen --corner typ` strikes every node of a storage cell in hold with 25 fC, and every internal node with 250 fC, for both stored values and four collection time constants; signoff's strike bench runs it at typ and slow. Without `--screen` it bisects the critical charge of each node between 0 and 1000 fC.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| swarm_tally/ | the package: rule table, drawing primitives, router, draw, views, characteriser, LEF, Liberty and Verilog writers, setwidth, checks |
+| swarm_tally/ | the package: rule table, drawing primitives, router, draw, views, characteriser, LEF, Liberty and Verilog writers, setwidth, strike, checks |
 | swarm_tally/cells/ | one drawing script per cell |
 | rules/sg13g2.csv | every rule the drawing code uses, with the kit file and key it was read from |
 | cells/ | schematics (CELL.spice) |
 | lef/, lib/, verilog/ | LEF abstracts, one Liberty library per corner and Verilog models, written by `make update-views` |
 | benches/ | ngspice benches that signoff runs |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | reference manual, the latch's design (trlat.rst), design review and datasheets (doc/datasheets/, written by `make update-views`) |
+| doc/ | reference manual, the latch's design (trlat.rst), design review, datasheets (doc/datasheets/, written by `make update-views`) and strike studies (doc/strike/, written by `make strike-study`) |
 | tests/ | unit tests; tests/cases/ holds inputs written here, tests/fixtures/ files from elsewhere, tests/faults/ fault patches |
 | .ci/run | CI |

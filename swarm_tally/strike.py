@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from swarm_tally import FlowError, spice
-from swarm_tally.setwidth import read_setting
+from swarm_tally.setwidth import check_log, log_text, read_setting
 
 # (τα, τβ) in ps
 TAUS = ((50, 10), (100, 25), (164, 50), (250, 50))
@@ -32,9 +32,6 @@ MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
 CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+)")
 ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+)")
 LEVEL = re.compile(r"(?m)^strike_level (\S+) (\S+) (\S+)")
-STOPPED = re.compile(r"condition met: stop.*\n\s*doAnalyses: .*\n\s*tran simulation interrupted")
-TROUBLE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*too many iterations.*"
-                     r"|.*simulation interrupted.*|.*singular matrix.*|fatal.*)$")
 
 
 @dataclass(frozen=True)
@@ -367,17 +364,6 @@ def study_control(subject, output_levels, cases, vdd):
 
 
 # runs
-
-def log_text(folder, output):
-    log = Path(folder) / "run.log"
-    return log.read_text() if log.is_file() else output
-
-
-def check_log(folder, text):
-    found = TROUBLE.findall(STOPPED.sub("", text))
-    if found:
-        raise FlowError(f"{folder}/run.sp: ngspice failed: {found[0].strip()} (see {folder}/run.log)")
-
 
 def parse_runs(text):
     runs, zeros = {}, {}

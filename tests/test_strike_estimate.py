@@ -132,7 +132,7 @@ def estimate(capacitance, current, vdd, tau):
     alpha, beta = (value * 1e-12 for value in tau)
     needed = capacitance * vdd / 2
     low, high = 0.0, strike.TOP_FC * 1e-15
-    assert lead(high, current, alpha, beta) >= needed, f"no upset below {strike.TOP_FC} fC by hand"
+    assert lead(high, current, alpha, beta) >= needed, f"the estimate finds no upset below {strike.TOP_FC} fC"
     for _ in range(40):
         middle = (low + high) / 2
         if lead(middle, current, alpha, beta) >= needed:

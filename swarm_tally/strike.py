@@ -305,7 +305,7 @@ def _outputs(subject, output_levels, stored):
     return [(name, output_levels[stored][name]) for name in subject.outputs]
 
 
-def run_block(subject, output_levels, case, index, vdd, label_charge="$&charge"):
+def run_block(subject, output_levels, case, index, vdd):
     """One transient at the charge in the vector 'charge' (fC), stopped as soon as an output crosses VDD/2."""
     half = f"{vdd / 2:g}"
     alpha, beta = case.tau
@@ -323,7 +323,7 @@ def run_block(subject, output_levels, case, index, vdd, label_charge="$&charge")
         node = f"v({_port(name)})"
         lines.append(f"if vecmin({node}) lt {half}" if level else f"if vecmax({node}) gt {half}")
         lines += ["  let upset = 1", "end"]
-    lines += [f'echo "strike_case {case.label} {label_charge} $&upset $&reached {stop:g}"',
+    lines += [f'echo "strike_case {case.label} $&charge $&upset $&reached {stop:g}"',
               "set outcome = $&upset", "destroy all", "setplot const", "delete all", f"alterparam q{index}=0"]
     return lines
 
@@ -553,9 +553,9 @@ def study(runner, taus):
     return {case: judge(case.label, runs[case.label], zeros[(case.hold, case.stored)]) for case in cases}
 
 
-def prepare(cell, netlist, corner, header=None, folder=None, nodes=None, workers=1, subject_=None):
+def prepare(cell, netlist, corner, header=None, folder=None, nodes=None, workers=1):
     corner = spice.corner(corner).name
-    found = subject_ or subject(cell, netlist)
+    found = subject(cell, netlist)
     classes = check(found)
     chosen = pick_nodes(classes, nodes)
     if header and not Path(header).is_file():

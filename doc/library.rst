@@ -259,6 +259,8 @@ Run time
 
 signoff's SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 4,583 simulations with 2,672 s of ngspice in 415 s of wall time (``signoff run signoff/swarm_tally.toml --only spec``). The architecture's budget for the first group is about 1,600 simulations, 0.3 h of CPU time and 2 minutes on 8 cores, so the rows take 2.9 times its simulations and 2.5 times its CPU time. Each sample bisects the 7 of 12 placements and polarities whose nominal width lies within 25 % of the least, from 0 to 2000 ps to 5 ps, about 83 simulations. .ci/run prints these figures after signoff.
 
+signoff's strike rows of sw_trlat_1 (typ and slow, one ngspice session each) ran 548 simulations with 288 s of ngspice in CI on a clean clone of 81deddd, about 0.53 s per simulation. The architecture's budget for the strike rows of the first group is about 4,400 simulations and 0.5 h of CPU time, of which the latch takes 12 % of the simulations and 16 % of the time, and sw_cnttff_1 at both clock levels is still to come. ``make strike-study`` ran 2,400 simulations at three corners in 153 s on 8 cores, with 1,005 s of ngspice.
+
 Rules for cells not built yet
 -----------------------------
 

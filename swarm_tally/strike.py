@@ -30,7 +30,7 @@ SOLVER = ".option method=gear trtol=0.15"
 SUPPLIES = ("VDD", "VSS")
 MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
 CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+)")
-ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+)")
+ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+) (\S+) (\S+)")
 LEVEL = re.compile(r"(?m)^strike_level (\S+) (\S+) (\S+)")
 
 
@@ -305,6 +305,17 @@ def _outputs(subject, output_levels, stored):
     return [(name, output_levels[stored][name]) for name in subject.outputs]
 
 
+def _upset_lines(subject, output_levels, stored, vdd):
+    """Vector 'upset', 1 where any output crossed VDD/2 in the run just made."""
+    half = f"{vdd / 2:g}"
+    lines = ["let reached = vecmax(time)", "let upset = 0"]
+    for name, level in _outputs(subject, output_levels, stored):
+        node = f"v({_port(name)})"
+        lines.append(f"if vecmin({node}) lt {half}" if level else f"if vecmax({node}) gt {half}")
+        lines += ["  let upset = 1", "end"]
+    return lines
+
+
 def run_block(subject, output_levels, case, index, vdd):
     """One transient at the charge in the vector 'charge' (fC), stopped as soon as an output crosses VDD/2."""
     half = f"{vdd / 2:g}"
@@ -318,11 +329,7 @@ def run_block(subject, output_levels, case, index, vdd):
         lines.append(f"stop when v({_port(name)}) {'lt' if level else 'gt'} {half}")
     lines += [f"tran {step:g} {stop:g} 0 {step:g}",
               "if length(time) lt 2", "  destroy all", f"  tran {step:g} {stop:g} 0 {step:g}", "end",
-              "let reached = vecmax(time)", "let upset = 0"]
-    for name, level in outputs:
-        node = f"v({_port(name)})"
-        lines.append(f"if vecmin({node}) lt {half}" if level else f"if vecmax({node}) gt {half}")
-        lines += ["  let upset = 1", "end"]
+              *_upset_lines(subject, output_levels, case.stored, vdd)]
     lines += [f'echo "strike_case {case.label} $&charge $&upset $&reached {stop:g}"',
               "set outcome = $&upset", "destroy all", "setplot const", "delete all", f"alterparam q{index}=0"]
     return lines
@@ -330,14 +337,11 @@ def run_block(subject, output_levels, case, index, vdd):
 
 def zero_block(subject, output_levels, stored, hold, vdd):
     """A run with no charge, which must hold the stored value."""
-    half = f"{vdd / 2:g}"
     stop = (START_PS + 5 * TAUS[0][0] + RECOVERY_PS) * 1e-12
-    lines = [f"alterparam stored={stored}", "reset", f"tran 1p {stop:g} 0 5p", "let upset = 0"]
-    for name, level in _outputs(subject, output_levels, stored):
-        node = f"v({_port(name)})"
-        lines.append(f"if vecmin({node}) lt {half}" if level else f"if vecmax({node}) gt {half}")
-        lines += ["  let upset = 1", "end"]
-    return lines + [f'echo "strike_zero {hold} {stored} $&upset"', "destroy all", "setplot const", "delete all"]
+    lines = [f"alterparam stored={stored}", "reset", f"tran 1p {stop:g} 0 5p",
+             *_upset_lines(subject, output_levels, stored, vdd)]
+    return lines + [f'echo "strike_zero {hold} {stored} $&upset $&reached {stop:g}"', "destroy all", "setplot const",
+                    "delete all"]
 
 
 def screen_control(subject, output_levels, cases, charges, vdd):
@@ -375,11 +379,14 @@ def parse_runs(text):
         if not upset and reached < stop * (1 - 1e-6):
             raise FlowError(f"{label}: the {charge:g} fC run ended at {reached:g} s, before {stop:g} s")
         runs.setdefault(label, []).append(Run(charge, bool(upset)))
-    for hold, stored, upset in ZERO.findall(text):
+    for hold, stored, upset, reached, stop in ZERO.findall(text):
         try:
-            zeros[(hold, int(stored))] = bool(float(upset))
+            stored, upset, reached, stop = int(stored), float(upset), float(reached), float(stop)
         except ValueError:
-            raise FlowError(f"{hold} {stored}: unreadable result {upset} of the run without charge") from None
+            raise FlowError(f"{hold} {stored}: unreadable result {upset} {reached} {stop} of the run without charge") from None
+        if not upset and reached < stop * (1 - 1e-6):
+            raise FlowError(f"{hold} {stored}: the run without charge ended at {reached:g} s, before {stop:g} s")
+        zeros[(hold, stored)] = bool(upset)
     return runs, zeros
 
 

@@ -340,3 +340,28 @@ def test_output_set_holds_25fc_at_slow(extracted, tmp_path):
     result = strike.screen(runner, runner.classes, [FAST_TAU])
     assert result.upsets == {strike.SCREEN_FC: [], strike.INTERNAL_FC: []}
     assert (result.cases_25fc, result.cases_internal) == (4, 0)
+
+
+# ngspice results
+
+def test_held_run_that_stopped_early_fails():
+    with pytest.raises(FlowError, match="ended at"):
+        strike.parse_runs("strike_case hold:0:Q:50/10 25 0 3e-10 7.7e-10\n")
+
+
+def test_run_without_charge_that_stopped_early_fails():
+    with pytest.raises(FlowError, match="run without charge ended"):
+        strike.parse_runs("strike_zero hold 0 0 1e-12 7.7e-10\n")
+
+
+@pytest.mark.parametrize("line", ["strike_case hold:0:Q:50/10 25 nan? 7.7e-10 7.7e-10",
+                                  "strike_zero hold 1 x 7.7e-10 7.7e-10"])
+def test_garbled_result_fails(line):
+    with pytest.raises(FlowError, match="unreadable"):
+        strike.parse_runs(line + "\n")
+
+
+def test_upset_run_may_stop_early():
+    runs, zeros = strike.parse_runs("strike_case hold:1:Q:50/10 40 1 1e-10 7.7e-10\n"
+                                    "strike_zero hold 1 0 7.7e-10 7.7e-10\n")
+    assert runs == {"hold:1:Q:50/10": [Run(40, True)]} and zeros == {("hold", 1): False}

@@ -369,24 +369,27 @@ def study_control(subject, output_levels, cases, vdd):
 
 # runs
 
+def _result(name, words):
+    """Numbers of one printed run; a run that held must have reached its stop time."""
+    try:
+        charge, upset, reached, stop = (float(word) for word in words)
+    except ValueError:
+        raise FlowError(f"{name}: unreadable result {' '.join(words)}") from None
+    if not upset and reached < stop * (1 - 1e-6):
+        raise FlowError(f"{name} ended at {reached:g} s, before {stop:g} s")
+    return charge, bool(upset)
+
+
 def parse_runs(text):
     runs, zeros = {}, {}
-    for label, charge, upset, reached, stop in CASE.findall(text):
-        try:
-            charge, upset, reached, stop = float(charge), float(upset), float(reached), float(stop)
-        except ValueError:
-            raise FlowError(f"{label}: unreadable result {charge} {upset} {reached} {stop}") from None
-        if not upset and reached < stop * (1 - 1e-6):
-            raise FlowError(f"{label}: the {charge:g} fC run ended at {reached:g} s, before {stop:g} s")
-        runs.setdefault(label, []).append(Run(charge, bool(upset)))
-    for hold, stored, upset, reached, stop in ZERO.findall(text):
-        try:
-            stored, upset, reached, stop = int(stored), float(upset), float(reached), float(stop)
-        except ValueError:
-            raise FlowError(f"{hold} {stored}: unreadable result {upset} {reached} {stop} of the run without charge") from None
-        if not upset and reached < stop * (1 - 1e-6):
-            raise FlowError(f"{hold} {stored}: the run without charge ended at {reached:g} s, before {stop:g} s")
-        zeros[(hold, stored)] = bool(upset)
+    for label, *words in CASE.findall(text):
+        charge, upset = _result(f"{label}: the {words[0]} fC run", words)
+        runs.setdefault(label, []).append(Run(charge, upset))
+    for hold, stored, *words in ZERO.findall(text):
+        if not stored.isdigit():
+            raise FlowError(f"{hold}: unreadable stored value {stored} of the run without charge")
+        _, upset = _result(f"{hold} {stored}: the run without charge", ["0", *words])
+        zeros[(hold, int(stored))] = upset
     return runs, zeros
 
 

@@ -45,7 +45,7 @@ signoff: views
 	$(SIGNOFF) run $(CONFIG)
 
 test: $(STAMP)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(WORKERS)
 
 clean:
 	rm -rf build

@@ -150,3 +150,48 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - medium
      - A driver that feeds logic is simulated with the whole path to the first storage cell, and a planted weak driver must make the study fail.
      - planned: the column strike study with the planted weak-driver case (column:strike_list).
+
+Third round
+-----------
+
+The third round reviewed the cost of verification after the hardened latch landed, and the run of CI pinned to 2 cores added finding 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The flip-flop lines were far below the work they stand for: at the latch's 0.58 s per strike, sw_cnttff_1's strike rows need about 2,500 s against a 650 s line.
+     - high
+     - Flip-flop lines scaled from the latch's measured cost, and the strikes of one stored value and τ pair made in sequence in one transient, each after a recovery check.
+     - planned: the strike screen in sequence ("SET-width and strike cost" issue), and the strike rows' CPU seconds that .ci/run prints.
+   * - 26
+     - The release did not fit by the plan's own lines: about 22,500 CPU seconds with the flip-flop lines corrected, over CI's 2-hour limit on 2 cores.
+     - high
+     - Lines for the reset filter and fault rows, mc sharing the SET-width samples, stages keeping two thirds of 8 cores busy, and the 2-core risk stated.
+     - .ci/run prints the wall time, CPU seconds and share of the cores of every stage and the total (.ci/stages.sh, tests/test_ci.py). The characteriser's cost per cell and corner is in doc/library.rst, section Run time. Sharing the SET-width samples with mc is planned with mc.
+   * - 27
+     - The bracket search had no ends, so widening a bracket whose ends both pass never stopped, and decks without δ had no centre.
+     - high
+     - Fixed ends, widening by a doubled step at most a counted number of times, an inverted bracket an error.
+     - For the characteriser's constraint searches: swarm_tally/characterise.py (bisect) and tests/test_latch.py (a boundary just outside the first bracket on either side, a bracket widened more than once, the count of widenings, an inverted bracket, both fixed ends, a bracket clipped to them). For the SET-width search: planned ("SET-width and strike cost" issue).
+   * - 28
+     - An early stop missed an upset that arrives through a δ, because the transient ended before the slave's δ and output stage.
+     - high
+     - A transient ends early only on a settled crossing, and a run without one holds a window with every δ between its last event and the judged output.
+     - For the characteriser's races: a race ends early only once Q and every storage net have settled in the other state after the last edge, and otherwise runs 1.5 D to Q delays (δ included) past it; tests/test_latch.py holds a race that crosses and comes back, and one with a storage net short of its rail, as errors. The master-slave case of the strike bench is planned ("SET-width and strike cost" issue).
+   * - 29
+     - The flip-flop's δ-cut fault, cut only from the master's CE1, would be filtered by the slave, so its SET-width row would still pass.
+     - medium
+     - The fault bypasses δ in the master (its TG2 takes D directly).
+     - planned: the fault entry of sw_trdfrbp_1 (fault:sw_trdfrbp_1_delta_cut in signoff/pending).
+   * - 30
+     - CI pinned to 2 cores failed after 904 s, because every ngspice process had a 600 s wall-clock limit and the views tool counted the machine's cores.
+     - high
+     - No bench or tool limits a run in seconds; limits are counts; workers follow the cores the process may use.
+     - swarm_tally/spice.py runs ngspice without a time limit and every characterisation deck bounds its transients by ``stop after`` a count of time points (tests/test_windows.py, test_transient_that_hits_its_count_bound_fails, and tests/test_latch.py, test_race_that_hits_its_count_bound_fails). Workers follow os.sched_getaffinity (test_cores_follow_the_affinity). .ci/run on a clean clone pinned to 2 cores: see doc/library.rst, section Run time.

@@ -147,9 +147,13 @@ In the LEF a pin holds all Metal1 that touches its labelled pin shape, supplies 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-Each corner of the specification is one ngspice session with one thread in its own folder, and the sessions of all cells and corners run side by side up to the core count. The cell's script gives its function, as Liberty expressions of the outputs and, for a cell with memory, a level-sensitive state table, and a sequence of input edges that starts from every input low. The C-element's sequence is B+ A+ A- B- A+ B+ B- A-. Before anything is simulated, the function is walked through every state that single input edges reach, and a sequence that misses an output edge of any input in any side state is refused.
+Every cell and corner is characterised at once, and their ngspice sessions, each with one thread in its own folder, share the cores that the process may use (``--workers`` sets another count). The cell's script gives its function, as Liberty expressions of the outputs and, for a cell with memory, a level-sensitive state table, and a sequence of input edges that starts from every input low. The C-element's sequence is B+ A+ A- B- A+ B+ B- A-. Before anything is simulated, the function is walked through every state that single input edges reach, and a sequence that misses an output edge of any input in any side state is refused.
 
-For every slew and load of the kit's 7 by 7 index, read from the kit's typical Liberty (template TIMING_DELAY_7x7ds1), one transient runs the whole sequence. Each input edge is a straight ramp whose 20 % to 80 % time is the index slew. A step lasts the full ramp plus 3 ns plus 20 ns per pF of load, and every output must then lie within 5 % of its rail, or the run fails. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %. Where an arc occurs in several side states, each table entry keeps the greatest delay, slew and energy.
+The slews and loads are the kit's 7 by 7 index, read from the kit's typical Liberty (template TIMING_DELAY_7x7ds1). Each input edge is a straight ramp whose 20 % to 80 % time is the index slew. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %. Where an arc occurs in several side states, each table entry keeps the greatest delay, slew and energy.
+
+The least slew at the least and at the greatest load runs the whole sequence first, each point in a session of its own, with every step lasting the full ramp plus 3 ns plus 20 ns per pF of load. From these two transients each step's settling is read: the time after its ramp ends at which all but 0.1 % of its supply current (taken as an absolute value, less the leakage at the end of the step) has flowed and every output lies within 0.5 % of its rail. A step still moving in the last tenth of its window has not settled, and the point then runs again with every window doubled, at most three times, or the corner fails. Every other point takes for each step the full ramp plus 1.25 times the settling, read on a straight line in load between the two first points, plus 0.1 ns. The energy of an arc into a large load is a small difference between the supply's charge and the load's, so these shares are small: at the slow corner sw_dly_1 needs 11.5 ns after a rising input at 0.3 pF before its output is within 1 mV of VDD.
+
+At the least load every slew runs the whole sequence, for the hidden energies and the pin capacitance. At the other loads only the steps that switch an output run, each as a transient of its own that starts 50 ps after the operating point of the state before it, since the load moves no other step. Every output must lie within 5 % of its rail at the end of each step, and every transient must reach its end, or the run fails.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +165,7 @@ For every slew and load of the kit's 7 by 7 index, read from the kit's typical L
    * - hidden energy
      - the same for an input edge that moves no output, at the least load, on the input pin under the side state as ``when``
    * - pin capacitance
-     - input charge over the swing, for every edge and grid point. ``capacitance`` is the mean of the rise and fall means, and the ranges give the least and greatest
+     - input charge over the swing, for every edge at each point where the whole sequence runs. ``capacitance`` is the mean of the rise and fall means, and the ranges give the least and greatest
    * - leakage
      - power of every source at the DC operating point of each state of the sequence, with the held outputs set by ``.nodeset``. ``cell_leakage_power`` is the mean over the states
    * - max_capacitance
@@ -169,9 +173,9 @@ For every slew and load of the kit's 7 by 7 index, read from the kit's typical L
 
 The C-element is written as a statetable with ``state_function``, which OpenSTA 3.1 and Yosys read without warning and which signoff's logic, liberty and arcs checks judge. The Verilog model is written from the same function, a primitive that spells out the state table over 0, 1 and x for a cell with memory and a buffered assignment for a combinational output. Its specify delays are cell_rise and cell_fall of the typical Liberty at the second slew and second load of the index (96.6 ps, 23.4 fF), read back from build/views/CELL/CELL__typ.lib.
 
-A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. The first entry of a table is bisected over a bracket of two D to Q delays and the input ramps on either side of the edge, and each later entry starts from a narrow bracket around its neighbour that is widened, at most four times, where it does not hold. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high.
+A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high.
 
-An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger and an output that does not settle each stop views with the cell, corner and arc named, and no Liberty of that cell is left for the corners asked for.
+An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger, an output that does not settle and a transient that ends short each stop views with the cell, corner, arc and table point named, and no Liberty of that cell is left for the corners asked for. No run is bounded in time. Every deck sets ``stop after N`` time points for its longest transient, four per 20 ps step limit of its length and 2,000 to spare, and a transient that reaches it fails as one that hit its bound.
 
 Checks of the characteriser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -255,7 +259,55 @@ The cases of one corner are shared out by node over ngspice sessions, each with 
 Run time
 ~~~~~~~~
 
-``make views`` on 8 cores characterised the three cells at three corners in 576 s, with 728 s of ngspice time at typ, 861 s at slow and 648 s at fast, while a CI run shared the machine. sw_celem2_1 and sw_dly_1 run 49 transients per corner in about 35 s and 12 s. sw_trlat_1 runs 656 to 701 transients per corner in 597 to 811 s, most of them the constraint bisections. The probes of each bisection round are shared out over as many ngspice sessions as the cores allow per corner (two on 8 cores), which brought the wall time from 752 s to 576 s with the Liberty files unchanged. In all that is 2,237 s of CPU time, about 62 % of the architecture's hour for the first group, with sw_cnttff_1 still to come, and 9.6 minutes against its 8 minutes on 8 cores. .ci/run prints each corner's time at every landing.
+Every figure below is the CPU time (user and system) of the ngspice processes, which ``make views`` prints as each cell and corner finishes. Wall time per process is no measure on a shared machine, because eight busy virtual cores run each process more slowly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Transients
+     - CPU s
+   * - sw_celem2_1
+     - typ, slow, fast
+     - 175, 175, 174
+     - 12.3, 13.3, 9.2
+   * - sw_dly_1
+     - typ, slow, fast
+     - 90, 92, 90
+     - 5.6, 6.3, 4.9
+   * - sw_trlat_1
+     - typ, slow, fast
+     - 581, 620, 559
+     - 139.6, 182.6, 116.3
+
+These are from ``make update-views`` on 8 cores with nothing else running, at the commit that wrote the committed views: 382 sessions and 490 CPU s in 96 s of wall time. The same three cells took 891 CPU s by the characteriser of 2235732, measured in the same way (sw_trlat_1 alone: 291, 342 and 256 s at typ, slow and fast, with 690, 701 and 656 transients). The latch's table costs 57 CPU s a corner at typ instead of 121, by fitted windows and by single steps beyond the least load, and its races 88 s instead of 170, by 419 trials instead of 641. A trial starts 4 of its 5 ps bisections in the usual case. Of the 419, 50 are the four searches from fixed ends and about 130 the first rows and columns, whose trend misses by up to 130 ps. The tables come out within 2 % or 5 ps of those of 2235732 at typ and fast. The exceptions at slow, each checked by the same transient with longer windows, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - 2235732
+     - now
+     - longer windows
+   * - sw_dly_1 rise energy at 96.6 ps and 0.3 pF (24 of 98 entries past 5 %, all at loads of 0.18 and 0.3 pF)
+     - 6.1 fJ
+     - 9.2 fJ
+     - 9.2 fJ (20 ns)
+   * - sw_celem2_1 rise energy at 18.6 ps and 0.3 pF (14 of 224 past 5 %, at the same loads)
+     - 42.2 fJ
+     - 48.7 fJ
+     - not run
+   * - sw_trlat_1 GATE to Q falling at 18.6 ps and 1 fF
+     - 516 ps
+     - 504 ps
+     - 506 ps (four times)
+   * - sw_trlat_1 hidden energy of GATE rising with D and Q low at 18.6 ps
+     - −0.845 fJ
+     - −0.901 fJ
+     - −0.900 and −0.899 fJ (twice and four times)
+
+At 0.3 pF the old step of 9.16 ns ended with sw_dly_1's output at 1.0705 V, 9.5 mV short of VDD at 1.08 V, and the missing charge of the load was taken from the arc's energy. The latch's 3 ns steps at slow ended before δ had settled, which moved the next GATE edge's delay. ``python -m swarm_tally.compare OLD NEW`` compared the three Liberty files of 2235732 with those written now: 4,941 entries, 40 outside the limits, all in the rows above.
 
 signoff's SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 4,583 simulations with 2,672 s of ngspice in 415 s of wall time (``signoff run signoff/swarm_tally.toml --only spec``). The architecture's budget for the first group is about 1,600 simulations, 0.3 h of CPU time and 2 minutes on 8 cores, so the rows take 2.9 times its simulations and 2.5 times its CPU time. Each sample bisects the 7 of 12 placements and polarities whose nominal width lies within 25 % of the least, from 0 to 2000 ps to 5 ps, about 83 simulations. .ci/run prints these figures after signoff.
 

@@ -1,9 +1,10 @@
-"""Delay, slew, energy, pin capacitance and leakage of a cell at one corner, from one ngspice session, and a latch's
-setup, hold and pulse width by bisection in further sessions."""
+"""Delay, slew, energy, pin capacitance and leakage of a cell at one corner, and a latch's setup, hold and pulse width
+by bisection. The delay table's corner points come first, with wide windows, and the other points' windows are fitted
+to the settling that those points show."""
 import itertools
+import math
 import re
 import threading
-import time
 from collections import deque
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -26,16 +27,37 @@ HELD = 0.1
 SOLVER = ".option method=gear trtol=0.15"
 MEASURE_ERROR = re.compile(r"Error: (measure\b|&\S+: no such variable)")
 
+# fitted windows: a step has settled once all but this share of its supply current has flowed and every output
+# is within SETTLED_LEVEL of its rail; the window then holds the ramp and a margin over that settling. The energy
+# of an arc into a large load is a small difference of the load's charge and the supply's, so the shares are small.
+CHARGE_TAIL = 0.001
+SETTLED_LEVEL = 0.005
+FIT_FACTOR = 1.25
+FIT_PAD_NS = 0.1
+# the first points run again with doubled windows at most this often until every step settles inside its window
+CALIBRATIONS = 3
+# a step run on its own starts this long after its operating point, which the nodesets set
+ALONE_LEAD_NS = 0.05
+
+# a transient that takes more time points than this many per step limit of its length, and the spare, is cut short
+POINTS_PER_STEP = 4
+POINTS_SPARE = 2000
+
 # races of data against the closing edge, and pulses of the enable
 RACE_LEAD_NS = 0.05
 RACE_SETTLE = 1.5
 BRACKET = 2.0
 RESOLUTION_NS = 0.005
-WIDEN = 4
-SEED_NS = 0.02
+WIDEN_STEP_NS = 0.04
+WIDEN = 8
+SEED_NS = 0.01
 SEED_SHARE = 0.05
 WORKS = 0.3
 GLITCH = 0.5
+# a race may end before its window once every output and storage net is this close to the level of the moved state
+DECIDED = 0.1
+# probes of a round share a session down to this many, since each session loads the models again
+ROUND_SHARE = 4
 
 
 @dataclass(frozen=True)
@@ -197,42 +219,98 @@ def check_storage(cell, netlist, storage):
         raise FlowError(f"{cell}: storage net {missing[0]} is not in {netlist}")
 
 
-def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None):
-    """One deck: a transient over the sequence at every slew and load of the grid, then an operating point of each state."""
+def uniform(steps, slews, loads):
+    """Windows of every step at every point of the grid by the fixed rule, wide enough for any cell."""
+    return {(row, column): [window_ns(slew, load)] * len(steps)
+            for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads))}
+
+
+def bound(stop_ns):
+    """Time points that a transient of this length may take before it counts as stuck."""
+    return POINTS_PER_STEP * math.ceil(stop_ns * 1000 / MAX_STEP_PS) + POINTS_SPARE
+
+
+def edges(steps, windows, lead=LEAD_NS):
+    """Start of each step's window and the end of the last, in ns."""
+    starts = [lead]
+    for width in windows:
+        starts.append(starts[-1] + width)
+    return starts
+
+
+@dataclass(frozen=True)
+class Transient:
+    point: tuple
+    label: str
+    steps: tuple
+    starts: tuple
+
+    @property
+    def stop(self):
+        return self.starts[-1] + TAIL_NS
+
+
+def transients(steps, windows, alone=()):
+    """The transients of a deck: the whole sequence at each point of windows, except that a point in alone runs each
+    step that switches an output on its own, from the state before it."""
+    found = []
+    for point, widths in sorted(windows.items()):
+        prefix = f"c{point[0]}_{point[1]}"
+        if point in alone:
+            found += [Transient(point, f"{prefix}_t{index}", (index,), (ALONE_LEAD_NS, ALONE_LEAD_NS + widths[index]))
+                      for index, step in enumerate(steps) if step.switched()]
+        else:
+            found.append(Transient(point, prefix, tuple(range(len(steps))), tuple(edges(steps, widths))))
+    return found
+
+
+def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None, windows=None, waves=False,
+         leakage=True, alone=()):
+    """Transients at each point of windows ({(row, column): [ns per step]}, by default every point of the grid with
+    the fixed rule's windows), then an operating point of each state. With waves, each transient writes the supply
+    current and the outputs to wave_ROW_COLUMN in the run folder."""
+    windows = windows if windows is not None else uniform(steps, slews, loads)
     inputs = [port for port in ports if port in logic.inputs]
     outputs = [port for port in ports if port in logic.outputs]
-    start_inputs, start_outputs, start_state = states(logic, steps)[0]
+    known = states(logic, steps)
+    start_inputs, start_outputs, start_state = known[0]
     lines = [f"* characterisation of {cell} at {corner.name}", spice.header(corner.name).rstrip(),
-             f".include {Path(netlist).resolve()}", ".param slew=18.6p load=1f win=10n lead=1n",
+             f".include {Path(netlist).resolve()}", ".param load=1f",
              ".param " + " ".join(f"dc_{_node(pin)}={start_inputs[pin]}" for pin in inputs),
              ".param " + " ".join(f"set_{_node(output)}={start_outputs[output] * corner.vdd:g}" for output in outputs),
              f".param set_state={start_state or 0}", "vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    for pin in inputs:
-        points = ["0 0"]
-        level = 0
-        for index, step in enumerate(steps):
-            if step.pin == pin:
-                start = f"lead+{index}*win"
-                before, after = ("{vdd}" if level else "0"), ("{vdd}" if step.rising else "0")
-                points.append(f"{{{start}}} {before} {{{start}+slew/{RAMP}}} {after}")
-                level = int(step.rising)
-        lines.append(f"v_{_node(pin)} {_node(pin)} 0 dc {{dc_{_node(pin)}*vdd}} pwl({' '.join(points)})")
+    lines += [f"v_{_node(pin)} {_node(pin)} 0 dc {{dc_{_node(pin)}*vdd}} pwl(0 0 1 0)" for pin in inputs]
     lines.append(f"xdut {' '.join(_node(port) for port in ports)} {cell}")
     for output in outputs:
         lines += [f"c_{_node(output)} {_node(output)} 0 {{load}}", f".nodeset v({_node(output)})={{set_{_node(output)}}}"]
     lines += storage_lines(storage or {})
     lines += [SOLVER, ".control", "set num_threads=1"]
+    planned = transients(steps, windows, alone)
+    if planned:
+        lines.append(f"stop after {bound(max(transient.stop for transient in planned))}")
 
     vdd = corner.vdd
-    for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
+    for transient in planned:
+        row, column = transient.point
+        slew, load = slews[row], loads[column]
         prefix = f"c{row}_{column}"
-        win = window_ns(slew, load)
-        stop = LEAD_NS + len(steps) * win + TAIL_NS
-        lines += [f"alterparam slew={slew}n", f"alterparam load={load}p", f"alterparam win={win}n",
-                  f"alterparam lead={LEAD_NS}n", "reset", f"tran {STEP_PS}p {stop:.6g}n 0 {MAX_STEP_PS}p"]
+        values, settled, state = known[transient.steps[0]]
+        lines += [f"alterparam dc_{_node(pin)}={values[pin]}" for pin in inputs]
+        lines += [f"alterparam set_{_node(output)}={settled[output] * vdd:g}" for output in outputs]
+        lines += [f"alterparam set_state={state or 0}", f"alterparam load={load}p", "reset"]
+        for pin in inputs:
+            points, level = [(0.0, values[pin])], values[pin]
+            for index, start in zip(transient.steps, transient.starts):
+                if steps[index].pin == pin:
+                    points += [(start, level), (start + slew / RAMP, int(steps[index].rising))]
+                    level = int(steps[index].rising)
+            pairs = " ".join(f"{at * 1e-9:.12g} {share * vdd:g}" for at, share in points + [(transient.stop + 1, level)])
+            lines.append(f"alter @v_{_node(pin)}[pwl] = [ {pairs} ]")
+        lines.append(f"tran {STEP_PS}p {transient.stop:.6g}n 0 {MAX_STEP_PS}p")
         names = []
-        for index, step in enumerate(steps):
-            start, end = LEAD_NS + index * win, LEAD_NS + (index + 1) * win
+        for position, index in enumerate(transient.steps):
+            step = steps[index]
+            start, end = transient.starts[position], transient.starts[position + 1]
             edge = "rise" if step.rising else "fall"
             for kind, source in (("q", "vsupply"), ("p", f"v_{_node(step.pin)}")):
                 name = f"{prefix}_{kind}{index}"
@@ -252,11 +330,15 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None)
                 lines.append(f"meas tran {slew_name} trig v({_node(output)}) val={low:.6g} {out_edge}=1 td={start:.6g}n "
                              f"targ v({_node(output)}) val={high:.6g} {out_edge}=1 td={start:.6g}n")
                 names += [delay, slew_name]
+        lines += [f"let {transient.label}_end = vecmax(time)", f"let {transient.label}_points = length(time)"]
+        names += [f"{transient.label}_end", f"{transient.label}_points"]
         lines += [f'echo "{name} = $&{name}"' for name in names]
+        if waves:
+            lines.append(f"wrdata wave_{row}_{column} i(vsupply) " + " ".join(f"v({_node(output)})" for output in outputs))
         lines.append("destroy all")
 
     # leakage: every source's power at the operating point of each state, which the nodesets hold
-    for index, (values, settled, state) in enumerate(stable_states(logic)):
+    for index, (values, settled, state) in enumerate(stable_states(logic) if leakage else []):
         lines += [f"alterparam dc_{_node(pin)}={values[pin]}" for pin in inputs]
         lines += [f"alterparam set_{_node(output)}={settled[output] * vdd:g}" for output in outputs]
         lines += [f"alterparam set_state={state or 0}"]
@@ -268,6 +350,63 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None)
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settling(path, steps, widths, slew, vdd):
+    """For each step of a transient that wave_ROW_COLUMN holds, how long after its input ramp ends it settles: all
+    but CHARGE_TAIL of the step's supply current has flowed (leakage at the window's end taken off) and every output
+    is within SETTLED_LEVEL of the rail it ends nearest. A step that settles only in the last tenth of its window
+    gives None."""
+    try:
+        rows = [[float(value) for value in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, ValueError) as error:
+        raise FlowError(f"{path}: unreadable waveform ({error})") from None
+    if len(rows) < 2 or len({len(row) for row in rows}) != 1 or len(rows[0]) < 4 or len(rows[0]) % 2:
+        raise FlowError(f"{path}: no waveform of the supply current and the outputs")
+    times = [row[0] * 1e9 for row in rows]
+    current = [row[1] for row in rows]
+    levels = [row[3::2] for row in rows]
+    starts = edges(steps, widths)
+    if times[-1] < starts[-1] - 1e-6:
+        raise FlowError(f"{path}: the waveform ends at {times[-1]:.6g} ns, before the last window ends")
+    found = []
+    for index in range(len(steps)):
+        begin, end = starts[index], starts[index + 1]
+        inside = [position for position, at in enumerate(times) if begin <= at <= end]
+        if len(inside) < 2:
+            raise FlowError(f"{path}: no time point in the window of step {index}")
+        leak = current[inside[-1]]
+        total = 0.0
+        shares = []
+        for before, after in zip(reversed(inside[:-1]), reversed(inside[1:])):
+            total += (abs(current[before] - leak) + abs(current[after] - leak)) / 2 * (times[after] - times[before])
+            shares.append((times[before], total))
+        last = begin
+        for at, tail in shares:
+            if tail > CHARGE_TAIL * total:
+                last = at
+                break
+        final = [vdd * round(level / vdd) for level in levels[inside[-1]]]
+        for position in reversed(inside):
+            if any(abs(level - target) > SETTLED_LEVEL * vdd for level, target in zip(levels[position], final)):
+                last = max(last, times[position])
+                break
+        # a step still moving in the last tenth of its window has not settled inside it
+        found.append(None if last > end - 0.1 * (end - begin) else max(0.0, last - (begin + slew / RAMP)))
+    return found
+
+
+def fitted(steps, slews, loads, near, far):
+    """Windows of every grid point from the settling of each step at the least load (near) and the greatest (far),
+    both at the least slew, by a straight line in load. A step's window holds its input ramp and FIT_FACTOR times
+    its settling, with FIT_PAD_NS to spare."""
+    span = loads[-1] - loads[0]
+    windows = {}
+    for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
+        share = (load - loads[0]) / span if span else 0.0
+        windows[(row, column)] = [slew / RAMP + FIT_FACTOR * max(0.0, low + (high - low) * share) + FIT_PAD_NS
+                                  for low, high in zip(near, far)]
+    return windows
 
 
 def _describe(name, steps, slews, loads):
@@ -287,12 +426,72 @@ def _describe(name, steps, slews, loads):
     return f"{what} of {arc} at slew {slews[row]} ns, load {loads[column]} pF"
 
 
+def _describe_point(row, column, slews, loads):
+    return f"the point at slew {slews[row]} ns, load {loads[column]} pF"
+
+
+class Table:
+    """Runs delay decks in sessions and checks that each transient reached its end."""
+
+    def __init__(self, cell, corner, steps, slews, loads, pdk_root, run):
+        self.cell, self.corner, self.steps, self.slews, self.loads = cell, corner, steps, slews, loads
+        self.pdk_root, self.run = pdk_root, run
+        self.lock = threading.Lock()
+        self.runs, self.seconds = 0, 0.0
+
+    def __call__(self, text, folder, windows, alone=()):
+        planned = transients(self.steps, windows, alone)
+        output, errors, *used = self.run(text, folder, self.pdk_root)
+        with self.lock:
+            self.runs += len(planned)
+            self.seconds += used[0] if used else 0.0
+        where = f"{self.cell} {self.corner.name}"
+        others = [line for line in errors if not MEASURE_ERROR.match(line)]
+        if others:
+            raise FlowError(f"{where}: ngspice failed: {others[0]} (see {folder}/run.log)")
+        found = spice.figures(output)
+        limit = bound(max(transient.stop for transient in planned))
+        for transient in planned:
+            end, points = found.get(f"{transient.label}_end"), found.get(f"{transient.label}_points")
+            point = _describe_point(*transient.point, self.slews, self.loads)
+            if len(transient.steps) == 1:
+                step = self.steps[transient.steps[0]]
+                point = f"{step.pin} {'rising' if step.rising else 'falling'} alone at {point}"
+            if end is None or points is None:
+                raise FlowError(f"{where}: no end time of the transient at {point} (see {folder}/run.log)")
+            if points >= limit:
+                raise FlowError(f"{where}: the transient at {point} hit its bound of {limit} time points at "
+                                f"{end * 1e9:.6g} ns (see {folder}/run.log)")
+            if end * 1e9 < transient.stop - max(1e-3, 1e-5 * transient.stop):
+                raise FlowError(f"{where}: the transient at {point} ended at {end * 1e9:.6g} ns, before its window's end "
+                                f"at {transient.stop:.6g} ns (see {folder}/run.log)")
+        expected = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran ")]
+        expected += [line.split()[1] for line in text.splitlines() if line.startswith("let ")]
+        missing = [name for name in expected if name not in found]
+        if missing:
+            raise FlowError(f"{where}: measurement did not trigger: "
+                            f"{_describe(missing[0], self.steps, self.slews, self.loads)} ({len(missing)} in all; "
+                            f"see {folder}/run.log)")
+        return found
+
+
+def first_delay(found, steps):
+    """The slowest delay of the first point in ns, which sets every race window and the constraints' fixed ends."""
+    values = [found[f"c0_0_d{index}_{_node(output)}"] for index, step in enumerate(steps) for output, _ in step.switched()]
+    if not values:
+        raise FlowError("no output switches in the sequence")
+    return max(values) * 1e9
+
+
 def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, loads, folder, pdk_root=None,
-                 storage=None, constraint_index=None, run=spice.simulate, race_workers=1):
+                 storage=None, constraint_index=None, run=None, race_workers=1):
     """Timing of one cell at one corner. A latch also needs its storage nets and the constraint index
-    (constrained slews, related slews, pulse slews)."""
+    (constrained slews, related slews, pulse slews). run takes a deck, a folder and the kit root, and returns the
+    output, the error lines and optionally the CPU seconds; by default sessions run side by side up to the cores."""
     corner = spice.corner(corner_name)
     netlist = Path(netlist)
+    folder = Path(folder)
+    run = run or spice.Cores()
     if not netlist.is_file():
         raise FlowError(f"{cell} {corner_name}: extracted netlist {netlist} not found")
     if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", netlist.read_text(), re.M | re.I):
@@ -305,27 +504,68 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
     if logic.latch and not constraint_index:
         raise FlowError(f"{cell} {corner_name}: a latch needs the constraint index for its setup, hold and pulse width")
     check_storage(cell, netlist, storage)
-    text = deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage)
-    started = time.monotonic()
-    output, errors = run(text, folder, pdk_root)
-    seconds = time.monotonic() - started
-    found = spice.figures(output)
-    expected = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran ")]
-    expected += [line.split()[1] for line in text.splitlines() if line.startswith("let ")]
-    missing = [name for name in expected if name not in found]
-    others = [line for line in errors if not MEASURE_ERROR.match(line)]
-    if others:
-        raise FlowError(f"{cell} {corner_name}: ngspice failed: {others[0]} (see {folder}/run.log)")
-    if missing:
-        raise FlowError(f"{cell} {corner_name}: measurement did not trigger: "
-                        f"{_describe(missing[0], steps, slews, loads)} ({len(missing)} in all; see {folder}/run.log)")
-    timing = collect(cell, corner, steps, slews, loads, found, logic)
-    timing.runs, timing.seconds = len(slews) * len(loads), seconds
-    if logic.latch:
-        delay = max(arc.delay[0][0] for arc in timing.arcs.values())
-        bench = RaceBench(cell, ports, netlist, corner, logic, storage, loads[0], RACE_SETTLE * delay, Path(folder) / "races",
-                          pdk_root, run, race_workers)
-        timing.constraints = constraints(logic, constraint_index, delay, bench)
+    table = Table(cell, corner, steps, slews, loads, pdk_root, run)
+
+    # least slew at the least and greatest load, each in a session of its own with wide windows; a point whose steps
+    # do not all settle inside their windows runs again with the windows doubled
+    wide = uniform(steps, slews, loads)
+    far = (0, len(loads) - 1)
+
+    def calibrate(key):
+        widths = wide[key]
+        name = f"first{key[1]}"
+        for attempt in range(CALIBRATIONS + 1):
+            windows = {key: widths}
+            text = deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage, windows, waves=True,
+                        leakage=key == (0, 0))
+            found = table(text, folder / name, windows)
+            settled = settling(folder / name / f"wave_{key[0]}_{key[1]}", steps, widths, slews[0], corner.vdd)
+            if None not in settled:
+                return widths, found, settled
+            widths = [2 * width for width in widths]
+        raise FlowError(f"{cell} {corner_name}: the steps at {_describe_point(*key, slews, loads)} do not settle inside "
+                        f"windows doubled {CALIBRATIONS} times (see {folder / name}/run.log)")
+
+    def rest(later):
+        far_widths, far_found, far_settled = later.result() if later else (near_widths, {}, near)
+        first = {(0, 0): near_widths, far: far_widths}
+        windows = fitted(steps, slews, loads, near, far_settled)
+        windows.update(first)
+
+        # beyond the least load only the steps that switch an output run, each on its own, since the load moves
+        # no other step
+        alone = {key for key in windows if key[1] > 0 and key not in first}
+        rows = {}
+        for key in windows:
+            if key not in first:
+                rows.setdefault(key[0], {})[key] = windows[key]
+        with ThreadPoolExecutor(max_workers=max(1, len(rows))) as rows_pool:
+            parts = [rows_pool.submit(table, deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage,
+                                                  part, leakage=False, alone=alone), folder / f"slew{row}", part, alone)
+                     for row, part in sorted(rows.items())]
+            return windows, alone, [far_found] + [part.result() for part in parts]
+
+    # a latch's races need only the first point, so they run beside the rest of the table
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        later = pool.submit(calibrate, far) if far != (0, 0) else None
+        near_widths, found, near = calibrate((0, 0))
+        remaining = pool.submit(rest, later)
+        constrained, bench = {}, None
+        if logic.latch:
+            bench = RaceBench(cell, ports, netlist, corner, logic, storage, loads[0], RACE_SETTLE * first_delay(found, steps),
+                              folder / "races", pdk_root, run, race_workers)
+            try:
+                constrained = constraints(logic, constraint_index, first_delay(found, steps), bench)
+            except FlowError as error:
+                raise FlowError(f"{cell} {corner_name}: {error}") from None
+        windows, alone, parts = remaining.result()
+    for part in parts:
+        found.update(part)
+
+    timing = collect(cell, corner, steps, slews, loads, found, logic, windows, alone)
+    timing.runs, timing.seconds = table.runs, table.seconds
+    if bench is not None:
+        timing.constraints = constrained
         timing.constraint_index = tuple(constraint_index)
         timing.runs += bench.runs
         timing.seconds += bench.seconds
@@ -349,8 +589,11 @@ def worst(tables):
     return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
-def collect(cell, corner, steps, slews, loads, found, logic):
+def collect(cell, corner, steps, slews, loads, found, logic, windows=None, alone=()):
+    """Tables from the figures of the decks. Points in alone ran only the steps that switch an output, so the pin
+    capacitance is taken from the other points, where every step ran."""
     vdd = corner.vdd
+    windows = windows if windows is not None else uniform(steps, slews, loads)
     timing = Timing(cell, corner, list(slews), list(loads))
 
     # leakage in every state, each of which must hold at its operating point
@@ -370,8 +613,10 @@ def collect(cell, corner, steps, slews, loads, found, logic):
     arcs, hidden, capacitance = {}, {}, {}
     for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
         prefix = f"c{row}_{column}"
-        win = window_ns(slew, load) * 1e-9
         for index, step in enumerate(steps):
+            if (row, column) in alone and not step.switched():
+                continue
+            win = windows[(row, column)][index] * 1e-9
             for output, level in step.after:
                 final = found[f"{prefix}_f{index}_{_node(output)}"]
                 if abs(final - level * vdd) > SETTLED * vdd:
@@ -379,8 +624,9 @@ def collect(cell, corner, steps, slews, loads, found, logic):
                                     f"{step.pin} {'rising' if step.rising else 'falling'} at slew {slew} ns, load {load} pF")
             leak = (powers[index] + powers[index + 1]) / 2
             energy = -vdd * found[f"{prefix}_q{index}"] - leak * win
-            charge = found[f"{prefix}_p{index}"]
-            capacitance.setdefault((step.pin, step.rising), []).append(abs(charge) / vdd * 1e12)
+            if (row, column) not in alone:
+                charge = found[f"{prefix}_p{index}"]
+                capacitance.setdefault((step.pin, step.rising), []).append(abs(charge) / vdd * 1e12)
             switched = step.switched()
             energy -= sum(load * 1e-12 * vdd * vdd for _, level in switched if level)
             if not switched:
@@ -500,19 +746,44 @@ def stimulus(logic, race, value, pin_slew, related_slew):
     return levels, state, times, ramps, after, end
 
 
+def _past(value, level, vdd):
+    """Whether a node is within DECIDED of the rail of level, or beyond it, give or take the millivolt that ngspice's
+    printed digits may round away at the stop."""
+    return value > (1 - DECIDED) * vdd - 1e-3 if level else value < DECIDED * vdd + 1e-3
+
+
 class RaceBench:
     """Runs each round of races in up to workers ngspice sessions, and judges each race by the sampled outputs and
-    storage nets."""
+    storage nets. A race ends early once every output and storage net has settled at the level of the state it
+    moves to; otherwise it runs until settle ns after its last edge."""
 
-    def __init__(self, cell, ports, netlist, corner, logic, storage, load, settle, folder, pdk_root=None, run=spice.simulate,
+    def __init__(self, cell, ports, netlist, corner, logic, storage, load, settle, folder, pdk_root=None, run=None,
                  workers=1):
         self.cell, self.ports, self.netlist, self.corner, self.logic = cell, ports, netlist, corner, logic
-        self.storage, self.load, self.settle, self.folder, self.pdk_root, self.run = storage, load, settle, folder, pdk_root, run
+        self.storage, self.load, self.settle, self.folder, self.pdk_root = storage, load, settle, folder, pdk_root
+        self.run = run or spice.Cores()
         self.workers = max(1, workers)
         self.lock = threading.Lock()
         self.inputs = [port for port in ports if port in logic.inputs]
         self.outputs = [port for port in ports if port in logic.outputs]
         self.runs, self.seconds, self.rounds = 0, 0.0, 0
+
+    def window(self, probe):
+        """When the last edge of a probe ends, and when its window ends, in ns."""
+        *_, end = stimulus(self.logic, probe[0], probe[3], probe[1], probe[2])
+        return end, end + self.settle
+
+    def moved(self, probe):
+        """Levels of the outputs and storage nets once the race has moved the latch to the other state."""
+        levels, state, times, *_ = stimulus(self.logic, probe[0], probe[3], probe[1], probe[2])
+        final = {pin: (level + len(times.get(pin, []))) % 2 for pin, level in levels.items()}
+        known = dict(final, **{self.logic.state: 1 - state})
+        outputs = {output: evaluate(self.logic.outputs[output], known) for output in self.outputs}
+        nets = {net: (1 - state) if same else state for net, same in self.storage.items()}
+        return outputs, nets
+
+    def bound(self, probes):
+        return bound(max(self.window(probe)[1] for probe in probes) + TAIL_NS)
 
     def deck(self, probes):
         """probes: [(race, pin slew, related slew, value)], each a transient of its own."""
@@ -528,6 +799,7 @@ class RaceBench:
                       f".nodeset v({_node(output)})={{set_{_node(output)}}}"]
         lines += storage_lines(self.storage)
         lines += [SOLVER, ".control", "set num_threads=1"]
+        limit = self.bound(probes)
 
         # a reset costs about a third of a short transient, so probes that start from one state go together
         start = self._start
@@ -548,31 +820,55 @@ class RaceBench:
                     points.append((1.0, points[0][1]))
                 pairs = " ".join(f"{at * 1e-9:.12g} {share * vdd:.9g}" for at, share in points)
                 lines.append(f"alter @v_{_node(pin)}[pwl] = [ {pairs} ]")
-            lines.append(f"tran {STEP_PS}p {sample + TAIL_NS:.6g}n 0 {MAX_STEP_PS}p")
-            names = []
+
+            # a stop that fired on the last step of the run before can leave a pause pending, which halts this run
+            # at its first point, so such a run is started once more
+            outputs, nets = self.moved(probes[index])
+            settled = [f"time gt {end * 1e-9:.12g}"]
+            settled += [f"v({_node(output)}) {'gt' if level else 'lt'} {(1 - DECIDED if level else DECIDED) * vdd:.6g}"
+                        for output, level in outputs.items()]
+            settled += [f"v(xdut.{net.lower()}) {'gt' if level else 'lt'} {(1 - DECIDED if level else DECIDED) * vdd:.6g}"
+                        for net, level in nets.items()]
+            transient = f"tran {STEP_PS}p {sample + TAIL_NS:.6g}n 0 {MAX_STEP_PS}p"
+            lines += ["delete all", f"stop after {limit}", "stop " + " ".join(f"when {term}" for term in settled),
+                      transient, "if length(time) lt 2", "  destroy all", f"  {transient}", "end"]
+            names = [f"r{index}_end", f"r{index}_points"]
+            lines += [f"let r{index}_end = vecmax(time)", f"let r{index}_points = length(time)"]
             for output in self.outputs:
                 node = _node(output)
                 lines += [f"meas tran r{index}_start_{node} find v({node}) at={RACE_LEAD_NS / 2:.6g}n",
-                          f"meas tran r{index}_{node} find v({node}) at={sample:.6g}n",
-                          f"meas tran r{index}_hi_{node} max v({node}) from=0 to={sample:.6g}n",
-                          f"meas tran r{index}_lo_{node} min v({node}) from=0 to={sample:.6g}n"]
+                          f"let r{index}_{node} = v({node})[length(time) - 1]",
+                          f"let r{index}_hi_{node} = vecmax(v({node}))",
+                          f"let r{index}_lo_{node} = vecmin(v({node}))"]
                 names += [f"r{index}_start_{node}", f"r{index}_{node}", f"r{index}_hi_{node}", f"r{index}_lo_{node}"]
             for net in self.storage:
-                lines.append(f"meas tran r{index}_net_{net.lower()} find v(xdut.{net.lower()}) at={sample:.6g}n")
+                lines.append(f"let r{index}_net_{net.lower()} = v(xdut.{net.lower()})[length(time) - 1]")
                 names.append(f"r{index}_net_{net.lower()}")
             lines += [f'echo "{name} = $&{name}"' for name in names]
             lines.append("destroy all")
         lines += [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def judge(self, index, race, pin_slew, related_slew, value, found, folder=None):
+    def judge(self, index, race, pin_slew, related_slew, value, found, folder=None, limit=None):
         """Whether race index left its state, every output within WORKS of its level and, where an output must stand,
-        no glitch past GLITCH of the swing."""
+        no glitch past GLITCH of the swing. A race that ended before its window must have settled in the other state."""
         vdd, logic = self.corner.vdd, self.logic
         folder = folder or self.folder
+        probe = (race, pin_slew, related_slew, value)
         levels, state, times, _, after, _ = stimulus(logic, race, value, pin_slew, related_slew)
         final = {pin: (level + len(times.get(pin, []))) % 2 for pin, level in levels.items()}
+        where = f"{self.cell} {self.corner.name}: the race {race.describe(logic)} at {value:.6g} ns"
+        end, points = found.get(f"r{index}_end"), found.get(f"r{index}_points")
+        if end is None or points is None:
+            raise FlowError(f"{where} left no end time (see {folder}/run.log)")
+        limit = limit or self.bound([probe])
+        if points >= limit:
+            raise FlowError(f"{where} hit its bound of {limit} time points at {end * 1e9:.6g} ns (see {folder}/run.log)")
+        sample = self.window(probe)[1] + TAIL_NS
+        early = end * 1e9 < sample - max(1e-3, 1e-5 * sample)
         works = True
+        moved_outputs, moved_nets = self.moved(probe)
+        decided = True
         for output in self.outputs:
             node = _node(output)
             names = [f"r{index}_start_{node}", f"r{index}_{node}", f"r{index}_hi_{node}", f"r{index}_lo_{node}"]
@@ -587,6 +883,7 @@ class RaceBench:
                 raise FlowError(f"{self.cell} {self.corner.name}: {output} starts at {started:.3f} V, not at {before}, in the "
                                 f"race {race.describe(logic)} at {value:.6g} ns (see {folder}/run.log)")
             works &= abs(sampled - wanted * vdd) < WORKS * vdd
+            decided &= _past(sampled, moved_outputs[output], vdd)
             if before == wanted:
                 works &= (high < GLITCH * vdd) if wanted == 0 else (low > (1 - GLITCH) * vdd)
         for net, same in self.storage.items():
@@ -596,15 +893,20 @@ class RaceBench:
                                 f"{race.describe(logic)} at {value:.6g} ns (see {folder}/run.log)")
             level = after if same else 1 - after
             works &= abs(found[name] - level * vdd) < WORKS * vdd
+            decided &= _past(found[name], moved_nets[net], vdd)
+        if early and not decided:
+            raise FlowError(f"{where} ended at {end * 1e9:.6g} ns, before its window's end at {sample:.6g} ns, without a "
+                            f"settled crossing (see {folder}/run.log)")
         return bool(works)
 
     def __call__(self, probes):
         """Whether each probe works. The probes of a round are shared out, in order of their starting state, over
-        up to workers ngspice sessions that run side by side, each in a folder of its own."""
+        up to workers ngspice sessions of at least ROUND_SHARE probes, each in a folder of its own."""
         if not probes:
             return []
         order = sorted(range(len(probes)), key=lambda index: self._start(probes[index]))
-        size = -(-len(order) // self.workers)
+        sessions = max(1, min(self.workers, len(order) // ROUND_SHARE))
+        size = -(-len(order) // sessions)
         parts = [order[first:first + size] for first in range(0, len(order), size)]
         folders = [self.folder if len(parts) == 1 else Path(self.folder) / f"part{number}" for number in range(len(parts))]
         with ThreadPoolExecutor(max_workers=len(parts)) as pool:
@@ -624,40 +926,49 @@ class RaceBench:
 
     def _session(self, probes, folder):
         text = self.deck(probes)
-        started = time.monotonic()
-        output, errors = self.run(text, folder, self.pdk_root)
+        output, errors, *used = self.run(text, folder, self.pdk_root)
         with self.lock:
-            self.seconds += time.monotonic() - started
+            self.seconds += used[0] if used else 0.0
         others = [line for line in errors if not MEASURE_ERROR.match(line)]
         if others:
             raise FlowError(f"{self.cell} {self.corner.name}: ngspice failed in a race: {others[0]} (see {folder}/run.log)")
         found = spice.figures(output)
-        return [self.judge(index, *probe, found, folder) for index, probe in enumerate(probes)]
+        limit = self.bound(probes)
+        return [self.judge(index, *probe, found, folder, limit) for index, probe in enumerate(probes)]
 
 
-def bisect(low, high, resolution, floor=None):
-    """The least value that works, to within resolution, from a bracket whose low end fails and whose high end works.
-    It is a generator that yields the values to simulate and is sent whether each worked. An end that does not hold
-    is moved out by the bracket's width, doubled each time, at most WIDEN times. A value that never works fails, and
-    so does one that still works at the floor."""
-    width = high - low
+def bisect(low, high, ends, resolution=RESOLUTION_NS, step=WIDEN_STEP_NS, widen=WIDEN):
+    """The least value that works, to within resolution, from a first bracket whose low end should fail and whose high
+    end should work, inside the fixed ends (bottom, top). It is a generator that yields the values to simulate and is
+    sent whether each worked. Both ends run first. An end that does not hold is moved out by step, doubled each time,
+    clipped to the fixed ends, at most widen times. A low end that works while the high end fails is an error."""
+    bottom, top = ends
+    low, high = max(low, bottom), min(high, top)
+    if not low < high:
+        raise FlowError(f"the bracket {low:.6g} to {high:.6g} ns lies outside the fixed ends {bottom:.6g} to {top:.6g} ns")
     low_works, high_works = yield [low, high]
-    for _ in range(WIDEN):
-        if high_works and not low_works:
-            break
+    if low_works and not high_works:
+        raise FlowError(f"the bracket is inverted: it works at {low:.6g} ns and not at {high:.6g} ns")
+    widened = 0
+    while low_works or not high_works:
+        if not high_works and high >= top:
+            raise FlowError(f"it does not work even at the fixed end {top:.6g} ns")
+        if low_works and low <= bottom:
+            raise FlowError(f"it still works at the fixed end {bottom:.6g} ns")
+        if widened == widen:
+            raise FlowError(f"no bracket after {widen} widenings, the last from {low:.6g} to {high:.6g} ns")
+        widened += 1
         if not high_works:
-            low, high, width = high, high + width, 2 * width
-            low_works, (high_works,) = False, (yield [high])
+            low, high = high, min(high + step, top)
+            (high_works,) = yield [high]
+            low_works = False
         else:
-            if floor is not None and low <= floor:
-                break
-            high, low, width = low, low - width if floor is None else max(low - width, floor), 2 * width
-            high_works, (low_works,) = True, (yield [low])
-    if not high_works:
-        raise FlowError(f"it does not work even at {high:.6g} ns")
-    if low_works:
-        raise FlowError(f"it still works at {low:.6g} ns")
-    while high - low > resolution:
+            high, low = low, max(low - step, bottom)
+            (low_works,) = yield [low]
+            high_works = True
+        step *= 2
+    # the slack keeps a bracket of exactly a resolution's multiple from one more halving
+    while high - low > resolution * (1 + 1e-9):
         middle = (low + high) / 2
         (works,) = yield [middle]
         low, high = (low, middle) if works else (middle, high)
@@ -695,8 +1006,11 @@ def solve(entries, simulate, describe=str):
 
 def constraints(logic, index, delay, simulate):
     """Setup and hold tables (rows: constrained slew, columns: related slew) and pulse widths of a latch, each the worst
-    over side states. The first entry of a table is bisected from a wide bracket. Every other one starts from a narrow
-    bracket around its neighbour's value, carried on along the trend of the entry before it where there is one."""
+    over side states. Every search keeps fixed ends at BRACKET times delay and the ramps on either side (zero below a
+    pulse). The first entry of a table searches between them. A hold entry starts from its setup entry, which it
+    mirrors about the latch's aperture. The other entries start from a narrow bracket: within a table's first row and
+    column around the neighbour, carried on along the trend of the entry before it where there is one, and inside
+    the table around the neighbours' sum, since each slew adds its own share."""
     constrained, related, pulsed = index
     entries = {}
 
@@ -709,25 +1023,45 @@ def constraints(logic, index, delay, simulate):
         pin_slew, related_slew = slews(race, row, column)
         return (pin_slew + (related_slew if race.kind != "pulse" else 0)) / RAMP
 
+    def mirror(race):
+        return Race("setup", race.pin, race.related, race.rising, race.side) if race.kind == "hold" else None
+
     def make(race, row, column):
-        floor = 0.0 if race.kind == "pulse" else None
+        span = BRACKET * delay + ramps(race, row, column)
+        ends = (0.0, span) if race.kind == "pulse" else (-span, span)
 
         def start(found):
+            pair = mirror(race)
+            if pair is not None:
+                if (pair, row, column) not in found:
+                    return None
+                both = [(abs(other_row - row) + abs(other_column - column), other_column != column, other_row, other_column)
+                        for (key, other_row, other_column) in found if key == race and (pair, other_row, other_column) in found]
+                aperture = 0.0
+                if both:
+                    _, _, other_row, other_column = min(both)
+                    aperture = found[(race, other_row, other_column)] + found[(pair, other_row, other_column)]
+                guess = aperture - found[(pair, row, column)]
+                return bisect(guess - SEED_NS, guess + SEED_NS, ends)
             if (row, column) == (0, 0):
-                span = BRACKET * delay + ramps(race, row, column)
-                return bisect(floor if floor is not None else -span, span, RESOLUTION_NS, floor)
+                return bisect(*ends, ends)
+            if row and column:
+                known = [(race, row - 1, column), (race, row, column - 1), (race, row - 1, column - 1)]
+                if any(key not in found for key in known):
+                    return None
+                guess = found[known[0]] + found[known[1]] - found[known[2]]
+                return bisect(guess - SEED_NS, guess + SEED_NS, ends)
             back, before = ((race, row - 1, column), (race, row - 2, column)) if row else \
                 ((race, row, column - 1), (race, row, column - 2))
             known = [back] + ([before] if min(before[1:]) >= 0 else [])
             if any(key not in found for key in known):
                 return None
             step = abs(ramps(race, row, column) - ramps(*back))
-            guess = found[back]
+            guess, half = found[back], SEED_NS + SEED_SHARE * step
             if len(known) == 2:
                 guess += (found[back] - found[before]) / abs(ramps(*back) - ramps(*before)) * step
-            half = SEED_NS + SEED_SHARE * step
-            low = guess - half if floor is None else max(guess - half, floor)
-            return bisect(low, max(guess + half, low + 2 * SEED_NS), RESOLUTION_NS, floor)
+                half = SEED_NS
+            return bisect(guess - half, guess + half, ends)
         return start
 
     found_races = races(logic)

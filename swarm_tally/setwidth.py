@@ -474,7 +474,8 @@ def main(argv=None):
     parser.add_argument("--header", default=None, help="model, temperature and supply lines to use in place of the corner's own")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--folder", default=None, help="default: build/setwidth/CELL/CORNER")
-    parser.add_argument("--workers", type=int, default=3, help="ngspice processes at once")
+    parser.add_argument("--workers", type=int, default=spice.cores(),
+                        help="ngspice processes at once (default: the cores this process may use)")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:

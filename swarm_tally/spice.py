@@ -2,9 +2,11 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from swarm_tally import FlowError, kit
 
@@ -51,34 +53,79 @@ def header(name, limits=None):
     return f".lib cornerMOSlv.lib {SECTIONS[found.process]}\n.temp {found.temp:g}\n.param vdd={found.vdd:g}\n"
 
 
-def simulate(deck, folder, pdk_root=None, limit=600):
-    """Run one ngspice deck with the kit's models in its own folder; return its output and its error lines."""
+class Session(NamedTuple):
+    output: str
+    errors: list
+    seconds: float
+
+
+def cores():
+    """The cores this process may run on, which a machine's core count can overstate."""
+    return len(os.sched_getaffinity(0))
+
+
+def session(deck, folder, pdk_root=None):
+    """Run one ngspice deck with the kit's models in its own folder, with one thread. Returns its output, its error
+    lines and the CPU seconds it took. No run is bounded in time: a deck bounds its own transients by count."""
     root = kit.kit_root(pdk_root)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(root.parent), PDK=root.name, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True, timeout=limit)
-    except FileNotFoundError:
-        raise FlowError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{folder}/run.sp: ngspice did not finish within {limit} s") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    errors = [line.strip() for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*Error", line)]
-    if result.returncode != 0 and not errors:
-        errors = [f"exit {result.returncode}"]
-    return result.stdout, errors
+    out, err = folder / "run.out", folder / "run.err"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=stdout, stderr=stderr,
+                                       stdin=subprocess.DEVNULL)
+        except FileNotFoundError:
+            raise FlowError("ngspice is not installed") from None
+        # wait4 rather than wait, for the CPU time of this one process
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output, messages = out.read_text(errors="replace"), err.read_text(errors="replace")
+    out.unlink()
+    err.unlink()
+    (folder / "run.log").write_text(output + messages)
+    errors = [line.strip() for line in (output + messages).splitlines() if re.match(r"\s*Error", line)]
+    if process.returncode != 0 and not errors:
+        errors = [f"exit {process.returncode}"]
+    return Session(output, errors, usage.ru_utime + usage.ru_stime)
+
+
+def simulate(deck, folder, pdk_root=None):
+    """Run one deck; return its output and its error lines."""
+    found = session(deck, folder, pdk_root)
+    return found.output, found.errors
+
+
+class Cores:
+    """Runs sessions from any number of threads, at most count at a time, and adds up their CPU seconds."""
+
+    def __init__(self, count=None):
+        self.count = count or cores()
+        if self.count < 1:
+            raise FlowError("at least one ngspice process must be allowed")
+        self.slots = threading.BoundedSemaphore(self.count)
+        self.lock = threading.Lock()
+        self.sessions, self.seconds = 0, 0.0
+
+    def __call__(self, deck, folder, pdk_root=None):
+        with self.slots:
+            found = session(deck, folder, pdk_root)
+        with self.lock:
+            self.sessions += 1
+            self.seconds += found.seconds
+        return found
 
 
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-def run(deck, folder, pdk_root=None, limit=600):
+def run(deck, folder, pdk_root=None):
     """Run one deck; any ngspice error fails. Return the figures it printed."""
-    output, errors = simulate(deck, folder, pdk_root, limit)
+    output, errors = simulate(deck, folder, pdk_root)
     if errors:
         raise FlowError(f"{Path(folder)}/run.sp: ngspice failed: {errors[0]}")
     return figures(output)

@@ -686,7 +686,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="typ", help="a corner, or several separated by commas")
     parser.add_argument("--tau", nargs="+", default=None, metavar="A/B", help="τα/τβ pairs in ps (default: the four of the specification)")
     parser.add_argument("--folder", default=None, help="default: build/strike/CELL/CORNER")
-    parser.add_argument("--workers", type=int, default=4, help="ngspice processes at once")
+    parser.add_argument("--workers", type=int, default=spice.cores(),
+                        help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--report", default=None, help="write the study of every corner to this file")
     args = parser.parse_args(argv)
     started = time.monotonic()

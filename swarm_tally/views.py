@@ -1,11 +1,10 @@
 import argparse
 import importlib
-import os
 import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from swarm_tally import FlowError, characterise, datasheet, kit, lef, liberty, schematic, spice, verilog
@@ -94,14 +93,13 @@ def build(names, corners, gds, out, extracted, pdk_root=None, workers=None):
 
 def characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root=None, workers=None):
     """Characterise each cell module at each corner on extracted/CELL.spice, then write its Liberty of each corner,
-    Verilog and datasheet under out/CELL. sizes holds each cell's width and height in µm."""
+    Verilog and datasheet under out/CELL. sizes holds each cell's width and height in µm. Every cell and corner runs
+    at once, and their ngspice sessions share workers cores (by default those this process may use)."""
     root = kit.kit_root(pdk_root)
     slews, loads = kit.delay_index(root)
     index = kit.constraint_index(root)
     names = list(modules)
-    cores = workers or os.cpu_count() or 1
-    # the constraint rounds of a latch share the cores with the other corners
-    race_workers = max(1, cores // max(1, len(corners)))
+    cores = spice.Cores(workers)
 
     def one(job):
         name, corner = job
@@ -109,24 +107,31 @@ def characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root=
         return characterise.characterise(
             name, [port for port, _ in ports[name]], module.LOGIC, module.SEQUENCE,
             Path(extracted) / f"{name}.spice", corner, slews, loads, Path(out) / name / "sim" / corner, pdk_root,
-            storage=getattr(module, "STORAGE", None), constraint_index=index, race_workers=race_workers)
+            storage=getattr(module, "STORAGE", None), constraint_index=index, run=cores, race_workers=cores.count)
 
     jobs = [(name, corner) for name in names for corner in corners]
-    with ThreadPoolExecutor(max_workers=cores) as pool:
-        futures = {job: pool.submit(one, job) for job in jobs}
+    started = time.monotonic()
     results, errors = {}, []
-    for job, future in futures.items():
-        try:
-            results[job] = future.result()
-        except FlowError as error:
-            errors.append(error)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {pool.submit(one, job): job for job in jobs}
+        for future in as_completed(futures):
+            name, corner = futures[future]
+            try:
+                timing = results[(name, corner)] = future.result()
+            except FlowError as error:
+                errors.append(error)
+                print(f"views: {name} {corner} failed after {time.monotonic() - started:.0f} s", flush=True)
+                continue
+            print(f"views: {name} {corner}: {timing.runs} transients, {timing.seconds:.1f} CPU s of ngspice, "
+                  f"done at {time.monotonic() - started:.0f} s", flush=True)
     if errors:
         raise errors[0]
     for corner in corners:
         done = [results[(name, corner)] for name in names]
         print(f"views: {corner}: {len(names)} cells, {sum(timing.runs for timing in done)} transients, "
-              f"{sum(timing.seconds for timing in done):.1f} s of ngspice ("
+              f"{sum(timing.seconds for timing in done):.1f} CPU s of ngspice ("
               + ", ".join(f"{name} {timing.runs} runs {timing.seconds:.1f} s" for name, timing in zip(names, done)) + ")")
+    print(f"views: {cores.sessions} ngspice sessions, {cores.seconds:.1f} CPU s on {cores.count} cores", flush=True)
 
     for name in names:
         module = modules[name]
@@ -153,7 +158,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default=None,
                         help="folder of extracted netlists to use; without it, signoff extract writes build/extracted")
     parser.add_argument("--pdk-root", default=None)
-    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the core count)")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once (default: the cores this process may use)")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:

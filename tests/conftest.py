@@ -1,3 +1,4 @@
+import fcntl
 import os
 from pathlib import Path
 
@@ -45,6 +46,20 @@ def extracted(pdk_root):
     from swarm_tally import draw, views
     from swarm_tally.cells import NAMES
 
-    assert draw.main([*NAMES, "--rules", str(ROOT / "rules" / "sg13g2.csv"), "--out", str(ROOT / "build" / "gds"),
-                      "--pdk-root", pdk_root]) == 0
-    return views.extract(NAMES, ROOT)
+    # xdist workers share build/: the first worker of a run draws and extracts under the lock, and the others
+    # wait for it and reuse its netlists, because signoff refuses a second extraction into the same folder
+    build = ROOT / "build"
+    build.mkdir(exist_ok=True)
+    run = os.environ.get("PYTEST_XDIST_TESTRUNUID")
+    stamp = build / "extracted.run"
+    with open(build / "extracted.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if run and stamp.is_file() and stamp.read_text() == run:
+            return build / "extracted"
+        stamp.unlink(missing_ok=True)
+        assert draw.main([*NAMES, "--rules", str(ROOT / "rules" / "sg13g2.csv"), "--out", str(build / "gds"),
+                          "--pdk-root", pdk_root]) == 0
+        folder = views.extract(NAMES, ROOT)
+        if run:
+            stamp.write_text(run)
+        return folder

@@ -59,7 +59,7 @@ def kit_drc(path, pdk_root, folder):
     """Rules that the kit's KLayout deck finds broken in a layout, density rules aside."""
     deck = kit.kit_root(pdk_root) / "libs.tech/klayout/tech/drc/run_drc.py"
     result = subprocess.run([sys.executable, str(deck), f"--path={path}", f"--run_dir={folder}", "--no_density"],
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     reports = list(folder.glob("*.lyrdb"))
     assert reports, result.stdout[-2000:] + result.stderr[-2000:]
     violated = set()

@@ -173,6 +173,9 @@ def test_state_lost_at_its_operating_point_fails():
 
 # bisection
 
+WIDE = (-4.0, 4.0)
+
+
 def threshold(limit):
     calls = []
 
@@ -185,7 +188,7 @@ def threshold(limit):
 @pytest.mark.parametrize("limit", [0.3, -0.2999, -0.9999, 0.9999, 1.0001, -1.0001])
 def test_bisection_picks_the_boundary(limit):
     simulate, calls = threshold(limit)
-    found = solve({"entry": lambda done: bisect(-1.0, 1.0, 0.005)}, simulate)["entry"]
+    found = solve({"entry": lambda done: bisect(-1.0, 1.0, WIDE, 0.005)}, simulate)["entry"]
     # works at the value, fails a resolution below it
     assert limit <= found <= limit + 0.005
     assert simulate([("entry", found)]) == [True]
@@ -194,21 +197,58 @@ def test_bisection_picks_the_boundary(limit):
 
 def test_bisection_steps_are_counted():
     simulate, calls = threshold(0.3)
-    solve({"entry": lambda done: bisect(-1.0, 1.0, 0.005)}, simulate)
+    solve({"entry": lambda done: bisect(-1.0, 1.0, WIDE, 0.005)}, simulate)
     # both ends at once, then one value for each halving of the 2 ns bracket down to 5 ps
     assert calls == [2] + [1] * math.ceil(math.log2(2.0 / 0.005))
 
 
+def test_bracket_of_exactly_two_resolutions_halves_once():
+    simulate, calls = threshold(0.3021)
+    found = solve({"entry": lambda done: bisect(0.3 - 0.005, 0.3 + 0.005, WIDE, 0.005)}, simulate)["entry"]
+    assert calls == [2, 1] and found == pytest.approx(0.305)
+
+
+@pytest.mark.parametrize("limit, widenings", [(0.3101, 1), (0.2899, 1), (0.3601, 2), (0.1501, 3)])
+def test_boundary_outside_the_first_bracket_is_reached_by_doubling_steps(limit, widenings):
+    simulate, calls = threshold(limit)
+    found = solve({"entry": lambda done: bisect(0.29, 0.31, WIDE, 0.005, step=0.04)}, simulate)["entry"]
+    assert limit <= found <= limit + 0.005
+    assert calls[:1 + widenings] == [2] + [1] * widenings
+    # the last widening leaves a bracket of the step it took, which then halves to the resolution
+    taken = 0.04 * 2 ** (widenings - 1)
+    assert len(calls) == 1 + widenings + math.ceil(math.log2(taken / 0.005) - 1e-9)
+
+
+def test_widening_stops_at_its_count():
+    with pytest.raises(FlowError, match="entry: no bracket after 2 widenings"):
+        solve({"entry": lambda done: bisect(0.0, 0.01, WIDE, 0.005, step=0.01, widen=2)}, threshold(1.0)[0])
+
+
+def test_inverted_bracket_fails():
+    def simulate(probes):
+        return [value < 0.5 for _, value in probes]
+    with pytest.raises(FlowError, match="entry: the bracket is inverted: it works at 0.4 ns and not at 0.6 ns"):
+        solve({"entry": lambda done: bisect(0.4, 0.6, WIDE, 0.005)}, simulate)
+
+
 def test_value_that_never_works_fails():
-    with pytest.raises(FlowError, match="setup of D: it does not work even at 31 ns"):
-        solve({"setup of D": lambda done: bisect(-1.0, 1.0, 0.005)}, lambda probes: [False] * len(probes))
+    with pytest.raises(FlowError, match="setup of D: it does not work even at the fixed end 4 ns"):
+        solve({"setup of D": lambda done: bisect(-1.0, 1.0, WIDE, 0.005)}, lambda probes: [False] * len(probes))
 
 
 def test_value_that_works_at_the_floor_fails():
-    with pytest.raises(FlowError, match="it still works at 0 ns"):
-        solve({"pulse": lambda done: bisect(0.0, 1.0, 0.005, floor=0.0)}, lambda probes: [True] * len(probes))
-    with pytest.raises(FlowError, match="it still works at -31 ns"):
-        solve({"hold": lambda done: bisect(-1.0, 1.0, 0.005)}, lambda probes: [True] * len(probes))
+    with pytest.raises(FlowError, match="it still works at the fixed end 0 ns"):
+        solve({"pulse": lambda done: bisect(0.0, 1.0, (0.0, 4.0), 0.005)}, lambda probes: [True] * len(probes))
+    with pytest.raises(FlowError, match="it still works at the fixed end -4 ns"):
+        solve({"hold": lambda done: bisect(-1.0, 1.0, WIDE, 0.005)}, lambda probes: [True] * len(probes))
+
+
+def test_first_bracket_is_clipped_to_the_fixed_ends():
+    simulate, calls = threshold(3.9)
+    found = solve({"entry": lambda done: bisect(3.0, 5.0, WIDE, 0.005)}, simulate)["entry"]
+    assert 3.9 <= found <= 3.905
+    with pytest.raises(FlowError, match="lies outside the fixed ends"):
+        solve({"entry": lambda done: bisect(5.0, 6.0, WIDE, 0.005)}, simulate)
 
 
 def test_entry_starts_from_its_neighbour():
@@ -219,9 +259,9 @@ def test_entry_starts_from_its_neighbour():
         return [value >= (0.3 if key == "first" else 0.35) for key, value in probes]
 
     def second(done):
-        return bisect(done["first"] - 0.1, done["first"] + 0.1, 0.005) if "first" in done else None
+        return bisect(done["first"] - 0.1, done["first"] + 0.1, WIDE, 0.005) if "first" in done else None
 
-    found = solve({"second": second, "first": lambda done: bisect(-1.0, 1.0, 0.005)}, simulate)
+    found = solve({"second": second, "first": lambda done: bisect(-1.0, 1.0, WIDE, 0.005)}, simulate)
     assert 0.35 <= found["second"] <= 0.355
     assert seen[0] == ["first", "first"] and seen[-1] == ["second"]
 
@@ -283,7 +323,8 @@ def fake_ngspice(limits, vdd=1.2):
             else:
                 old = 0 if rising else 1
                 stored = (1 - old if works else old) if kind == "setup" else (old if works else 1 - old)
-            lines += [f"r{index}_start_q = {old * vdd}", f"r{index}_q = {stored * vdd}",
+            lines += [f"r{index}_end = 1", f"r{index}_points = 10",
+                      f"r{index}_start_q = {old * vdd}", f"r{index}_q = {stored * vdd}",
                       f"r{index}_hi_q = {max(old, stored) * vdd}", f"r{index}_lo_q = {min(old, stored) * vdd}"]
             lines += [f"r{index}_net_{net.lower()} = {(stored if same else 1 - stored) * vdd}"
                       for net, same in sw_trlat_1.STORAGE.items()]
@@ -296,6 +337,7 @@ def bench(tmp_path, run):
                                   sw_trlat_1.STORAGE, 0.001, 2.5, tmp_path, run=run)
 
 
+SETUP = Race("setup", "D", "GATE", True, (("state", 0),))
 LIMITS = {("setup", True, "state=0"): 0.9, ("setup", False, "state=1"): 1.0,
           ("hold", True, "state=0"): -0.88, ("hold", False, "state=1"): -0.98}
 
@@ -304,11 +346,19 @@ LIMITS = {("setup", True, "state=0"): 0.9, ("setup", False, "state=1"): 1.0,
 def test_pulse_is_the_worst_over_stored_values_in_both_orders(tmp_path, first, second):
     limits = {**LIMITS, ("pulse", True, "D=1 state=0"): first, ("pulse", True, "D=0 state=1"): second}
     racing = bench(tmp_path, fake_ngspice(limits))
-    found = characterise.constraints(LATCH, ([0.0186], [0.0186], [0.0186]), 1.0, racing)
+    seen = []
+
+    def simulate(probes):
+        seen.extend(race.kind for race, *_ in probes)
+        return racing(probes)
+
+    found = characterise.constraints(LATCH, ([0.0186], [0.0186], [0.0186]), 1.0, simulate)
     assert 0.2 <= found[("pulse", "GATE", "GATE", True)][0][0] <= 0.2 + characterise.RESOLUTION_NS
     assert 0.9 <= found[("setup", "D", "GATE", True)][0][0] <= 0.905
     assert -0.98 <= found[("hold", "D", "GATE", False)][0][0] <= -0.975
-    assert racing.runs >= 6 * 10 and racing.rounds >= 10
+    assert racing.runs == len(seen) and racing.rounds >= 10
+    # each hold search starts from its setup entry mirrored, the setup searches from the fixed ends
+    assert seen.count("hold") < seen.count("setup")
 
 
 SIDED = Logic(("D", "GATE", "S"), {"Q": "IQ"}, "IQ", ("H H - : - : H", "L H - : - : L", "- L - : - : N"),
@@ -330,6 +380,9 @@ def test_setup_is_the_worst_over_side_states_in_both_orders(low_side, high_side)
 
 def test_garbled_race_output_fails(tmp_path):
     racing = bench(tmp_path, lambda text, folder, pdk_root=None: ("r0_q = 1.2\nnonsense\n", []))
+    with pytest.raises(FlowError, match="the race setup of D rising to GATE falling from state=0 at 0.9 ns left no end time"):
+        racing([(Race("setup", "D", "GATE", True, (("state", 0),)), 0.0186, 0.0186, 0.9)])
+    racing = bench(tmp_path, lambda text, folder, pdk_root=None: ("r0_end = 1\nr0_points = 9\nr0_q = 1.2\nnonsense\n", []))
     with pytest.raises(FlowError, match="no sample of Q in the race setup of D rising to GATE falling from state=0 at 0.9 ns"):
         racing([(Race("setup", "D", "GATE", True, (("state", 0),)), 0.0186, 0.0186, 0.9)])
     racing = bench(tmp_path, lambda text, folder, pdk_root=None: ("", ["Error: unknown subckt: sw_trlat_1"]))
@@ -339,7 +392,7 @@ def test_garbled_race_output_fails(tmp_path):
 
 def test_race_that_leaves_a_storage_net_undecided_fails(tmp_path):
     race = Race("setup", "D", "GATE", True, (("state", 0),))
-    found = {"r0_start_q": 0.0, "r0_q": 1.2, "r0_hi_q": 1.2, "r0_lo_q": 0.0}
+    found = {"r0_end": 1.0, "r0_points": 10, "r0_start_q": 0.0, "r0_q": 1.2, "r0_hi_q": 1.2, "r0_lo_q": 0.0}
     found.update({f"r0_net_{net.lower()}": (1.2 if same else 0.0) for net, same in sw_trlat_1.STORAGE.items()})
     racing = bench(tmp_path, None)
     assert racing.judge(0, race, 0.0186, 0.0186, 0.9, found)
@@ -350,14 +403,14 @@ def test_race_that_leaves_a_storage_net_undecided_fails(tmp_path):
 @pytest.mark.parametrize("high, works", [(0.59, True), (0.61, False)])
 def test_hold_with_a_glitch_past_half_the_swing_fails(tmp_path, high, works):
     race = Race("hold", "D", "GATE", True, (("state", 0),))
-    found = {"r0_start_q": 0.0, "r0_q": 0.0, "r0_hi_q": high, "r0_lo_q": 0.0}
+    found = {"r0_end": 1.0, "r0_points": 10, "r0_start_q": 0.0, "r0_q": 0.0, "r0_hi_q": high, "r0_lo_q": 0.0}
     found.update({f"r0_net_{net.lower()}": (0.0 if same else 1.2) for net, same in sw_trlat_1.STORAGE.items()})
     assert bench(tmp_path, None).judge(0, race, 0.0186, 0.0186, 0.5, found) is works
 
 
 def test_race_whose_stored_value_was_not_set_fails(tmp_path):
     race = Race("pulse", "GATE", "GATE", True, (("D", 0), ("state", 1)))
-    found = {"r0_start_q": 0.0, "r0_q": 0.0, "r0_hi_q": 0.0, "r0_lo_q": 0.0}
+    found = {"r0_end": 1.0, "r0_points": 10, "r0_start_q": 0.0, "r0_q": 0.0, "r0_hi_q": 0.0, "r0_lo_q": 0.0}
     found.update({f"r0_net_{net.lower()}": (0.0 if same else 1.2) for net, same in sw_trlat_1.STORAGE.items()})
     with pytest.raises(FlowError, match="Q starts at 0.000 V, not at 1, in the race least high pulse on GATE from D=0 state=1"):
         bench(tmp_path, None).judge(0, race, 0.0186, 0.0186, 0.5, found)
@@ -367,7 +420,7 @@ def test_setup_and_hold_of_the_schematic_lie_past_delta(tmp_path, pdk_root):
     racing = characterise.RaceBench("sw_trlat_1", PORTS, "cells/sw_trlat_1.spice", spice.corner("typ"), LATCH,
                                     sw_trlat_1.STORAGE, 0.001, 2.5, tmp_path, pdk_root)
     setup, hold = Race("setup", "D", "GATE", True, (("state", 0),)), Race("hold", "D", "GATE", True, (("state", 0),))
-    found = solve({setup: lambda done: bisect(0.6, 1.2, 0.005), hold: lambda done: bisect(-1.2, -0.6, 0.005)},
+    found = solve({setup: lambda done: bisect(0.6, 1.2, WIDE, 0.005), hold: lambda done: bisect(-1.2, -0.6, WIDE, 0.005)},
                   lambda probes: racing([(race, 0.0186, 0.0186, value) for race, value in probes]))
     # δ is about 0.8 ns at typ, and the data must not change inside one window
     assert 0.8 < found[setup] < 1.1
@@ -482,7 +535,8 @@ def test_storage_net_named_only_by_a_device_is_missing(tmp_path):
         characterise.check_storage("sw_trlat_1", netlist, {"X5": 1, "X1": 1})
 
 
-def test_sessions_side_by_side_give_the_answers_of_one(tmp_path):
+def test_sessions_side_by_side_give_the_answers_of_one(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "ROUND_SHARE", 2)
     limits = {**LIMITS, ("pulse", True, "D=1 state=0"): 0.12, ("pulse", True, "D=0 state=1"): 0.2}
     folders = []
 
@@ -497,3 +551,59 @@ def test_sessions_side_by_side_give_the_answers_of_one(tmp_path):
     assert characterise.constraints(LATCH, index, 1.0, shared) == characterise.constraints(LATCH, index, 1.0, alone)
     assert {"part0", "part1", "part2"} <= set(folders)
     assert shared.runs == alone.runs and shared.rounds == alone.rounds
+
+
+# races that end early
+
+def settled_found(q, nets, end):
+    found = {"r0_end": end, "r0_points": 200, "r0_start_q": 0.0, "r0_q": q, "r0_hi_q": max(q, 1.2), "r0_lo_q": 0.0}
+    found.update({f"r0_net_{net.lower()}": level for net, level in nets.items()})
+    return found
+
+
+def moved(stored):
+    return {net: 1.2 * (stored if same else 1 - stored) for net, same in sw_trlat_1.STORAGE.items()}
+
+
+def test_race_that_settles_in_the_other_state_may_end_early(tmp_path):
+    racing = bench(tmp_path, None)
+    early = 1.5e-9
+    assert racing.judge(0, SETUP, 0.0186, 0.0186, 0.9, settled_found(1.2, moved(1), early))
+    # a hold race that moved has not held
+    hold = Race("hold", "D", "GATE", True, (("state", 0),))
+    assert not racing.judge(0, hold, 0.0186, 0.0186, -0.9, settled_found(1.2, moved(1), early))
+
+
+def test_output_that_crosses_and_comes_back_is_not_decided(tmp_path):
+    racing = bench(tmp_path, None)
+    with pytest.raises(FlowError, match="the race setup of D rising to GATE falling from state=0 at 0.9 ns ended at 1.5 ns, "
+                                        "before its window's end at .* without a settled crossing"):
+        racing.judge(0, SETUP, 0.0186, 0.0186, 0.9, settled_found(0.0, moved(0), 1.5e-9))
+    # run to its window's end, the same race has not stored
+    assert not racing.judge(0, SETUP, 0.0186, 0.0186, 0.9, settled_found(0.0, moved(0), 1.0))
+
+
+def test_race_with_one_storage_net_short_of_its_rail_is_not_decided(tmp_path):
+    nets = moved(1)
+    nets["X4"] = 0.2
+    with pytest.raises(FlowError, match="without a settled crossing"):
+        bench(tmp_path, None).judge(0, SETUP, 0.0186, 0.0186, 0.9, settled_found(1.2, nets, 1.5e-9))
+
+
+def test_race_that_hits_its_count_bound_fails(tmp_path):
+    racing = bench(tmp_path, None)
+    limit = racing.bound([(SETUP, 0.0186, 0.0186, 0.9)])
+    found = settled_found(1.2, moved(1), 1.0)
+    found["r0_points"] = limit
+    with pytest.raises(FlowError, match=f"the race setup of D rising .* at 0.9 ns hit its bound of {limit} time points"):
+        racing.judge(0, SETUP, 0.0186, 0.0186, 0.9, found)
+
+
+def test_race_deck_stops_on_the_moved_state_only_after_the_last_edge(tmp_path):
+    racing = bench(tmp_path, None)
+    text = racing.deck([(SETUP, 0.0186, 0.0186, 0.9)])
+    end, _ = racing.window((SETUP, 0.0186, 0.0186, 0.9))
+    stop = next(line for line in text.splitlines() if line.startswith("stop when"))
+    assert stop.startswith(f"stop when time gt {end * 1e-9:.12g} when v(q) gt 1.08 ")
+    assert "when v(xdut.x1) gt 1.08" in stop and "when v(xdut.x3) lt 0.12" in stop
+    assert f"stop after {racing.bound([(SETUP, 0.0186, 0.0186, 0.9)])}" in text

@@ -11,11 +11,6 @@ LABELS = [case.label for case in setwidth.CASES]
 MODELS = "libs.tech/ngspice/models/cornerMOSlv.lib"
 
 
-def latch(root):
-    extracted = root / "build" / "extracted" / "sw_trlat_1.spice"
-    return extracted if extracted.is_file() else root / "cells" / "sw_trlat_1.spice"
-
-
 def report(widths, singles=None):
     return setwidth.Report(widths, 800.0, 10, singles or {})
 
@@ -200,9 +195,9 @@ def test_stub_that_never_upsets_is_at_least_the_limit(tmp_path):
 # simulations of the latch
 
 @pytest.fixture(scope="module")
-def typical(root, tmp_path_factory):
+def typical(extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("setwidth")
-    return setwidth.measure("sw_trlat_1", latch(root), "typ", folder=folder / "run", root=folder, workers=3)
+    return setwidth.measure("sw_trlat_1", extracted / "sw_trlat_1.spice", "typ", folder=folder / "run", root=folder, workers=3)
 
 
 def test_delta_shorted_gives_a_width_near_zero(tmp_path, typical):
@@ -213,18 +208,17 @@ def test_delta_shorted_gives_a_width_near_zero(tmp_path, typical):
     assert setwidth.least(typical.widths)[1].width > 4 * width
 
 
-def test_width_agrees_with_sw_dly_1_simulated_apart(root, tmp_path, typical):
-    extracted = root / "build" / "extracted" / "sw_dly_1.spice"
-    same_kind = extracted if latch(root).parent == extracted.parent else root / "cells" / "sw_dly_1.spice"
-    deck = "* delay of sw_dly_1\n" + spice.header("typ") + same_kind.read_text() + (root / "benches" / "delay_sw_dly_1.sp").read_text()
+def test_width_agrees_with_sw_dly_1_simulated_apart(root, extracted, tmp_path, typical):
+    cell = (extracted / "sw_dly_1.spice").read_text()
+    deck = "* delay of sw_dly_1\n" + spice.header("typ") + cell + (root / "benches" / "delay_sw_dly_1.sp").read_text()
     figures = spice.run(deck, tmp_path)
     delta = max(figures["rise_ps"], figures["fall_ps"])
     assert setwidth.least(typical.widths)[1].width == pytest.approx(delta, rel=0.25)
 
 
-def test_step_limit_keeps_the_width_within_the_resolution(root, tmp_path, monkeypatch):
+def test_step_limit_keeps_the_width_within_the_resolution(extracted, tmp_path, monkeypatch):
     setting = setwidth.read_setting(spice.header("typ"))
-    lines = setwidth.bench("sw_trlat_1", ["D", "GATE", "Q", "VDD", "VSS"], latch(root), setting)
+    lines = setwidth.bench("sw_trlat_1", ["D", "GATE", "Q", "VDD", "VSS"], extracted / "sw_trlat_1.spice", setting)
     case = setwidth.CASES[6]
     widths = []
     for step in (setwidth.STEP_PS, 5):
@@ -234,11 +228,11 @@ def test_step_limit_keeps_the_width_within_the_resolution(root, tmp_path, monkey
     assert abs(widths[0] - widths[1]) <= setwidth.RESOLUTION_PS
 
 
-def test_a_sample_is_the_same_circuit_in_every_process(root, tmp_path, pdk_root):
+def test_a_sample_is_the_same_circuit_in_every_process(extracted, tmp_path, pdk_root):
     ports = ["D", "GATE", "Q", "VDD", "VSS"]
     delays = []
     for seed, name in ((1001, "a"), (1001, "b"), (1002, "c")):
         setting = setwidth.read_setting(mismatch_header(tmp_path, pdk_root, seed).read_text())
-        lines = setwidth.bench("sw_trlat_1", ports, latch(root), setting)
+        lines = setwidth.bench("sw_trlat_1", ports, extracted / "sw_trlat_1.spice", setting)
         delays.append(setwidth.measure_delta(lines, "x6", setting.vdd, tmp_path / name))
     assert delays[0] == delays[1] != delays[2]

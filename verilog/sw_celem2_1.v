@@ -33,7 +33,7 @@ module sw_celem2_1 (A, B, Y);
   buf (Y, Y_function);
 
   specify
-    (A => Y) = (0.239, 0.158);
+    (A => Y) = (0.240, 0.159);
     (B => Y) = (0.246, 0.163);
   endspecify
 endmodule

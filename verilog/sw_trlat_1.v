@@ -34,9 +34,9 @@ module sw_trlat_1 (D, GATE, Q);
 
   specify
     (D => Q) = (1.533, 1.622);
-    (GATE => Q) = (0.462, 0.365);
-    $setuphold (negedge GATE, posedge D, 1.288, -1.276);
-    $setuphold (negedge GATE, negedge D, 1.369, -1.322);
+    (GATE => Q) = (0.465, 0.367);
+    $setuphold (negedge GATE, posedge D, 1.285, -1.275);
+    $setuphold (negedge GATE, negedge D, 1.366, -1.321);
     $width (posedge GATE, 0.206);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ make          # installs the package, draws, extracts and characterises every ce
 make test     # installs the package and runs the unit tests
 ```
 
-The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout's Python module and Python 3.11. `make` installs the Python packages it needs (klayout, matplotlib, pytest) with pip.
+The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, ngspice 45 with the kit's OSDI models, Magic and Netgen (used by signoff), KLayout's Python module and Python 3.11. `make` installs the Python packages it needs (klayout, matplotlib, pytest, pytest-xdist) with pip.
 
 `signoff run signoff/swarm_tally.toml` is the project's sign-off. Only a last line of `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, which is the state while cells of the architecture are still being built.
 
@@ -24,7 +24,7 @@ The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in t
 | `make update-views` | copies the built views to the committed lef/, lib/, verilog/ and doc/datasheets/ (the only target that writes them) |
 | `make strike-study` | `python -m swarm_tally.strike CELL --node all --corner typ,slow,fast` for every storage cell, with the critical charge of every node written to doc/strike/CELL.rst (the only target that writes them) |
 | `make signoff` | `signoff run signoff/swarm_tally.toml` |
-| `make test` | the unit tests |
+| `make test` | the unit tests, in `WORKERS` pytest-xdist workers (default: the cores the process may use) |
 
 `python -m swarm_tally.kit` compares the rule table with the kit's DRC deck, and `python -m swarm_tally.pins LEF...` checks every signal pin against the access grid. `python -m swarm_tally.setwidth CELL --corner typ` bisects the widest pulse on D that a latch does not store, at the placements of the architecture (doc/trlat.rst), on build/extracted/CELL.spice or the netlist that `--netlist` names; signoff's setwidth bench runs it at every corner and on 50 mismatch samples. `python -m swarm_tally.strike CELL --screen --corner typ` strikes every node of a storage cell in hold with 25 fC, and every internal node with 250 fC, for both stored values and four collection time constants; signoff's strike bench runs it at typ and slow. Without `--screen` it bisects the critical charge of each node between 0 and 1000 fC.
 
@@ -41,4 +41,4 @@ The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in t
 | signoff/ | configuration, locked limits and the pending list |
 | doc/ | reference manual, the latch's design (trlat.rst), design review, datasheets (doc/datasheets/, written by `make update-views`) and strike studies (doc/strike/, written by `make strike-study`) |
 | tests/ | unit tests; tests/cases/ holds inputs written here, tests/fixtures/ files from elsewhere, tests/faults/ fault patches |
-| .ci/run | CI |
+| .ci/run, .ci/stages.sh | CI, and the wall and CPU time of each of its stages |

@@ -19,7 +19,7 @@ Y = IQ.
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
 | A | input | 2.38 |
-| B | input | 2.44 |
+| B | input | 2.45 |
 | Y | output |  |
 | VDD | inout |  |
 | VSS | inout |  |
@@ -34,10 +34,10 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| A to Y falling | 157.9 | 240.5 |
-| A to Y rising | 239.5 | 350.2 |
-| B to Y falling | 162.9 | 245.2 |
-| B to Y rising | 245.9 | 356.3 |
+| A to Y falling | 158.7 | 241.3 |
+| A to Y rising | 240.5 | 351.6 |
+| B to Y falling | 162.8 | 244.7 |
+| B to Y rising | 245.8 | 356.3 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
@@ -63,9 +63,9 @@ Internal energy per output transition at the specify point, less the load's CV²
 | Figure | typ | slow |
 |---|---|---|
 | energy, A to Y falling (fJ) | 5.45 | 4.42 |
-| energy, A to Y rising (fJ) | 16.85 | 12.69 |
-| energy, B to Y falling (fJ) | 6.57 | 5.26 |
-| energy, B to Y rising (fJ) | 16.81 | 12.69 |
+| energy, A to Y rising (fJ) | 16.97 | 12.79 |
+| energy, B to Y falling (fJ) | 6.58 | 5.27 |
+| energy, B to Y rising (fJ) | 16.80 | 12.68 |
 | leakage (pW) | 134 (101 to 178) | 508 (329 to 707) |
 
 ## Source of the figures

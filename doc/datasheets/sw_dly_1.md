@@ -26,14 +26,14 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| A to Y falling | 1177.8 | 2058.5 |
+| A to Y falling | 1177.8 | 2059.5 |
 | A to Y rising | 1121.3 | 1886.5 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| A to Y falling | 956.9 | 1693.6 | 613.2 |
+| A to Y falling | 956.9 | 1697.1 | 613.2 |
 | A to Y rising | 944.2 | 1604.2 | 615.0 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
@@ -50,8 +50,8 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, A to Y falling (fJ) | 13.05 | 10.27 |
-| energy, A to Y rising (fJ) | 11.56 | 9.04 |
+| energy, A to Y falling (fJ) | 13.05 | 10.28 |
+| energy, A to Y rising (fJ) | 11.56 | 9.05 |
 | leakage (pW) | 278 (272 to 285) | 678 (590 to 766) |
 
 ## Source of the figures

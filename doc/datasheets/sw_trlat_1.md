@@ -33,19 +33,19 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| D to Q falling | 1621.6 | 2846.5 |
-| D to Q rising | 1532.8 | 2590.8 |
-| GATE to Q falling | 364.7 | 587.7 |
-| GATE to Q rising | 461.7 | 738.1 |
+| D to Q falling | 1621.6 | 2850.2 |
+| D to Q rising | 1532.7 | 2590.7 |
+| GATE to Q falling | 366.8 | 587.7 |
+| GATE to Q rising | 465.3 | 743.6 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| D to Q falling | 1558.4 | 2754.1 | 982.3 |
-| D to Q rising | 1468.5 | 2500.7 | 937.0 |
-| GATE to Q falling | 303.8 | 515.7 | 199.0 |
-| GATE to Q rising | 391.1 | 647.2 | 241.9 |
+| D to Q falling | 1558.4 | 2767.3 | 982.3 |
+| D to Q rising | 1468.5 | 2500.5 | 937.0 |
+| GATE to Q falling | 303.8 | 504.4 | 198.9 |
+| GATE to Q rising | 391.1 | 646.3 | 241.9 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -61,11 +61,11 @@ Setup and hold of D against GATE falling, and the least high pulse on GATE that 
 
 | Check | typ (ps) | slow (ps) |
 |---|---|---|
-| setup, D rising | 1288 | 2230 |
-| setup, D falling | 1369 | 2456 |
-| hold, D rising | -1276 | -2187 |
-| hold, D falling | -1322 | -2350 |
-| least high pulse on GATE | 206 | 354 |
+| setup, D rising | 1285 | 2227 |
+| setup, D falling | 1366 | 2454 |
+| hold, D rising | -1275 | -2187 |
+| hold, D falling | -1321 | -2349 |
+| least high pulse on GATE | 206 | 351 |
 
 ## Energy and leakage
 
@@ -73,10 +73,10 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, D to Q falling (fJ) | 158.33 | 133.21 |
-| energy, D to Q rising (fJ) | 126.32 | 104.03 |
-| energy, GATE to Q falling (fJ) | 53.90 | 43.35 |
-| energy, GATE to Q rising (fJ) | 40.37 | 32.35 |
+| energy, D to Q falling (fJ) | 158.43 | 133.49 |
+| energy, D to Q rising (fJ) | 126.18 | 104.06 |
+| energy, GATE to Q falling (fJ) | 54.24 | 43.45 |
+| energy, GATE to Q rising (fJ) | 40.48 | 32.39 |
 | leakage (pW) | 784 (736 to 814) | 2806 (2143 to 3354) |
 
 ## Source of the figures

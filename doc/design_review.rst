@@ -154,7 +154,7 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
 Third round
 -----------
 
-The third round reviewed the cost of verification after the hardened latch landed, and the run of CI pinned to 2 cores added finding 30.
+The third round is the review of the cost of verification after the hardened latch landed, and finding 30 came from the run of CI pinned to 2 cores.
 
 .. list-table::
    :header-rows: 1

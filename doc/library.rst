@@ -281,33 +281,66 @@ Every figure below is the CPU time (user and system) of the ngspice processes, w
      - 581, 620, 559
      - 139.6, 182.6, 116.3
 
-These are from ``make update-views`` on 8 cores with nothing else running, at the commit that wrote the committed views: 382 sessions and 490 CPU s in 96 s of wall time. The same three cells took 891 CPU s by the characteriser of 2235732, measured in the same way (sw_trlat_1 alone: 291, 342 and 256 s at typ, slow and fast, with 690, 701 and 656 transients). The latch's table costs 57 CPU s a corner at typ instead of 121, by fitted windows and by single steps beyond the least load, and its races 88 s instead of 170, by 419 trials instead of 641. A trial starts 4 of its 5 ps bisections in the usual case. Of the 419, 50 are the four searches from fixed ends and about 130 the first rows and columns, whose trend misses by up to 130 ps. The tables come out within 2 % or 5 ps of those of 2235732 at typ and fast. The exceptions at slow, each checked by the same transient with longer windows, are these.
+These are from ``make update-views`` on 8 cores with nothing else running, at the commit that wrote the committed views: 382 sessions and 490 CPU s in 96 s of wall time. The same three cells took 891 CPU s by the characteriser of 2235732, measured in the same way (sw_trlat_1 alone: 291, 342 and 256 s at typ, slow and fast, with 690, 701 and 656 transients). The latch's table costs 57 CPU s a corner at typ instead of 121, by fitted windows and by single steps beyond the least load, and its races 88 s instead of 170, by 419 trials instead of 641. An entry whose bracket holds takes four trials, both ends and two halvings. The four searches from fixed ends take 50 trials, and the first rows and columns about 130, because their trend misses by up to 130 ps.
+
+The tables come out within 2 % or 5 ps, and 5 % for energy and capacitance, of those of 2235732 at typ and fast. The exceptions are at slow. Each was run again on the extracted netlist with the new deck and the old windows, and with longer ones.
 
 .. list-table::
    :header-rows: 1
 
-   * - Entry
+   * - Entry at slow
      - 2235732
      - now
+     - old windows
      - longer windows
-   * - sw_dly_1 rise energy at 96.6 ps and 0.3 pF (24 of 98 entries past 5 %, all at loads of 0.18 and 0.3 pF)
+   * - sw_dly_1 rise energy at 96.6 ps and 0.3 pF (24 of 98 entries past 5 %, all at 0.18 and 0.3 pF)
      - 6.1 fJ
      - 9.2 fJ
+     - 6.1 fJ
      - 9.2 fJ (20 ns)
-   * - sw_celem2_1 rise energy at 18.6 ps and 0.3 pF (14 of 224 past 5 %, at the same loads)
+   * - sw_celem2_1 rise energy from A at 18.6 ps and 0.3 pF (14 of 224 past 5 %, at the same loads)
      - 42.2 fJ
      - 48.7 fJ
-     - not run
+     - 42.2 fJ
+     - 48.6 and 48.6 fJ (twice and four times)
    * - sw_trlat_1 GATE to Q falling at 18.6 ps and 1 fF
      - 516 ps
      - 504 ps
-     - 506 ps (four times)
+     - 516 ps
+     - 504 and 506 ps (twice and four times)
    * - sw_trlat_1 hidden energy of GATE rising with D and Q low at 18.6 ps
      - −0.845 fJ
      - −0.901 fJ
+     - −0.901 fJ
      - −0.900 and −0.899 fJ (twice and four times)
 
-At 0.3 pF the old step of 9.16 ns ended with sw_dly_1's output at 1.0705 V, 9.5 mV short of VDD at 1.08 V, and the missing charge of the load was taken from the arc's energy. The latch's 3 ns steps at slow ended before δ had settled, which moved the next GATE edge's delay. ``python -m swarm_tally.compare OLD NEW`` compared the three Liberty files of 2235732 with those written now: 4,941 entries, 40 outside the limits, all in the rows above.
+At 0.3 pF the old steps ended with the output short of its rail (sw_dly_1 at 1.0705 V and sw_celem2_1 at 1.0605 V against 1.08 V), and the missing charge of the load was taken from the arc's energy. The latch's 3 ns steps at slow ended before δ had settled, which moved the next GATE edge's delay. The hidden energy is a net supply charge below 1 fC, which the 20 ps step limit resolves only to about 10 %: with a 1 ps limit the old deck and the new one give 0.731 and 0.740 fC of supply charge, against 0.773 and 0.825 fC at 20 ps. ``python -m swarm_tally.compare OLD NEW`` compared the three Liberty files of 2235732 with those written now: 4,941 entries, 40 outside the limits, all in the rows above.
+
+CI ran twice on clean clones of ee35250 with an empty HOME, side by side on this 8-core machine: ``taskset -c 2-7 bash .ci/run`` on 6 cores and ``taskset -c 0,1 bash .ci/run`` on 2. Both exited 0 with SIGNOFF OPEN, rebuilt and faults passing. Pinned to 2 cores CI took 21 minutes, where at 2235732 it failed after 904 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 6 cores: wall, CPU s, share
+     - 2 cores: wall, CPU s, share
+   * - install
+     - 4 s, 4, 16 %
+     - 5 s, 5, 48 %
+   * - draw and characterise
+     - 146 s, 690, 79 %
+     - 322 s, 629, 98 %
+   * - unit tests (460 passed)
+     - 52 s, 259, 83 %
+     - 95 s, 181, 95 %
+   * - signoff run
+     - 316 s, 1,516, 80 %
+     - 837 s, 1,597, 95 %
+   * - total
+     - 519 s, 2,469 CPU s
+     - 1,259 s, 2,412 CPU s
+
+In the 6-core run sw_trlat_1 took 196, 243 and 172 CPU s of ngspice at typ, slow and fast (611 in all), against 2,194 s of wall time per process at 2235732 and the line of 800. CPU seconds grow when every core of the machine is busy, as here, by about a third over the figures of ``make update-views`` above. The SET-width rows took 4,583 simulations and 1,107 CPU s, and the strike rows 548 simulations and 158 CPU s, as before this change.
 
 signoff's SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 4,583 simulations with 2,672 s of ngspice in 415 s of wall time (``signoff run signoff/swarm_tally.toml --only spec``). The architecture's budget for the first group is about 1,600 simulations, 0.3 h of CPU time and 2 minutes on 8 cores, so the rows take 2.9 times its simulations and 2.5 times its CPU time. Each sample bisects the 7 of 12 placements and polarities whose nominal width lies within 25 % of the least, from 0 to 2000 ps to 5 ps, about 83 simulations. .ci/run prints these figures after signoff.
 

@@ -607,3 +607,12 @@ def test_race_deck_stops_on_the_moved_state_only_after_the_last_edge(tmp_path):
     assert stop.startswith(f"stop when time gt {end * 1e-9:.12g} when v(q) gt 1.08 ")
     assert "when v(xdut.x1) gt 1.08" in stop and "when v(xdut.x3) lt 0.12" in stop
     assert f"stop after {racing.bound([(SETUP, 0.0186, 0.0186, 0.9)])}" in text
+
+
+def test_search_that_cannot_straddle_names_the_arc_and_point(tmp_path):
+    limits = {**LIMITS, ("setup", True, "state=0"): 99.0, ("pulse", True, "D=1 state=0"): 0.12,
+              ("pulse", True, "D=0 state=1"): 0.2}
+    racing = bench(tmp_path, fake_ngspice(limits))
+    with pytest.raises(FlowError, match=r"setup of D rising to GATE falling from state=0 at slews 0.51636 and 0.0186 ns: "
+                                        r"it does not work even at the fixed end 2.8\d* ns"):
+        characterise.constraints(LATCH, ([0.51636], [0.0186], [0.0186]), 1.0, racing)

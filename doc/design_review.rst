@@ -194,4 +194,4 @@ The third round is the review of the cost of verification after the hardened lat
      - CI pinned to 2 cores failed after 904 s, because every ngspice process had a 600 s wall-clock limit and the views tool counted the machine's cores.
      - high
      - No bench or tool limits a run in seconds; limits are counts; workers follow the cores the process may use.
-     - swarm_tally/spice.py runs ngspice without a time limit and every characterisation deck bounds its transients by ``stop after`` a count of time points (tests/test_windows.py, test_transient_that_hits_its_count_bound_fails, and tests/test_latch.py, test_race_that_hits_its_count_bound_fails). Workers follow os.sched_getaffinity (test_cores_follow_the_affinity). .ci/run on a clean clone pinned to 2 cores: see doc/library.rst, section Run time.
+     - swarm_tally/spice.py runs ngspice without a time limit, and the characterisation, setwidth and strike decks bound every transient by ``stop after`` a count of time points (tests/test_windows.py, test_transient_that_hits_its_count_bound_fails, tests/test_latch.py, test_race_that_hits_its_count_bound_fails, and the count-bound cases of tests/test_setwidth.py and tests/test_strike.py). Workers follow os.sched_getaffinity (test_cores_follow_the_affinity). .ci/run on a clean clone pinned to 2 cores: see doc/library.rst, section Run time.

@@ -2,7 +2,6 @@
 by bisection. The delay table's corner points come first, with wide windows, and the other points' windows are fitted
 to the settling that those points show."""
 import itertools
-import math
 import re
 import threading
 from collections import deque
@@ -38,10 +37,6 @@ FIT_PAD_NS = 0.1
 CALIBRATIONS = 3
 # a step run on its own starts this long after its operating point, which the nodesets set
 ALONE_LEAD_NS = 0.05
-
-# a transient that takes more time points than this many per step limit of its length, and the spare, is cut short
-POINTS_PER_STEP = 4
-POINTS_SPARE = 2000
 
 # races of data against the closing edge, and pulses of the enable
 RACE_LEAD_NS = 0.05
@@ -227,7 +222,7 @@ def uniform(steps, slews, loads):
 
 def bound(stop_ns):
     """Time points that a transient of this length may take before it counts as stuck."""
-    return POINTS_PER_STEP * math.ceil(stop_ns * 1000 / MAX_STEP_PS) + POINTS_SPARE
+    return spice.bound(stop_ns, MAX_STEP_PS)
 
 
 def edges(steps, windows, lead=LEAD_NS):
@@ -286,8 +281,8 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
     lines += storage_lines(storage or {})
     lines += [SOLVER, ".control", "set num_threads=1"]
     planned = transients(steps, windows, alone)
-    if planned:
-        lines.append(f"stop after {bound(max(transient.stop for transient in planned))}")
+    # reset clears every stop, so the bound is set again before each transient
+    limit = bound(max((transient.stop for transient in planned), default=0.0))
 
     vdd = corner.vdd
     for transient in planned:
@@ -306,7 +301,7 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
                     level = int(steps[index].rising)
             pairs = " ".join(f"{at * 1e-9:.12g} {share * vdd:g}" for at, share in points + [(transient.stop + 1, level)])
             lines.append(f"alter @v_{_node(pin)}[pwl] = [ {pairs} ]")
-        lines.append(f"tran {STEP_PS}p {transient.stop:.6g}n 0 {MAX_STEP_PS}p")
+        lines += [f"stop after {limit}", f"tran {STEP_PS}p {transient.stop:.6g}n 0 {MAX_STEP_PS}p"]
         names = []
         for position, index in enumerate(transient.steps):
             step = steps[index]

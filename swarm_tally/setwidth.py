@@ -213,11 +213,17 @@ def deck(lines, control):
     return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n"
 
 
+def bound():
+    """``stop after`` a count of time points that every transient of the bench stays below; reset clears it, so it is
+    set again after each reset."""
+    return f"stop after {spice.bound((LEAD_PS + 2 * DELTA_WINDOW_PS + LIMIT_PS + AFTER_PS) / 1000, STEP_PS)}"
+
+
 def delta_control(net, vdd):
     half = f"{vdd / 2:g}"
     stop = (LEAD_PS + 2 * DELTA_WINDOW_PS) * 1e-12
     return ["alterparam stored=0", "alterparam amp=1", f"alterparam wps={DELTA_WINDOW_PS}", f"alterparam t0ps={LEAD_PS}",
-            f"alterparam tfps={FAR_PS:g}", "reset",
+            f"alterparam tfps={FAR_PS:g}", "reset", bound(),
             f"tran 1p {stop:g} 0 {STEP_PS}p",
             f"meas tran delta_rise trig v(d) val={half} rise=1 targ v(xdut.{net}) val={half} rise=1",
             f"meas tran delta_fall trig v(d) val={half} fall=1 targ v(xdut.{net}) val={half} fall=1",
@@ -239,7 +245,7 @@ def run_block(case, delta_ps, vdd):
                   "alterparam t0ps=$&t0", "alterparam tfps=$&tf", f"let tstop = tf + {AFTER_PS}"]
     # a stop that fired on the last step of the run before can leave a pause pending, which halts this
     # run at its first point, so such a run is started once more
-    lines += [f"alterparam stored={stored}", "reset", f"stop when v(q) {'lt' if stored else 'gt'} {half}",
+    lines += [f"alterparam stored={stored}", "reset", bound(), f"stop when v(q) {'lt' if stored else 'gt'} {half}",
               "let tsec = tstop * 1e-12", f"tran 1p $&tsec 0 {STEP_PS}p",
               "if length(time) lt 2", "  destroy all", f"  tran 1p $&tsec 0 {STEP_PS}p", "end",
               "let reached = vecmax(time) * 1e12", "let qend = v(q)", "if length(time) gt 1",
@@ -305,7 +311,10 @@ def simulate(text, folder, cases):
         raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
     text = log_text(folder, output)
     check_log(folder, text)
-    runs = parse_runs(text)
+    try:
+        runs = parse_runs(text)
+    except FlowError as error:
+        raise FlowError(f"{folder}/run.sp: {error} (see {folder}/run.log)") from None
     missing = [case.label for case in cases if case.label not in runs]
     if missing:
         raise FlowError(f"{folder}/run.sp: no result for {' '.join(missing)} (see {folder}/run.log)")

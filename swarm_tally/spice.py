@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -12,6 +13,9 @@ from swarm_tally import FlowError, kit
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "swarm_tally.limits.toml"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
+# a transient that takes more time points than this many per step limit of its length, and the spare, is cut short
+POINTS_PER_STEP = 4
+POINTS_SPARE = 2000
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", re.M)
 
 
@@ -51,6 +55,12 @@ def header(name, limits=None):
     """Model, temperature and supply lines of a corner, as signoff writes them."""
     found = corner(name, limits)
     return f".lib cornerMOSlv.lib {SECTIONS[found.process]}\n.temp {found.temp:g}\n.param vdd={found.vdd:g}\n"
+
+
+def bound(stop_ns, step_ps):
+    """Time points that a transient of stop_ns with a step limit of step_ps may take before it counts as stuck, the
+    count that a deck's ``stop after`` sets in place of any limit in time."""
+    return POINTS_PER_STEP * math.ceil(stop_ns * 1000 / step_ps) + POINTS_SPARE
 
 
 class Session(NamedTuple):

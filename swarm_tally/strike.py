@@ -327,7 +327,7 @@ def run_block(subject, output_levels, case, index, vdd):
              f"alterparam q{index}=$&charge", "reset"]
     for name, level in outputs:
         lines.append(f"stop when v({_port(name)}) {'lt' if level else 'gt'} {half}")
-    lines += [f"tran {step:g} {stop:g} 0 {step:g}",
+    lines += [f"stop after {spice.bound(stop * 1e9, step * 1e12)}", f"tran {step:g} {stop:g} 0 {step:g}",
               "if length(time) lt 2", "  destroy all", f"  tran {step:g} {stop:g} 0 {step:g}", "end",
               *_upset_lines(subject, output_levels, case.stored, vdd)]
     lines += [f'echo "strike_case {case.label} $&charge $&upset $&reached {stop:g}"',
@@ -338,7 +338,7 @@ def run_block(subject, output_levels, case, index, vdd):
 def zero_block(subject, output_levels, stored, hold, vdd):
     """A run with no charge, which must hold the stored value."""
     stop = (START_PS + 5 * TAUS[0][0] + RECOVERY_PS) * 1e-12
-    lines = [f"alterparam stored={stored}", "reset", f"tran 1p {stop:g} 0 5p",
+    lines = [f"alterparam stored={stored}", "reset", f"stop after {spice.bound(stop * 1e9, 5)}", f"tran 1p {stop:g} 0 5p",
              *_upset_lines(subject, output_levels, stored, vdd)]
     return lines + [f'echo "strike_zero {hold} {stored} $&upset $&reached {stop:g}"', "destroy all", "setplot const",
                     "delete all"]
@@ -489,7 +489,10 @@ class Runner:
         if errors:
             raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
         check_log(folder, text)
-        runs, zeros = parse_runs(text)
+        try:
+            runs, zeros = parse_runs(text)
+        except FlowError as error:
+            raise FlowError(f"{folder}/run.sp: {error} (see {folder}/run.log)") from None
         missing = [case.label for case in cases if case.label not in runs]
         if missing:
             raise FlowError(f"{folder}/run.sp: no result for {missing[0]} (see {folder}/run.log)")

@@ -236,3 +236,10 @@ def test_a_sample_is_the_same_circuit_in_every_process(extracted, tmp_path, pdk_
         lines = setwidth.bench("sw_trlat_1", ports, extracted / "sw_trlat_1.spice", setting)
         delays.append(setwidth.measure_delta(lines, "x6", setting.vdd, tmp_path / name))
     assert delays[0] == delays[1] != delays[2]
+
+
+def test_run_that_hits_its_count_bound_fails_with_its_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "POINTS_PER_STEP", 0)
+    monkeypatch.setattr(spice, "POINTS_SPARE", 20)
+    with pytest.raises(FlowError, match=f"{tmp_path}/run/delta/run.log"):
+        setwidth.measure("sw_trlat_1", CASES / "trlat_stub_rc.spice", "typ", folder=tmp_path / "run", root=tmp_path)

@@ -365,3 +365,11 @@ def test_upset_run_may_stop_early():
     runs, zeros = strike.parse_runs("strike_case hold:1:Q:50/10 40 1 1e-10 7.7e-10\n"
                                     "strike_zero hold 1 0 7.7e-10 7.7e-10\n")
     assert runs == {"hold:1:Q:50/10": [Run(40, True)]} and zeros == {("hold", 1): False}
+
+
+def test_strike_that_hits_its_count_bound_fails_with_its_folder(extracted, tmp_path, monkeypatch):
+    runner = slow_latch(extracted, tmp_path)
+    monkeypatch.setattr(spice, "POINTS_PER_STEP", 0)
+    monkeypatch.setattr(spice, "POINTS_SPARE", 20)
+    with pytest.raises(FlowError, match=f"{tmp_path}/hold_0/run.sp: .* ended at .* before .*"):
+        strike.screen(runner, runner.classes, [FAST_TAU])

@@ -113,11 +113,13 @@ def test_first_delay_is_the_slowest_arc_in_both_orders(first, second):
 # transients that end short or run too long
 
 def test_transient_that_hits_its_count_bound_fails(tmp_path, pdk_root, monkeypatch):
-    monkeypatch.setattr(characterise, "POINTS_PER_STEP", 0)
-    monkeypatch.setattr(characterise, "POINTS_SPARE", 20)
+    monkeypatch.setattr(spice, "POINTS_PER_STEP", 0)
+    monkeypatch.setattr(spice, "POINTS_SPARE", 20)
     with pytest.raises(FlowError, match=r"sw_dly_1 typ: the transient at the point at slew 0.0186 ns, load 0.001 pF hit "
                                         r"its bound of 20 time points"):
         dly(stub(tmp_path), tmp_path / "sim", run=spice.Cores(1))
+    # ngspice itself stopped the transient there
+    assert "condition met: stop  after 20" in (tmp_path / "sim" / "first0" / "run.log").read_text()
 
 
 def test_transient_that_ends_before_its_window_fails(tmp_path):

@@ -340,6 +340,8 @@ CI ran twice on clean clones of ee35250 with an empty HOME, side by side on this
      - 519 s, 2,469 CPU s
      - 1,259 s, 2,412 CPU s
 
+On all 8 cores with nothing else running, CI on a clean clone of 8d9f84d exited 0 in 501 s with 2,859 CPU s: draw and characterise 135 s and 700 CPU s (65 % of the cores), unit tests 40 s and 258 CPU s, signoff 318 s and 1,894 CPU s. The stage ends on the latch's races at slow, which run alone for their last 25 s. Sharing each race round down to two trials a session kept 88 % of the cores busy but cost a fifth more CPU (824 against 687 CPU s of ngspice, ``python -m swarm_tally.views`` on 8 cores), so a session takes at least four trials.
+
 In the 6-core run sw_trlat_1 took 196, 243 and 172 CPU s of ngspice at typ, slow and fast (611 in all), against 2,194 s of wall time per process at 2235732 and the line of 800. CPU seconds grow when every core of the machine is busy, as here, by about a third over the figures of ``make update-views`` above. The SET-width rows took 4,583 simulations and 1,107 CPU s, and the strike rows 548 simulations and 158 CPU s, as before this change.
 
 signoff's SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 4,583 simulations with 2,672 s of ngspice in 415 s of wall time (``signoff run signoff/swarm_tally.toml --only spec``). The architecture's budget for the first group is about 1,600 simulations, 0.3 h of CPU time and 2 minutes on 8 cores, so the rows take 2.9 times its simulations and 2.5 times its CPU time. Each sample bisects the 7 of 12 placements and polarities whose nominal width lies within 25 % of the least, from 0 to 2000 ps to 5 ps, about 83 simulations. .ci/run prints these figures after signoff.

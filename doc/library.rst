@@ -340,7 +340,7 @@ CI ran twice on clean clones of ee35250 with an empty HOME, side by side on this
      - 519 s, 2,469 CPU s
      - 1,259 s, 2,412 CPU s
 
-On all 8 cores with nothing else running, CI on a clean clone of 8d9f84d exited 0 in 501 s with 2,859 CPU s: draw and characterise 135 s and 700 CPU s (65 % of the cores), unit tests 40 s and 258 CPU s, signoff 318 s and 1,894 CPU s. The stage ends on the latch's races at slow, which run alone for their last 25 s. Sharing each race round down to two trials a session kept 88 % of the cores busy but cost a fifth more CPU (824 against 687 CPU s of ngspice, ``python -m swarm_tally.views`` on 8 cores), so a session takes at least four trials.
+On all 8 cores with nothing else running, CI on a clean clone of 8d9f84d exited 0 in 501 s with 2,859 CPU s: draw and characterise 135 s and 700 CPU s (65 % of the cores), unit tests 40 s and 258 CPU s, signoff 318 s and 1,894 CPU s. The stage ends on the latch's races at slow, which run alone for their last 23 s. Sharing each race round down to two trials a session kept 88 % of the cores busy but cost a fifth more CPU (824 against 687 CPU s of ngspice, ``python -m swarm_tally.views`` on 8 cores), so a session takes at least four trials.
 
 In the 6-core run sw_trlat_1 took 196, 243 and 172 CPU s of ngspice at typ, slow and fast (611 in all), against 2,194 s of wall time per process at 2235732 and the line of 800. CPU seconds grow when every core of the machine is busy, as here, by about a third over the figures of ``make update-views`` above. The SET-width rows took 4,583 simulations and 1,107 CPU s, and the strike rows 548 simulations and 158 CPU s, as before this change.
 

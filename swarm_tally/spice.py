@@ -113,7 +113,7 @@ class Cores:
     """Runs sessions from any number of threads, at most count at a time, and adds up their CPU seconds."""
 
     def __init__(self, count=None):
-        self.count = count or cores()
+        self.count = cores() if count is None else count
         if self.count < 1:
             raise FlowError("at least one ngspice process must be allowed")
         self.slots = threading.BoundedSemaphore(self.count)

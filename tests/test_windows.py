@@ -195,8 +195,9 @@ def test_race_error_names_the_cell_and_corner(tmp_path, monkeypatch):
 def test_cores_follow_the_affinity():
     assert spice.cores() == len(os.sched_getaffinity(0))
     assert spice.Cores().count == spice.cores()
-    with pytest.raises(FlowError, match="at least one ngspice process"):
-        spice.Cores(-1)
+    for count in (0, -1):
+        with pytest.raises(FlowError, match="at least one ngspice process"):
+            spice.Cores(count)
 
 
 def test_session_counts_its_cpu_seconds(tmp_path, pdk_root):

@@ -298,7 +298,7 @@ The tables come out within 2 % or 5 ps, and 5 % for energy and capacitance, of t
      - 9.2 fJ
      - 6.1 fJ
      - 9.2 fJ (20 ns)
-   * - sw_celem2_1 rise energy from A at 18.6 ps and 0.3 pF (14 of 224 past 5 %, at the same loads)
+   * - sw_celem2_1 rise energy from A at 18.6 ps and 0.3 pF (14 of 224 past 5 %, all at 0.3 pF)
      - 42.2 fJ
      - 48.7 fJ
      - 42.2 fJ

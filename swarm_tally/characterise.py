@@ -935,12 +935,18 @@ class RaceBench:
 def bisect(low, high, ends, resolution=RESOLUTION_NS, step=WIDEN_STEP_NS, widen=WIDEN):
     """The least value that works, to within resolution, from a first bracket whose low end should fail and whose high
     end should work, inside the fixed ends (bottom, top). It is a generator that yields the values to simulate and is
-    sent whether each worked. Both ends run first. An end that does not hold is moved out by step, doubled each time,
-    clipped to the fixed ends, at most widen times. A low end that works while the high end fails is an error."""
+    sent whether each worked. A first bracket that reaches past a fixed end is moved inside against it. Both ends run
+    first. An end that does not hold is moved out by step, doubled each time, clipped to the fixed ends, at most widen
+    times. A low end that works while the high end fails is an error."""
     bottom, top = ends
+    if not bottom < top or not low < high:
+        raise FlowError(f"the bracket {low:.6g} to {high:.6g} ns or the fixed ends {bottom:.6g} to {top:.6g} ns are empty")
+    width = high - low
+    if high > top:
+        low, high = top - width, top
+    if low < bottom:
+        low, high = bottom, bottom + width
     low, high = max(low, bottom), min(high, top)
-    if not low < high:
-        raise FlowError(f"the bracket {low:.6g} to {high:.6g} ns lies outside the fixed ends {bottom:.6g} to {top:.6g} ns")
     low_works, high_works = yield [low, high]
     if low_works and not high_works:
         raise FlowError(f"the bracket is inverted: it works at {low:.6g} ns and not at {high:.6g} ns")

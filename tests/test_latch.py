@@ -243,12 +243,26 @@ def test_value_that_works_at_the_floor_fails():
         solve({"hold": lambda done: bisect(-1.0, 1.0, WIDE, 0.005)}, lambda probes: [True] * len(probes))
 
 
-def test_first_bracket_is_clipped_to_the_fixed_ends():
+@pytest.mark.parametrize("low, high, first", [(3.0, 5.0, [2.0, 4.0]), (5.0, 6.0, [3.0, 4.0]), (-6.0, -5.0, [-4.0, -3.0]),
+                                               (-9.0, 9.0, [-4.0, 4.0])])
+def test_first_bracket_past_a_fixed_end_is_moved_inside(low, high, first):
     simulate, calls = threshold(3.9)
-    found = solve({"entry": lambda done: bisect(3.0, 5.0, WIDE, 0.005)}, simulate)["entry"]
+    seen = []
+
+    def recorded(probes):
+        seen.append([value for _, value in probes])
+        return simulate(probes)
+
+    found = solve({"entry": lambda done: bisect(low, high, WIDE, 0.005)}, recorded)["entry"]
+    assert seen[0] == pytest.approx(first)
     assert 3.9 <= found <= 3.905
-    with pytest.raises(FlowError, match="lies outside the fixed ends"):
-        solve({"entry": lambda done: bisect(5.0, 6.0, WIDE, 0.005)}, simulate)
+
+
+def test_empty_bracket_fails():
+    with pytest.raises(FlowError, match="are empty"):
+        solve({"entry": lambda done: bisect(1.0, 1.0, WIDE, 0.005)}, threshold(0.5)[0])
+    with pytest.raises(FlowError, match="are empty"):
+        solve({"entry": lambda done: bisect(0.0, 1.0, (1.0, 1.0), 0.005)}, threshold(0.5)[0])
 
 
 def test_entry_starts_from_its_neighbour():

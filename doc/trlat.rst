@@ -77,7 +77,11 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm unless the table s
 SET filter width
 ----------------
 
-The setwidth bench (python -m swarm_tally.setwidth) holds GATE high and applies a rectangular pulse of the opposite level on D. In the middle placement the pulse lies in the transparent phase. In the closing placements it ends 1.5 δ, 1 δ and 0.5 δ before the falling edge of GATE, at the edge and 0.5 δ after it, and Q must hold the old value 2 ns after the latch closes. Widths are bisected between 0 and 2000 ps to 5 ps. A high pulse starts from a stored 0 and a low pulse from a stored 1.
+The setwidth bench (python -m swarm_tally.setwidth) holds GATE high and applies a rectangular pulse of the opposite level on D. In the middle placement the pulse lies in the transparent phase. In the closing placements it ends 1.5 δ, 1 δ and 0.5 δ before the falling edge of GATE, at the edge and 0.5 δ after it, and Q must hold the old value 2 ns after the latch closes. A high pulse starts from a stored 0 and a low pulse from a stored 1.
+
+Widths are bisected to 5 ps between the fixed ends 0 and 2000 ps. The searches of one run go side by side in rounds, one ngspice session a round. The first round holds both ends of each bracket and a run without a pulse, which must leave Q at the old value or the bench stops as broken. At each corner every placement and polarity starts from δ ± 10 %, with δ measured from D to X6 in the same deck. An end that does not hold is moved out by 50 ps, doubled each time and clipped to the fixed ends, at most six times. A case that still filters a 2000 ps pulse is reported as at least 2000 ps, and a bracket whose narrow end is stored while its wide end is filtered stops the bench with the case named. A cell without a delay net, or with δ under 50 ps, is searched from the full range.
+
+A mismatch sample bisects only the case with the least nominal width, from 20 ps either side of it, and runs every other case once at the width found. A case that fails its single run is bisected too, from 40 ps below that width, so the sample's least width is exact to 5 ps as long as a wider pulse is never safer. The nominal widths of each netlist and corner are kept in build/setwidth/sw_trlat_1/nominal_CORNER_KEY.json, which the nominal row writes and the samples read. Each sample's result is kept in sample_KEY.json, keyed by the netlist, the header text and the seed, so that a second run of the same sample (mc) reads it and says so. A cache file that cannot be read, or whose stored netlist, header or seed differ from its key, stops the bench.
 
 Widths in ps, from ``python -m swarm_tally.setwidth sw_trlat_1 --corner CORNER`` on build/extracted/sw_trlat_1.spice, the netlist that signoff's setwidth bench also simulates:
 

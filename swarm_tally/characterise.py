@@ -454,12 +454,10 @@ class Table:
                 point = f"{step.pin} {'rising' if step.rising else 'falling'} alone at {point}"
             if end is None or points is None:
                 raise FlowError(f"{where}: no end time of the transient at {point} (see {folder}/run.log)")
-            if points >= limit:
-                raise FlowError(f"{where}: the transient at {point} hit its bound of {limit} time points at "
-                                f"{end * 1e9:.6g} ns (see {folder}/run.log)")
-            if end * 1e9 < transient.stop - max(1e-3, 1e-5 * transient.stop):
-                raise FlowError(f"{where}: the transient at {point} ended at {end * 1e9:.6g} ns, before its window's end "
-                                f"at {transient.stop:.6g} ns (see {folder}/run.log)")
+            try:
+                spice.check_end(f"{where}: the transient at {point}", end * 1e9, points, limit, transient.stop, slack=1e-3)
+            except FlowError as error:
+                raise FlowError(f"{error} (see {folder}/run.log)") from None
         expected = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran ")]
         expected += [line.split()[1] for line in text.splitlines() if line.startswith("let ")]
         missing = [name for name in expected if name not in found]
@@ -857,10 +855,12 @@ class RaceBench:
         if end is None or points is None:
             raise FlowError(f"{where} left no end time (see {folder}/run.log)")
         limit = limit or self.bound([probe])
-        if points >= limit:
-            raise FlowError(f"{where} hit its bound of {limit} time points at {end * 1e9:.6g} ns (see {folder}/run.log)")
         sample = self.window(probe)[1] + TAIL_NS
-        early = end * 1e9 < sample - max(1e-3, 1e-5 * sample)
+        try:
+            spice.check_bound(where, end * 1e9, points, limit)
+        except FlowError as error:
+            raise FlowError(f"{error} (see {folder}/run.log)") from None
+        early = spice.ended_short(end * 1e9, sample, 1e-3)
         works = True
         moved_outputs, moved_nets = self.moved(probe)
         decided = True
@@ -933,76 +933,8 @@ class RaceBench:
 
 
 def bisect(low, high, ends, resolution=RESOLUTION_NS, step=WIDEN_STEP_NS, widen=WIDEN):
-    """The least value that works, to within resolution, from a first bracket whose low end should fail and whose high
-    end should work, inside the fixed ends (bottom, top). It is a generator that yields the values to simulate and is
-    sent whether each worked. A first bracket that reaches past a fixed end is moved inside against it. Both ends run
-    first. An end that does not hold is moved out by step, doubled each time, clipped to the fixed ends, at most widen
-    times. A low end that works while the high end fails is an error."""
-    bottom, top = ends
-    if not bottom < top or not low < high:
-        raise FlowError(f"the bracket {low:.6g} to {high:.6g} ns or the fixed ends {bottom:.6g} to {top:.6g} ns are empty")
-    width = high - low
-    if high > top:
-        low, high = top - width, top
-    if low < bottom:
-        low, high = bottom, bottom + width
-    low, high = max(low, bottom), min(high, top)
-    low_works, high_works = yield [low, high]
-    if low_works and not high_works:
-        raise FlowError(f"the bracket is inverted: it works at {low:.6g} ns and not at {high:.6g} ns")
-    widened = 0
-    while low_works or not high_works:
-        if not high_works and high >= top:
-            raise FlowError(f"it does not work even at the fixed end {top:.6g} ns")
-        if low_works and low <= bottom:
-            raise FlowError(f"it still works at the fixed end {bottom:.6g} ns")
-        if widened == widen:
-            raise FlowError(f"no bracket after {widen} widenings, the last from {low:.6g} to {high:.6g} ns")
-        widened += 1
-        if not high_works:
-            low, high = high, min(high + step, top)
-            (high_works,) = yield [high]
-            low_works = False
-        else:
-            high, low = low, max(low - step, bottom)
-            (low_works,) = yield [low]
-            high_works = True
-        step *= 2
-    # the slack keeps a bracket of exactly a resolution's multiple from one more halving
-    while high - low > resolution * (1 + 1e-9):
-        middle = (low + high) / 2
-        (works,) = yield [middle]
-        low, high = (low, middle) if works else (middle, high)
-    return high
-
-
-def solve(entries, simulate, describe=str):
-    """Run bisections side by side. entries maps each key to a function that, given the values found so far, returns
-    the key's bisection once the entries it starts from are found, or None until then. simulate takes [(key, value)]
-    and returns whether each works. Returns {key: value}."""
-    found, running, asked = {}, {}, {}
-    while len(found) < len(entries):
-        for key, make in entries.items():
-            if key not in found and key not in running:
-                search = make(found)
-                if search is not None:
-                    running[key], asked[key] = search, next(search)
-        if not running:
-            raise FlowError(f"no bisection can start: {describe(next(key for key in entries if key not in found))}")
-        keys = list(running)
-        verdicts = simulate([(key, value) for key in keys for value in asked[key]])
-        position = 0
-        for key in keys:
-            answers = verdicts[position:position + len(asked[key])]
-            position += len(asked[key])
-            try:
-                asked[key] = running[key].send(answers)
-            except StopIteration as stop:
-                found[key] = stop.value
-                del running[key]
-            except FlowError as error:
-                raise FlowError(f"{describe(key)}: {error}") from None
-    return found
+    """A constraint search in ns, with the constraint tables' widening."""
+    return spice.bisect(low, high, ends, resolution, step, widen)
 
 
 def constraints(logic, index, delay, simulate):
@@ -1079,7 +1011,7 @@ def constraints(logic, index, delay, simulate):
         pin_slew, related_slew = slews(*key)
         return f"{race.describe(logic)} at slews {pin_slew:g} and {related_slew:g} ns"
 
-    found = solve(entries, run, describe)
+    found = spice.solve(entries, run, describe)
     tables = {}
     for race in found_races:
         if race.kind == "pulse":

@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import fcntl
 import hashlib
 import importlib
@@ -17,7 +18,16 @@ from swarm_tally import FlowError, schematic, spice
 LIMIT_PS = 2000
 RESOLUTION_PS = 5
 AFTER_PS = 2000
-NEAR = 0.25
+
+# first brackets and their widening
+DELTA_SHARE = 0.1
+SAMPLE_SPAN_PS = 20
+RECHECK_SPAN_PS = 40
+WIDEN_STEP_PS = 50
+WIDEN = 6
+
+# a delay net this fast is no δ, so the cell's searches start from the full range
+LEAST_DELTA_PS = 50
 
 # every edge is a straight 20 ps ramp (0 to 100 %), and pulse widths are taken at 50 %
 RAMP_PS = 20
@@ -36,12 +46,11 @@ DELTA_WINDOW_PS = 5000
 FAR_PS = 1e9
 LOAD = "1f"
 NODES = {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "vss"}
-SECTION = re.compile(r"(?im)^\s*\.lib\s+\S*cornerMOSlv\.lib\s+(mos_\w+?)(_mismatch)?\s*$")
-CASE = re.compile(r"setwidth_case (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
+RUN = re.compile(r"setwidth_run (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)")
 DELAY = re.compile(r"delta_(rise|fall) = (\S+)")
-STOPPED = re.compile(r"condition met: stop.*\n\s*doAnalyses: .*\n\s*tran simulation interrupted")
-TROUBLE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*too many iterations.*"
-                     r"|.*simulation interrupted.*|.*singular matrix.*|fatal.*)$")
+DELTA_END = re.compile(r"delta_(end|points) = (\S+)")
+# a delay that cannot be measured is reported as such, after the run's own checks
+MEASURE = re.compile(r"(?i)^\s*error: (measure\b|&delta_(rise|fall): no such variable)")
 
 
 @dataclass(frozen=True)
@@ -75,6 +84,7 @@ PLACEMENTS = (Placement("middle", None), Placement("closing_m150", -1.5), Placem
               Placement("closing_m50", -0.5), Placement("closing_0", 0.0), Placement("closing_p50", 0.5))
 POLARITIES = (Polarity("high", 0), Polarity("low", 1))
 CASES = tuple(Case(placement, polarity) for placement in PLACEMENTS for polarity in POLARITIES)
+BY_LABEL = {case.label: case for case in CASES}
 
 
 @dataclass
@@ -90,43 +100,15 @@ class Width:
     at_least: bool = False
 
 
-@dataclass(frozen=True)
-class Setting:
-    header: str
-    vdd: float
-    temp: float
-    section: str
-    mismatch: bool
-
-
 @dataclass
 class Report:
     widths: dict
-    delta_ps: float
+    delta_ps: float | None
     runs: int
     singles: dict = field(default_factory=dict)
     cache: Path | None = None
-
-
-# bisection and choice
-
-def judge(label, runs):
-    """The widest passing pulse of one placement and polarity, from its runs in the order they were made."""
-    if not runs or runs[0].width != 0:
-        raise FlowError(f"{label}: no run without a pulse")
-    if not runs[0].passed:
-        raise FlowError(f"{label}: Q moves with no pulse on D, so the bench or the cell is broken")
-    passed = [run.width for run in runs if run.passed]
-    failed = [run.width for run in runs if not run.passed]
-    if LIMIT_PS not in passed + failed:
-        raise FlowError(f"{label}: no run at {LIMIT_PS} ps")
-    if not failed:
-        return Width(LIMIT_PS, at_least=True)
-    if max(passed) >= min(failed):
-        raise FlowError(f"{label}: a {max(passed)} ps pulse passes but a {min(failed)} ps pulse does not")
-    if min(failed) - max(passed) > RESOLUTION_PS:
-        raise FlowError(f"{label}: the bisection stopped between {max(passed)} and {min(failed)} ps")
-    return Width(max(passed))
+    sample: Path | None = None
+    made: int | None = None
 
 
 def least(widths):
@@ -136,37 +118,32 @@ def least(widths):
     return min(widths.items(), key=lambda item: item[1].width)
 
 
-def near_least(nominal):
-    """The cases that a mismatch sample bisects, those within NEAR of the nominal least."""
-    smallest = least(nominal)[1].width
-    return [label for label, width in nominal.items() if width.width <= smallest * (1 + NEAR)]
+# search
 
-
-def recheck(singles):
-    """The cases that failed their single run at the sample's least width, which are bisected after all."""
-    return [label for label, run in singles.items() if not run.passed]
-
-
-def cache_key(netlist_text, corner, setting):
-    text = json.dumps([netlist_text, corner, setting.section, setting.vdd, setting.temp])
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
+def search(low, high):
+    """A width search in ps from the bracket low to high. It yields widths and is sent whether each pulse reaches Q
+    (is not filtered). Returns the widest pulse that is filtered."""
+    bisection = spice.bisect(low, high, (0, LIMIT_PS), RESOLUTION_PS, WIDEN_STEP_PS, WIDEN, unit="ps", grid=1,
+                             bottom=True, edge="low")
+    try:
+        asked = next(bisection)
+        first = True
+        while True:
+            answers = yield asked
+            if any(works for width, works in zip(asked, answers) if width == 0):
+                raise FlowError("Q moves with no pulse on D, so the bench or the cell is broken")
+            if first and answers[-2] and not answers[-1]:
+                raise FlowError(f"the bracket is inverted: a {asked[-1]:g} ps pulse passes and a {asked[-2]:g} ps "
+                                "pulse does not")
+            first = False
+            asked = bisection.send(answers)
+    except spice.AtTop:
+        return Width(LIMIT_PS, at_least=True)
+    except StopIteration as stop:
+        return Width(round(stop.value))
 
 
 # headers and netlists
-
-def read_setting(header):
-    vdd = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header)
-    temp = re.findall(r"(?im)^\s*\.temp\s+([-+0-9.eE]+)", header)
-    sections = SECTION.findall(header)
-    if not vdd:
-        raise FlowError("the header sets no .param vdd")
-    if not temp:
-        raise FlowError("the header sets no .temp")
-    if len(sections) != 1:
-        raise FlowError(f"the header loads {len(sections)} sections of cornerMOSlv.lib, not one")
-    section, mismatch = sections[0]
-    return Setting(header, float(vdd[-1]), float(temp[-1]), section, bool(mismatch))
-
 
 def check_netlist(cell, netlist):
     netlist = Path(netlist)
@@ -183,276 +160,368 @@ def check_netlist(cell, netlist):
 
 
 def delay_net(cell):
+    """The cell's δ output, or None for a cell without δ."""
     try:
         module = importlib.import_module(f"swarm_tally.cells.{cell}")
     except ModuleNotFoundError:
         raise FlowError(f"no cell module swarm_tally.cells.{cell}") from None
     net = getattr(module, "DELAY_NET", None)
-    if not net:
-        raise FlowError(f"swarm_tally.cells.{cell} names no DELAY_NET")
-    return net.lower()
+    return net.lower() if net else None
 
 
 # decks
 
-def bench(cell, ports, netlist, setting):
+def circuit(cell, ports):
     """The circuit part of every deck. It is the same in every process, so that a mismatch sample draws the same devices."""
     ramp = f"min({RAMP_PS}, wps/2)"
     base, pulse = "{stored*vdd}", "{(stored+amp-2*amp*stored)*vdd}"
     edges = [f"{{(t0ps-{ramp}/2)*1e-12}} {base}", f"{{(t0ps+{ramp}/2)*1e-12}} {pulse}",
              f"{{(t0ps+wps-{ramp}/2)*1e-12}} {pulse}", f"{{(t0ps+wps+{ramp}/2)*1e-12}} {base}"]
     closing = f"{{(tfps-{RAMP_PS / 2:g})*1e-12}} {{vdd}} {{(tfps+{RAMP_PS / 2:g})*1e-12}} 0"
-    return [f"* SET width of {cell}", setting.header.rstrip(), f".include {Path(netlist).resolve()}",
-            f".param stored=0 amp=0 wps={RAMP_PS} t0ps={LEAD_PS} tfps={FAR_PS:g}",
+    return [f".param stored=0 amp=0 wps={RAMP_PS} t0ps={LEAD_PS} tfps={FAR_PS:g}",
             "vsupply vdd 0 {vdd}", "vground vss 0 0",
             f"vd d 0 pwl(0 {base} {' '.join(edges)})", f"vgate gate 0 pwl(0 {{vdd}} {closing})",
             f"xdut {' '.join(NODES[port] for port in ports)} {cell}", f"cq q 0 {LOAD}"]
 
 
-def deck(lines, control):
-    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n"
+def timing(case, width, delta_ps):
+    """Start of the pulse, closing edge and end of the transient of one run, in ps."""
+    if case.placement.offset is None:
+        return LEAD_PS, FAR_PS, LEAD_PS + width + AFTER_PS
+
+    # the latch closes no earlier than the lead, and the pulse ends at the offset from the closing edge
+    offset = round(case.placement.offset * (delta_ps or 0.0), 1)
+    closing = max(LEAD_PS + width - offset, LEAD_PS)
+    start = closing + offset - width if width > 0 else LEAD_PS
+    return start, closing, closing + AFTER_PS
 
 
-def bound():
-    """``stop after`` a count of time points that every transient of the bench stays below; reset clears it, so it is
-    set again after each reset."""
-    return f"stop after {spice.bound((LEAD_PS + 2 * DELTA_WINDOW_PS + LIMIT_PS + AFTER_PS) / 1000, STEP_PS)}"
+def limit(stop_ps):
+    return spice.bound(stop_ps / 1000, STEP_PS)
 
 
 def delta_control(net, vdd):
     half = f"{vdd / 2:g}"
-    stop = (LEAD_PS + 2 * DELTA_WINDOW_PS) * 1e-12
+    stop = LEAD_PS + 2 * DELTA_WINDOW_PS
     return ["alterparam stored=0", "alterparam amp=1", f"alterparam wps={DELTA_WINDOW_PS}", f"alterparam t0ps={LEAD_PS}",
-            f"alterparam tfps={FAR_PS:g}", "reset", bound(),
-            f"tran 1p {stop:g} 0 {STEP_PS}p",
+            f"alterparam tfps={FAR_PS:g}", "reset", f"stop after {limit(stop)}",
+            f"tran 1p {stop * 1e-12:g} 0 {STEP_PS}p",
+            "let delta_end = vecmax(time) * 1e12", "let delta_points = length(time)",
+            'echo "delta_end = $&delta_end"', 'echo "delta_points = $&delta_points"',
             f"meas tran delta_rise trig v(d) val={half} rise=1 targ v(xdut.{net}) val={half} rise=1",
             f"meas tran delta_fall trig v(d) val={half} fall=1 targ v(xdut.{net}) val={half} fall=1",
             'echo "delta_rise = $&delta_rise"', 'echo "delta_fall = $&delta_fall"']
 
 
-def run_block(case, delta_ps, vdd):
-    """One transient at the width w (ps), stopped as soon as Q crosses VDD/2."""
+def run_block(index, case, width, delta_ps, vdd):
+    """One transient of a pulse of width ps, stopped as soon as Q crosses VDD/2."""
     stored, half = case.polarity.stored, f"{vdd / 2:g}"
-    lines = ["if w gt 0", "  alterparam amp=1", "  alterparam wps=$&w", "else", "  alterparam amp=0",
-             f"  alterparam wps={RAMP_PS}", "end"]
-    if case.placement.offset is None:
-        lines += [f"alterparam t0ps={LEAD_PS}", f"alterparam tfps={FAR_PS:g}", f"let tstop = {LEAD_PS} + w + {AFTER_PS}"]
-    else:
-        # the latch closes no earlier than the lead, and the pulse ends at the offset from the closing edge
-        offset = f"({case.placement.offset * delta_ps:.1f})"
-        lines += [f"let tf = {LEAD_PS} + w - {offset}", f"if tf lt {LEAD_PS}", f"  let tf = {LEAD_PS}", "end",
-                  f"let t0 = tf + {offset} - w", "if w lt 0.5", f"  let t0 = {LEAD_PS}", "end",
-                  "alterparam t0ps=$&t0", "alterparam tfps=$&tf", f"let tstop = tf + {AFTER_PS}"]
+    start, closing, stop = timing(case, width, delta_ps)
+    transient = f"tran 1p {stop * 1e-12:.10g} 0 {STEP_PS}p"
+    lines = [f"* {index}: {case.words} at {width} ps", f"alterparam amp={1 if width > 0 else 0}",
+             f"alterparam wps={width if width > 0 else RAMP_PS}", f"alterparam t0ps={start:.10g}",
+             f"alterparam tfps={closing:.10g}", f"alterparam stored={stored}", "reset", f"stop after {limit(stop)}",
+             f"stop when v(q) {'lt' if stored else 'gt'} {half}"]
+
     # a stop that fired on the last step of the run before can leave a pause pending, which halts this
     # run at its first point, so such a run is started once more
-    lines += [f"alterparam stored={stored}", "reset", bound(), f"stop when v(q) {'lt' if stored else 'gt'} {half}",
-              "let tsec = tstop * 1e-12", f"tran 1p $&tsec 0 {STEP_PS}p",
-              "if length(time) lt 2", "  destroy all", f"  tran 1p $&tsec 0 {STEP_PS}p", "end",
-              "let reached = vecmax(time) * 1e12", "let qend = v(q)", "if length(time) gt 1",
-              "  let qend = v(q)[length(time) - 1]", "end"]
+    lines += [transient, "if length(time) lt 2", "  destroy all", f"  {transient}", "end",
+              "let reached = vecmax(time) * 1e12", "let points = length(time)", "let qend = v(q)",
+              "if length(time) gt 1", "  let qend = v(q)[length(time) - 1]", "end"]
     if stored:
         lines += [f"let upset = vecmin(v(q)) lt {half}", f"let held = qend gt {(1 - HOLD) * vdd:g}"]
     else:
         lines += [f"let upset = vecmax(v(q)) gt {half}", f"let held = qend lt {HOLD * vdd:g}"]
     if case.placement.offset is None:
         lines.append("let held = 1")
-
-    # vectors made after tran belong to its plot, so the outcome is kept in a variable before the plot goes
     lines += ["let passed = (upset lt 0.5) and (held gt 0.5)",
-              f'echo "setwidth_case {case.label} $&w $&passed $&upset $&qend $&reached $&tstop"',
-              "set outcome = $&passed", "destroy all", "setplot const", "delete all"]
+              f'echo "setwidth_run {index} $&passed $&upset $&qend $&reached $&points"',
+              "destroy all", "setplot const", "delete all"]
     return lines
 
 
-def bisect_control(case, delta_ps, vdd):
-    block = run_block(case, delta_ps, vdd)
-    inner = ["  " + line for line in block]
-    return (["let lo = 0", f"let hi = {LIMIT_PS}", "let w = 0", *block,
-             "if $outcome lt 0.5", "  let hi = 0", "else", f"  let w = {LIMIT_PS}", *inner,
-             "  if $outcome gt 0.5", f"    let lo = {LIMIT_PS}", "  end", "end",
-             f"while hi - lo gt {RESOLUTION_PS}", "  let w = floor((lo + hi) / 2)", *inner,
-             "  if $outcome gt 0.5", "    let lo = w", "  else", "    let hi = w", "  end", "end"])
-
-
-def single_control(case, width, delta_ps, vdd):
-    return [f"let w = {width}"] + run_block(case, delta_ps, vdd)
-
-
-# runs
-
-def log_text(folder, output):
-    log = Path(folder) / "run.log"
-    return log.read_text() if log.is_file() else output
-
-
-def check_log(folder, text):
-    """A stop at the Q crossing is the one interruption that is expected."""
-    found = TROUBLE.findall(STOPPED.sub("", text))
-    if found:
-        raise FlowError(f"{folder}/run.sp: ngspice failed: {found[0].strip()} (see {folder}/run.log)")
-
-
-def parse_runs(text):
-    runs = {}
-    for label, *values in CASE.findall(text):
+def parse_runs(text, probes, delta_ps, folder):
+    """The runs of one session in the order of probes, each checked against its window and its count bound."""
+    found = {}
+    for index, *values in RUN.findall(text):
         try:
-            width, passed, upset, _, reached, stop = (float(value) for value in values)
+            passed, upset, _, reached, points = (float(value) for value in values)
         except ValueError:
-            raise FlowError(f"{label}: unreadable result {' '.join(values)}") from None
-        if not upset and reached < stop - 0.5:
-            raise FlowError(f"{label}: the {width:g} ps run ended at {reached:g} ps, before {stop:g} ps")
-        runs.setdefault(label, []).append(Run(round(width), bool(passed), bool(upset)))
+            raise FlowError(f"{folder}/run.sp: unreadable result {' '.join(values)} of run {index} "
+                            f"(see {folder}/run.log)") from None
+        found[int(index)] = passed, upset, reached, points
+    runs = []
+    for index, (case, width) in enumerate(probes):
+        where = f"{folder}/run.sp: {case.words} at {width} ps"
+        if index not in found:
+            raise FlowError(f"{where} left no result (see {folder}/run.log)")
+        passed, upset, reached, points = found[index]
+        stop = timing(case, width, delta_ps)[2]
+        try:
+            spice.check_end(where, reached, points, limit(stop), stop, crossed=bool(upset), unit="ps", slack=0.5)
+        except FlowError as error:
+            raise FlowError(f"{error} (see {folder}/run.log)") from None
+        runs.append(Run(width, bool(passed), bool(upset)))
     return runs
 
 
-def simulate(text, folder, cases):
-    output, errors = spice.simulate(text, folder)
-    if errors:
-        raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
-    text = log_text(folder, output)
-    check_log(folder, text)
-    try:
-        runs = parse_runs(text)
-    except FlowError as error:
-        raise FlowError(f"{folder}/run.sp: {error} (see {folder}/run.log)") from None
-    missing = [case.label for case in cases if case.label not in runs]
-    if missing:
-        raise FlowError(f"{folder}/run.sp: no result for {' '.join(missing)} (see {folder}/run.log)")
-    return runs
+class Bench:
+    """Sessions of one circuit, side by side up to workers, each in a folder of its own under folder."""
 
+    def __init__(self, cell, ports, netlist, setting, folder, workers):
+        self.cell, self.netlist, self.setting = cell, Path(netlist), setting
+        self.lines = circuit(cell, ports)
+        self.folder, self.workers = Path(folder), workers
+        self.delta_ps, self.rounds, self.runs = None, 0, 0
 
-def measure_delta(lines, net, vdd, folder):
-    """δ of this circuit, the larger of the 50 % delays from D to the delay net for a rising and a falling D."""
-    output, errors = spice.simulate(deck(lines, delta_control(net, vdd)), folder)
-    text = log_text(folder, output)
-    found = dict(DELAY.findall(text))
-    if errors and not errors[0].startswith("Error: measure"):
-        raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
-    try:
-        rise, fall = float(found["rise"]) * 1e12, float(found["fall"]) * 1e12
-    except (KeyError, ValueError):
-        cause = f": {errors[0]}" if errors else ""
-        raise FlowError(f"no delay from D to {net.upper()} measured{cause} (see {folder}/run.log)") from None
-    check_log(folder, text)
-    if not 0 < max(rise, fall) < DELTA_WINDOW_PS:
-        raise FlowError(f"delay from D to {net.upper()} of {rise:g} and {fall:g} ps lies outside the window")
-    return max(rise, fall)
+    def deck(self, control):
+        return spice.deck(f"SET width of {self.cell}", self.setting.header, self.netlist, self.lines, control)
 
+    def measure_delta(self, net):
+        """δ of this circuit, the larger of the 50 % delays from D to the delay net for a rising and a falling D."""
+        folder = self.folder / "delta"
+        found = spice.checked(self.deck(delta_control(net, self.setting.vdd)), folder, allowed=MEASURE)
+        self.runs += 1
+        text = (folder / "run.log").read_text(errors="replace")
+        ends = dict(DELTA_END.findall(text))
+        try:
+            end, points = float(ends["end"]), float(ends["points"])
+        except (KeyError, ValueError):
+            raise FlowError(f"{folder}/run.sp: no end time of the delay run (see {folder}/run.log)") from None
+        stop = LEAD_PS + 2 * DELTA_WINDOW_PS
+        try:
+            spice.check_end(f"{folder}/run.sp: the delay run", end, points, limit(stop), stop, unit="ps", slack=0.5)
+        except FlowError as error:
+            raise FlowError(f"{error} (see {folder}/run.log)") from None
+        delays = dict(DELAY.findall(text))
+        try:
+            rise, fall = float(delays["rise"]) * 1e12, float(delays["fall"]) * 1e12
+        except (KeyError, ValueError):
+            cause = f": {found.errors[0]}" if found.errors else ""
+            raise FlowError(f"no delay from D to {net.upper()} measured{cause} (see {folder}/run.log)") from None
+        if not 0 < max(rise, fall) < DELTA_WINDOW_PS:
+            raise FlowError(f"delay from D to {net.upper()} of {rise:g} and {fall:g} ps lies outside the window")
+        self.delta_ps = max(rise, fall)
+        return self.delta_ps
 
-class Runner:
-    """ngspice processes side by side, each in a folder of its own, with many cases in each."""
+    def session(self, probes, folder):
+        control = [line for index, (case, width) in enumerate(probes)
+                   for line in run_block(index, case, width, self.delta_ps, self.setting.vdd)]
+        found = spice.checked(self.deck(control), folder)
+        log = folder / "run.log"
+        return parse_runs(log.read_text(errors="replace") if log.is_file() else found.output, probes, self.delta_ps,
+                          folder)
 
-    def __init__(self, lines, vdd, delta_ps, folder, workers):
-        self.lines, self.vdd, self.delta_ps = lines, vdd, delta_ps
-        self.folder, self.workers, self.runs = Path(folder), workers, 0
+    def run(self, probes):
+        """One round: every (case, width) of probes in up to workers sessions. Returns a Run for each."""
+        self.rounds += 1
+        count = min(self.workers, len(probes))
+        size = -(-len(probes) // count)
+        parts = [probes[start:start + size] for start in range(0, len(probes), size)]
+        name = f"round_{self.rounds:02d}"
+        folders = [self.folder / name] if len(parts) == 1 else [self.folder / f"{name}_{part + 1}"
+                                                                   for part in range(len(parts))]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            found = list(pool.map(self.session, parts, folders))
+        self.runs += len(probes)
+        return [run for runs in found for run in runs]
 
-    def _many(self, jobs):
-        with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            futures = [pool.submit(simulate, deck(self.lines, control), self.folder / name, cases)
-                       for name, control, cases in jobs]
-        found = {}
-        for future in futures:
-            runs = future.result()
-            self.runs += sum(len(each) for each in runs.values())
-            found |= runs
-        return found
+    def solve(self, brackets):
+        """Width searches side by side, one for each case of brackets (case to first bracket in ps)."""
+        entries = {case: (lambda found, bracket=bracket: search(*bracket)) for case, bracket in brackets.items()}
 
-    def bisect(self, cases):
-        found = self._many([(case.label, bisect_control(case, self.delta_ps, self.vdd), [case]) for case in cases])
-        return {case.label: judge(case.words, found[case.label]) for case in cases}
+        def simulate(probes):
+            return [not run.passed for run in self.run(probes)]
+
+        found = spice.solve(entries, simulate, lambda case: case.words)
+        return {case.label: found[case] for case in CASES if case in found}
 
     def single(self, cases, width):
         if not cases:
             return {}
-        control = [line for case in cases for line in single_control(case, width, self.delta_ps, self.vdd)]
-        found = self._many([("single", control, cases)])
-        return {case.label: found[case.label][-1] for case in cases}
+        runs = self.run([(case, width) for case in cases])
+        return {case.label: run for case, run in zip(cases, runs)}
 
 
 # nominal and sampled measurements
 
-def nominal(cell, ports, netlist, setting, net, folder, workers):
-    lines = bench(cell, ports, netlist, setting)
-    delta_ps = measure_delta(lines, net, setting.vdd, Path(folder) / "delta")
-    runner = Runner(lines, setting.vdd, delta_ps, folder, workers)
-    widths = runner.bisect(CASES)
-    return Report(widths, delta_ps, runner.runs + 1)
+def nominal(cell, ports, netlist, setting, net, folder, workers, full=False):
+    bench = Bench(cell, ports, netlist, setting, folder, workers)
+    delta_ps = bench.measure_delta(net) if net else None
+    if full or delta_ps is None or delta_ps < LEAST_DELTA_PS:
+        bracket = (0, LIMIT_PS)
+    else:
+        bracket = (round(delta_ps * (1 - DELTA_SHARE), 3), round(delta_ps * (1 + DELTA_SHARE), 3))
+    widths = bench.solve({case: bracket for case in CASES})
+    return Report(widths, delta_ps, bench.runs)
 
 
-def store_nominal(path, report):
-    data = {"widths": {label: [width.width, width.at_least] for label, width in report.widths.items()},
-            "delta_ps": report.delta_ps}
+def sampled(bench, widths):
+    """One mismatch sample, its δ measured. The case of the least nominal width is bisected around it, every other
+    case runs once at the width found, and one that fails there is bisected too."""
+    label, width = least(widths)
+    found = bench.solve({BY_LABEL[label]: (width.width - SAMPLE_SPAN_PS, width.width + SAMPLE_SPAN_PS)})
+    width = found[label].width
+    singles = bench.single([case for case in CASES if case.label != label], width)
+    failed = [BY_LABEL[other] for other, run in singles.items() if not run.passed]
+    found |= bench.solve({case: (width - RECHECK_SPAN_PS, width) for case in failed})
+    passed = {other: run for other, run in singles.items() if run.passed}
+    ordered = {case.label: found[case.label] for case in CASES if case.label in found}
+    return Report(ordered, bench.delta_ps, bench.runs, passed)
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+@contextlib.contextmanager
+def locked(path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield
+
+
+def write_json(path, data):
     spare = path.with_name(f"{path.name}.{os.getpid()}")
     spare.write_text(json.dumps(data, indent=1) + "\n")
     os.replace(spare, path)
 
 
-def load_nominal(path):
+def read_widths(data):
+    return {label: Width(int(width), bool(at_least)) for label, (width, at_least) in data.items()}
+
+
+def nominal_identity(netlist_text, corner, setting):
+    return {"netlist": digest(netlist_text), "corner": corner, "section": setting.section, "vdd": setting.vdd,
+            "temp": setting.temp}
+
+
+def cache_path(root, netlist_text, corner, setting):
+    key = digest(json.dumps([netlist_text, corner, setting.section, setting.vdd, setting.temp]))[:16]
+    return Path(root) / f"nominal_{corner}_{key}.json"
+
+
+def store_nominal(path, identity, report):
+    write_json(path, {"identity": identity, "delta_ps": report.delta_ps,
+                      "widths": {label: [width.width, width.at_least] for label, width in report.widths.items()}})
+
+
+def load_nominal(path, identity):
     try:
         data = json.loads(Path(path).read_text())
-        widths = {label: Width(int(width), bool(at_least)) for label, (width, at_least) in data["widths"].items()}
+        stored = data["identity"]
+        widths = read_widths(data["widths"])
     except (ValueError, KeyError, TypeError) as error:
         raise FlowError(f"{path}: unreadable nominal widths ({error})") from None
-    if sorted(widths) != sorted(case.label for case in CASES):
+    if stored != identity:
+        raise FlowError(f"{path}: nominal widths of another netlist or corner")
+    if sorted(widths) != sorted(BY_LABEL):
         raise FlowError(f"{path}: the nominal widths do not cover every placement and polarity")
     return widths
 
 
-def cache_path(root, netlist, corner, setting):
-    return Path(root) / f"nominal_{corner}_{cache_key(Path(netlist).read_text(), corner, setting)}.json"
-
-
 def cached_nominal(cell, ports, netlist, corner, setting, net, root, workers):
-    """Nominal widths of this netlist at this corner. Samples that run side by side wait for the first to write them."""
-    path = cache_path(root, netlist, corner, setting)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path.with_suffix(".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
+    """Nominal widths of this netlist at this corner, with the runs made for them here. A row that finds none computes
+    them under the lock, so that rows that run side by side wait for it."""
+    text = Path(netlist).read_text()
+    path, identity = cache_path(root, text, corner, setting), nominal_identity(text, corner, setting)
+    with locked(path):
         if path.is_file():
-            return load_nominal(path), 0, path
+            return load_nominal(path, identity), 0, path
         report = nominal(cell, ports, netlist, setting, net, path.with_suffix(""), workers)
-        store_nominal(path, report)
+        store_nominal(path, identity, report)
         return report.widths, report.runs, path
 
 
-def sampled(cell, ports, netlist, corner, setting, net, folder, root, workers):
-    """One mismatch sample. Cases near the nominal least are bisected, and the others run once at the sample's least."""
-    plain = read_setting(spice.header(corner))
-    if (plain.section, plain.vdd, plain.temp) != (setting.section, setting.vdd, setting.temp):
-        raise FlowError(f"the header ({setting.section}_mismatch, {setting.vdd:g} V, {setting.temp:g} C) is not "
-                        f"corner {corner} ({plain.section}, {plain.vdd:g} V, {plain.temp:g} C)")
-    widths, nominal_runs, path = cached_nominal(cell, ports, netlist, corner, plain, net, root, workers)
-    lines = bench(cell, ports, netlist, setting)
-    delta_ps = measure_delta(lines, net, setting.vdd, Path(folder) / "delta")
-    runner = Runner(lines, setting.vdd, delta_ps, folder, workers)
-    by_label = {case.label: case for case in CASES}
-    found = runner.bisect([by_label[label] for label in near_least(widths)])
-    singles = runner.single([case for case in CASES if case.label not in found], least(found)[1].width)
-    failed = recheck(singles)
-    found |= runner.bisect([by_label[label] for label in failed])
-    ordered = {case.label: found[case.label] for case in CASES if case.label in found}
-    passed = {label: run for label, run in singles.items() if label not in failed}
-    return Report(ordered, delta_ps, runner.runs + 1 + nominal_runs, passed, path)
+def sample_identity(netlist_text, header_text, seed):
+    return {"netlist": digest(netlist_text), "header": digest(header_text), "seed": seed}
 
 
-def measure(cell, netlist, corner, header=None, folder=None, root=None, workers=3):
+def sample_path(root, identity):
+    return Path(root) / f"sample_{digest(json.dumps(identity, sort_keys=True))[:16]}.json"
+
+
+def store_sample(path, identity, report):
+    write_json(path, {"identity": identity, "delta_ps": report.delta_ps, "runs": report.runs,
+                      "widths": {label: [width.width, width.at_least] for label, width in report.widths.items()},
+                      "singles": {label: run.width for label, run in report.singles.items()}})
+
+
+def load_sample(path, identity):
+    try:
+        data = json.loads(Path(path).read_text())
+        stored = data["identity"]
+        widths = read_widths(data["widths"])
+        singles = {label: Run(int(width), True) for label, width in data["singles"].items()}
+        delta_ps = None if data["delta_ps"] is None else float(data["delta_ps"])
+        runs = int(data["runs"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: unreadable sample ({error})") from None
+    if stored != identity:
+        raise FlowError(f"{path}: a sample of another netlist, header or seed")
+    if not widths or sorted([*widths, *singles]) != sorted(BY_LABEL):
+        raise FlowError(f"{path}: the sample does not cover every placement and polarity")
+    return Report(widths, delta_ps, 0, singles, sample=path, made=runs)
+
+
+def measure(cell, netlist, corner, header=None, folder=None, root=None, workers=3, full=False):
+    """SET widths of a cell at a corner, nominal or, with a mismatch header, one sample. full searches every case
+    from 0 to LIMIT_PS and leaves every cache alone."""
     corner = spice.corner(corner).name
     ports = check_netlist(cell, netlist)
     net = delay_net(cell)
     if header and not Path(header).is_file():
         raise FlowError(f"{header}: header not found")
-    setting = read_setting(Path(header).read_text() if header else spice.header(corner))
+    setting = spice.read_setting(Path(header).read_text() if header else spice.header(corner))
     seed = os.environ.get("SIGNOFF_SEED", "")
     if seed and not setting.mismatch:
         raise FlowError(f"SIGNOFF_SEED is {seed}, but the header loads no mismatch section")
     folder = Path(folder or f"build/setwidth/{cell}/{corner}")
     root = Path(root or f"build/setwidth/{cell}")
-    if setting.mismatch:
-        return sampled(cell, ports, netlist, corner, setting, net, folder, root, workers)
-    report = nominal(cell, ports, netlist, setting, net, folder, workers)
-    report.cache = cache_path(root, netlist, corner, setting)
-    report.cache.parent.mkdir(parents=True, exist_ok=True)
-    store_nominal(report.cache, report)
+    text = Path(netlist).read_text()
+    if not setting.mismatch:
+        if full:
+            return nominal(cell, ports, netlist, setting, net, folder, workers, full=True)
+        path = cache_path(root, text, corner, setting)
+        with locked(path):
+            report = nominal(cell, ports, netlist, setting, net, folder, workers)
+            store_nominal(path, nominal_identity(text, corner, setting), report)
+        report.cache = path
+        return report
+
+    plain = spice.read_setting(spice.header(corner))
+    if (plain.section, plain.vdd, plain.temp) != (setting.section, setting.vdd, setting.temp):
+        raise FlowError(f"the header ({setting.section}_mismatch, {setting.vdd:g} V, {setting.temp:g} C) is not "
+                        f"corner {corner} ({plain.section}, {plain.vdd:g} V, {plain.temp:g} C)")
+    if setting.seed is None:
+        raise FlowError("the header loads a mismatch section but sets no .option seed, so the sample would differ "
+                        "from one process to the next")
+    if seed and not seed.isdigit():
+        raise FlowError(f"SIGNOFF_SEED is {seed}, not a seed")
+    bench = Bench(cell, ports, netlist, setting, folder, workers)
+    if full:
+        if net:
+            bench.measure_delta(net)
+        return Report(bench.solve({case: (0, LIMIT_PS) for case in CASES}), bench.delta_ps, bench.runs)
+
+    identity = sample_identity(text, setting.header, int(seed) if seed else setting.seed)
+    path = sample_path(root, identity)
+    with locked(path):
+        if path.is_file():
+            report = load_sample(path, identity)
+            report.cache = cache_path(root, text, corner, plain)
+            return report
+
+        # δ goes first, so that a nominal row started beside this sample has taken the nominal lock by the time
+        # the sample asks for the nominal widths, instead of the sample simulating them a second time
+        if net:
+            bench.measure_delta(net)
+        widths, nominal_runs, nominal_path = cached_nominal(cell, ports, netlist, corner, plain, net, root, workers)
+        report = sampled(bench, widths)
+        report.runs += nominal_runs
+        report.cache, report.sample = nominal_path, path
+        store_sample(path, identity, report)
     return report
 
 
@@ -468,10 +537,15 @@ def lines(report):
         else:
             found.append(f"{case.words}: passes at {report.singles[case.label].width} ps, run once")
     label, width = least(report.widths)
-    words = next(case.words for case in CASES if case.label == label)
     found += [f"width_ps = {width.width}",
-              f"least width at {words}" + (f", at least {LIMIT_PS} ps" if width.at_least else ""),
-              f"delta_ps = {round(report.delta_ps)}", f"runs = {report.runs}"]
+              f"least width at {BY_LABEL[label].words}" + (f", at least {LIMIT_PS} ps" if width.at_least else "")]
+    if report.delta_ps is None:
+        found.append(f"no delay net, so every search starts from 0 to {LIMIT_PS} ps")
+    else:
+        found.append(f"delta_ps = {round(report.delta_ps)}")
+    if report.made is not None:
+        found.append(f"sample read from {report.sample}, made with {report.made} simulations")
+    found.append(f"runs = {report.runs}")
     return found
 
 
@@ -483,23 +557,28 @@ def main(argv=None):
     parser.add_argument("--header", default=None, help="model, temperature and supply lines to use in place of the corner's own")
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--folder", default=None, help="default: build/setwidth/CELL/CORNER")
+    parser.add_argument("--root", default=None, help="folder of the nominal and sample caches (default: build/setwidth/CELL)")
     parser.add_argument("--workers", type=int, default=spice.cores(),
                         help="ngspice processes at once (default: the cores this process may use)")
+    parser.add_argument("--full", action="store_true",
+                        help=f"search every placement and polarity from 0 to {LIMIT_PS} ps, without caches")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
         if args.workers < 1:
             raise FlowError("--workers must be at least 1")
         netlist = args.netlist or f"build/extracted/{args.cell}.spice"
-        report = measure(args.cell, netlist, args.corner, args.header, args.folder, workers=args.workers)
+        report = measure(args.cell, netlist, args.corner, args.header, args.folder, args.root, args.workers, args.full)
         text = lines(report)
     except FlowError as error:
         print(f"setwidth: {error}", file=sys.stderr)
         return 1
     print("\n".join(text))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    where = [f"nominal widths in {report.cache}"] if report.cache else []
+    where += [f"sample in {report.sample}"] if report.sample else []
     print(f"setwidth: {args.cell} at {args.corner} in {time.monotonic() - started:.1f} s, "
-          f"{used.ru_utime + used.ru_stime:.1f} s of ngspice, nominal widths in {report.cache}")
+          f"{used.ru_utime + used.ru_stime:.1f} s of ngspice" + "".join(f", {part}" for part in where))
     return 0
 
 

@@ -17,6 +17,12 @@ SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff"}
 POINTS_PER_STEP = 4
 POINTS_SPARE = 2000
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", re.M)
+SECTION = re.compile(r"(?im)^\s*\.lib\s+\S*cornerMOSlv\.lib\s+(mos_\w+?)(_mismatch)?\s*$")
+SEED = re.compile(r"(?im)^\s*\.option\b.*\bseed\s*=\s*(\d+)")
+# a stop on a watched crossing is the one interruption a bench expects
+STOPPED = re.compile(r"condition met: stop.*\n\s*doAnalyses: .*\n\s*tran simulation interrupted")
+TROUBLE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*too many iterations.*"
+                     r"|.*simulation interrupted.*|.*singular matrix.*|fatal.*)$")
 
 
 @dataclass(frozen=True)
@@ -55,6 +61,44 @@ def header(name, limits=None):
     """Model, temperature and supply lines of a corner, as signoff writes them."""
     found = corner(name, limits)
     return f".lib cornerMOSlv.lib {SECTIONS[found.process]}\n.temp {found.temp:g}\n.param vdd={found.vdd:g}\n"
+
+
+@dataclass(frozen=True)
+class Setting:
+    header: str
+    vdd: float
+    temp: float
+    section: str
+    mismatch: bool
+    seed: int | None = None
+
+
+def read_setting(header):
+    """Supply, temperature, MOS section and seed of a header, which must set each once."""
+    vdd = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([-+0-9.eE]+)", header)
+    temp = re.findall(r"(?im)^\s*\.temp\s+([-+0-9.eE]+)", header)
+    sections = SECTION.findall(header)
+    seeds = SEED.findall(header)
+    if not vdd:
+        raise FlowError("the header sets no .param vdd")
+    if not temp:
+        raise FlowError("the header sets no .temp")
+    if len(sections) != 1:
+        raise FlowError(f"the header loads {len(sections)} sections of cornerMOSlv.lib, not one")
+    if len(set(seeds)) > 1:
+        raise FlowError(f"the header sets {len(set(seeds))} different seeds")
+    section, mismatch = sections[0]
+    try:
+        return Setting(header, float(vdd[-1]), float(temp[-1]), section, bool(mismatch),
+                       int(seeds[0]) if seeds else None)
+    except ValueError:
+        raise FlowError(f"the header's supply {vdd[-1]} or temperature {temp[-1]} is no number") from None
+
+
+def deck(title, header, netlist, lines, control):
+    """A deck around a header and a netlist, with its control block on one thread."""
+    return "\n".join([f"* {title}", header.rstrip(), f".include {Path(netlist).resolve()}", *lines, ".control",
+                      "set num_threads=1", *control, ".endc", ".end"]) + "\n"
 
 
 def bound(stop_ns, step_ps):
@@ -129,6 +173,40 @@ class Cores:
         return found
 
 
+def checked(text, folder, run=None, pdk_root=None, allowed=None):
+    """Run a deck with run (session by default) and fail on any ngspice error, except lines that match allowed, and
+    on any trouble in its log other than a stop at a watched crossing. Returns the Session."""
+    found = (run or session)(text, folder, pdk_root)
+    errors = [line for line in found.errors if not (allowed and allowed.match(line))]
+    if errors:
+        raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
+    log = Path(folder) / "run.log"
+    trouble = TROUBLE.findall(STOPPED.sub("", log.read_text(errors="replace") if log.is_file() else found.output))
+    trouble = [line for line in trouble if not (allowed and allowed.match(line.strip()))]
+    if trouble:
+        raise FlowError(f"{folder}/run.sp: ngspice failed: {trouble[0].strip()} (see {folder}/run.log)")
+    return found
+
+
+def check_bound(where, end, points, limit, unit="ns"):
+    """A transient that used its whole count bound is stuck."""
+    if points >= limit:
+        raise FlowError(f"{where} hit its bound of {limit} time points at {end:.6g} {unit}")
+
+
+def ended_short(end, stop, slack=0.0):
+    """Whether a transient ended before its stop time by more than slack or a 1e-5 share."""
+    return end < stop - max(1e-5 * abs(stop), slack)
+
+
+def check_end(where, end, points, limit, stop, crossed=False, unit="ns", slack=0.0):
+    """A transient must neither use its whole count bound nor end before its stop time, unless it ended on a
+    watched crossing. end, stop and slack are in the given unit."""
+    check_bound(where, end, points, limit, unit)
+    if not crossed and ended_short(end, stop, slack):
+        raise FlowError(f"{where} ended at {end:.6g} {unit}, before its window's end at {stop:.6g} {unit}")
+
+
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
@@ -139,3 +217,101 @@ def run(deck, folder, pdk_root=None):
     if errors:
         raise FlowError(f"{Path(folder)}/run.sp: ngspice failed: {errors[0]}")
     return figures(output)
+
+
+class AtTop(FlowError):
+    """A search that does not work even at its upper fixed end."""
+
+
+class AtBottom(FlowError):
+    """A search that works already at its lower fixed end."""
+
+
+def bisect(low, high, ends, resolution, step, widen, unit="ns", grid=None, bottom=False, edge="high"):
+    """The least value that works, to within resolution, from a first bracket whose low end should fail and whose high
+    end should work, inside the fixed ends (bottom, top). It is a generator that yields the values to simulate and is
+    sent whether each worked. A first bracket that reaches past a fixed end is moved inside against it. Both ends run
+    first, with the lower fixed end beside them where bottom is set. An end that does not hold is moved out by step,
+    doubled each time, clipped to the fixed ends, at most widen times. A low end that works while the high end fails
+    is an error. Values lie on grid where one is given. Returns the high end of the last bracket, or its low end, the
+    most that does not work, with edge "low"."""
+    lowest, top = ends
+    if not lowest < top or not low < high:
+        raise FlowError(f"the bracket {low:.6g} to {high:.6g} {unit} or the fixed ends {lowest:.6g} to {top:.6g} {unit} "
+                        "are empty")
+    width = high - low
+    if high > top:
+        low, high = top - width, top
+    if low < lowest:
+        low, high = lowest, lowest + width
+    low, high = max(low, lowest), min(high, top)
+    if grid:
+        low, high = math.floor(low / grid) * grid, math.ceil(high / grid) * grid
+    first = [low, high]
+    if bottom and low > lowest:
+        first = [lowest] + first
+    answers = yield first
+    if len(first) == 3:
+        if answers[0]:
+            raise AtBottom(f"it works already at the fixed end {lowest:.6g} {unit}")
+        answers = answers[1:]
+    low_works, high_works = answers
+    if low_works and not high_works:
+        raise FlowError(f"the bracket is inverted: it works at {low:.6g} {unit} and not at {high:.6g} {unit}")
+    widened = 0
+    while low_works or not high_works:
+        if not high_works and high >= top:
+            raise AtTop(f"it does not work even at the fixed end {top:.6g} {unit}")
+        if low_works and low <= lowest:
+            raise AtBottom(f"it still works at the fixed end {lowest:.6g} {unit}")
+        if widened == widen:
+            raise FlowError(f"no bracket after {widen} widenings, the last from {low:.6g} to {high:.6g} {unit}")
+        widened += 1
+        if not high_works:
+            low, high = high, min(high + step, top)
+            (high_works,) = yield [high]
+            low_works = False
+        else:
+            high, low = low, max(low - step, lowest)
+            (low_works,) = yield [low]
+            high_works = True
+        step *= 2
+    # the slack keeps a bracket of exactly a resolution's multiple from one more halving
+    while high - low > resolution * (1 + 1e-9):
+        middle = (low + high) / 2
+        if grid:
+            middle = math.floor(middle / grid) * grid
+            if not low < middle < high:
+                break
+        (works,) = yield [middle]
+        low, high = (low, middle) if works else (middle, high)
+    return high if edge == "high" else low
+
+
+def solve(entries, simulate, describe=str):
+    """Run bisections side by side. entries maps each key to a function that, given the values found so far, returns
+    the key's bisection once the entries it starts from are found, or None until then. simulate takes [(key, value)]
+    and returns whether each works. Returns {key: value}. An error of a bisection is raised with its key described."""
+    found, running, asked = {}, {}, {}
+    while len(found) < len(entries):
+        for key, make in entries.items():
+            if key not in found and key not in running:
+                search = make(found)
+                if search is not None:
+                    running[key], asked[key] = search, next(search)
+        if not running:
+            raise FlowError(f"no bisection can start: {describe(next(key for key in entries if key not in found))}")
+        keys = list(running)
+        verdicts = simulate([(key, value) for key in keys for value in asked[key]])
+        position = 0
+        for key in keys:
+            answers = verdicts[position:position + len(asked[key])]
+            position += len(asked[key])
+            try:
+                asked[key] = running[key].send(answers)
+            except StopIteration as stop:
+                found[key] = stop.value
+                del running[key]
+            except FlowError as error:
+                raise type(error)(f"{describe(key)}: {error}") from None
+    return found

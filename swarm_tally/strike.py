@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import importlib
 import math
 import re
@@ -6,12 +7,12 @@ import resource
 import subprocess
 import sys
 import time
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from swarm_tally import FlowError, spice
-from swarm_tally.setwidth import check_log, log_text, read_setting
 
 # (τα, τβ) in ps
 TAUS = ((50, 10), (100, 25), (164, 50), (250, 50))
@@ -20,18 +21,60 @@ INTERNAL_FC = 250
 TOP_FC = 1000
 STEPS = 10
 
-# the operating point holds the stored value, so the strike starts right after time zero
+# the operating point holds the stored value, so the first strike starts right after time zero
 START_PS = 20
+
+# a strike's slot holds the pulse (SLOT_TAUS τα), the recovery and the hold's own delay
+SLOT_TAUS = 5
 RECOVERY_PS = 500
-# the step limit is a fifth of τβ, which resolves the rise of the pulse
+
+# before each strike every node must be back within this share of VDD of its operating point
+RECOVERED = 0.1
+
+# fixed step control: a fifth of τβ throughout, which resolves the rise of the pulse
 STEP_SHARE = 0.2
+
+# following step control: breakpoints at each strike's start and BREAKS τβ after it, where ngspice cuts its step,
+# and FREE_STEP_PS elsewhere, which keeps sw_trlat_1's critical charges at slow within 0.3 fC of a 0.05 τβ step
+# throughout (breakpoints at 0 and 3 τβ alone were up to 1 fC high)
+BREAKS = (0, 1, 2, 3)
+FREE_STEP_PS = 100
+
+# count bound per strike, about ten times the points that one takes
+STRIKE_POINTS = 400
+
+# a recovery stop takes the point that the breakpoint puts on a strike's start, within NEAR_PS, and fires a little
+# above the limit that the waves are judged by, so that every stop is a recovery that the waves confirm
+NEAR_PS = 0.01
+WATCH_MARGIN = 1e-3
+
 SOLVER = ".option method=gear trtol=0.15"
+
+# delay measurement: the pin steps at EDGE_PS and back WINDOW_PS later, each edge a RAMP_PS ramp
+EDGE_PS = 100
+RAMP_PS = 20
+WINDOW_PS = 5000
+DELAY_STEP_PS = 10
 
 SUPPLIES = ("VDD", "VSS")
 MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
-CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+)")
-ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+) (\S+) (\S+)")
+CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
+ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
+TRANSIENT = re.compile(r"(?m)^strike_transient (\S+) (\S+) (\S+) (\S+)\s*$")
 LEVEL = re.compile(r"(?m)^strike_level (\S+) (\S+) (\S+)")
+DELAY = re.compile(r"(?m)^strike_delay (\S+) (\S+) (\S+) (\S+)\s*$")
+MISSED = re.compile(r"(?i)^error: (measure\s+delay_(first|second)\b.*|&delay_(first|second): no such variable\.)$")
+
+
+@dataclass(frozen=True)
+class Delay:
+    """A delay between a held stage and the output, which every strike in the hold must wait for. It is measured with
+    the inputs at levels and pin stepped to the other level and back, from each crossing of start to the next
+    crossing of end, and the larger of the two counts."""
+    levels: tuple
+    pin: str
+    start: str
+    end: str
 
 
 @dataclass(frozen=True)
@@ -39,6 +82,7 @@ class Hold:
     """Input levels that hold the cell: 0, 1, or 'other' for the level opposite the stored value."""
     name: str
     levels: tuple
+    delay: Delay | None = None
 
 
 @dataclass
@@ -91,6 +135,26 @@ class Critical:
         if self.charge is None:
             return f"none up to {TOP_FC} fC"
         return f"{self.charge:.0f} fC" + ("" if self.monotonic else ", not monotonic")
+
+
+@dataclass(frozen=True)
+class Sequence:
+    """The strikes of one hold, stored value and τ pair, made one after another, each in a slot of its own."""
+    hold: str
+    stored: int
+    tau: tuple
+    slot: float
+    charges: tuple
+
+    @property
+    def label(self):
+        return f"{self.hold}:{self.stored}:{self.tau[0]}/{self.tau[1]}"
+
+    def start(self, first, index):
+        return START_PS + (index - first) * self.slot
+
+    def stop(self, first):
+        return self.start(first, len(self.charges))
 
 
 # netlist and node classes
@@ -238,43 +302,35 @@ def check_taus(taus):
 
 
 def pick_nodes(classes, names):
+    """Nodes by name. A name such as x1+x5 strikes several nodes at once, each with the full charge."""
     if names in (None, ["all"]):
         return sorted(classes, key=lambda net: (classes[net] != "output", net.lower()))
     by_name = {net.lower(): net for net in classes}
-    unknown = [name for name in names if name.lower() not in by_name]
-    if unknown:
-        raise FlowError(f"{unknown[0]} is no node of the cell (nodes: {' '.join(sorted(classes))})")
-    return [by_name[name.lower()] for name in names]
+    picked = []
+    for name in names:
+        parts = name.split("+")
+        unknown = [part for part in parts if part.lower() not in by_name]
+        if unknown:
+            raise FlowError(f"{unknown[0] or name} is no node of the cell (nodes: {' '.join(sorted(classes))})")
+        if len({part.lower() for part in parts}) < len(parts):
+            raise FlowError(f"{name} names a node twice")
+        picked.append("+".join(by_name[part.lower()] for part in parts))
+    return picked
+
+
+def parts(node):
+    return node.split("+")
+
+
+def node_class(classes, node):
+    """A group of nodes belongs to the output set where any of its nodes does."""
+    return "output" if any(classes[part] == "output" for part in parts(node)) else "internal"
 
 
 # decks
 
 def _pin_level(level):
     return "{(1-stored)*vdd}" if level == "other" else f"{{{level}*vdd}}"
-
-
-def bench(subject, setting, hold, nodes, signs):
-    """The circuit of every deck: supplies, holding inputs, nodesets of the stored value and one source per node."""
-    lines = [f"* strike of {subject.cell}", setting.header.rstrip(), SOLVER,
-             f".include {Path(subject.netlist).resolve()}",
-             ".param stored=0 ta=50 tb=10 " + " ".join(f"q{index}=0" for index in range(len(nodes))),
-             "vsupply vdd 0 {vdd}", "vground vss 0 0"]
-    held = dict(hold.levels)
-    for pin in subject.inputs:
-        lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {_pin_level(held[pin])}")
-    for net, level in subject.storage.items():
-        lines.append(f".nodeset v(xdut.{net.lower()})={{{'stored' if level else '(1-stored)'}*vdd}}")
-    start = f"{START_PS}e-12"
-    for index, node in enumerate(nodes):
-        one, zero = signs[node]
-        # current out of a node at 1, into a node at 0
-        sign = f"(stored*{one}+(1-stored)*{zero})"
-        # numparam pastes a braced value without brackets around it, so every one is bracketed here
-        amplitude = f"({{{sign}*q{index}*1e-15/((ta-tb)*1e-12)}})"
-        shape = f"(exp(-(time-{start})/({{ta*1e-12}}))-exp(-(time-{start})/({{tb*1e-12}})))"
-        lines.append(f"bstrike{index} {_node(subject, node)} 0 i={amplitude}*(time>{start} ? {shape} : 0)")
-    lines.append(f"xdut {' '.join(_port(port) for port in subject.ports)} {subject.cell}")
-    return lines
 
 
 def _port(port):
@@ -286,79 +342,222 @@ def _node(subject, net):
     return _port(net) if net.upper() in {port.upper() for port in subject.ports} else f"xdut.{net.lower()}"
 
 
-def deck(lines, control):
-    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n"
+def _circuit(subject, levels, stepped=None):
+    """Supplies, inputs, nodesets of the stored value and the cell. stepped is (pin, pwl points) or None."""
+    lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    held = dict(levels)
+    for pin in subject.inputs:
+        if stepped and pin == stepped[0]:
+            lines.append(f"vin_{pin.lower()} {pin.lower()} 0 pwl({stepped[1]})")
+        else:
+            lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {_pin_level(held[pin])}")
+    for net, level in subject.storage.items():
+        lines.append(f".nodeset v(xdut.{net.lower()})={{{'stored' if level else '(1-stored)'}*vdd}}")
+    return lines + [f"xdut {' '.join(_port(port) for port in subject.ports)} {subject.cell}"]
 
 
-def levels_control(subject, nodes):
+def bench(subject, hold, nodes, signs, follow=True, levels=None):
+    """The circuit of every strike deck, with one source per node (one per net of a group), and for the following
+    step control the breakpoint source. Strike index sits in slot index - first, where first is the voltage of
+    'first', and a strike before first is off. levels ({stored: {net: level}}) adds the sources 'watch', the largest
+    distance of any net from its level, and 'near', the time to the nearest strike's start."""
+    lines = [SOLVER, ".param stored=0 ta=50 tb=10 slot=750 first=0 " +
+             " ".join(f"q{index}=0" for index in range(len(nodes))), *_circuit(subject, hold.levels)]
+    if nodes:
+        # first is a source rather than a parameter, so that alter moves the strikes without a reset
+        lines.append("vfirst first 0 {first}")
+    for index, node in enumerate(nodes):
+        start = f"(({START_PS}+({index}-v(first))*{{slot}})*1e-12)"
+        for number, net in enumerate(parts(node)):
+            one, zero = signs[net]
+            # current out of a node at 1, into a node at 0
+            sign = f"(stored*{one}+(1-stored)*{zero})"
+            # numparam pastes a braced value without brackets around it, so every one is bracketed here
+            amplitude = f"({{{sign}*1e-15/((ta-tb)*1e-12)}})*v(charge{index})"
+            # uramp keeps the pulse at zero before its start, and exp from overflowing for strikes far ahead
+            shape = f"(exp(-uramp(time-{start})/({{ta*1e-12}}))-exp(-uramp(time-{start})/({{tb*1e-12}})))"
+            lines.append(f"bstrike{index}_{number} {_node(subject, net)} 0 "
+                         f"i=(v(first) < {index + 0.5} ? {amplitude}*{shape} : 0)")
+        # the charge in fC is a source too, so that a bisection needs no reset between its runs
+        lines.append(f"vcharge{index} charge{index} 0 {{q{index}}}")
+    if follow and nodes:
+        corners = ["0 0"]
+        for position in range(len(nodes)):
+            corners += [f"{{({START_PS}+{position}*slot+{share}*tb)*1e-12}} {number % 2}"
+                        for number, share in enumerate(BREAKS)]
+        lines += [f"vbreak breaks 0 pwl({' '.join(corners)})", "rbreak breaks 0 1meg"]
+    if levels:
+        # ps from the nearest strike's start
+        lines.append(f"bnear near 0 v=abs((time*1e12-{START_PS})-{{slot}}*floor((time*1e12-{START_PS})/{{slot}}+0.5))")
+        # a balanced tree of max() over one source per net, which parses and runs far faster than a chain
+        terms = []
+        for number, net in enumerate(sorted(levels[0], key=str.lower)):
+            level = f"{{stored*{levels[1][net]:.9g}+(1-stored)*{levels[0][net]:.9g}}}"
+            lines.append(f"bdistance{number} distance{number} 0 v=abs(v({_node(subject, net)})-({level}))")
+            terms.append(f"v(distance{number})")
+        while len(terms) > 1:
+            terms = [f"max({terms[index]},{terms[index + 1]})" if index + 1 < len(terms) else terms[index]
+                     for index in range(0, len(terms), 2)]
+        lines.append(f"bwatch watch 0 v={terms[0]}")
+    return lines
+
+
+def levels_control(subject, nets):
     control = []
     for stored in (0, 1):
         control += [f"alterparam stored={stored}", "reset", "op"]
-        for node in nodes:
-            control += [f"let level = v({_node(subject, node)})", f'echo "strike_level {stored} {node} $&level"']
+        for net in nets:
+            control += [f"let level = v({_node(subject, net)})", f'echo "strike_level {stored} {net} $&level"']
         control.append("destroy all")
     return control
 
 
-def _outputs(subject, output_levels, stored):
-    """(node, level held) of every output for this stored value."""
-    return [(name, output_levels[stored][name]) for name in subject.outputs]
+def delay_deck(subject, setting, delay):
+    """A transient with the delay's input levels and its pin stepped to the other level and back."""
+    level = dict(delay.levels)[delay.pin]
+    if level not in (0, 1):
+        raise FlowError(f"the delay's pin {delay.pin} must start at 0 or 1, not {level}")
+    back = EDGE_PS + WINDOW_PS
+    points = [(0, level), (EDGE_PS, level), (EDGE_PS + RAMP_PS, 1 - level), (back, 1 - level),
+              (back + RAMP_PS, level)]
+    pwl = " ".join(f"{at * 1e-12:.6g} {{{value}*vdd}}" for at, value in points)
+    lines = [SOLVER, ".param stored=0", *_circuit(subject, delay.levels, (delay.pin, pwl))]
+    stop = back + WINDOW_PS
+    half = f"{setting.vdd / 2:g}"
+    start, end = (f"v({_node(subject, net)})" for net in (delay.start, delay.end))
+    limit = spice.bound(stop / 1000, DELAY_STEP_PS)
+    control = [f"stop after {limit}", f"tran 1p {stop}p 0 {DELAY_STEP_PS}p"]
+    for name, at in (("first", EDGE_PS), ("second", back)):
+        control.append(f"meas tran delay_{name} trig {start} val={half} cross=1 td={at}p "
+                       f"targ {end} val={half} cross=1 td={at}p")
+    control += ["let reached = vecmax(time)", "let points = length(time)",
+                'echo "strike_delay $&delay_first $&delay_second $&reached $&points"']
+    return spice.deck(f"delay of {subject.cell} from {delay.start} to {delay.end}", setting.header, subject.netlist,
+                      lines, control), stop, limit
 
 
-def _upset_lines(subject, output_levels, stored, vdd):
-    """Vector 'upset', 1 where any output crossed VDD/2 in the run just made."""
+def _stops(subject, outputs, vdd):
     half = f"{vdd / 2:g}"
-    lines = ["let reached = vecmax(time)", "let upset = 0"]
-    for name, level in _outputs(subject, output_levels, stored):
+    return [f"stop when v({_port(name)}) {'lt' if level else 'gt'} {half}" for name, level in outputs.items()]
+
+
+def _tran(stop_ps, step_ps, follow):
+    # a stop that fired on the last step of the run before can leave a pause pending, which halts this run at its
+    # first point, so such a run is started once more
+    command = f"tran {1 if follow else step_ps:.6g}p {stop_ps:.9g}p 0 {step_ps:.6g}p"
+    return [command, "if length(time) lt 2", "  destroy all", f"  {command}", "end"]
+
+
+def _step(tau, follow):
+    return FREE_STEP_PS if follow else STEP_SHARE * tau[1]
+
+
+def _limit(stop_ps, strikes, tau, follow):
+    """The count bound of a transient. spice.bound counts points at the step limit, and a following step adds the
+    points of each strike's rise."""
+    return spice.bound(stop_ps / 1000, _step(tau, follow)) + (strikes * STRIKE_POINTS if follow else 0)
+
+
+def _upset_lines(outputs, vdd):
+    """Vectors 'upset', 1 where any output crossed VDD/2 in the run just made, 'reached' and 'points'."""
+    half = f"{vdd / 2:g}"
+    lines = ["let reached = vecmax(time) * 1e12", "let points = length(time)", "let upset = 0"]
+    for name, level in outputs.items():
         node = f"v({_port(name)})"
         lines.append(f"if vecmin({node}) lt {half}" if level else f"if vecmax({node}) gt {half}")
         lines += ["  let upset = 1", "end"]
     return lines
 
 
-def run_block(subject, output_levels, case, index, vdd):
-    """One transient at the charge in the vector 'charge' (fC), stopped as soon as an output crosses VDD/2."""
-    half = f"{vdd / 2:g}"
-    alpha, beta = case.tau
-    stop = (START_PS + 5 * alpha + RECOVERY_PS) * 1e-12
-    step = STEP_SHARE * beta * 1e-12
-    outputs = _outputs(subject, output_levels, case.stored)
-    lines = [f"alterparam stored={case.stored}", f"alterparam ta={alpha}", f"alterparam tb={beta}",
-             f"alterparam q{index}=$&charge", "reset"]
-    for name, level in outputs:
-        lines.append(f"stop when v({_port(name)}) {'lt' if level else 'gt'} {half}")
-    lines += [f"stop after {spice.bound(stop * 1e9, step * 1e12)}", f"tran {step:g} {stop:g} 0 {step:g}",
-              "if length(time) lt 2", "  destroy all", f"  tran {step:g} {stop:g} 0 {step:g}", "end",
-              *_upset_lines(subject, output_levels, case.stored, vdd)]
-    lines += [f'echo "strike_case {case.label} $&charge $&upset $&reached {stop:g}"',
-              "set outcome = $&upset", "destroy all", "setplot const", "delete all", f"alterparam q{index}=0"]
-    return lines
+def _settings(stored, tau, slot, first):
+    return [f"alterparam stored={stored}", f"alterparam ta={tau[0]}", f"alterparam tb={tau[1]}",
+            f"alterparam slot={slot:.12g}", f"alterparam first={first}"]
 
 
-def zero_block(subject, output_levels, stored, hold, vdd):
-    """A run with no charge, which must hold the stored value."""
-    stop = (START_PS + 5 * TAUS[0][0] + RECOVERY_PS) * 1e-12
-    lines = [f"alterparam stored={stored}", "reset", f"stop after {spice.bound(stop * 1e9, 5)}", f"tran 1p {stop:g} 0 5p",
-             *_upset_lines(subject, output_levels, stored, vdd)]
-    return lines + [f'echo "strike_zero {hold} {stored} $&upset $&reached {stop:g}"', "destroy all", "setplot const",
-                    "delete all"]
+def case_setup(case, index, slot):
+    """Stored value, τ pair, slot and strike of one case, which a reset puts in place."""
+    return [*_settings(case.stored, case.tau, slot, index), "reset"]
 
 
-def screen_control(subject, output_levels, cases, charges, vdd):
+def run_block(subject, outputs, case, index, vdd, slot, follow):
+    """One transient of strike index at the charge in the vector 'charge' (fC), alone in its slot, stopped as soon
+    as an output crosses VDD/2. case_setup must come first."""
+    stop = START_PS + slot
+    step = _step(case.tau, follow)
+    limit = _limit(stop, 1, case.tau, follow)
+    lines = [f"alter @vcharge{index}[dc] = $&charge", "delete all", *_stops(subject, outputs, vdd),
+             f"stop after {limit}", *_tran(stop, step, follow), *_upset_lines(outputs, vdd)]
+    return lines + [f'echo "strike_case {case.label} $&charge $&upset $&reached $&points {stop:.9g} {limit}"',
+                    "set outcome = $&upset", "destroy all", "setplot const"]
+
+
+def zero_block(subject, outputs, stored, hold, vdd, tau, slot, follow):
+    """A run with no charge over the longest slot, which must hold the stored value."""
+    stop = START_PS + slot
+    step = _step(tau, follow)
+    limit = _limit(stop, 1, tau, follow)
+    lines = [*_settings(stored, tau, slot, 0), "reset", "delete all", *_stops(subject, outputs, vdd),
+             f"stop after {limit}", *_tran(stop, step, follow), *_upset_lines(outputs, vdd)]
+    return lines + [f'echo "strike_zero {hold} {stored} $&upset $&reached $&points {stop:.9g} {limit}"',
+                    "destroy all", "setplot const"]
+
+
+def sequence_control(subject, outputs, plan, first, nets, vdd, tag, zero=False):
+    """Transients of a sequence from strike first on, in a loop bounded by the strikes left. Each transient stops at an
+    output crossing or at a strike before which 'watch' lies above RECOVERED VDD, and the next one starts from the op
+    at the strike after the upset or at the strike that had to wait. Each writes the waves of every net to tag_N and
+    prints where it started, and Python judges it again from its waves. A zero run is one transient with every
+    strike off. Returns the lines and the count bound of each transient."""
+    count = len(plan.charges)
+    limit = _limit(plan.stop(first), count - first, plan.tau, True)
+    columns = " ".join(f"v({_node(subject, net)})" for net in nets)
+    lines = [f"alterparam stored={plan.stored}", f"alterparam ta={plan.tau[0]}", f"alterparam tb={plan.tau[1]}",
+             f"alterparam slot={plan.slot:.12g}", *[f"alterparam q{index}={charge:g}"
+                                                    for index, charge in enumerate(plan.charges)]]
+    if zero:
+        stop = plan.stop(0)
+        return lines + [f"alterparam first={count}", "reset", "delete all", *_stops(subject, outputs, vdd),
+                        f"stop after {limit}", *_tran(stop, FREE_STEP_PS, True), f"wrdata {tag}_0 {columns}",
+                        "let reached = vecmax(time) * 1e12", "let points = length(time)",
+                        f'echo "strike_transient {tag}_0 0 $&reached $&points"', "destroy all"], limit
+    watch = f"{RECOVERED * vdd * (1 + WATCH_MARGIN):.6g}"
+    recovery = (f"stop when v(near) lt {NEAR_PS:g} when v(watch) gt {watch} "
+                f"when time gt {(plan.start(0, 1) - NEAR_PS) * 1e-12:.12g}")
+    command = f"tran 1p $&seconds 0 {FREE_STEP_PS:g}p"
+    body = ["alter @vfirst[dc] = $first", "delete all", *_stops(subject, outputs, vdd), recovery,
+            f"stop after {limit}", f"let stop = {START_PS} + ({count} - $first) * {plan.slot:.12g}",
+            "let seconds = stop * 1e-12", command, "if length(time) lt 2", "  destroy all", f"  {command}", "end",
+            f"wrdata {tag}_$made {columns}", "let reached = vecmax(time) * 1e12", "let points = length(time)",
+            f'echo "strike_transient {tag}_$made $first $&reached $&points"',
+            # the strike whose slot holds the end, and the one after it unless the run stopped on a strike's start
+            f"let position = floor((reached - {START_PS}) / {plan.slot:.12g})",
+            "let next = $first + position + 1",
+            f"if reached lt {START_PS} + position * {plan.slot:.12g} + {NEAR_PS}", "  let next = $first + position",
+            "end",
+            f"if reached gt stop - {NEAR_PS}", f"  let next = {count}", "end",
+            "if next lt $first + 1", "  let next = $first + 1", "end",
+            "let following = $made + 1", 'set first = "$&next"', 'set made = "$&following"', "destroy all"]
+    return lines + ["reset", f"set first = {first}", "set made = 0", f"repeat {count - first}",
+                    f"  if $first lt {count}", *["    " + line for line in body], "  end", "end"], limit
+
+
+def screen_control(subject, output_levels, cases, charges, vdd, slots, follow):
     control = []
     for case, index in cases:
+        block = run_block(subject, output_levels[case.stored], case, index, vdd, slots[case], follow)
+        control += case_setup(case, index, slots[case])
         for charge in charges[case]:
-            control += [f"let charge = {charge}", *run_block(subject, output_levels, case, index, vdd)]
+            control += [f"let charge = {charge}", *block]
     return control
 
 
-def study_control(subject, output_levels, cases, vdd):
+def study_control(subject, output_levels, cases, vdd, slots, follow):
     """The top charge, the screen's charges and, where the top charge upsets, bisection in STEPS steps."""
     control = []
     for case, index in cases:
-        block = run_block(subject, output_levels, case, index, vdd)
+        block = run_block(subject, output_levels[case.stored], case, index, vdd, slots[case], follow)
         inner = ["  " + line for line in block]
-        control += [f"let charge = {TOP_FC}", *block, "set top = $outcome",
+        control += [*case_setup(case, index, slots[case]), f"let charge = {TOP_FC}", *block, "set top = $outcome",
                     f"let charge = {SCREEN_FC}", *block, f"let charge = {INTERNAL_FC}", *block,
                     "if $top gt 0.5", "  let lo = 0", f"  let hi = {TOP_FC}", f"  repeat {STEPS}",
                     "    let charge = (lo + hi) / 2", *["  " + line for line in inner],
@@ -367,16 +566,23 @@ def study_control(subject, output_levels, cases, vdd):
     return control
 
 
-# runs
+# results
 
-def _result(name, words):
-    """Numbers of one printed run; a run that held must have reached its stop time."""
+def _numbers(name, words):
     try:
-        charge, upset, reached, stop = (float(word) for word in words)
+        values = [float(word) for word in words]
     except ValueError:
         raise FlowError(f"{name}: unreadable result {' '.join(words)}") from None
-    if not upset and reached < stop * (1 - 1e-6):
-        raise FlowError(f"{name} ended at {reached:g} s, before {stop:g} s")
+    if not all(math.isfinite(value) for value in values):
+        raise FlowError(f"{name}: unreadable result {' '.join(words)}")
+    return values
+
+
+def _result(name, words):
+    """Charge and outcome of one printed run, which must neither hit its count bound nor end short unless it
+    crossed."""
+    charge, upset, reached, points, stop, limit = _numbers(name, words)
+    spice.check_end(name, reached, round(points), round(limit), stop, crossed=bool(upset), unit="ps")
     return charge, bool(upset)
 
 
@@ -393,18 +599,85 @@ def parse_runs(text):
     return runs, zeros
 
 
-def read_levels(text, nodes):
+def parse_transients(text):
+    """{wave name: (first strike, end in ps, time points)} of every sequence transient printed."""
+    return {name: tuple(_numbers(f"the transient {name}", words)) for name, *words in TRANSIENT.findall(text)}
+
+
+def read_levels(text, nets):
     found = {}
-    for stored, node, level in LEVEL.findall(text):
+    for stored, net, level in LEVEL.findall(text):
         try:
-            found.setdefault(int(stored), {})[node.lower()] = float(level)
+            found.setdefault(int(stored), {})[net.lower()] = float(level)
         except ValueError:
-            raise FlowError(f"unreadable level {level} of {node} with {stored} stored") from None
+            raise FlowError(f"unreadable level {level} of {net} with {stored} stored") from None
     for stored in (0, 1):
-        missing = [node for node in nodes if node.lower() not in found.get(stored, {})]
+        missing = [net for net in nets if net.lower() not in found.get(stored, {})]
         if missing:
             raise FlowError(f"no operating point level of {missing[0]} with {stored} stored")
-    return {stored: {node: found[stored][node.lower()] for node in nodes} for stored in (0, 1)}
+    return {stored: {net: found[stored][net.lower()] for net in nets} for stored in (0, 1)}
+
+
+def read_wave(path, columns):
+    """Times in ps and the waves of wrdata's single-scale columns, which must be the vectors asked for."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no waves written")
+    lines = path.read_text().splitlines()
+    names = lines[0].split() if lines else []
+    if [name.lower() for name in names] != ["time", *[column.lower() for column in columns]]:
+        raise FlowError(f"{path}: columns {' '.join(names)}, not time and {' '.join(columns)}")
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError:
+        raise FlowError(f"{path}: unreadable waves") from None
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise FlowError(f"{path}: unreadable waves")
+    return [row[0] * 1e12 for row in rows], [[row[column] for row in rows] for column in range(1, len(names))]
+
+
+def first_crossing(times, outputs, vdd):
+    """Time of the first point at which any output (wave, held level) lies past VDD/2, or None."""
+    half = vdd / 2
+    for position, at in enumerate(times):
+        if any((wave[position] < half) if level else (wave[position] > half) for wave, level in outputs):
+            return at
+    return None
+
+
+def judge_sequence(where, plan, first, times, waves, levels, outputs, vdd, reached, points, limit):
+    """The strikes that one transient of a sequence decides, {index: upset}, and where the next transient starts with
+    the reason, or None where the sequence is done. waves and levels are per net, outputs is [(wave, held level)].
+    An upset belongs to the last strike started before the crossing. A strike before which any net lies more than
+    RECOVERED VDD from its operating point is not judged, and the sequence is made again from it."""
+    spice.check_bound(where, reached, points, limit, unit="ps")
+    crossing = first_crossing(times, outputs, vdd)
+    count = len(plan.charges)
+    judged = {}
+    for index in range(first, count):
+        start = plan.start(first, index)
+        if crossing is not None and crossing <= start:
+            raise FlowError(f"{where}: an output crossed VDD/2 at {crossing:.6g} ps, before the strike at "
+                            f"{start:.6g} ps")
+        if reached < start - NEAR_PS:
+            raise FlowError(f"{where} ended at {reached:.6g} ps, before the strike at {start:.6g} ps")
+        # a breakpoint puts a point on the start itself, where the pulse is still zero
+        sample = bisect.bisect_right(times, start + NEAR_PS) - 1
+        away = [(net, wave[sample]) for net, wave in waves.items() if abs(wave[sample] - levels[net]) > RECOVERED * vdd]
+        if away:
+            net, value = away[0]
+            if index == first:
+                raise FlowError(f"{where}: {net} is at {value:.3f} V at the first strike, not at its operating point "
+                                f"level {levels[net]:.3f} V")
+            return judged, index, "recovery"
+        if crossing is not None and crossing <= start + plan.slot:
+            judged[index] = True
+            return judged, (index + 1 if index + 1 < count else None), "upset"
+        judged[index] = False
+    stop = plan.stop(first)
+    if spice.ended_short(reached, stop):
+        raise FlowError(f"{where} ended at {reached:.6g} ps, before its window's end at {stop:.6g} ps")
+    return judged, None, None
 
 
 def judge(label, runs, zero_upset):
@@ -436,32 +709,52 @@ def least(criticals):
     return min(found, key=lambda item: item[1].charge)
 
 
-class Runner:
-    """ngspice processes side by side, each in a folder of its own, with many cases in each."""
+# runs
 
-    def __init__(self, subject, setting, classes, nodes, folder, workers):
+class Runner:
+    """ngspice processes side by side, each in a folder of its own, with many transients in each. With sequence set
+    the screen strikes in sequence, and with follow unset every transient keeps the fixed step limit."""
+
+    def __init__(self, subject, setting, classes, nodes, folder, workers, sequence=True, follow=True):
         self.subject, self.setting, self.classes, self.nodes = subject, setting, classes, nodes
-        self.folder, self.workers, self.runs = Path(folder), workers, 0
-        self.signs, self.output_levels = {}, {}
+        self.folder, self.workers = Path(folder), workers
+        self.sequence, self.follow = sequence, follow
+        self.runs = self.transients = 0
+        self.reruns = {"upset": 0, "recovery": 0}
+        self.seconds = 0.0
+        self.lock = threading.Lock()
+        self.signs, self.output_levels, self.found_levels, self.delays = {}, {}, {}, {}
+        # ps from the start of each upsetting strike in sequence to the crossing
+        self.crossings = {}
+
+    @property
+    def nets(self):
+        return sorted((net for net in self.classes if "+" not in net), key=str.lower)
+
+    def _session(self, text, folder, allowed=None):
+        found = spice.checked(text, folder, allowed=allowed)
+        with self.lock:
+            self.seconds += found.seconds
+        log = Path(folder) / "run.log"
+        return log.read_text(errors="replace") if log.is_file() else found.output
 
     def levels(self):
-        """Each node's level in the operating point of each hold and stored value, and the outputs' held levels."""
-        names = list(dict.fromkeys([*self.nodes, *[net for net in self.classes if net.upper() in
-                                                    {name.upper() for name in self.subject.outputs}]]))
-        by_name = {net.upper(): net for net in names}
+        """Each net's level in the operating point of each hold and stored value, the outputs' held levels and each
+        hold's delay."""
+        nets = self.nets
+        by_name = {net.upper(): net for net in nets}
         half = self.setting.vdd / 2
-        every = {}
         for hold in self.subject.holds:
             folder = self.folder / f"levels_{hold.name}"
-            lines = bench(self.subject, self.setting, hold, [], {})
-            output, errors = spice.simulate(deck(lines, levels_control(self.subject, names)), folder)
-            text = log_text(folder, output)
-            if errors:
-                raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
-            check_log(folder, text)
-            found = every[hold.name] = read_levels(text, names)
-            self.signs[hold.name] = {node: tuple(1 if found[stored][node] > half else -1 for stored in (1, 0))
-                                     for node in self.nodes}
+            lines = bench(self.subject, hold, [], {}, follow=False)
+            text = self._session(spice.deck(f"levels of {self.subject.cell}", self.setting.header,
+                                            self.subject.netlist, lines, levels_control(self.subject, nets)), folder)
+            try:
+                found = self.found_levels[hold.name] = read_levels(text, nets)
+            except FlowError as error:
+                raise FlowError(f"{folder}/run.sp: {error} (see {folder}/run.log)") from None
+            self.signs[hold.name] = {net: tuple(1 if found[stored][net] > half else -1 for stored in (1, 0))
+                                     for net in nets}
             self.output_levels[hold.name] = {stored: {name: int(found[stored][by_name[name.upper()]] > half)
                                                       for name in self.subject.outputs} for stored in (0, 1)}
             first = self.subject.outputs[0]
@@ -469,10 +762,35 @@ class Runner:
                 if self.output_levels[hold.name][stored][first] != stored:
                     raise FlowError(f"{first} is at {found[stored][by_name[first.upper()]]:.3f} V in {hold.name} with "
                                     f"{stored} stored, so the nodesets did not hold the stored value")
-        return every
+            self.delays[hold.name] = self.delay(hold) if hold.delay else 0.0
+        return self.found_levels
 
-    def _deck(self, hold, nodes, control):
-        return deck(bench(self.subject, self.setting, hold, nodes, self.signs[hold.name]), control)
+    def delay(self, hold):
+        """The hold's delay in ps, measured in the same deck at the same corner."""
+        folder = self.folder / f"delay_{hold.name}"
+        delay = hold.delay
+        text, stop, limit = delay_deck(self.subject, self.setting, delay)
+        # a crossing that never comes fails below with the delay named, not as an ngspice error
+        output = self._session(text, folder, MISSED)
+        where = f"{folder}/run.sp: the delay of {hold.name} from {delay.start} to {delay.end}"
+        found = DELAY.findall(output)
+        if len(found) != 1:
+            raise FlowError(f"{where} was not measured (see {folder}/run.log)")
+        first, second, reached, points = _numbers(where, found[0])
+        spice.check_end(where, reached * 1e12, round(points), limit, stop, unit="ps")
+        value = max(first, second) * 1e12
+        if min(first, second) <= 0:
+            raise FlowError(f"{where} is {min(first, second) * 1e12:.6g} ps, so {delay.end} moves before {delay.start}")
+        return value
+
+    def slot(self, hold_name, tau):
+        return round(SLOT_TAUS * tau[0] + RECOVERY_PS + self.delays[hold_name], 3)
+
+    def _deck(self, hold, nodes, control, follow):
+        return spice.deck(f"strike of {self.subject.cell}", self.setting.header, self.subject.netlist,
+                          bench(self.subject, hold, nodes, self.signs[hold.name], follow), control)
+
+    # one transient per strike
 
     def _share(self, cases):
         """Cases split over the workers by node, so that each deck carries the sources of its own nodes."""
@@ -480,15 +798,16 @@ class Runner:
         shares = [nodes[index::self.workers] for index in range(self.workers)]
         return [(share, [case for case in cases if case.node in share]) for share in shares if share]
 
-    def _simulate(self, name, hold, nodes, control, cases):
+    def _longest(self, hold, taus):
+        return max(taus, key=lambda tau: self.slot(hold.name, tau))
+
+    def _simulate(self, name, hold, nodes, control, cases, longest):
         folder = self.folder / name
-        zeros = [line for stored in (0, 1) for line in
-                 zero_block(self.subject, self.output_levels[hold.name], stored, hold.name, self.setting.vdd)]
-        output, errors = spice.simulate(self._deck(hold, nodes, zeros + control), folder)
-        text = log_text(folder, output)
-        if errors:
-            raise FlowError(f"{folder}/run.sp: ngspice failed: {errors[0]} (see {folder}/run.log)")
-        check_log(folder, text)
+        outputs = self.output_levels[hold.name]
+        slot = self.slot(hold.name, longest)
+        zeros = [line for stored in (0, 1) for line in zero_block(
+            self.subject, outputs[stored], stored, hold.name, self.setting.vdd, longest, slot, self.follow)]
+        text = self._session(self._deck(hold, nodes, zeros + control, self.follow), folder)
         try:
             runs, zeros = parse_runs(text)
         except FlowError as error:
@@ -502,21 +821,138 @@ class Runner:
         return runs, zeros
 
     def run(self, cases, make_control):
+        """One transient per strike: make_control(hold, [(case, source index)], {case: slot}) gives the runs."""
         jobs = []
         for hold in self.subject.holds:
             mine = [case for case in cases if case.hold == hold.name]
+            if not mine:
+                continue
+            slots = {case: self.slot(hold.name, case.tau) for case in mine}
+            longest = self._longest(hold, [case.tau for case in mine])
             for number, (nodes, share) in enumerate(self._share(mine)):
                 indexed = [(case, nodes.index(case.node)) for case in share]
-                jobs.append((f"{hold.name}_{number}", hold, nodes, make_control(hold, indexed), share))
+                jobs.append((f"{hold.name}_{number}", hold, nodes, make_control(hold, indexed, slots), share, longest))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             futures = [pool.submit(self._simulate, *job) for job in jobs]
         runs, zeros = {}, {}
         for future in futures:
             found, zero = future.result()
-            self.runs += sum(len(each) for each in found.values()) + len(zero)
+            self.runs += sum(len(each) for each in found.values())
+            self.transients += sum(len(each) for each in found.values()) + len(zero)
             runs |= found
             zeros |= zero
         return runs, zeros
+
+    # strikes in sequence
+
+    def _transients(self, name, hold, nodes, items):
+        """One process for the items (sequence, first strike, zero run). Returns, for each, the strikes judged, the
+        strike that a further transient must start from or None, and the reruns by reason."""
+        folder = self.folder / name
+        vdd = self.setting.vdd
+        nets = self.nets
+        control = ["set wr_singlescale", "set wr_vecnames"]
+        limits = []
+        for number, (plan, first, zero) in enumerate(items):
+            outputs = self.output_levels[hold.name][plan.stored]
+            lines, limit = sequence_control(self.subject, outputs, plan, first, nets, vdd, f"w{number}", zero)
+            control += lines
+            limits.append(limit)
+        deck = spice.deck(f"strikes in sequence on {self.subject.cell}", self.setting.header, self.subject.netlist,
+                          bench(self.subject, hold, nodes, self.signs[hold.name], True, self.found_levels[hold.name]),
+                          control)
+        text = self._session(deck, folder)
+        try:
+            ends = parse_transients(text)
+        except FlowError as error:
+            raise FlowError(f"{folder}/run.sp: {error} (see {folder}/run.log)") from None
+        columns = [f"v({_node(self.subject, net)})" for net in nets]
+        held = self.output_levels[hold.name]
+        results = []
+        for number, ((plan, first, zero), limit) in enumerate(zip(items, limits)):
+            made = sorted((int(key.rsplit("_", 1)[1]), key, value) for key, value in ends.items()
+                          if key.rsplit("_", 1)[0] == f"w{number}")
+            if not made:
+                raise FlowError(f"{folder}/run.sp: no transient of {plan.label} from strike {first} "
+                                f"(see {folder}/run.log)")
+            expected, judged, reruns, transients, crossings = first, {}, {"upset": 0, "recovery": 0}, 0, {}
+            for _, key, (started, _, _) in made:
+                # the deck's own choice of the next strike stands only where the waves agree with it
+                if expected is None or int(started) != expected:
+                    break
+                what = "run without charge" if zero else "transient"
+                where = f"{folder}/run.sp: the {what} of {plan.label} from strike {expected}"
+                times, values = read_wave(folder / key, columns)
+                waves = dict(zip(nets, values))
+                outputs = [(waves[net], level) for net, level in self._output_nets(held[plan.stored]).items()]
+                found, after, reason = judge_sequence(where, plan, expected, times, waves,
+                                                      self.found_levels[hold.name][plan.stored], outputs, vdd,
+                                                      times[-1], len(times), limit)
+                transients += 1
+                if zero and (after is not None or any(found.values())):
+                    problem = "an output moves" if reason == "upset" else "a net leaves its operating point"
+                    raise FlowError(f"{where}: {problem} with no charge, so the bench or the cell is broken "
+                                    f"(see {folder}/run.log)")
+                judged |= found
+                if reason == "upset":
+                    index = max(found)
+                    crossings[index] = first_crossing(times, outputs, vdd) - plan.start(expected, index)
+                if after is not None:
+                    reruns[reason] += 1
+                expected = after
+            results.append((plan, zero, judged, expected, reruns, transients, crossings))
+        return results
+
+    def _output_nets(self, held):
+        by_name = {net.upper(): net for net in self.nets}
+        return {by_name[name.upper()]: level for name, level in held.items()}
+
+    def sequences(self, taus, strikes):
+        """Every strike (node, charge) of strikes in each hold, stored value and τ pair, made in sequence, with the
+        runs without charge; returns {(Case, charge): upset}. A sequence whose waves disagree with the deck's own
+        choice of where to go on is made again from the waves' choice in one more round of processes."""
+        nodes = [node for node, _ in strikes]
+        charges = tuple(charge for _, charge in strikes)
+        pending = {Sequence(hold.name, stored, tau, self.slot(hold.name, tau), charges): 0
+                   for hold in self.subject.holds for stored in (0, 1) for tau in taus}
+        found = {}
+        # each round moves every sequence on by a strike at least
+        for number in range(len(charges) + 1):
+            if not pending:
+                break
+            jobs = []
+            for hold in self.subject.holds:
+                mine = [(plan, first, False) for plan, first in pending.items() if plan.hold == hold.name]
+                if number == 0:
+                    longest = self._longest(hold, taus)
+                    slot = self.slot(hold.name, longest)
+                    mine = [(Sequence(hold.name, stored, longest, slot, (0,) * len(charges)), 0, True)
+                            for stored in (0, 1)] + mine
+                for worker in range(self.workers):
+                    share = mine[worker::self.workers]
+                    if share:
+                        jobs.append((f"{hold.name}_{number}_{worker}", hold, nodes, share))
+            with ThreadPoolExecutor(max_workers=self.workers) as pool:
+                futures = [pool.submit(self._transients, *job) for job in jobs]
+            pending = {}
+            for future in futures:
+                for plan, zero, judged, after, reruns, transients, crossings in future.result():
+                    self.transients += transients
+                    if zero:
+                        continue
+                    self.runs += len(judged)
+                    for index, upset in judged.items():
+                        case = Case(plan.hold, plan.stored, nodes[index], plan.tau)
+                        found[(case, charges[index])] = upset
+                        if index in crossings:
+                            self.crossings[(case, charges[index])] = crossings[index]
+                    for reason, value in reruns.items():
+                        self.reruns[reason] += value
+                    if after is not None:
+                        pending[plan] = after
+        if pending:
+            raise FlowError(f"{next(iter(pending)).label}: strikes left after {len(charges) + 1} rounds")
+        return found
 
 
 # screen and study
@@ -533,48 +969,63 @@ class Screen:
     cases_internal: int
     runs: int
     by_hold: dict = field(default_factory=dict)
+    transients: int = 0
+    reruns: dict = field(default_factory=dict)
 
 
 def screen(runner, classes, taus):
     cases = cases_for(runner.subject, runner.nodes, taus)
-    charges = {case: [SCREEN_FC] + ([INTERNAL_FC] if classes[case.node] == "internal" else []) for case in cases}
+    charges = {node: [SCREEN_FC] + ([INTERNAL_FC] if node_class(classes, node) == "internal" else [])
+               for node in runner.nodes}
     vdd = runner.setting.vdd
-    runs, zeros = runner.run(cases, lambda hold, indexed: screen_control(
-        runner.subject, runner.output_levels[hold.name], indexed, charges, vdd))
+    if runner.sequence:
+        strikes = [(node, charge) for charge in (SCREEN_FC, INTERNAL_FC) for node in runner.nodes
+                   if charge in charges[node]]
+        found = runner.sequences(taus, strikes)
+        runs = {}
+        for (case, charge), upset in found.items():
+            runs.setdefault(case.label, []).append(Run(charge, upset))
+    else:
+        runs, zeros = runner.run(cases, lambda hold, indexed, slots: screen_control(
+            runner.subject, runner.output_levels[hold.name], indexed,
+            {case: charges[case.node] for case, _ in indexed}, vdd, slots, runner.follow))
+        for (hold, stored), upset in zeros.items():
+            if upset:
+                raise FlowError(f"{hold}: an output moves with no charge and {stored} stored, "
+                                "so the bench or the cell is broken")
     upsets = {SCREEN_FC: [], INTERNAL_FC: []}
     by_hold = {}
     for case in cases:
-        if zeros[(case.hold, case.stored)]:
-            raise FlowError(f"{case.hold}: an output moves with no charge and {case.stored} stored, "
-                            "so the bench or the cell is broken")
-        found = {run.charge: run.upset for run in runs[case.label]}
-        for charge in charges[case]:
+        found = {run.charge: run.upset for run in runs.get(case.label, [])}
+        for charge in charges[case.node]:
             if charge not in found:
                 raise FlowError(f"{case.label}: no run at {charge} fC")
             if found[charge]:
                 upsets[charge].append(case)
         by_hold[case.hold] = by_hold.get(case.hold, 0) + 1
-    internal = sum(1 for case in cases if classes[case.node] == "internal")
-    return Screen(upsets, len(cases), internal, runner.runs, by_hold)
+    internal = sum(1 for case in cases if node_class(classes, case.node) == "internal")
+    return Screen(upsets, len(cases), internal, runner.runs, by_hold, runner.transients, dict(runner.reruns))
 
 
 def study(runner, taus):
     cases = cases_for(runner.subject, runner.nodes, taus)
     vdd = runner.setting.vdd
-    runs, zeros = runner.run(cases, lambda hold, indexed: study_control(
-        runner.subject, runner.output_levels[hold.name], indexed, vdd))
+    runs, zeros = runner.run(cases, lambda hold, indexed, slots: study_control(
+        runner.subject, runner.output_levels[hold.name], indexed, vdd, slots, runner.follow))
     return {case: judge(case.label, runs[case.label], zeros[(case.hold, case.stored)]) for case in cases}
 
 
-def prepare(cell, netlist, corner, header=None, folder=None, nodes=None, workers=1):
+def prepare(cell, netlist, corner, header=None, folder=None, nodes=None, workers=1, sequence=True, follow=True):
     corner = spice.corner(corner).name
     found = subject(cell, netlist)
     classes = check(found)
     chosen = pick_nodes(classes, nodes)
+    classes |= {node: node_class(classes, node) for node in chosen if "+" in node}
     if header and not Path(header).is_file():
         raise FlowError(f"{header}: header not found")
-    setting = read_setting(Path(header).read_text() if header else spice.header(corner))
-    runner = Runner(found, setting, classes, chosen, Path(folder or f"build/strike/{cell}/{corner}"), workers)
+    setting = spice.read_setting(Path(header).read_text() if header else spice.header(corner))
+    runner = Runner(found, setting, classes, chosen, Path(folder or f"build/strike/{cell}/{corner}"), workers,
+                    sequence, follow)
     runner.levels()
     return runner
 
@@ -583,19 +1034,21 @@ def screen_lines(result, classes):
     lines = []
     for charge, cases in result.upsets.items():
         for case in cases:
-            lines.append(f"upset at {charge} fC: {case.node} ({classes[case.node]}), {case.stored} stored, "
+            lines.append(f"upset at {charge} fC: {case.node} ({node_class(classes, case.node)}), {case.stored} stored, "
                          f"τ {case.tau[0]}/{case.tau[1]} ps, {case.hold}")
     lines += [f"upsets_25fc = {len(result.upsets[SCREEN_FC])}",
               f"upsets_internal_250fc = {len(result.upsets[INTERNAL_FC])}",
               f"cases_25fc = {result.cases_25fc}", f"cases_internal_250fc = {result.cases_internal}"]
     lines += [f"cases_25fc_{hold} = {count}" for hold, count in result.by_hold.items() if len(result.by_hold) > 1]
-    return lines + [f"runs = {result.runs}"]
+    return lines + [f"runs = {result.runs}", f"transients = {result.transients}",
+                    f"reruns_upset = {result.reruns.get('upset', 0)}",
+                    f"reruns_recovery = {result.reruns.get('recovery', 0)}"]
 
 
-def study_lines(criticals, classes, runs):
+def study_lines(criticals, classes, runs, transients=None):
     lines = []
     for case, critical in criticals.items():
-        lines.append(f"{case.node} {classes[case.node]} {case.hold} stored={case.stored} "
+        lines.append(f"{case.node} {node_class(classes, case.node)} {case.hold} stored={case.stored} "
                      f"tau={case.tau[0]}/{case.tau[1]}: {critical.words()}")
     chosen = least({case.label: critical for case, critical in criticals.items()})
     if chosen is None:
@@ -606,7 +1059,7 @@ def study_lines(criticals, classes, runs):
         lines.append(f"qcrit_fc = {critical.charge:.1f}")
     broken = [case.label for case, critical in criticals.items() if not critical.monotonic]
     lines.append(f"not monotonic: {' '.join(broken)}" if broken else "monotonic: every case")
-    return lines + [f"runs = {runs}"]
+    return lines + [f"runs = {runs}"] + ([f"transients = {transients}"] if transients is not None else [])
 
 
 def report(cell, command, corners, revision):
@@ -681,7 +1134,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m swarm_tally.strike",
                                      description="Charge strikes on every node of a storage cell in hold.")
     parser.add_argument("cell", metavar="CELL")
-    parser.add_argument("--node", nargs="+", default=["all"], help="nodes to strike, or all")
+    parser.add_argument("--node", nargs="+", default=["all"],
+                        help="nodes to strike, or all; x1+x5 strikes both nodes at once, each with the full charge")
     parser.add_argument("--screen", action="store_true", help=f"one run at {SCREEN_FC} fC (and {INTERNAL_FC} fC on "
                         "internal nodes) per case, in place of the bisection")
     parser.add_argument("--netlist", default=None, help="default: build/extracted/CELL.spice")
@@ -692,6 +1146,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=spice.cores(),
                         help="ngspice processes at once (default: the cores this process may use)")
     parser.add_argument("--report", default=None, help="write the study of every corner to this file")
+    parser.add_argument("--fixed-step", action="store_true", help=f"one transient per strike with a step limit of "
+                        f"{STEP_SHARE:g} τβ throughout, the step control that the screen's cross-check compares with")
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:
@@ -710,18 +1166,20 @@ def main(argv=None):
         text, done = [], []
         for corner in corners:
             before = _ngspice_seconds()
-            runner = prepare(args.cell, netlist, corner, args.header, args.folder, args.node, args.workers)
+            runner = prepare(args.cell, netlist, corner, args.header, args.folder, args.node, args.workers,
+                             sequence=not args.fixed_step, follow=not args.fixed_step)
             if len(corners) > 1:
                 text.append(f"corner {corner}")
             if args.screen:
                 text += screen_lines(screen(runner, runner.classes, taus), runner.classes)
             else:
                 criticals = study(runner, taus)
-                text += study_lines(criticals, runner.classes, runner.runs)
+                text += study_lines(criticals, runner.classes, runner.runs, runner.transients)
                 done.append((corner, criticals, runner, _ngspice_seconds() - before))
         if args.report:
             command = " ".join(["python -m swarm_tally.strike", args.cell, "--node", *args.node, "--corner", args.corner,
                                 *(["--tau", *args.tau] if args.tau else []),
+                                *(["--fixed-step"] if args.fixed_step else []),
                                 *(["--netlist", args.netlist] if args.netlist else [])])
             page = report(args.cell, command, done, named)
     except FlowError as error:

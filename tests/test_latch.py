@@ -6,7 +6,8 @@ import pytest
 
 from swarm_tally import FlowError, characterise, datasheet, kit, liberty, spice, verilog
 from swarm_tally.cells import sw_dly_1, sw_trlat_1
-from swarm_tally.characterise import Arc, Race, Timing, bisect, solve
+from swarm_tally.characterise import Arc, Race, Timing, bisect
+from swarm_tally.spice import solve
 from swarm_tally.logic import Logic
 
 LATCH = sw_trlat_1.LOGIC

@@ -2,7 +2,8 @@ import pytest
 
 from swarm_tally import characterise, kit, liberty, spice
 from swarm_tally.cells import sw_trlat_1
-from swarm_tally.characterise import Race, bisect, solve
+from swarm_tally.characterise import Race, bisect
+from swarm_tally.spice import solve
 
 PORTS = [port for port, _ in sw_trlat_1.PORTS]
 TIMING_TYPES = {"setup": "setup_falling", "hold": "hold_falling"}

@@ -4,8 +4,7 @@ from pathlib import Path
 import pytest
 
 from swarm_tally import FlowError, spice, strike
-from swarm_tally.setwidth import read_setting
-from swarm_tally.strike import TOP_FC, Critical, Hold, Run, Subject
+from swarm_tally.strike import TOP_FC, Case, Critical, Delay, Hold, Run, Sequence, Subject
 
 from conftest import CASES
 
@@ -30,7 +29,7 @@ def kit_latch(pdk_root, holds):
 def kit_runner(pdk_root, holds, nodes, folder, workers=1):
     found = kit_latch(pdk_root, holds)
     classes = strike.check(found)
-    return strike.Runner(found, read_setting(spice.header("typ")), classes, nodes, folder, workers)
+    return strike.Runner(found, spice.read_setting(spice.header("typ")), classes, nodes, folder, workers)
 
 
 def edited(tmp_path, changes, source=PLAIN):
@@ -203,6 +202,17 @@ def test_unknown_node_fails():
             strike.pick_nodes(classes, [name])
 
 
+def test_nodes_struck_together_are_one_case():
+    classes = strike.check(plain_latch())
+    assert strike.pick_nodes(classes, ["X1+x3", "q+ns"]) == ["x1+x3", "Q+ns"]
+    assert strike.node_class(classes, "x1+x3") == "internal"
+    assert strike.node_class(classes, "x1+nq") == "output"
+    with pytest.raises(FlowError, match="x9 is no node"):
+        strike.pick_nodes(classes, ["x1+x9"])
+    with pytest.raises(FlowError, match="names a node twice"):
+        strike.pick_nodes(classes, ["x1+X1"])
+
+
 # node classes
 
 def test_plain_latch_output_set_is_q_and_the_nq_stage():
@@ -314,7 +324,7 @@ def test_each_hold_strikes_a_node_away_from_its_own_level(pdk_root, tmp_path):
     alone.levels()
     assert alone.signs["d_high"]["Db"] == (-1, -1)
     assert runner.signs["d_low"]["Db"] == (1, 1)
-    lines = strike.bench(runner.subject, runner.setting, D_HIGH, ["Db"], runner.signs["d_high"])
+    lines = strike.bench(runner.subject, D_HIGH, ["Db"], runner.signs["d_high"])
     assert any("(stored*-1+(1-stored)*-1)" in line for line in lines if line.startswith("bstrike0"))
 
 
@@ -329,8 +339,8 @@ def test_top_charge_on_q_upsets_both_values_at_slow(extracted, tmp_path):
     runner = slow_latch(extracted, tmp_path)
     cases = strike.cases_for(runner.subject, ["Q"], [FAST_TAU])
     charges = {case: [TOP_FC] for case in cases}
-    runs, zeros = runner.run(cases, lambda hold, indexed: strike.screen_control(
-        runner.subject, runner.output_levels[hold.name], indexed, charges, runner.setting.vdd))
+    runs, zeros = runner.run(cases, lambda hold, indexed, slots: strike.screen_control(
+        runner.subject, runner.output_levels[hold.name], indexed, charges, runner.setting.vdd, slots, True))
     assert zeros == {("hold", 0): False, ("hold", 1): False}
     assert {case.stored: runs[case.label] for case in cases} == {stored: [Run(TOP_FC, True)] for stored in (0, 1)}
 
@@ -345,31 +355,270 @@ def test_output_set_holds_25fc_at_slow(extracted, tmp_path):
 # ngspice results
 
 def test_held_run_that_stopped_early_fails():
-    with pytest.raises(FlowError, match="ended at"):
-        strike.parse_runs("strike_case hold:0:Q:50/10 25 0 3e-10 7.7e-10\n")
+    with pytest.raises(FlowError, match="ended at 300 ps, before its window's end at 770 ps"):
+        strike.parse_runs("strike_case hold:0:Q:50/10 25 0 300 40 770 5000\n")
+
+
+def test_run_that_hit_its_count_bound_fails():
+    with pytest.raises(FlowError, match="hit its bound of 5000 time points"):
+        strike.parse_runs("strike_case hold:0:Q:50/10 25 1 300 5000 770 5000\n")
 
 
 def test_run_without_charge_that_stopped_early_fails():
     with pytest.raises(FlowError, match="run without charge ended"):
-        strike.parse_runs("strike_zero hold 0 0 1e-12 7.7e-10\n")
+        strike.parse_runs("strike_zero hold 0 0 1 20 770 5000\n")
 
 
-@pytest.mark.parametrize("line", ["strike_case hold:0:Q:50/10 25 nan? 7.7e-10 7.7e-10",
-                                  "strike_zero hold 1 x 7.7e-10 7.7e-10"])
+@pytest.mark.parametrize("line", ["strike_case hold:0:Q:50/10 25 nan? 770 40 770 5000",
+                                  "strike_case hold:0:Q:50/10 25 0 770 40 770 inf",
+                                  "strike_zero hold 1 x 770 40 770 5000",
+                                  "strike_transient w0_0 0 77O 40"])
 def test_garbled_result_fails(line):
     with pytest.raises(FlowError, match="unreadable"):
-        strike.parse_runs(line + "\n")
+        for parse in (strike.parse_runs, strike.parse_transients):
+            parse(line + "\n")
 
 
 def test_upset_run_may_stop_early():
-    runs, zeros = strike.parse_runs("strike_case hold:1:Q:50/10 40 1 1e-10 7.7e-10\n"
-                                    "strike_zero hold 1 0 7.7e-10 7.7e-10\n")
+    runs, zeros = strike.parse_runs("strike_case hold:1:Q:50/10 40 1 100 30 770 5000\n"
+                                    "strike_zero hold 1 0 770 60 770 5000\n")
     assert runs == {"hold:1:Q:50/10": [Run(40, True)]} and zeros == {("hold", 1): False}
 
 
-def test_strike_that_hits_its_count_bound_fails_with_its_folder(extracted, tmp_path, monkeypatch):
+@pytest.mark.parametrize("sequence, folder", [(True, "hold_0_0"), (False, "hold_0")])
+def test_strike_that_hits_its_count_bound_fails_with_its_folder(extracted, tmp_path, monkeypatch, sequence, folder):
     runner = slow_latch(extracted, tmp_path)
+    runner.sequence = sequence
     monkeypatch.setattr(spice, "POINTS_PER_STEP", 0)
     monkeypatch.setattr(spice, "POINTS_SPARE", 20)
-    with pytest.raises(FlowError, match=f"{tmp_path}/hold_0/run.sp: .* ended at .* before .*"):
+    monkeypatch.setattr(strike, "STRIKE_POINTS", 0)
+    with pytest.raises(FlowError, match=f"{tmp_path}/{folder}/run.sp: .* hit its bound of 20 time points"):
         strike.screen(runner, runner.classes, [FAST_TAU])
+
+
+# strikes in sequence, judged from written waves
+
+PLAN = Sequence("hold", 1, FAST_TAU, 750.0, (25, 25, 25))
+LEVELS = {"x1": 1.2, "Q": 1.2}
+VDD = 1.2
+
+
+def written(tmp_path, rows):
+    """Rows of (time in ps, x1, Q) written as wrdata writes them, and read back."""
+    path = tmp_path / "wave"
+    lines = [" time            v(xdut.x1)      v(q)"]
+    lines += [f" {at * 1e-12:.8e}  {x1:.8e}  {q:.8e}" for at, x1, q in rows]
+    path.write_text("\n".join(lines) + "\n")
+    times, (x1, q) = strike.read_wave(path, ["v(xdut.x1)", "v(q)"])
+    return times, {"x1": x1, "Q": q}
+
+
+def judged(tmp_path, rows, first=0, points=100, limit=5000):
+    times, waves = written(tmp_path, rows)
+    return strike.judge_sequence(f"{tmp_path}/run.sp: the transient", PLAN, first, times, waves, LEVELS,
+                                 [(waves["Q"], 1)], VDD, times[-1], points, limit)
+
+
+def quiet(start, end):
+    return [(at, 1.2, 1.2) for at in (start, (start + end) / 2)]
+
+
+def test_recovered_sequence_judges_every_strike(tmp_path):
+    rows = [*quiet(0, 20), (20, 1.2, 1.2), (100, 0.4, 1.1), (770, 1.15, 1.2), (1520, 1.2, 1.2), (2270, 1.2, 1.2)]
+    assert judged(tmp_path, rows) == ({0: False, 1: False, 2: False}, None, None)
+
+
+def test_node_not_back_before_a_strike_reruns_from_that_strike(tmp_path):
+    # x1 is 0.2 V low at the second strike, so the first stands and the second is made again from the op
+    rows = [*quiet(0, 20), (20, 1.2, 1.2), (100, 0.4, 1.1), (770, 1.0, 1.2), (800, 0.9, 1.2)]
+    assert judged(tmp_path, rows) == ({0: False}, 1, "recovery")
+
+
+def test_node_that_is_not_at_its_level_at_the_first_strike_fails(tmp_path):
+    rows = [(0, 1.2, 1.2), (20, 1.0, 1.2), (2270, 1.2, 1.2)]
+    with pytest.raises(FlowError, match=f"{tmp_path}/run.sp: .* x1 is at 1.000 V at the first strike"):
+        judged(tmp_path, rows)
+
+
+def test_upset_belongs_to_the_last_strike_started_and_the_rest_reruns(tmp_path):
+    rows = [*quiet(0, 20), (20, 1.2, 1.2), (770, 1.2, 1.2), (900, 1.2, 0.9), (950, 1.2, 0.5)]
+    assert judged(tmp_path, rows) == ({0: False, 1: True}, 2, "upset")
+    rows = [*quiet(0, 20), (770, 1.2, 1.2), (1520, 1.2, 1.2), (1700, 1.2, 0.5)]
+    assert judged(tmp_path, rows) == ({0: False, 1: False, 2: True}, None, "upset")
+    rows = [(0, 1.2, 1.2), (20, 1.2, 1.2), (770, 1.2, 1.2), (1000, 1.2, 0.5)]
+    assert judged(tmp_path, rows, first=1) == ({1: False, 2: True}, None, "upset")
+
+
+def test_crossing_before_the_first_strike_fails(tmp_path):
+    with pytest.raises(FlowError, match="crossed VDD/2 at 10 ps, before the strike at 20 ps"):
+        judged(tmp_path, [(0, 1.2, 1.2), (10, 1.2, 0.5)])
+
+
+def test_sequence_that_ended_short_without_a_crossing_fails_with_its_folder(tmp_path):
+    with pytest.raises(FlowError, match=f"{tmp_path}/run.sp: the transient ended at 1000 ps, before the strike at 15"):
+        judged(tmp_path, [*quiet(0, 20), (770, 1.2, 1.2), (1000, 1.2, 1.2)])
+    with pytest.raises(FlowError, match=f"{tmp_path}/run.sp: the transient ended at 2000 ps, before its window's end"):
+        judged(tmp_path, [*quiet(0, 20), (770, 1.2, 1.2), (1520, 1.2, 1.2), (2000, 1.2, 1.2)])
+
+
+def test_sequence_that_hit_its_count_bound_fails_with_its_folder(tmp_path):
+    rows = [*quiet(0, 20), (770, 1.2, 1.2), (1520, 1.2, 1.2), (2270, 1.2, 1.2)]
+    with pytest.raises(FlowError, match=f"{tmp_path}/run.sp: the transient hit its bound of 5000 time points"):
+        judged(tmp_path, rows, points=5000)
+
+
+@pytest.mark.parametrize("text", ["", " time v(xdut.x1)\n 0 1.2\n", " time v(xdut.x1) v(q)\n 0 1.2 x\n",
+                                  " time v(xdut.x1) v(q)\n 0 1.2\n", " time v(xdut.x1) v(q)\n"])
+def test_garbled_waves_fail(tmp_path, text):
+    path = tmp_path / "wave"
+    path.write_text(text)
+    with pytest.raises(FlowError, match=f"{path}: (unreadable waves|columns)"):
+        strike.read_wave(path, ["v(xdut.x1)", "v(q)"])
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(FlowError, match="no waves written"):
+        strike.read_wave(tmp_path / "wave", ["v(q)"])
+
+
+# strikes in sequence on the plain latch
+
+def plain_runner(folder, sequence=True, follow=True, nodes=None):
+    found = plain_latch()
+    classes = strike.check(found)
+    runner = strike.Runner(found, spice.read_setting(spice.header("typ")), classes, strike.pick_nodes(classes, nodes),
+                           folder, 1, sequence, follow)
+    runner.levels()
+    return runner
+
+
+def one_by_one(runner, strikes):
+    """{(case, charge): upset} of each strike in a transient of its own."""
+    taus = [FAST_TAU]
+    cases = strike.cases_for(runner.subject, list(dict.fromkeys(node for node, _ in strikes)), taus)
+    charges = {case: [charge for node, charge in strikes if node == case.node] for case in cases}
+    runs, zeros = runner.run(cases, lambda hold, indexed, slots: strike.screen_control(
+        runner.subject, runner.output_levels[hold.name], indexed, charges, runner.setting.vdd, slots, runner.follow))
+    assert not any(zeros.values())
+    return {(case, run.charge): run.upset for case in cases for run in runs[case.label]}
+
+
+def test_upset_in_the_middle_of_a_sequence_reruns_the_rest(tmp_path):
+    # at typ and 50/10 ps, 25 fC upsets the plain latch on Q with either value and on gb with 0 stored only
+    strikes = [("ns", 25), ("Q", 25), ("gb", 25)]
+    runner = plain_runner(tmp_path / "sequence")
+    found = runner.sequences([FAST_TAU], strikes)
+    expected = {(Case("hold", stored, node, FAST_TAU), charge): upset for stored, node, charge, upset in
+                [(0, "ns", 25, False), (0, "Q", 25, True), (0, "gb", 25, True),
+                 (1, "ns", 25, False), (1, "Q", 25, True), (1, "gb", 25, False)]}
+    assert found == expected
+    assert found == one_by_one(plain_runner(tmp_path / "alone", False), strikes)
+    assert runner.reruns["upset"] == 2 and runner.runs == 6
+    # Q crosses within its own slot, well before the strike on gb
+    for stored in (0, 1):
+        assert 0 < runner.crossings[(Case("hold", stored, "Q", FAST_TAU), 25)] < runner.slot("hold", FAST_TAU)
+
+
+def test_slot_too_short_for_recovery_waits_and_never_strikes_early(tmp_path, monkeypatch):
+    # a 50 ps slot ends while the pulse of τα 50 ps still flows, so the next strike must wait for the op
+    monkeypatch.setattr(strike, "RECOVERY_PS", 0)
+    monkeypatch.setattr(strike, "SLOT_TAUS", 1)
+    strikes = [("gb", 25), ("ns", 25), ("x3", 25), ("nq", 25)]
+    runner = plain_runner(tmp_path / "sequence")
+    assert runner.slot("hold", FAST_TAU) == 50
+    found = runner.sequences([FAST_TAU], strikes)
+    assert runner.reruns["recovery"] > 0
+    assert found == one_by_one(plain_runner(tmp_path / "alone", False), strikes)
+    folders = list(tmp_path.glob("sequence/hold_*"))
+    assert folders == [tmp_path / "sequence" / "hold_0_0"]
+
+
+def test_waves_overrule_a_deck_that_strikes_before_recovery(tmp_path, monkeypatch):
+    # a watch that never fires lets the deck strike early, and the waves send the rest to a further process
+    monkeypatch.setattr(strike, "RECOVERY_PS", 0)
+    monkeypatch.setattr(strike, "SLOT_TAUS", 1)
+    monkeypatch.setattr(strike, "WATCH_MARGIN", 100)
+    strikes = [("gb", 25), ("ns", 25), ("x3", 25), ("nq", 25)]
+    runner = plain_runner(tmp_path / "sequence")
+    found = runner.sequences([FAST_TAU], strikes)
+    assert runner.reruns["recovery"] > 0
+    assert found == one_by_one(plain_runner(tmp_path / "alone", False), strikes)
+    assert (tmp_path / "sequence" / "hold_1_0").is_dir()
+
+
+# a flip-flop whose master upset reaches Q through the slave's δ (design review finding 28)
+
+PAIR = CASES / "strike_ms_pair.spice"
+PAIR_STORAGE = {"m_x1": 1, "m_x5": 1, "m_x2": 1, "m_x3": 0, "m_x4": 0, "m_nq": 0, "mq": 1,
+                "s_x1": 1, "s_x5": 1, "s_x2": 1, "s_x3": 0, "s_x4": 0, "s_nq": 0}
+SLAVE_DELTA = Delay((("D", 0), ("CLK", 0)), "D", "mq", "s_x6")
+MASTER = "m_x1+m_x5"
+# well above the 12 to 14 fC that flips the master with X1 and X5 struck together at slow and 50/10 ps
+MASTER_FC = 50
+
+
+def pair_runner(folder, delay):
+    hold = Hold("clk_high", (("D", "other"), ("CLK", 1)), delay)
+    found = Subject("strike_ms_pair", PAIR, [], ["D", "CLK"], ["Q"], [hold], PAIR_STORAGE)
+    classes = strike.check(found)
+    nodes = strike.pick_nodes(classes, [MASTER])
+    runner = strike.Runner(found, spice.read_setting(spice.header("slow")),
+                           classes | {MASTER: strike.node_class(classes, MASTER)}, nodes, folder, 1)
+    runner.levels()
+    return runner
+
+
+def test_pair_is_a_rising_edge_flip_flop(tmp_path):
+    clock = [(0, 0), (2, 0), (2.02, 1), (4, 1), (4.02, 0), (6, 0), (6.02, 1), (8, 1), (8.02, 0), (10, 0), (10.02, 1)]
+    data = [(0, 0), (3, 0), (3.02, 1), (7, 1), (7.02, 0)]
+    samples = {1.9: None, 3.9: 0, 5.9: 0, 7.9: 1, 9.9: 1, 11.9: 0}
+
+    def pwl(points):
+        return " ".join(f"{at}n {{{level}*vdd}}" for at, level in points)
+
+    lines = [strike.SOLVER, "vsupply vdd 0 {vdd}", "vground vss 0 0", f"vd d 0 pwl({pwl(data)})",
+             f"vclk clk 0 pwl({pwl(clock)})", "xdut d clk q vdd vss strike_ms_pair"]
+    control = [f"stop after {spice.bound(12, 20)}", "tran 5p 12n 0 20p"]
+    control += [f"meas tran q_{index} find v(q) at={at}n" for index, at in enumerate(samples)]
+    found = spice.checked(spice.deck("strike_ms_pair as a flip-flop", spice.header("slow"), PAIR, lines, control),
+                          tmp_path)
+    figures = spice.figures(found.output)
+    vdd = spice.corner("slow").vdd
+    for index, (at, level) in enumerate(samples.items()):
+        if level is not None:
+            assert figures[f"q_{index}"] == pytest.approx(level * vdd, abs=0.05 * vdd), f"Q at {at} ns"
+
+
+def test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot(tmp_path):
+    # with the slave's δ (from mq to its X6, about 1.4 ns at slow) in the slot the upset is counted, and Q
+    # moves only after the slot that the strike alone would have had
+    runner = pair_runner(tmp_path / "delayed", SLAVE_DELTA)
+    found = runner.sequences([FAST_TAU], [(MASTER, MASTER_FC)])
+    slot = runner.slot("clk_high", FAST_TAU)
+    assert runner.delays["clk_high"] > 500
+    assert slot == pytest.approx(5 * 50 + 500 + runner.delays["clk_high"], abs=0.001)
+    for stored in (0, 1):
+        case = Case("clk_high", stored, MASTER, FAST_TAU)
+        assert found[(case, MASTER_FC)], f"{stored} stored"
+        assert 5 * 50 + 500 < runner.crossings[(case, MASTER_FC)] < slot
+
+    # without it the slot ends with the master flipped and Q still at its level, and the strike counts as held
+    runner = pair_runner(tmp_path / "bare", None)
+    found = runner.sequences([FAST_TAU], [(MASTER, MASTER_FC)])
+    assert runner.slot("clk_high", FAST_TAU) == 750
+    for stored in (0, 1):
+        assert not found[(Case("clk_high", stored, MASTER, FAST_TAU), MASTER_FC)], f"{stored} stored"
+    nets = runner.nets
+    columns = [f"v({strike._node(runner.subject, net)})" for net in nets]
+    ends = []
+    for path in sorted((runner.folder / "clk_high_0_0").glob("w[0-9]*_0")):
+        _, values = strike.read_wave(path, columns)
+        ends.append({net: wave[-1] for net, wave in zip(nets, values)})
+    vdd = runner.setting.vdd
+    assert len(ends) == 4
+    assert sum(abs(end["mq"] - end["Q"]) > vdd / 2 for end in ends) == 2, "the master did not flip in both sequences"
+
+
+def test_delay_that_never_arrives_fails(tmp_path):
+    with pytest.raises(FlowError, match="the delay of clk_high from mq to s_gb1 was not measured"):
+        pair_runner(tmp_path, Delay((("D", 0), ("CLK", 0)), "D", "mq", "s_gb1"))

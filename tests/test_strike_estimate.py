@@ -72,7 +72,7 @@ def bare_copy(netlist, folder):
 def hold_deck(runner, bare):
     """The held latch of the strike bench, with Q on a source, and beside it the same latch without wires."""
     subject, vdd = runner.subject, runner.setting.vdd
-    lines = strike.bench(subject, runner.setting, subject.holds[0], [], {})
+    lines = strike.bench(subject, subject.holds[0], [], {}, follow=False)
     instance = next(line for line in lines if line.startswith("xdut "))
     twin = instance.replace("xdut ", "xbare ", 1).replace(f" {NODE.lower()} ", " qbare ").replace(CELL, f"{CELL}_bare")
     lines += [f".include {bare}", twin, *[line.replace("xdut.", "xbare.") for line in lines if line.startswith(".nodeset")],
@@ -92,7 +92,7 @@ def hold_deck(runner, bare):
         control += ["destroy all", f"alterparam level={vdd / 2:g}", "reset", "op",
                     "let restore = i(vforce)", "let nq = v(xdut.nq)",
                     f'echo "estimate_dc {stored} $&restore $&nq"', "destroy all"]
-    return strike.deck(lines, control)
+    return spice.deck(f"strike estimate of {CELL}", runner.setting.header, subject.netlist, lines, control)
 
 
 def read_hold(output):

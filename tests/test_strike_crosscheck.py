@@ -1,0 +1,67 @@
+from pathlib import Path
+
+import pytest
+
+from swarm_tally import spice, strike
+from swarm_tally.strike import STEPS, TOP_FC, Hold, Subject
+
+from conftest import CASES
+
+PLAIN = CASES / "strike_plain_latch.spice"
+FAST_TAU = (50, 10)
+# Q, nq and the ring node x1, which holds up to the top charge
+STUDY_NODES = ["Q", "nq", "x1"]
+
+
+def plain_runner(folder, sequence):
+    hold = Hold("hold", (("D", "other"), ("GATE", 0)))
+    found = Subject("strike_plain_latch", PLAIN, [], ["D", "GATE"], ["Q"], [hold], {"x1": 1, "x2": 0})
+    classes = strike.check(found)
+    runner = strike.Runner(found, spice.read_setting(spice.header("typ")), classes, strike.pick_nodes(classes, None),
+                           folder, 1, sequence, sequence)
+    runner.levels()
+    return runner
+
+
+def latch_runner(extracted, folder, sequence, nodes=None):
+    return strike.prepare("sw_trlat_1", Path(extracted) / "sw_trlat_1.spice", "slow", folder=folder, nodes=nodes,
+                          sequence=sequence, follow=sequence)
+
+
+def upsets(result):
+    return {charge: sorted(case.label for case in cases) for charge, cases in result.upsets.items()}
+
+
+def test_plain_latch_screen_in_sequence_gives_the_upsets_of_one_transient_per_strike(tmp_path):
+    new = plain_runner(tmp_path / "sequence", True)
+    old = plain_runner(tmp_path / "alone", False)
+    found = strike.screen(new, new.classes, strike.TAUS)
+    expected = strike.screen(old, old.classes, strike.TAUS)
+    assert upsets(found) == upsets(expected)
+    assert found.upsets[strike.SCREEN_FC] and found.upsets[strike.INTERNAL_FC]
+    assert (found.cases_25fc, found.cases_internal, found.runs) == (expected.cases_25fc, expected.cases_internal,
+                                                                    expected.runs)
+    assert new.reruns["upset"] > 0
+
+
+def test_extracted_latch_screen_in_sequence_gives_the_upsets_of_one_transient_per_strike(extracted, tmp_path):
+    new = latch_runner(extracted, tmp_path / "sequence", True)
+    old = latch_runner(extracted, tmp_path / "alone", False)
+    found = strike.screen(new, new.classes, [FAST_TAU])
+    expected = strike.screen(old, old.classes, [FAST_TAU])
+    assert upsets(found) == upsets(expected)
+    assert found.cases_25fc == expected.cases_25fc == 2 * len(new.nodes)
+    assert found.runs == expected.runs
+
+
+def test_study_with_the_following_step_is_within_one_bisection_step_of_the_fixed_step(extracted, tmp_path):
+    new = strike.study(latch_runner(extracted, tmp_path / "follow", True, STUDY_NODES), [FAST_TAU])
+    old = strike.study(latch_runner(extracted, tmp_path / "fixed", False, STUDY_NODES), [FAST_TAU])
+    assert new.keys() == old.keys()
+    for case, critical in new.items():
+        if case.node == "x1":
+            assert critical.charge is None and old[case].charge is None, case.label
+            continue
+        assert critical.charge is not None and old[case].charge is not None, case.label
+        assert abs(critical.charge - old[case].charge) <= TOP_FC / 2 ** STEPS * (1 + 1e-9), case.label
+        assert critical.monotonic and old[case].monotonic, case.label

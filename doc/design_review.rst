@@ -134,7 +134,7 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - CI did not fit in 60 minutes by the plan's own numbers once the placements, the mismatch rows and the second group were counted.
      - high
      - The budget is written per locked row, benches run many cases per process and end each transient once decided, and the characteriser cuts its cost before the second group.
-     - .ci/run prints the time of every stage and the cost of the SET width rows. For sw_trlat_1 those rows took 4,583 simulations and 2,672 s of ngspice in 53 bench runs (3 corners and 50 samples, ``signoff run --only spec``), against the first group's 1,600 simulations and 0.3 h. Each sample bisects 7 of the 12 placements and polarities, about 83 simulations. Characterisation of the three cells took about 2,200 s of ngspice and 9.6 minutes with the latch's constraint rounds shared over two sessions per corner, against 8 minutes on 8 cores. Both misses stand in doc/library.rst, section Run time.
+     - .ci/run prints the time of every stage and the cost of the SET width and strike rows. In CI on a clean clone of 0686af6 (6 cores) the SET width rows of sw_trlat_1 took 1,222 simulations and 363 s of ngspice in 53 bench runs (3 corners and 50 samples), against 4,583 simulations and 2,672 s at 2235732 and the latch's line of 700 s. Each sample bisects one case from a 40 ps bracket and runs the other eleven once, 18 or 20 simulations. The strike rows took 36 s of ngspice against 317 s and the line of 150 s. doc/library.rst, section Run time, gives every stage.
    * - 22
      - The second version's shift stages of pixels 0 and 1 selected on SHIFT, so the first read-out edge shifted them instead of loading the counts.
      - medium
@@ -169,22 +169,22 @@ The third round is the review of the cost of verification after the hardened lat
      - The flip-flop lines were far below the work they stand for: at the latch's 0.58 s per strike, sw_cnttff_1's strike rows need about 2,500 s against a 650 s line.
      - high
      - Flip-flop lines scaled from the latch's measured cost, and the strikes of one stored value and τ pair made in sequence in one transient, each after a recovery check.
-     - planned: the strike screen in sequence ("SET-width and strike cost" issue), and the strike rows' CPU seconds that .ci/run prints.
+     - swarm_tally/strike.py makes the strikes of one hold, stored value and τ pair in sequence, each after a recovery check, with a step that follows the strike. tests/test_strike.py holds an upset in the middle of a sequence that reruns the rest, a node not back at its level that is waited for and never struck early, and a sequence that ends short or hits its count bound. tests/test_strike_crosscheck.py compares the sequence with one transient per strike at a step of τβ/5: the same upsets case by case on a plain latch (tests/cases/strike_plain_latch.spice) at typ and on sw_trlat_1 at slow, and the same critical charge within one bisection step on Q, nq and X1. The strike rows of sw_trlat_1 took 36 s of ngspice in CI on a clean clone of 0686af6, which .ci/run prints.
    * - 26
      - The release did not fit by the plan's own lines: about 22,500 CPU seconds with the flip-flop lines corrected, over CI's 2-hour limit on 2 cores.
      - high
      - Lines for the reset filter and fault rows, mc sharing the SET-width samples, stages keeping two thirds of 8 cores busy, and the 2-core risk stated.
-     - .ci/run prints the wall time, CPU seconds and share of the cores of every stage and the total (.ci/stages.sh, tests/test_ci.py). The characteriser's cost per cell and corner is in doc/library.rst, section Run time. Sharing the SET-width samples with mc is planned with mc.
+     - .ci/run prints the wall time, CPU seconds and share of the cores of every stage and the total (.ci/stages.sh, tests/test_ci.py). The characteriser's cost per cell and corner is in doc/library.rst, section Run time. setwidth keeps each sample's result in a cache keyed by netlist, header text and seed, which mc is to read (tests/test_setwidth.py, the cache tests). mc itself is planned.
    * - 27
      - The bracket search had no ends, so widening a bracket whose ends both pass never stopped, and decks without δ had no centre.
      - high
      - Fixed ends, widening by a doubled step at most a counted number of times, an inverted bracket an error.
-     - For the characteriser's constraint searches: swarm_tally/characterise.py (bisect) and tests/test_latch.py (a boundary just outside the first bracket on either side, a bracket widened more than once, the count of widenings, an inverted bracket, both fixed ends, a bracket clipped to them). For the SET-width search: planned ("SET-width and strike cost" issue).
+     - For the characteriser's constraint searches: swarm_tally/characterise.py (bisect) and tests/test_latch.py (a boundary just outside the first bracket on either side, a bracket widened more than once, the count of widenings, an inverted bracket, both fixed ends, a bracket clipped to them). For the SET-width search: the same bisection, moved to swarm_tally/spice.py, with the run without a pulse in the first round and 2000 ps reported as at least 2000 ps. tests/test_spice.py and tests/test_setwidth.py hold a width just outside the first bracket on either side, a bracket widened more than once and clipped to the fixed ends, the inverted bracket with its case named, the run without a pulse that fails, a case at the top end, a sample that cannot straddle, and the full range of a cell without δ.
    * - 28
      - An early stop missed an upset that arrives through a δ, because the transient ended before the slave's δ and output stage.
      - high
      - A transient ends early only on a settled crossing, and a run without one holds a window with every δ between its last event and the judged output.
-     - For the characteriser's races: a race ends early only once Q and every storage net have settled in the other state after the last edge, and otherwise runs 1.5 D to Q delays (δ included) past it; tests/test_latch.py holds a race that crosses and comes back, and one with a storage net short of its rail, as errors. The master-slave case of the strike bench is planned ("SET-width and strike cost" issue).
+     - For the characteriser's races: a race ends early only once Q and every storage net have settled in the other state after the last edge, and otherwise runs 1.5 D to Q delays (δ included) past it; tests/test_latch.py holds a race that crosses and comes back, and one with a storage net short of its rail, as errors. For the strike bench: a hold names the delay between its held stage and the output, which the bench measures in the same deck and adds to every strike's slot. tests/test_strike.py::test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot strikes X1 and X5 of the master of a master-slave pair (tests/cases/strike_ms_pair.spice) together with CLK high, at slow and τ 50/10 ps, and counts the upset with the slave's δ (1444 ps) in the slot, while the slot without it ends before Q moves.
    * - 29
      - The flip-flop's δ-cut fault, cut only from the master's CE1, would be filtered by the slave, so its SET-width row would still pass.
      - medium

@@ -175,7 +175,7 @@ The C-element is written as a statetable with ``state_function``, which OpenSTA 
 
 A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high.
 
-An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger, an output that does not settle and a transient that ends short each stop views with the cell, corner, arc and table point named, and no Liberty of that cell is left for the corners asked for. No run is bounded in time. Before every transient a deck sets ``stop after N`` time points, four per step limit of its longest transient and 2,000 to spare (``reset`` clears it, so it is set again after each), and a transient that reaches it fails as one that hit its bound. The setwidth and strike benches set the same bound, and their runs that end short fail with their folder named.
+An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger, an output that does not settle and a transient that ends short each stop views with the cell, corner, arc and table point named, and no Liberty of that cell is left for the corners asked for. No run is bounded in time. Before every transient a deck sets ``stop after N`` time points, four per step limit of its longest transient and 2,000 to spare (``reset`` clears it, so it is set again after each), and a transient that reaches it fails as one that hit its bound. The setwidth and strike benches set the same bound, and their runs that end short fail with their folder named. The characteriser and both benches write their decks, run their sessions and check logs, bounds and ends through swarm_tally/spice.py, which also holds the bracketed bisection with fixed ends that the constraint and SET-width searches share, and none of them imports from another.
 
 Checks of the characteriser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -215,7 +215,11 @@ Strikes
 
     I(t) = Q / (τα − τβ) · (e^(−t/τα) − e^(−t/τβ))
 
-from 20 ps on, drawn out of a node whose operating point lies above VDD/2 and driven into one below. A case upsets when any output crosses VDD/2 at any time, and the transient stops there. A case that holds runs 5 τα and 0.5 ns after the strike, with a step limit of τβ/5. The τ pairs are (50, 10), (100, 25), (164, 50) and (250, 50) ps.
+from its start on, drawn out of a node whose operating point lies above VDD/2 and driven into one below. A case upsets when any output crosses VDD/2 at any time. Each strike has a slot of 5 τα and 0.5 ns, to which a hold adds every delay that stands between its held stage and the output (design review finding 28). The τ pairs are (50, 10), (100, 25), (164, 50) and (250, 50) ps.
+
+The strikes of one hold, stored value and τ pair are made one after another in one transient, each in its own slot, and the transient stops when an output crosses VDD/2. The upset belongs to the last strike started before the crossing, and the rest of the sequence runs again from the next strike, in a new transient that starts from the operating point. Just before each strike every net of the cell must lie within 10 % of VDD of its operating-point level. Where one does not, the strike is not made: the transient stops there and the rest runs again from that strike, from the operating point. The strike before it stands, since its whole slot passed without a crossing. Every transient writes the waves of every net, and the bench judges each strike from them again. A transient that hits its count bound, or ends short without a crossing or a recovery stop that its waves confirm, fails with its folder named. The step limit is 100 ps, and a breakpoint at each strike's start and at 1, 2 and 3 τβ after it makes ngspice take small steps while the strike current rises. ``--fixed-step`` gives the former control, one transient per strike with a step limit of τβ/5 throughout.
+
+A hold may name a delay, from the crossing of one net to the crossing of another, with its input levels and the pin that is stepped. The bench measures it in the same deck at the same corner, the larger of rise and fall, and adds it to every slot of the hold. This is how a flip-flop struck with CLK high waits for the slave's δ, through which a master upset reaches Q. A case may also strike several nets together (``--node X1+X5``), each with the full charge and the sign of its own level.
 
 The nodes are every net of the cell's transistors except the supplies and the input pins. The output set is found from the netlist's connectivity, without a list of names. The nets joined to an output through transistor channels (never through a supply or an input pin) form the stages that drive the outputs. The nets at the gates of those stages (nq) and the nets joined to them through channels (the series nodes of CE1) complete the set. Every other node is internal. For sw_trlat_1 the output set is Q, nq and the six series nodes of CE1, which Magic names after their position (net_17_425_0_48 and the like), and the 13 internal nodes are X1 to X6, GB1, GB2, P6, N7 and DL1 to DL3.
 
@@ -254,7 +258,7 @@ The critical charge of Q is compared with a hand estimate in tests/test_strike_e
 
 The figures are those of ``python -m pytest -s tests/test_strike_estimate.py`` at typ on the commit that added it.
 
-The cases of one corner are shared out by node over ngspice sessions, each with the sources of its own nodes, and every case is an alterparam of one charge parameter. An unknown node, a netlist that lacks a pin of the cell, a τα not above τβ, an unreadable netlist line and an ngspice error each stop the bench with a message, and no report is written.
+The sequences of one corner are shared out over ngspice sessions. Between the transients of one sequence the strikes are moved by ``alter`` of a source, without a ``reset``, and the study's bisection alters the charge in the same way. An unknown node, a netlist that lacks a pin of the cell, a τα not above τβ, an unreadable netlist line and an ngspice error each stop the bench with a message, and no report is written.
 
 Run time
 ~~~~~~~~
@@ -316,7 +320,7 @@ The tables come out within 2 % or 5 ps, and 5 % for energy and capacitance, of t
 
 At 0.3 pF the old steps ended with the output short of its rail (sw_dly_1 at 1.0705 V and sw_celem2_1 at 1.0605 V against 1.08 V), and the missing charge of the load was taken from the arc's energy. The latch's 3 ns steps at slow ended before δ had settled, which moved the next GATE edge's delay. The hidden energy is a net supply charge below 1 fC, which the 20 ps step limit resolves only to about 10 %: with a 1 ps limit the old deck and the new one give 0.731 and 0.740 fC of supply charge, against 0.773 and 0.825 fC at 20 ps. ``python -m swarm_tally.compare OLD NEW`` compared the three Liberty files of 2235732 with those written now: 4,941 entries, 40 outside the limits, all in the rows above.
 
-CI ran twice on clean clones of ee35250 with an empty HOME, side by side on this 8-core machine: ``taskset -c 2-7 bash .ci/run`` on 6 cores and ``taskset -c 0,1 bash .ci/run`` on 2. Both exited 0 with SIGNOFF OPEN, rebuilt and faults passing. Pinned to 2 cores CI took 21 minutes, where at 2235732 it failed after 904 s.
+CI ran twice on clean clones of 0686af6 with an empty HOME, side by side on this 8-core machine: ``taskset -c 2-7 bash .ci/run`` on 6 cores and ``taskset -c 0,1 bash .ci/run`` on 2. Both exited 0 with SIGNOFF OPEN, rebuilt, lock and faults passing. Pinned to 2 cores CI took 13 minutes, where at 2235732 it failed after 904 s.
 
 .. list-table::
    :header-rows: 1
@@ -326,27 +330,27 @@ CI ran twice on clean clones of ee35250 with an empty HOME, side by side on this
      - 2 cores: wall, CPU s, share
    * - install
      - 4 s, 4, 16 %
-     - 5 s, 5, 48 %
+     - 5 s, 5, 49 %
    * - draw and characterise
-     - 146 s, 690, 79 %
-     - 322 s, 629, 98 %
-   * - unit tests (460 passed)
-     - 52 s, 259, 83 %
-     - 95 s, 181, 95 %
+     - 117 s, 550, 78 %
+     - 251 s, 489, 98 %
+   * - unit tests (549 passed)
+     - 124 s, 388, 52 %
+     - 225 s, 427, 95 %
    * - signoff run
-     - 316 s, 1,516, 80 %
-     - 837 s, 1,597, 95 %
+     - 159 s, 621, 65 %
+     - 309 s, 565, 92 %
    * - total
-     - 519 s, 2,469 CPU s
-     - 1,259 s, 2,412 CPU s
+     - 405 s, 1,563 CPU s
+     - 790 s, 1,487 CPU s
 
 On all 8 cores with nothing else running, CI on a clean clone of 8d9f84d exited 0 in 501 s with 2,859 CPU s: draw and characterise 135 s and 700 CPU s (65 % of the cores), unit tests 40 s and 258 CPU s, signoff 318 s and 1,894 CPU s. The stage ends on the latch's races at slow, which run alone for their last 23 s. Sharing each race round down to two trials a session kept 88 % of the cores busy but cost a fifth more CPU (824 against 687 CPU s of ngspice, ``python -m swarm_tally.views`` on 8 cores), so a session takes at least four trials.
 
-In the 6-core run sw_trlat_1 took 196, 243 and 172 CPU s of ngspice at typ, slow and fast (611 in all), against 2,194 s of wall time per process at 2235732 and the line of 800. CPU seconds grow when every core of the machine is busy, as here, by about a third over the figures of ``make update-views`` above. The SET-width rows took 4,583 simulations and 1,107 CPU s, and the strike rows 548 simulations and 158 CPU s, as before this change.
+The unit tests exceed their line of 400 CPU s on 2 cores, and the second simulation of the SET-width search on five samples (tests/test_setwidth_crosscheck.py) takes 239 CPU s of them alone (``python -m pytest -n 8 tests/test_setwidth_crosscheck.py``), so the line is a row of signoff/pending. In the 6-core run sw_trlat_1 took 151, 200 and 128 CPU s of ngspice at typ, slow and fast (479 in all), against the line of 800.
 
-signoff's SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 4,583 simulations with 2,672 s of ngspice in 415 s of wall time (``signoff run signoff/swarm_tally.toml --only spec``). The architecture's budget for the first group is about 1,600 simulations, 0.3 h of CPU time and 2 minutes on 8 cores, so the rows take 2.9 times its simulations and 2.5 times its CPU time. Each sample bisects the 7 of 12 placements and polarities whose nominal width lies within 25 % of the least, from 0 to 2000 ps to 5 ps, about 83 simulations. .ci/run prints these figures after signoff.
+Every bench writes its counts after its figures, and .ci/run adds them up after signoff. The SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 1,222 simulations with 363 s of ngspice in the 6-core run and 336 s in the 2-core run, against 4,583 simulations and 2,672 s at 2235732 and the latch's line of 1,300 simulations and 700 s. The nominal runs took 127, 44 and 119 simulations at typ, slow and fast, from brackets around δ, and each sample 18 or 20: its δ, the run without a pulse, both ends of a 40 ps bracket, three or five halvings and eleven single runs. In all 50 samples the least width lies at the nominal least case and no single run failed. The least widths are within 2 ps of those of 2235732 at every corner and the 3-sigma low within 1 ps (doc/trlat.rst).
 
-signoff's strike rows of sw_trlat_1 (typ and slow, one ngspice session each) ran 548 simulations with 288 s of ngspice in CI on a clean clone of 81deddd, about 0.53 s per simulation. The architecture's budget for the strike rows of the first group is about 4,400 simulations and 0.5 h of CPU time, of which the latch takes 12 % of the simulations and 16 % of the time, and sw_cnttff_1 at both clock levels is still to come. ``make strike-study`` ran 2,400 simulations at three corners in 153 s on 8 cores, with 1,005 s of ngspice.
+The strike rows of sw_trlat_1 (typ and slow) judged 272 strikes a corner in 165 and 184 transients, with 36 s of ngspice in the 6-core run and 42 s in the 2-core run, against 317 s at 2235732 and the line of 150 s. Their results are those of 2235732: no upset in 168 cases at 25 fC and 104 at 250 fC at each corner. Run alone with ``--workers 1`` on build/extracted/sw_trlat_1.spice, the former screen took 64 s of ngspice at each corner and this one 16 and 15 s. After most strikes some net of sw_trlat_1 is not back within 10 % of VDD before the next slot (the series nodes of CE1 and HC4, which float in hold, and the long-channel stages of δ), so 155 of the 165 transients at typ and 174 of the 184 at slow start again from the operating point.
 
 Rules for cells not built yet
 -----------------------------

@@ -83,7 +83,7 @@ Widths are bisected to 5 ps between the fixed ends 0 and 2000 ps. The searches o
 
 A mismatch sample bisects only the case with the least nominal width, from 20 ps either side of it, and runs every other case once at the width found. A case that fails its single run is bisected too, from 40 ps below that width, so the sample's least width is exact to 5 ps as long as a wider pulse is never safer. The nominal widths of each netlist and corner are kept in build/setwidth/sw_trlat_1/nominal_CORNER_KEY.json, which the nominal row writes and the samples read. Each sample's result is kept in sample_KEY.json, keyed by the netlist, the header text and the seed, so that a second run of the same sample (mc) reads it and says so. A cache file that cannot be read, or whose stored netlist, header or seed differ from its key, stops the bench.
 
-Widths in ps, from ``python -m swarm_tally.setwidth sw_trlat_1 --corner CORNER`` on build/extracted/sw_trlat_1.spice, the netlist that signoff's setwidth bench also simulates:
+Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in CI on a clean clone of 0686af6:
 
 .. list-table::
    :header-rows: 1
@@ -96,51 +96,53 @@ Widths in ps, from ``python -m swarm_tally.setwidth sw_trlat_1 --corner CORNER``
      - fast high
      - fast low
    * - middle
-     - 1398
-     - 1484
+     - 1397
+     - 1485
      - at least 2000
      - at least 2000
-     - 886
-     - 929
+     - 889
+     - 930
    * - 1.5 δ before
-     - 1398
-     - 1484
+     - 1397
+     - 1485
      - at least 2000
      - at least 2000
-     - 886
-     - 929
+     - 889
+     - 930
    * - 1 δ before
      - 1190
      - 1444
      - at least 2000
      - at least 2000
-     - 781
-     - 921
+     - 782
+     - 920
    * - 0.5 δ before
-     - 1125
-     - 1304
-     - 1964
+     - 1126
+     - 1306
+     - 1962
      - at least 2000
-     - 718
-     - 827
+     - 720
+     - 825
    * - at the edge
-     - 1308
+     - 1310
      - 1406
      - at least 2000
      - at least 2000
-     - 819
-     - 867
+     - 820
+     - 870
    * - 0.5 δ after
      - 1890
-     - 1980
+     - 1978
      - at least 2000
      - at least 2000
-     - 1187
+     - 1189
      - 1230
 
-The least width is 1125 ps at typ, 1964 ps at slow and 718 ps at fast, always set by a high pulse ending 0.5 δ before the closing edge, where X1 has already returned to the old value while X5 carries the delayed pulse when the ring closes, so HC1 and HC2 see unequal inputs (design review finding 17). Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 218 ps. δ measured from D to X6 in the same runs is 1190 ps at typ, 2136 ps at slow and 754 ps at fast. The wiring of the long-channel stages adds about a third to δ against the schematic (873 ps at typ, 1516 ps at slow, 572 ps at fast), so the schematic's least widths were lower (796, 1343 and 527 ps).
+The least width is 1126 ps at typ, 1962 ps at slow and 720 ps at fast, always set by a high pulse ending 0.5 δ before the closing edge, where X1 has already returned to the old value while X5 carries the delayed pulse when the ring closes, so HC1 and HC2 see unequal inputs (design review finding 17). Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 220 ps. The searches of 2235732, each from 0 to 2000 ps, gave 1125, 1964 and 718 ps. δ measured from D to X6 in the same runs is 1190 ps at typ, 2136 ps at slow and 754 ps at fast. The wiring of the long-channel stages adds about a third to δ against the schematic (873 ps at typ, 1516 ps at slow, 572 ps at fast), so the schematic's least widths were lower (796, 1343 and 527 ps).
 
-The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) lets TG2 take D directly, and its least width at typ is 132 ps, so the row fails as it must.
+Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same CI run) the least width is set by the same case in every sample. Its mean is 1127 ps with a standard deviation of 19.6 ps, so the 3-sigma low is 1068 ps, against 1069 ps from the full searches of each sample at 2235732. The test tests/test_setwidth_crosscheck.py runs five further samples both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
+
+The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) lets TG2 take D directly, and in the same CI run its least width at typ is 130 ps, with δ still measured at X6, so the search reaches it by widening downwards from the δ bracket and the row fails as it must.
 
 Strikes
 -------

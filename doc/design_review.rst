@@ -169,7 +169,7 @@ The third round is the review of the cost of verification after the hardened lat
      - The flip-flop lines were far below the work they stand for: at the latch's 0.58 s per strike, sw_cnttff_1's strike rows need about 2,500 s against a 650 s line.
      - high
      - Flip-flop lines scaled from the latch's measured cost, and the strikes of one stored value and τ pair made in sequence in one transient, each after a recovery check.
-     - swarm_tally/strike.py makes the strikes of one hold, stored value and τ pair in sequence, each after a recovery check, with a step that follows the strike. tests/test_strike.py holds an upset in the middle of a sequence that reruns the rest, a node not back at its level that is waited for and never struck early, and a sequence that ends short or hits its count bound. tests/test_strike_crosscheck.py compares the sequence with one transient per strike at a step of τβ/5: the same upsets case by case on a plain latch (tests/cases/strike_plain_latch.spice) at typ and on sw_trlat_1 at slow, and the same critical charge within one bisection step on Q, nq and X1. The strike rows of sw_trlat_1 took 36 s of ngspice in CI on a clean clone of 0686af6, which .ci/run prints.
+     - swarm_tally/strike.py makes the strikes of one hold, stored value and τ pair in sequence, each after a recovery check, with a step that follows the strike. tests/test_strike.py holds an upset in the middle of a sequence that reruns the rest, a node not back at its level that is waited for and never struck early, and a sequence that ends short or hits its count bound. tests/test_strike_crosscheck.py compares the sequence with one transient per strike at a step of τβ/5: the same upsets case by case on a plain latch (tests/cases/strike_plain_latch.spice) at typ and on sw_trlat_1 at slow, and the same critical charge within one bisection step on Q, nq, X1 and a PMOS series node of CE1. The strike rows of sw_trlat_1 took 36 s of ngspice in CI on a clean clone of 0686af6, which .ci/run prints.
    * - 26
      - The release did not fit by the plan's own lines: about 22,500 CPU seconds with the flip-flop lines corrected, over CI's 2-hour limit on 2 cores.
      - high

@@ -217,7 +217,7 @@ Strikes
 
 from its start on, drawn out of a node whose operating point lies above VDD/2 and driven into one below. A case upsets when any output crosses VDD/2 at any time. Each strike has a slot of 5 τα and 0.5 ns, to which a hold adds every delay that stands between its held stage and the output (design review finding 28). The τ pairs are (50, 10), (100, 25), (164, 50) and (250, 50) ps.
 
-The strikes of one hold, stored value and τ pair are made one after another in one transient, each in its own slot, and the transient stops when an output crosses VDD/2. The upset belongs to the last strike started before the crossing, and the rest of the sequence runs again from the next strike, in a new transient that starts from the operating point. Just before each strike every net of the cell must lie within 10 % of VDD of its operating-point level. Where one does not, the strike is not made: the transient stops there and the rest runs again from that strike, from the operating point. The strike before it stands, since its whole slot passed without a crossing. Every transient writes the waves of every net, and the bench judges each strike from them again. A transient that hits its count bound, or ends short without a crossing or a recovery stop that its waves confirm, fails with its folder named. The step limit is 100 ps, and a breakpoint at each strike's start and at 1, 2 and 3 τβ after it makes ngspice take small steps while the strike current rises. ``--fixed-step`` gives the former control, one transient per strike with a step limit of τβ/5 throughout.
+The strikes of one hold, stored value and τ pair are made one after another in one transient, each in its own slot, and the transient stops when an output crosses VDD/2. The upset belongs to the last strike started before the crossing, and the rest of the sequence runs again from the next strike, in a new transient that starts from the operating point. Just before each strike every net of the cell must lie within 10 % of VDD of its operating-point level. Where one does not, the strike is not made: the transient stops there and the rest runs again from that strike, from the operating point. The strike before it stands, since its whole slot passed without a crossing. Every transient writes the waves of every net, and the bench judges each strike from them again. A transient that hits its count bound, or ends short without a crossing or a recovery stop that its waves confirm, fails with its folder named. The step limit is 100 ps, and a breakpoint at each strike's start and at every τβ after it up to 8 τβ makes ngspice take small steps while the strike current rises and falls back. With breakpoints up to 3 τβ only, the critical charges of the PMOS series nodes of CE1 at slow came out 2 fC below those of a step limit of τβ/20 throughout. ``--fixed-step`` gives the former control, one transient per strike with a step limit of τβ/5 throughout.
 
 A hold may name a delay, from the crossing of one net to the crossing of another, with its input levels and the pin that is stepped. The bench measures it in the same deck at the same corner, the larger of rise and fall, and adds it to every slot of the hold. This is how a flip-flop struck with CLK high waits for the slave's δ, through which a master upset reaches Q. A case may also strike several nets together (``--node X1+X5``), each with the full charge and the sign of its own level.
 
@@ -350,7 +350,7 @@ The unit tests exceed their line of 400 CPU s on 2 cores, and the second simulat
 
 Every bench writes its counts after its figures, and .ci/run adds them up after signoff. The SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 1,222 simulations with 363 s of ngspice in the 6-core run and 336 s in the 2-core run, against 4,583 simulations and 2,672 s at 2235732 and the latch's line of 1,300 simulations and 700 s. The nominal runs took 127, 44 and 119 simulations at typ, slow and fast, from brackets around δ, and each sample 18 or 20: its δ, the run without a pulse, both ends of a 40 ps bracket, three or five halvings and eleven single runs. In all 50 samples the least width lies at the nominal least case and no single run failed. The least widths are within 2 ps of those of 2235732 at every corner and the 3-sigma low within 1 ps (doc/trlat.rst).
 
-The strike rows of sw_trlat_1 (typ and slow) judged 272 strikes a corner in 165 and 184 transients, with 36 s of ngspice in the 6-core run and 42 s in the 2-core run, against 317 s at 2235732 and the line of 150 s. Their results are those of 2235732: no upset in 168 cases at 25 fC and 104 at 250 fC at each corner. Run alone with ``--workers 1`` on build/extracted/sw_trlat_1.spice, the former screen took 64 s of ngspice at each corner and this one 16 and 15 s. After most strikes some net of sw_trlat_1 is not back within 10 % of VDD before the next slot (the series nodes of CE1 and HC4, which float in hold, and the long-channel stages of δ), so 155 of the 165 transients at typ and 174 of the 184 at slow start again from the operating point.
+The strike rows of sw_trlat_1 (typ and slow) judged 272 strikes a corner in 165 and 184 transients, with 36 s of ngspice in the 6-core run and 42 s in the 2-core run, against 317 s at 2235732 and the line of 150 s. Their results are those of 2235732: no upset in 168 cases at 25 fC and 104 at 250 fC at each corner. Run alone with ``--workers 1`` on build/extracted/sw_trlat_1.spice, the former screen took 64 s of ngspice at each corner and this one 21 s at typ and at slow (the two corners side by side). After most strikes some net of sw_trlat_1 is not back within 10 % of VDD before the next slot (the series nodes of CE1 and HC4, which float in hold, and the long-channel stages of δ), so 155 of the 165 transients at typ and 174 of the 184 at slow start again from the operating point.
 
 Rules for cells not built yet
 -----------------------------

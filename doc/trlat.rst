@@ -140,7 +140,7 @@ Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swar
 
 The least width is 1126 ps at typ, 1962 ps at slow and 720 ps at fast, always set by a high pulse ending 0.5 δ before the closing edge, where X1 has already returned to the old value while X5 carries the delayed pulse when the ring closes, so HC1 and HC2 see unequal inputs (design review finding 17). Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 220 ps. The searches of 2235732, each from 0 to 2000 ps, gave 1125, 1964 and 718 ps. δ measured from D to X6 in the same runs is 1190 ps at typ, 2136 ps at slow and 754 ps at fast. The wiring of the long-channel stages adds about a third to δ against the schematic (873 ps at typ, 1516 ps at slow, 572 ps at fast), so the schematic's least widths were lower (796, 1343 and 527 ps).
 
-Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same CI run) the least width is set by the same case in every sample. Its mean is 1127 ps with a standard deviation of 19.6 ps, so the 3-sigma low is 1068 ps, against 1069 ps from the full searches of each sample at 2235732. The test tests/test_setwidth_crosscheck.py runs five further samples both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
+Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same CI run) the least width is set by the same case in every sample. Its mean is 1127 ps with a standard deviation of 19.6 ps, so the 3-sigma low is 1068 ps, against 1069 ps from the full searches of each sample at 2235732. The test tests/test_setwidth_crosscheck.py runs five further samples on the extracted netlist both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
 
 The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) lets TG2 take D directly, and in the same CI run its least width at typ is 130 ps, with δ still measured at X6, so the search reaches it by widening downwards from the δ bracket and the row fails as it must.
 

@@ -34,10 +34,10 @@ RECOVERED = 0.1
 # fixed step control: a fifth of τβ throughout, which resolves the rise of the pulse
 STEP_SHARE = 0.2
 
-# following step control: breakpoints at each strike's start and BREAKS τβ after it, where ngspice cuts its step,
-# and FREE_STEP_PS elsewhere, which keeps sw_trlat_1's critical charges at slow within 0.3 fC of a 0.05 τβ step
-# throughout (breakpoints at 0 and 3 τβ alone were up to 1 fC high)
-BREAKS = (0, 1, 2, 3)
+# following step control: breakpoints at each strike's start and every τβ after it up to BREAKS[-1], where ngspice
+# cuts its step, and FREE_STEP_PS elsewhere. Breakpoints up to 3 τβ left the CE1 series nodes of sw_trlat_1 at slow
+# 2 fC below a 0.05 τβ step throughout, and up to 8 τβ agree with it.
+BREAKS = (0, 1, 2, 3, 4, 5, 6, 7, 8)
 FREE_STEP_PS = 100
 
 # count bound per strike, about ten times the points that one takes

@@ -9,7 +9,7 @@ from conftest import CASES
 
 PLAIN = CASES / "strike_plain_latch.spice"
 FAST_TAU = (50, 10)
-# Q, nq and the ring node x1, which holds up to the top charge
+# Q, nq and the ring node x1, which holds up to the top charge, and a PMOS series node of CE1
 STUDY_NODES = ["Q", "nq", "x1"]
 
 
@@ -54,12 +54,21 @@ def test_extracted_latch_screen_in_sequence_gives_the_upsets_of_one_transient_pe
     assert found.runs == expected.runs
 
 
+def series_node(extracted):
+    """The first PMOS series node of CE1, which Magic names after its position."""
+    _, devices, nets = strike.read_devices(Path(extracted) / "sw_trlat_1.spice", "sw_trlat_1")
+    found = sorted(net for net in nets if strike.describe(net, devices) == "PMOS channels, gates x1 x5")
+    assert len(found) == 3
+    return found[0]
+
+
 def test_study_with_the_following_step_is_within_one_bisection_step_of_the_fixed_step(extracted, tmp_path):
-    new = strike.study(latch_runner(extracted, tmp_path / "follow", True, STUDY_NODES), [FAST_TAU])
-    old = strike.study(latch_runner(extracted, tmp_path / "fixed", False, STUDY_NODES), [FAST_TAU])
+    nodes = STUDY_NODES + [series_node(extracted)]
+    new = strike.study(latch_runner(extracted, tmp_path / "follow", True, nodes), [FAST_TAU])
+    old = strike.study(latch_runner(extracted, tmp_path / "fixed", False, nodes), [FAST_TAU])
     assert new.keys() == old.keys()
     for case, critical in new.items():
-        if case.node == "x1":
+        if case.node == "x1" or (case.node.startswith("net_") and case.stored):
             assert critical.charge is None and old[case].charge is None, case.label
             continue
         assert critical.charge is not None and old[case].charge is not None, case.label

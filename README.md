@@ -26,7 +26,7 @@ The project needs these tools on the machine: `signoff`, the IHP SG13G2 kit in t
 | `make signoff` | `signoff run signoff/swarm_tally.toml` |
 | `make test` | the unit tests, in `WORKERS` pytest-xdist workers (default: the cores the process may use) |
 
-`python -m swarm_tally.compare OLD NEW [OLD NEW ...]` compares Liberty files of the library entry by entry and prints the largest change of each cell and table kind (delay, slew and constraint within 2 % or 5 ps, energy and capacitance within 5 %). `python -m swarm_tally.kit` compares the rule table with the kit's DRC deck, and `python -m swarm_tally.pins LEF...` checks every signal pin against the access grid. `python -m swarm_tally.setwidth CELL --corner typ` bisects the widest pulse on D that a latch does not store, at the placements of the architecture (doc/trlat.rst), on build/extracted/CELL.spice or the netlist that `--netlist` names; signoff's setwidth bench runs it at every corner and on 50 mismatch samples. `python -m swarm_tally.strike CELL --screen --corner typ` strikes every node of a storage cell in hold with 25 fC, and every internal node with 250 fC, for both stored values and four collection time constants; signoff's strike bench runs it at typ and slow. Without `--screen` it bisects the critical charge of each node between 0 and 1000 fC.
+`python -m swarm_tally.compare OLD NEW [OLD NEW ...]` compares Liberty files of the library entry by entry and prints the largest change of each cell and table kind (delay, slew and constraint within 2 % or 5 ps, energy and capacitance within 5 %). `python -m swarm_tally.kit` compares the rule table with the kit's DRC deck, and `python -m swarm_tally.pins LEF...` checks every signal pin against the access grid. `python -m swarm_tally.setwidth CELL --corner typ` bisects the widest pulse on D that a latch does not store, at the placements of the architecture (doc/trlat.rst), on build/extracted/CELL.spice or the netlist that `--netlist` names; signoff's setwidth bench runs it at every corner and on 50 mismatch samples, and each sample's result is kept in build/setwidth/CELL/ for a second run of the same netlist, header and seed. `python -m swarm_tally.strike CELL --screen --corner typ` strikes every node of a storage cell in hold with 25 fC, and every internal node with 250 fC, for both stored values and four collection time constants; signoff's strike bench runs it at typ and slow. The strikes of one stored value and time-constant pair are made one after another in one transient, and `--fixed-step` makes one transient per strike with a fixed step limit. Without `--screen` it bisects the critical charge of each node between 0 and 1000 fC.
 
 ## Layout
 

@@ -161,7 +161,7 @@ The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects 
      - slow
      - fast
    * - nq, 0
-     - 49 fC
+     - 50 fC
      - 36 fC
      - 70 fC
    * - nq, 1
@@ -173,13 +173,13 @@ The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects 
      - 45 fC
      - 110 fC
    * - Q, 1
-     - 55 fC
+     - 56 fC
      - 36 fC
      - 88 fC
    * - PMOS series nodes of CE1, 0
      - 161 fC
      - 166 fC
-     - 220 fC
+     - 221 fC
 
 All at τ 50/10 ps, the pair that gives the least charge for every node. The output stage thus clears the 25 fC rows by 11 fC at slow, on nq with 0 stored and on Q with 1 stored. In every case of the study each charge that held lies below each charge that upset, so the screen's single run at 25 fC and 250 fC stands for all smaller charges. The same latch with inv1 and CE1 at the kit inverter's width is upset by 25 fC at slow (tests/test_trlat.py), which is design review finding 4. With three times the width the area of the output stage is 7.7 µm of the row's 23.52 µm.
 

@@ -134,7 +134,7 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - CI did not fit in 60 minutes by the plan's own numbers once the placements, the mismatch rows and the second group were counted.
      - high
      - The budget is written per locked row, benches run many cases per process and end each transient once decided, and the characteriser cuts its cost before the second group.
-     - .ci/run prints the time of every stage and the cost of the SET width and strike rows. In CI on a clean clone of 0686af6 (6 cores) the SET width rows of sw_trlat_1 took 1,222 simulations and 363 s of ngspice in 53 bench runs (3 corners and 50 samples), against 4,583 simulations and 2,672 s at 2235732 and the latch's line of 700 s. Each sample bisects one case from a 40 ps bracket and runs the other eleven once, 18 or 20 simulations. The strike rows took 36 s of ngspice against 317 s and the line of 150 s. doc/library.rst, section Run time, gives every stage.
+     - .ci/run prints the time of every stage and the cost of the SET width and strike rows. In CI on a clean clone of 9d151d6 (6 cores) the SET width rows of sw_trlat_1 took 1,222 simulations and 463 s of ngspice in 53 bench runs (3 corners and 50 samples), against 4,583 simulations and 2,672 s at 2235732 and the latch's line of 700 s. Each sample bisects one case from a 40 ps bracket and runs the other eleven once, 18 or 20 simulations. The strike rows took 43 s of ngspice against 317 s and the line of 150 s. doc/library.rst, section Run time, gives every stage.
    * - 22
      - The second version's shift stages of pixels 0 and 1 selected on SHIFT, so the first read-out edge shifted them instead of loading the counts.
      - medium
@@ -169,7 +169,7 @@ The third round is the review of the cost of verification after the hardened lat
      - The flip-flop lines were far below the work they stand for: at the latch's 0.58 s per strike, sw_cnttff_1's strike rows need about 2,500 s against a 650 s line.
      - high
      - Flip-flop lines scaled from the latch's measured cost, and the strikes of one stored value and τ pair made in sequence in one transient, each after a recovery check.
-     - swarm_tally/strike.py makes the strikes of one hold, stored value and τ pair in sequence, each after a recovery check, with a step that follows the strike. tests/test_strike.py holds an upset in the middle of a sequence that reruns the rest, a node not back at its level that is waited for and never struck early, and a sequence that ends short or hits its count bound. tests/test_strike_crosscheck.py compares the sequence with one transient per strike at a step of τβ/5: the same upsets case by case on a plain latch (tests/cases/strike_plain_latch.spice) at typ and on sw_trlat_1 at slow, and the same critical charge within one bisection step on Q, nq, X1 and a PMOS series node of CE1. The strike rows of sw_trlat_1 took 36 s of ngspice in CI on a clean clone of 0686af6, which .ci/run prints.
+     - swarm_tally/strike.py makes the strikes of one hold, stored value and τ pair in sequence, each after a recovery check, with a step that follows the strike. tests/test_strike.py holds an upset in the middle of a sequence that reruns the rest, a node not back at its level that is waited for and never struck early, and a sequence that ends short or hits its count bound. tests/test_strike_crosscheck.py compares the sequence with one transient per strike at a step of τβ/5: the same upsets case by case on a plain latch (tests/cases/strike_plain_latch.spice) at typ and on sw_trlat_1 at slow, and the same critical charge within one bisection step on Q, nq, X1 and a PMOS series node of CE1. The strike rows of sw_trlat_1 took 43 s of ngspice in CI on a clean clone of 9d151d6, which .ci/run prints.
    * - 26
      - The release did not fit by the plan's own lines: about 22,500 CPU seconds with the flip-flop lines corrected, over CI's 2-hour limit on 2 cores.
      - high

@@ -320,7 +320,7 @@ The tables come out within 2 % or 5 ps, and 5 % for energy and capacitance, of t
 
 At 0.3 pF the old steps ended with the output short of its rail (sw_dly_1 at 1.0705 V and sw_celem2_1 at 1.0605 V against 1.08 V), and the missing charge of the load was taken from the arc's energy. The latch's 3 ns steps at slow ended before δ had settled, which moved the next GATE edge's delay. The hidden energy is a net supply charge below 1 fC, which the 20 ps step limit resolves only to about 10 %: with a 1 ps limit the old deck and the new one give 0.731 and 0.740 fC of supply charge, against 0.773 and 0.825 fC at 20 ps. ``python -m swarm_tally.compare OLD NEW`` compared the three Liberty files of 2235732 with those written now: 4,941 entries, 40 outside the limits, all in the rows above.
 
-CI ran twice on clean clones of 0686af6 with an empty HOME, side by side on this 8-core machine: ``taskset -c 2-7 bash .ci/run`` on 6 cores and ``taskset -c 0,1 bash .ci/run`` on 2. Both exited 0 with SIGNOFF OPEN, rebuilt, lock and faults passing. Pinned to 2 cores CI took 13 minutes, where at 2235732 it failed after 904 s.
+CI ran twice on clean clones of 9d151d6 with an empty HOME, side by side on this 8-core machine: ``taskset -c 2-7 bash .ci/run`` on 6 cores and ``taskset -c 0,1 bash .ci/run`` on 2. Both exited 0 with SIGNOFF OPEN, rebuilt, lock and faults passing. Pinned to 2 cores CI took 16.4 minutes, where at 2235732 it failed after 904 s.
 
 .. list-table::
    :header-rows: 1
@@ -329,28 +329,30 @@ CI ran twice on clean clones of 0686af6 with an empty HOME, side by side on this
      - 6 cores: wall, CPU s, share
      - 2 cores: wall, CPU s, share
    * - install
-     - 4 s, 4, 16 %
-     - 5 s, 5, 49 %
+     - 6 s, 6, 16 %
+     - 7 s, 7, 49 %
    * - draw and characterise
-     - 117 s, 550, 78 %
-     - 251 s, 489, 98 %
+     - 145 s, 638, 73 %
+     - 274 s, 534, 97 %
    * - unit tests (549 passed)
-     - 124 s, 388, 52 %
-     - 225 s, 427, 95 %
+     - 127 s, 416, 55 %
+     - 262 s, 498, 95 %
    * - signoff run
-     - 159 s, 621, 65 %
-     - 309 s, 565, 92 %
+     - 191 s, 731, 64 %
+     - 444 s, 811, 91 %
    * - total
-     - 405 s, 1,563 CPU s
-     - 790 s, 1,487 CPU s
+     - 469 s, 1,792 CPU s
+     - 986 s, 1,849 CPU s
+
+The same pair of runs on 0686af6, whose strike step stopped its breakpoints at 3 τβ, took 1,563 and 1,487 CPU s. Its stages took 7 to 30 % less CPU, and its SET width rows, the same 1,222 simulations as here, took 363 s of ngspice against 463 s, so CPU seconds on this machine vary by about a fifth between runs of the same work.
 
 On all 8 cores with nothing else running, CI on a clean clone of 8d9f84d exited 0 in 501 s with 2,859 CPU s: draw and characterise 135 s and 700 CPU s (65 % of the cores), unit tests 40 s and 258 CPU s, signoff 318 s and 1,894 CPU s. The stage ends on the latch's races at slow, which run alone for their last 23 s. Sharing each race round down to two trials a session kept 88 % of the cores busy but cost a fifth more CPU (824 against 687 CPU s of ngspice, ``python -m swarm_tally.views`` on 8 cores), so a session takes at least four trials.
 
-The unit tests exceed their line of 400 CPU s on 2 cores, and the second simulation of the SET-width search on five samples (tests/test_setwidth_crosscheck.py) takes 239 CPU s of them alone (``python -m pytest -n 8 tests/test_setwidth_crosscheck.py``), so the line is a row of signoff/pending. In the 6-core run sw_trlat_1 took 151, 200 and 128 CPU s of ngspice at typ, slow and fast (479 in all), against the line of 800.
+The unit tests exceed their line of 400 CPU s, and the second simulation of the SET-width search on five samples (tests/test_setwidth_crosscheck.py) takes 239 CPU s of them alone (``python -m pytest -n 8 tests/test_setwidth_crosscheck.py`` at 0686af6), so the line is a row of signoff/pending. In the 6-core run sw_trlat_1 took 176, 236 and 152 CPU s of ngspice at typ, slow and fast (564 in all), against the line of 800.
 
-Every bench writes its counts after its figures, and .ci/run adds them up after signoff. The SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 1,222 simulations with 363 s of ngspice in the 6-core run and 336 s in the 2-core run, against 4,583 simulations and 2,672 s at 2235732 and the latch's line of 1,300 simulations and 700 s. The nominal runs took 127, 44 and 119 simulations at typ, slow and fast, from brackets around δ, and each sample 18 or 20: its δ, the run without a pulse, both ends of a 40 ps bracket, three or five halvings and eleven single runs. In all 50 samples the least width lies at the nominal least case and no single run failed. The least widths are within 2 ps of those of 2235732 at every corner and the 3-sigma low within 1 ps (doc/trlat.rst).
+Every bench writes its counts after its figures, and .ci/run adds them up after signoff. The SET width rows of sw_trlat_1 (three corners and 50 mismatch samples at typ) ran 1,222 simulations with 463 s of ngspice in the 6-core run and 476 s in the 2-core run, against 4,583 simulations and 2,672 s at 2235732 and the latch's line of 1,300 simulations and 700 s. The nominal runs took 127, 44 and 119 simulations at typ, slow and fast, from brackets around δ, and each sample 18 or 20: its δ, the run without a pulse, both ends of a 40 ps bracket, three or five halvings and eleven single runs. In all 50 samples the least width lies at the nominal least case and no single run failed. The least widths are within 2 ps of those of 2235732 at every corner and the 3-sigma low within 1 ps (doc/trlat.rst).
 
-The strike rows of sw_trlat_1 (typ and slow) judged 272 strikes a corner in 165 and 184 transients, with 36 s of ngspice in the 6-core run and 42 s in the 2-core run, against 317 s at 2235732 and the line of 150 s. Their results are those of 2235732: no upset in 168 cases at 25 fC and 104 at 250 fC at each corner. Run alone with ``--workers 1`` on build/extracted/sw_trlat_1.spice, the former screen took 64 s of ngspice at each corner and this one 21 s at typ and at slow (the two corners side by side). After most strikes some net of sw_trlat_1 is not back within 10 % of VDD before the next slot (the series nodes of CE1 and HC4, which float in hold, and the long-channel stages of δ), so 155 of the 165 transients at typ and 174 of the 184 at slow start again from the operating point.
+The strike rows of sw_trlat_1 (typ and slow) judged 272 strikes a corner in 164 and 184 transients, with 43 s of ngspice in the 6-core run and 70 s in the 2-core run, against 317 s at 2235732 and the line of 150 s. Their results are those of 2235732: no upset in 168 cases at 25 fC and 104 at 250 fC at each corner. Run alone with ``--workers 1`` on build/extracted/sw_trlat_1.spice, the former screen took 64 s of ngspice at each corner and this one 21 s at typ and at slow (the two corners side by side). After most strikes some net of sw_trlat_1 is not back within 10 % of VDD before the next slot (the series nodes of CE1 and HC4, which float in hold, and the long-channel stages of δ), so 154 of the 164 transients at typ and 174 of the 184 at slow start again from the operating point. ``make strike-study`` bisected 2,352 cases at three corners in 30 s on 8 cores with 182 s of ngspice, against 1,005 s before.
 
 Rules for cells not built yet
 -----------------------------

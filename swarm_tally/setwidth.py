@@ -51,6 +51,8 @@ DELAY = re.compile(r"delta_(rise|fall) = (\S+)")
 DELTA_END = re.compile(r"delta_(end|points) = (\S+)")
 # a delay that cannot be measured is reported as such, after the run's own checks
 MEASURE = re.compile(r"(?i)^\s*error: (measure\b|&delta_(rise|fall): no such variable)")
+MISMATCH = re.compile(r"(?i)^(\s*\.lib\s+\S+\s+\w+?)_mismatch(\s*)$")
+SEED = re.compile(r"(?i)\bseed\s*=\s*\S+")
 
 
 @dataclass(frozen=True)
@@ -109,6 +111,7 @@ class Report:
     cache: Path | None = None
     sample: Path | None = None
     made: int | None = None
+    read: Path | None = None
 
 
 def least(widths):
@@ -392,18 +395,32 @@ def read_widths(data):
     return {label: Width(int(width), bool(at_least)) for label, (width, at_least) in data.items()}
 
 
+def plain_header(text):
+    """A header without comments, mismatch sections and seed: the nominal counterpart of a sample's header, and the
+    text that keys nominal widths. A header without mismatch sections draws nothing, so its seed changes no run."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().lower().startswith(".option"):
+            line = SEED.sub("", line)
+            if not line.split()[1:]:
+                continue
+        lines.append(MISMATCH.sub(r"\1\2", line).rstrip())
+    return "\n".join(lines) + "\n"
+
+
 def nominal_identity(netlist_text, corner, setting):
-    return {"netlist": digest(netlist_text), "corner": corner, "section": setting.section, "vdd": setting.vdd,
-            "temp": setting.temp}
+    return {"netlist": digest(netlist_text), "corner": corner, "header": digest(plain_header(setting.header))}
 
 
 def cache_path(root, netlist_text, corner, setting):
-    key = digest(json.dumps([netlist_text, corner, setting.section, setting.vdd, setting.temp]))[:16]
+    key = digest(json.dumps([netlist_text, corner, plain_header(setting.header)]))[:16]
     return Path(root) / f"nominal_{corner}_{key}.json"
 
 
 def store_nominal(path, identity, report):
-    write_json(path, {"identity": identity, "delta_ps": report.delta_ps,
+    write_json(path, {"identity": identity, "delta_ps": report.delta_ps, "runs": report.runs,
                       "widths": {label: [width.width, width.at_least] for label, width in report.widths.items()}})
 
 
@@ -412,26 +429,29 @@ def load_nominal(path, identity):
         data = json.loads(Path(path).read_text())
         stored = data["identity"]
         widths = read_widths(data["widths"])
+        delta_ps = None if data["delta_ps"] is None else float(data["delta_ps"])
+        runs = int(data["runs"])
     except (ValueError, KeyError, TypeError) as error:
         raise FlowError(f"{path}: unreadable nominal widths ({error})") from None
     if stored != identity:
-        raise FlowError(f"{path}: nominal widths of another netlist or corner")
+        raise FlowError(f"{path}: nominal widths of another netlist, corner or header")
     if sorted(widths) != sorted(BY_LABEL):
         raise FlowError(f"{path}: the nominal widths do not cover every placement and polarity")
-    return widths
+    return Report(widths, delta_ps, 0, cache=path, made=runs, read=path)
 
 
-def cached_nominal(cell, ports, netlist, corner, setting, net, root, workers):
-    """Nominal widths of this netlist at this corner, with the runs made for them here. A row that finds none computes
-    them under the lock, so that rows that run side by side wait for it."""
+def cached_nominal(cell, ports, netlist, corner, setting, net, root, workers, folder=None):
+    """Nominal widths of this netlist, corner and header, computed under the lock by the first row that finds none, so
+    that the nominal row and the samples beside it simulate them once. The report's runs are those made here."""
     text = Path(netlist).read_text()
     path, identity = cache_path(root, text, corner, setting), nominal_identity(text, corner, setting)
     with locked(path):
         if path.is_file():
-            return load_nominal(path, identity), 0, path
-        report = nominal(cell, ports, netlist, setting, net, path.with_suffix(""), workers)
+            return load_nominal(path, identity)
+        report = nominal(cell, ports, netlist, setting, net, folder or path.with_suffix(""), workers)
         store_nominal(path, identity, report)
-        return report.widths, report.runs, path
+        report.cache = path
+        return report
 
 
 def sample_identity(netlist_text, header_text, seed):
@@ -483,17 +503,13 @@ def measure(cell, netlist, corner, header=None, folder=None, root=None, workers=
     if not setting.mismatch:
         if full:
             return nominal(cell, ports, netlist, setting, net, folder, workers, full=True)
-        path = cache_path(root, text, corner, setting)
-        with locked(path):
-            report = nominal(cell, ports, netlist, setting, net, folder, workers)
-            store_nominal(path, nominal_identity(text, corner, setting), report)
-        report.cache = path
-        return report
+        return cached_nominal(cell, ports, netlist, corner, setting, net, root, workers, folder)
 
-    plain = spice.read_setting(spice.header(corner))
-    if (plain.section, plain.vdd, plain.temp) != (setting.section, setting.vdd, setting.temp):
+    known = spice.read_setting(spice.header(corner))
+    if (known.section, known.vdd, known.temp) != (setting.section, setting.vdd, setting.temp):
         raise FlowError(f"the header ({setting.section}_mismatch, {setting.vdd:g} V, {setting.temp:g} C) is not "
-                        f"corner {corner} ({plain.section}, {plain.vdd:g} V, {plain.temp:g} C)")
+                        f"corner {corner} ({known.section}, {known.vdd:g} V, {known.temp:g} C)")
+    plain = spice.read_setting(plain_header(setting.header))
     if setting.seed is None:
         raise FlowError("the header loads a mismatch section but sets no .option seed, so the sample would differ "
                         "from one process to the next")
@@ -513,14 +529,12 @@ def measure(cell, netlist, corner, header=None, folder=None, root=None, workers=
             report.cache = cache_path(root, text, corner, plain)
             return report
 
-        # δ goes first, so that a nominal row started beside this sample has taken the nominal lock by the time
-        # the sample asks for the nominal widths, instead of the sample simulating them a second time
         if net:
             bench.measure_delta(net)
-        widths, nominal_runs, nominal_path = cached_nominal(cell, ports, netlist, corner, plain, net, root, workers)
-        report = sampled(bench, widths)
-        report.runs += nominal_runs
-        report.cache, report.sample = nominal_path, path
+        found = cached_nominal(cell, ports, netlist, corner, plain, net, root, workers)
+        report = sampled(bench, found.widths)
+        report.runs += found.runs
+        report.cache, report.sample = found.cache, path
         store_sample(path, identity, report)
     return report
 
@@ -543,7 +557,9 @@ def lines(report):
         found.append(f"no delay net, so every search starts from 0 to {LIMIT_PS} ps")
     else:
         found.append(f"delta_ps = {round(report.delta_ps)}")
-    if report.made is not None:
+    if report.read is not None:
+        found.append(f"nominal widths read from {report.read}, made with {report.made} simulations")
+    elif report.made is not None:
         found.append(f"sample read from {report.sample}, made with {report.made} simulations")
     found.append(f"runs = {report.runs}")
     return found

@@ -21,10 +21,22 @@ def report(widths, singles=None):
     return setwidth.Report(widths, 800.0, 10, singles or {})
 
 
+def mismatch_text(pdk_root, seed):
+    return (f"* typ, sample {seed}\n.lib {Path(pdk_root) / 'ihp-sg13g2' / MODELS} mos_tt_mismatch\n"
+            f".option seed={seed}\n.temp 25\n.param vdd=1.2\n")
+
+
 def mismatch_header(tmp_path, pdk_root, seed):
     path = tmp_path / f"header_{seed}.spice"
-    path.write_text(f"* typ, sample {seed}\n.lib {Path(pdk_root) / 'ihp-sg13g2' / MODELS} mos_tt_mismatch\n"
-                    f".option seed={seed}\n.temp 25\n.param vdd=1.2\n")
+    path.write_text(mismatch_text(pdk_root, seed))
+    return path
+
+
+def nominal_header(tmp_path, pdk_root):
+    """The header of the nominal row beside mismatch_header's samples, as signoff writes one: its own title and a seed."""
+    path = tmp_path / "header_typ.spice"
+    path.write_text(f"* typ\n.lib {Path(pdk_root) / 'ihp-sg13g2' / MODELS} mos_tt\n.option seed=1 \n.temp 25\n"
+                    ".param vdd=1.2\n")
     return path
 
 
@@ -189,13 +201,51 @@ def test_inverted_bracket_names_the_case(tmp_path, fake):
         setwidth.measure("sw_trlat_1", STUB, "typ", folder=tmp_path / "run", root=tmp_path)
 
 
-def test_nominal_row_writes_the_cache_and_never_reads_it(tmp_path, fake):
+def test_nominal_row_writes_the_cache_and_a_second_row_reads_it(tmp_path, fake):
     latch = fake(nominal_widths(1100))
     first = setwidth.measure("sw_trlat_1", STUB, "typ", folder=tmp_path / "run", root=tmp_path)
+    assert first.runs > 0 and first.read is None
     latch.nominal = nominal_widths(1050)
+    latch.rounds.clear()
     second = setwidth.measure("sw_trlat_1", STUB, "typ", folder=tmp_path / "run", root=tmp_path)
-    assert first.cache == second.cache and second.widths[LEAST] == Width(1050)
-    assert json.loads(second.cache.read_text())["widths"][LEAST] == [1050, False]
+    assert first.cache == second.cache and second.widths[LEAST] == Width(1100) and not latch.rounds
+    assert second.runs == 0 and second.delta_ps == first.delta_ps
+    assert f"nominal widths read from {first.cache}, made with {first.runs} simulations" in setwidth.lines(second)
+
+
+def test_nominal_row_reads_the_nominal_widths_of_a_sample_before_it(tmp_path, pdk_root, fake):
+    latch = fake(nominal_widths(1100), nominal_widths(1123))
+    first = sample(tmp_path, pdk_root)
+    latch.rounds.clear()
+    found = setwidth.measure("sw_trlat_1", STUB, "typ", nominal_header(tmp_path, pdk_root), tmp_path / "nominal",
+                             tmp_path / "cache", 1)
+    assert not latch.rounds and found.runs == 0
+    assert found.read == first.cache and found.widths[LEAST] == Width(1100)
+
+
+@pytest.mark.parametrize("change", ["netlist", "section", "supply"])
+def test_nominal_row_of_another_netlist_or_header_simulates(tmp_path, pdk_root, fake, change):
+    latch = fake(nominal_widths(1100), nominal_widths(1123))
+    first = sample(tmp_path, pdk_root)
+    latch.rounds.clear()
+    header, netlist = nominal_header(tmp_path, pdk_root), STUB
+    if change == "netlist":
+        netlist = tmp_path / "other.spice"
+        netlist.write_text(STUB.read_text() + "* another netlist\n")
+    elif change == "section":
+        header.write_text(header.read_text().replace(" mos_tt", " mos_ss"))
+    else:
+        header.write_text(header.read_text().replace("vdd=1.2", "vdd=1.20"))
+    found = setwidth.measure("sw_trlat_1", netlist, "typ", header, tmp_path / "nominal", tmp_path / "cache", 1)
+    assert latch.rounds and found.runs > 0 and found.read is None and found.cache != first.cache
+
+
+def test_plain_header_drops_comments_mismatch_and_seed_only():
+    text = ("* typ sample 30\n.lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n"
+            ".lib /kit/cornerDIO.lib dio_tt\n.option seed=30 \n.option reltol=1e-4 seed=3\n.temp 25\n.param vdd=1.2\n")
+    assert setwidth.plain_header(text) == (".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n"
+                                           ".lib /kit/cornerDIO.lib dio_tt\n.option reltol=1e-4\n.temp 25\n"
+                                           ".param vdd=1.2\n")
 
 
 # mismatch samples
@@ -386,7 +436,8 @@ def test_sample_waits_for_a_nominal_row_that_is_running(tmp_path, pdk_root, fake
         found[threading.current_thread().name] = setwidth.measure("sw_trlat_1", STUB, "typ", header, folder,
                                                                    tmp_path / "cache", workers=1)
 
-    nominal = threading.Thread(target=row, args=(None, tmp_path / "nominal"), name="nominal")
+    nominal = threading.Thread(target=row, args=(nominal_header(tmp_path, pdk_root), tmp_path / "nominal"),
+                               name="nominal")
     sampled = threading.Thread(target=row, args=(header, tmp_path / "sample"), name="sample")
     nominal.start()
     assert running.wait(600), "the nominal row never ran"
@@ -523,11 +574,11 @@ def shared(tmp_path_factory):
 
 
 @pytest.fixture
-def typical(extracted, shared):
+def typical(extracted, shared, pdk_root):
     """Nominal widths of the extracted latch at typ, through the cache that the samples read."""
-    setting = spice.read_setting(spice.header("typ"))
+    setting = spice.read_setting(setwidth.plain_header(mismatch_text(pdk_root, 0)))
     return setwidth.cached_nominal("sw_trlat_1", ["D", "GATE", "Q", "VDD", "VSS"], extracted / "sw_trlat_1.spice", "typ",
-                                   setting, "x6", shared, 3)[0]
+                                   setting, "x6", shared, 3).widths
 
 
 def test_delta_shorted_gives_a_width_near_zero(tmp_path, typical):

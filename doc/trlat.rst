@@ -81,7 +81,7 @@ The setwidth bench (python -m swarm_tally.setwidth) holds GATE high and applies 
 
 Widths are bisected to 5 ps between the fixed ends 0 and 2000 ps. The searches of one run go side by side in rounds, one ngspice session a round. The first round holds both ends of each bracket and a run without a pulse, which must leave Q at the old value or the bench stops as broken. At each corner every placement and polarity starts from δ ± 10 %, with δ measured from D to X6 in the same deck. An end that does not hold is moved out by 50 ps, doubled each time and clipped to the fixed ends, at most six times. A case that still filters a 2000 ps pulse is reported as at least 2000 ps, and a bracket whose narrow end is stored while its wide end is filtered stops the bench with the case named. A cell without a delay net, or with δ under 50 ps, is searched from the full range.
 
-A mismatch sample bisects only the case with the least nominal width, from 20 ps either side of it, and runs every other case once at the width found. A case that fails its single run is bisected too, from 40 ps below that width, so the sample's least width is exact to 5 ps as long as a wider pulse is never safer. The nominal widths are kept in build/setwidth/sw_trlat_1/nominal_CORNER_KEY.json, keyed by the netlist and the header less its comments, mismatch sections and seed, so that a sample's header leads to the nominal row's. The first row that needs them, the nominal row or a sample, simulates them under a lock with its header less those lines, and every other row reads them and says so. A header without mismatch sections draws nothing, so its seed changes no run. Each sample's result is kept in sample_KEY.json, keyed by the netlist, the header text and the seed, so that a second run of the same sample (mc) reads it and says so. A cache file that cannot be read, or whose stored netlist, header or seed differ from its key, stops the bench.
+A mismatch sample bisects only the case with the least nominal width, from 20 ps either side of it, and runs every other case once at the width found. A case that fails its single run is bisected too, from 40 ps below that width, so the sample's least width is exact to 5 ps as long as a wider pulse is never safer. The nominal widths are kept in build/setwidth/sw_trlat_1/nominal_CORNER_KEY.json, keyed by the netlist and the header less its comments, mismatch sections and seed, so that a sample's header leads to the nominal row's. The first row that needs them, the nominal row or a sample, simulates them under a lock with its header less those lines, and every other row reads them and says so. A header without mismatch sections draws nothing, so its seed changes no run. Each sample's result is kept in sample_KEY.json, keyed by the netlist, the header text and the seed, so that a second run of the same sample (mc) reads it and says so. Both keys also hold the code of swarm_tally/setwidth.py and spice.py, so that a changed bench never reads the results of the one before it. A cache file that cannot be read, or whose stored netlist, header or seed differ from its key, stops the bench.
 
 Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in CI on a clean clone of 0686af6:
 

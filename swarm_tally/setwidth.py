@@ -377,6 +377,12 @@ def digest(text):
     return hashlib.sha256(text.encode()).hexdigest()
 
 
+def bench_source():
+    """The bench's own code, which a cached result must have been made by, so that a changed bench never reads the
+    results of the one before it."""
+    return digest("".join(Path(module.__file__).read_text() for module in (sys.modules[__name__], spice)))
+
+
 @contextlib.contextmanager
 def locked(path):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -411,11 +417,12 @@ def plain_header(text):
 
 
 def nominal_identity(netlist_text, corner, setting):
-    return {"netlist": digest(netlist_text), "corner": corner, "header": digest(plain_header(setting.header))}
+    return {"netlist": digest(netlist_text), "corner": corner, "header": digest(plain_header(setting.header)),
+            "bench": bench_source()}
 
 
 def cache_path(root, netlist_text, corner, setting):
-    key = digest(json.dumps([netlist_text, corner, plain_header(setting.header)]))[:16]
+    key = digest(json.dumps([netlist_text, corner, plain_header(setting.header), bench_source()]))[:16]
     return Path(root) / f"nominal_{corner}_{key}.json"
 
 
@@ -455,7 +462,7 @@ def cached_nominal(cell, ports, netlist, corner, setting, net, root, workers, fo
 
 
 def sample_identity(netlist_text, header_text, seed):
-    return {"netlist": digest(netlist_text), "header": digest(header_text), "seed": seed}
+    return {"netlist": digest(netlist_text), "header": digest(header_text), "seed": seed, "bench": bench_source()}
 
 
 def sample_path(root, identity):

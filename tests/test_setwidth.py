@@ -369,6 +369,16 @@ def test_garbled_cache_fails_with_its_path(tmp_path, pdk_root, fake, kind):
         sample(tmp_path, pdk_root)
 
 
+def test_caches_of_another_bench_are_not_read(tmp_path, pdk_root, fake, monkeypatch):
+    latch = fake(nominal_widths(1100), nominal_widths(1123))
+    first = sample(tmp_path, pdk_root)
+    latch.rounds.clear()
+    monkeypatch.setattr(setwidth, "bench_source", lambda: "0" * 64)
+    second = sample(tmp_path, pdk_root)
+    assert second.sample != first.sample and second.cache != first.cache
+    assert second.runs == first.runs and latch.asked(False)
+
+
 @pytest.mark.parametrize("change", ["netlist", "header", "seed"])
 def test_sample_cache_of_another_netlist_header_or_seed_is_not_read(tmp_path, pdk_root, fake, change, monkeypatch):
     latch = fake(nominal_widths(1100), nominal_widths(1123))

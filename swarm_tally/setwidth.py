@@ -126,24 +126,17 @@ def least(widths):
 def search(low, high):
     """A width search in ps from the bracket low to high. It yields widths and is sent whether each pulse reaches Q
     (is not filtered). Returns the widest pulse that is filtered."""
-    bisection = spice.bisect(low, high, (0, LIMIT_PS), RESOLUTION_PS, WIDEN_STEP_PS, WIDEN, unit="ps", grid=1,
-                             bottom=True, edge="low")
     try:
-        asked = next(bisection)
-        first = True
-        while True:
-            answers = yield asked
-            if any(works for width, works in zip(asked, answers) if width == 0):
-                raise FlowError("Q moves with no pulse on D, so the bench or the cell is broken")
-            if first and answers[-2] and not answers[-1]:
-                raise FlowError(f"the bracket is inverted: a {asked[-1]:g} ps pulse passes and a {asked[-2]:g} ps "
-                                "pulse does not")
-            first = False
-            asked = bisection.send(answers)
+        found = yield from spice.bisect(low, high, (0, LIMIT_PS), RESOLUTION_PS, WIDEN_STEP_PS, WIDEN, unit="ps", grid=1,
+                                        bottom=True, edge="low")
     except spice.AtTop:
         return Width(LIMIT_PS, at_least=True)
-    except StopIteration as stop:
-        return Width(round(stop.value))
+    except spice.AtBottom:
+        raise FlowError("Q moves with no pulse on D, so the bench or the cell is broken") from None
+    except spice.Inverted as error:
+        raise FlowError(f"the bracket is inverted: a {error.high:g} ps pulse passes and a {error.low:g} ps pulse does "
+                        "not") from None
+    return Width(round(found))
 
 
 # headers and netlists

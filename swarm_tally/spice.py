@@ -227,6 +227,14 @@ class AtBottom(FlowError):
     """A search that works already at its lower fixed end."""
 
 
+class Inverted(FlowError):
+    """A first bracket whose low end works while its high end fails."""
+
+    def __init__(self, message, low=None, high=None):
+        super().__init__(message)
+        self.low, self.high = low, high
+
+
 def bisect(low, high, ends, resolution, step, widen, unit="ns", grid=None, bottom=False, edge="high"):
     """The least value that works, to within resolution, from a first bracket whose low end should fail and whose high
     end should work, inside the fixed ends (bottom, top). It is a generator that yields the values to simulate and is
@@ -257,7 +265,7 @@ def bisect(low, high, ends, resolution, step, widen, unit="ns", grid=None, botto
         answers = answers[1:]
     low_works, high_works = answers
     if low_works and not high_works:
-        raise FlowError(f"the bracket is inverted: it works at {low:.6g} {unit} and not at {high:.6g} {unit}")
+        raise Inverted(f"the bracket is inverted: it works at {low:.6g} {unit} and not at {high:.6g} {unit}", low, high)
     widened = 0
     while low_works or not high_works:
         if not high_works and high >= top:

@@ -7,7 +7,7 @@ STORAGE ?= $(shell $(PYTHON) -c 'import importlib; from swarm_tally.cells import
 WORKERS ?= $(shell nproc)
 STAMP := build/.installed
 
-.PHONY: all install draw views update-views strike-study signoff test clean
+.PHONY: all install draw views update-views strike-study hardening-figures signoff test clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ strike-study: draw
 	  $(PYTHON) -m swarm_tally.strike $$cell --node all --corner $(CORNERS) --workers $(WORKERS) \
 	    --report doc/strike/$$cell.rst || exit 1; \
 	done
+
+# the only target that writes doc/hardening.csv, from the report of the last signoff run
+hardening-figures: $(STAMP)
+	$(PYTHON) -m swarm_tally.hardening --values build/signoff/swarm_tally/spec/values.csv --out doc/hardening.csv
 
 signoff: views
 	$(SIGNOFF) run $(CONFIG)

@@ -115,7 +115,7 @@ Drawing
 
 ``python -m swarm_tally.draw CELL --rules rules/sg13g2.csv`` writes build/gds/CELL.gds. A cell script lists its devices as islands of shared diffusion, in which source and drain columns alternate with vertical gates that cross both rows. Every contacted column and every gate of a series stack sits on the 0.48 µm grid, and a single gate between two contacted columns sits midway. Gate contacts lie between the rows at two levels, so that a Metal1 track at one level can pass a gate contacted at the other. A device folded into several fingers alternates source and drain columns, and its gates are joined by a GatPoly bar at their pad level with one contact. Where two Metal1 paths must cross, a Metal2 wire between two Via1 jumps over the columns between them, and it keeps 0.1 µm clear of the cell sides. Device widths are the script's, and every spacing, width and enclosure comes from the rule table. Before anything is drawn, the row conventions and each device width are checked against the rules, and a mismatch stops the run with the rule's name.
 
-A cell with many nets, sw_trlat_1 first, is packed and routed instead of drawn on the grid. Its islands are placed at the least pitch that still leaves room for a Metal1 wire with a Via1 pad over every gate and every contact column (0.37 µm from contact to gate), and only the items that carry a pin sit on the 0.48 µm grid. A gate may be split in the gap between the rows, so that its NMOS and PMOS halves take different nets, as the transmission gates and half C-elements need. Nets are then routed by swarm_tally/maze.py on a grid whose columns are the contact and gate positions and whose rows are the seven Metal2 tracks that fit between the rails, 0.41 µm apart. Metal1 runs along both, Metal2 along the tracks, and every net's Metal1 that the stacks already drew (contact strips, gate pads, columns, pins) is fixed. The router negotiates congestion: each round routes every net as a tree from its pieces and raises the cost of places that two nets share, until none is shared. It keeps Via1 pads one column apart on a track, Metal2 of two nets one column apart, and a lone via on a short strip or gate pad has the next track of its column for the Metal1 area. A fixed list of congestion schedules is tried in turn, and routing fails with the places still shared if none succeeds. A gap between two islands can be widened by one wire to give the router a free column, as sw_trlat_1 does between the halves of its ring.
+A cell with many nets, sw_trlat_1 first, is packed and routed instead of drawn on the grid. Its islands are placed at the least pitch that still leaves room for a Metal1 wire with a Via1 pad over every gate and every contact column (0.37 µm from contact to gate), and only the items that carry a pin sit on the 0.48 µm grid. A gate may be split in the gap between the rows, so that its NMOS and PMOS halves take different nets, as the transmission gates and half C-elements need. Nets are then routed by swarm_tally/maze.py on a grid whose columns are the contact and gate positions and whose rows are the seven Metal2 tracks that fit between the rails, 0.41 µm apart. Metal1 runs along both, Metal2 along the tracks, and every net's Metal1 that the stacks already drew (contact strips, gate pads, columns, pins) is fixed. The router negotiates congestion: each round routes every net as a tree from its pieces and raises the cost of places that two nets share, until none is shared. It keeps Via1 pads one column apart on a track, Metal2 of two nets one column apart, and a lone via on a short strip or gate pad has the next track of its column for the Metal1 area. A fixed list of congestion schedules is tried in turn, and routing fails with the places still shared if none succeeds. A gap between two islands can be widened by one wire to give the router a free column. A gate split in the gap has a contact pad on each of the two levels, so the device rows must leave the pads' height and spacing between the levels (0.48 µm of GatPoly), and the drawing stops where the widest NMOS or PMOS of the row would not.
 
 rules/sg13g2.csv holds each rule as the kit's deck names it, with its value, its unit and the kit file and key it is read from. ``python -m swarm_tally.kit`` compares every row with the kit's deck under $PDK_ROOT, both the JSON of default values and the rule files that read it or state a value.
 
@@ -151,7 +151,7 @@ Every cell and corner is characterised at once, and their ngspice sessions, each
 
 The slews and loads are the kit's 7 by 7 index, read from the kit's typical Liberty (template TIMING_DELAY_7x7ds1). Each input edge is a straight ramp whose 20 % to 80 % time is the index slew. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %. Where an arc occurs in several side states, each table entry keeps the greatest delay, slew and energy.
 
-The least slew at the least and at the greatest load runs the whole sequence first, each point in a session of its own, with every step lasting the full ramp plus 3 ns plus 20 ns per pF of load. From these two transients each step's settling is read: the time after its ramp ends at which all but 0.1 % of its supply current (taken as an absolute value, less the leakage at the end of the step) has flowed and every output lies within 0.5 % of its rail. A step still moving in the last tenth of its window has not settled, and the point then runs again with every window doubled, at most three times, or the corner fails. Every other point takes for each step the full ramp plus 1.25 times the settling, read on a straight line in load between the two first points, plus 0.1 ns. The energy of an arc into a large load is a small difference between the supply's charge and the load's, so these shares are small: at the slow corner sw_dly_1 needs 11.5 ns after a rising input at 0.3 pF before its output is within 1 mV of VDD.
+The least slew at the least and at the greatest load runs the whole sequence first, each point in a session of its own, with every step lasting the full ramp plus 3 ns plus 20 ns per pF of load. From these two transients each step's settling is read: the time after its ramp ends at which all but 0.1 % of its supply current (taken as an absolute value, less the leakage at the end of the step) has flowed and every output lies within 0.5 % of its rail. A step still moving in the last tenth of its window has not settled, and the point then runs again with every window doubled, at most three times, or the corner fails. A point at which some measure finds no crossing runs again doubled in the same way, because a latch whose δ outlasts a step's window filters that step as it filters a short pulse (sw_trlat_1 at the slow corner, where δ is about 3 ns). Every other point takes for each step the full ramp plus 1.25 times the settling, read on a straight line in load between the two first points, plus 0.1 ns. The energy of an arc into a large load is a small difference between the supply's charge and the load's, so these shares are small: at the slow corner sw_dly_1 needs 11.5 ns after a rising input at 0.3 pF before its output is within 1 mV of VDD.
 
 At the least load every slew runs the whole sequence, for the hidden energies and the pin capacitance. At the other loads only the steps that switch an output run, each as a transient of its own that starts 50 ps after the operating point of the state before it, since the load moves no other step. Every output must lie within 5 % of its rail at the end of each step, and every transient must reach its end, or the run fails.
 
@@ -173,7 +173,7 @@ At the least load every slew runs the whole sequence, for the hidden energies an
 
 The C-element is written as a statetable with ``state_function``, which OpenSTA 3.1 and Yosys read without warning and which signoff's logic, liberty and arcs checks judge. The Verilog model is written from the same function, a primitive that spells out the state table over 0, 1 and x for a cell with memory and a buffered assignment for a combinational output. Its specify delays are cell_rise and cell_fall of the typical Liberty at the second slew and second load of the index (96.6 ps, 23.4 fF), read back from build/views/CELL/CELL__typ.lib.
 
-A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high.
+A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high. The nets that inverters drive from an input (in sw_trlat_1 DL1 to DL4, DI, X6 and the four clock nets) get ``.nodeset`` at the level that the input gives them, in the characteriser's decks and in the strike bench alike (swarm_tally/spice.py, ``driven``). Without them ngspice started DI at 0 V against a D of 1, its first Newton iterations failed, and gmin stepping, which drops every nodeset, put the latch in the other state, at the slow corner and on the schematic.
 
 An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger, an output that does not settle and a transient that ends short each stop views with the cell, corner, arc and table point named, and no Liberty of that cell is left for the corners asked for. No run is bounded in time. Before every transient a deck sets ``stop after N`` time points, four per step limit of its longest transient and 2,000 to spare (``reset`` clears it, so it is set again after each), and a transient that reaches it fails as one that hit its bound. The setwidth and strike benches set the same bound, and their runs that end short fail with their folder named. The characteriser and both benches write their decks, run their sessions and check logs, bounds and ends through swarm_tally/spice.py, which also holds the bracketed bisection with fixed ends that the constraint and SET-width searches share, and none of them imports from another.
 
@@ -221,7 +221,7 @@ The strikes of one hold, stored value and τ pair are made one after another in 
 
 A hold may name a delay, from the crossing of one net to the crossing of another, with its input levels and the pin that is stepped. The bench measures it in the same deck at the same corner, the larger of rise and fall, and adds it to every slot of the hold. This is how a flip-flop struck with CLK high waits for the slave's δ, through which a master upset reaches Q. A case may also strike several nets together (``--node X1+X5``), each with the full charge and the sign of its own level.
 
-The nodes are every net of the cell's transistors except the supplies and the input pins. The output set is found from the netlist's connectivity, without a list of names. The nets joined to an output through transistor channels (never through a supply or an input pin) form the stages that drive the outputs. The nets at the gates of those stages (nq) and the nets joined to them through channels (the series nodes of CE1) complete the set. Every other node is internal. For sw_trlat_1 the output set is Q, nq and the six series nodes of CE1, which Magic names after their position (net_17_425_0_48 and the like), and the 13 internal nodes are X1 to X6, GB1, GB2, P6, N7 and DL1 to DL3.
+The nodes are every net of the cell's transistors except the supplies and the input pins. The output set is found from the netlist's connectivity, without a list of names. The nets joined to an output through transistor channels (never through a supply or an input pin) form the stages that drive the outputs. The nets at the gates of those stages (nq) and the nets joined to them through channels (the series nodes of CE1) complete the set. Every other node is internal. For sw_trlat_1 the output set is Q, nq and the six series nodes of CE1, which Magic names after their position (net_20_015_0_48 and the like), and the 21 internal nodes are X1 to X6, DI, DL1 to DL4, GB1, GB2, G1, G2, P6, N7 and the series nodes of HC1 and HC2 (P8, N8, P10, N10).
 
 ``--screen`` is the gate that signoff's strike bench runs at typ and slow: one run at 25 fC on every node and one at 250 fC on every internal node, for both stored values and every τ pair. It prints ``upsets_25fc``, ``upsets_internal_250fc`` and ``cases_25fc``, with every upset named. Without ``--screen`` the study runs each case at 1000 fC, 25 fC and 250 fC and bisects the cases that upset at 1000 fC between 0 and 1000 fC in 10 steps, to about 1 fC. A case that holds at 1000 fC is reported as "none up to 1000 fC". A case is monotonic when every charge that held lies below every charge that upset, and any other case is reported as not monotonic with its least upsetting charge. ``make strike-study`` runs the study for every storage cell at typ, slow and fast and writes doc/strike/CELL.rst, the only files it writes.
 

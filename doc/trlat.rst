@@ -1,9 +1,11 @@
 sw_trlat_1, the time-redundant hardened latch
 =============================================
 
-sw_trlat_1 is transparent while GATE is high. D reaches the storage ring twice: at once through TG1 into X1, and through the delay element δ and TG2 into X5. The output C-element CE1 drives nq only while X1 and X5 agree, so a pulse on D shorter than δ never reaches Q. While GATE is low, HC4 and TG3 close the ring and every node is driven from its two neighbours, so a strike on one node is restored by the other three.
+sw_trlat_1 is transparent while GATE is high. D enters through an input stage of two inverters (DL1, then DI), and DI reaches the storage ring twice: at once through TG1 into X1, and through the delay element δ and TG2 into X5. The output C-element CE1 drives nq only while X1 and X5 agree, so a pulse on D shorter than δ never reaches Q. While GATE is low, HC4 and TG3 close the ring and every node is driven from its neighbours, so a strike on one node is restored by the others.
 
-The schematic is cells/sw_trlat_1.spice and the drawing script swarm_tally/cells/sw_trlat_1.py. The cell is 49 sites wide (23.52 µm by 3.78 µm, 88.91 µm²). Figures below come from the netlist that ``signoff extract`` writes from the drawn layout unless a paragraph says otherwise.
+HC1 and HC2, which drive X3 and X4 from X1 and X5, are full C-elements (a series PMOS pair and a series NMOS pair, each gated by X1 and X5). While X1 and X5 differ, during δ after every D edge or after a strike on one of them, they float their node instead of driving it, so no current flows from VDD to VSS through them and X3 and X4 keep the old value until both inputs agree. GATE drives two inverters only, GB1 and GB2, and each drives one inverter back, G1 and G2. GB1 and G1 control TG1 and HC4, GB2 and G2 control TG2 and TG3, so each clock path opens one write path only.
+
+The schematic is cells/sw_trlat_1.spice and the drawing script swarm_tally/cells/sw_trlat_1.py. The cell is 54 sites wide (25.92 µm by 3.78 µm, 97.98 µm²). Figures below come from the netlist that ``signoff extract`` writes from the drawn layout unless a paragraph says otherwise.
 
 Nodes
 -----
@@ -14,33 +16,36 @@ Nodes
    * - Node
      - Driven by
      - Carries
+   * - DL1, DI
+     - the input stage from D
+     - complement of D, D
    * - X1
-     - TG1 from D while GATE is high, clocked HC4 (PMOS gate X4, NMOS gate X3) while GATE is low
+     - TG1 from DI while GATE is high, clocked HC4 (PMOS gate X4, NMOS gate X3) while GATE is low
      - data
    * - X5
      - TG2 from X6 while GATE is high, TG3 from X2 while GATE is low
      - data, δ later
    * - X3
-     - HC1 (PMOS gate X1, NMOS gate X5)
+     - HC1, a C-element of X1 and X5
      - complement
    * - X4
-     - HC2 (PMOS gate X5, NMOS gate X1)
+     - HC2, a C-element of X1 and X5
      - complement
    * - X2
      - HC3 (PMOS gate X3, NMOS gate X4)
      - data
-   * - X6
-     - δ from D
-     - data, δ later
+   * - DL2, DL3, DL4, X6
+     - δ from DI: two long-channel stages, a small stage and the output inverter
+     - X6 is D, δ later
    * - NQ
      - CE1 from X1 and X5, weak keeper from Q
      - complement of Q
    * - Q
      - inv1 from NQ
      - output
-   * - GB1, GB2
-     - two separate inverters from GATE
-     - GB1 controls TG1 and HC4, GB2 controls TG2 and TG3
+   * - GB1, G1, GB2, G2
+     - two separate clock paths from GATE
+     - GB1 and G1 control TG1 and HC4, GB2 and G2 control TG2 and TG3
 
 Devices
 -------
@@ -53,15 +58,24 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm unless the table s
    * - Stage
      - NMOS
      - PMOS
-   * - clock inverters (two)
-     - 0.30
+   * - clock inverters from GATE (two)
+     - 0.45
      - 0.42
-   * - TG1, TG2, TG3, HC1 to HC4 (every device)
+   * - clock inverters back, G1 and G2 (two)
+     - 0.30
+     - 0.84
+   * - input stage: DL1, DI
+     - 0.30, 0.74
+     - 0.30, 1.12
+   * - TG1, TG2
+     - 0.50
+     - 0.48
+   * - TG3, HC3, HC4, and each device of HC1 and HC2
      - 0.30
      - 0.30
-   * - δ: input inverter, two long stages (L = 1 µm), output inverter
-     - 0.30, 0.15, 0.15, 0.50
-     - 0.30, 0.20, 0.15, 0.74
+   * - δ: two long stages (L = 1 µm), small stage, output inverter
+     - 0.15, 0.15, 0.15, 0.74
+     - 0.15, 0.15, 0.15, 1.12
    * - CE1 (three parallel stacks, each of two devices in series)
      - 0.74
      - 1.12
@@ -72,7 +86,46 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm unless the table s
      - 0.15
      - 0.15
 
-δ uses the devices of sw_dly_1. inv1 and every CE1 device are three times the kit's inverter (0.74 µm and 1.12 µm), because a kit-sized output stage is upset by about 12 fC at the slow corner, below the 25 fC of the strike rows.
+The input stage and δ are the six stages of sw_dly_1, drawn by the same generator (swarm_tally/cells/sw_dly_1.py), and TG1 takes DI, the second stage. inv1 and every CE1 device are three times the kit's inverter (0.74 µm and 1.12 µm), because a kit-sized output stage is upset by about 12 fC at the slow corner, below the 25 fC of the strike rows. The write gates TG1 and TG2, the inverters that drive them and the second clock inverters are wider than the ring so that X1 and X5 follow a rising GATE as fast as in the first cut, although the NMOS of each write gate now opens two inverter delays after GATE.
+
+The second cut
+--------------
+
+The first cut (cells/sw_trlat_1.spice at 7b3f442) spent 126 and 158 fJ per rising and falling D edge at typ beyond the load, ten times sg13g2_dlhq_1. The supply-split bench (benches/energy_sw_trlat_1.sp, written by ``python -m swarm_tally.energy sw_trlat_1 --write``) gives each stage of the schematic its own VDD source, toggles D while GATE is high at typ with a 96.6 ps slew and 23.4 fF on Q, and integrates each source's current over the edge less its leakage. Run on each schematic it gives, in fJ per rising and falling D edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - first cut
+     - second cut
+   * - HC1 and HC2
+     - 49.6 / 66.5
+     - −1.4 / 7.4
+   * - δ's output inverter
+     - 23.5 / −0.2
+     - 27.7 / −0.7
+   * - rest of δ (first cut: with its input inverter)
+     - 6.6 / 11.3
+     - 2.1 / 12.1
+   * - input stage
+     - none
+     - 27.6 / 5.6
+   * - CE1
+     - −4.4 / 40.7
+     - −4.5 / 39.8
+   * - inv1, less the load's 33.7 fJ
+     - 13.2 / −3.8
+     - 13.3 / −3.5
+   * - every stage, less the load
+     - 89.2 / 115.5
+     - 62.5 / 64.8
+
+While X1 and X5 differ, a half C-element of the first cut whose inputs disagree had both devices on, and HC2 on a rising edge and HC1 on a falling one conducted from VDD to VSS for all of δ. Longer channels in HC1 and HC2 would only have divided that current. The full C-elements remove it and cost two gate columns, and they also hold X3 and X4 at the old value when a pulse inside δ ends at the closing edge, which was design review finding 17: the least SET width is now δ at every placement (below). The internal nodes gave up no margin for it: no strike up to 1000 fC on any of them upsets Q (doc/strike/sw_trlat_1.rst).
+
+The 24 fJ of δ's output inverter is not the current of its slow input edge. It is the charge of X6, X5 and CE1's three X5 inputs, which that inverter supplies on every rising D edge, as the input stage now supplies X1's. The schematic without the small stage (tests/cases/trlat_without_small_stage.spice, with δ fed from DL1 and the output inverter from the second long stage) gives 62.0 and 66.3 fJ against 62.5 and 64.8 fJ with it, and the output inverter takes 27.9 fJ on a rising edge against 27.7 fJ (tests/test_energy.py). The small stage stays because it keeps the chain's count of inverters even once TG1 takes DI, and because it spares sw_dly_1, which drives the column's hit filters, a slow edge on a wide inverter.
+
+The input stages take CE1's three X1 inputs and the clock inverters off D and GATE. The D edge now pays for X1's charge through DI, which the driver of D paid before, so the input stage's 27.6 fJ on a rising edge is mostly load moved into the cell. The extracted layout adds about 25 fJ to either edge over the schematic, most of it the wires of X1, X5, X3 and X4 (9.7, 6.1, 4.8 and 5.9 fF in the extracted netlist), which run between the ring and the output stage.
 
 SET filter width
 ----------------
@@ -83,7 +136,7 @@ Widths are bisected to 5 ps between the fixed ends 0 and 2000 ps. The searches o
 
 A mismatch sample bisects only the case with the least nominal width, from 20 ps either side of it, and runs every other case once at the width found. A case that fails its single run is bisected too, from 40 ps below that width, so the sample's least width is exact to 5 ps as long as a wider pulse is never safer. The nominal widths are kept in build/setwidth/sw_trlat_1/nominal_CORNER_KEY.json, keyed by the netlist and the header less its comments, mismatch sections and seed, so that a sample's header leads to the nominal row's. The first row that needs them, the nominal row or a sample, simulates them under a lock with its header less those lines, and every other row reads them and says so. A header without mismatch sections draws nothing, so its seed changes no run. Each sample's result is kept in sample_KEY.json, keyed by the netlist, the header text and the seed, so that a second run of the same sample (mc) reads it and says so. Both keys also hold the code of swarm_tally/setwidth.py and spice.py, so that a changed bench never reads the results of the one before it. A cache file that cannot be read, or whose stored netlist, header or seed differ from its key, stops the bench.
 
-Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in CI on a clean clone of 0686af6:
+Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in ``signoff run signoff/swarm_tally.toml`` on the tree of this cut:
 
 .. list-table::
    :header-rows: 1
@@ -96,62 +149,48 @@ Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swar
      - fast high
      - fast low
    * - middle
-     - 1397
-     - 1485
+     - 1449
+     - 1760
      - at least 2000
      - at least 2000
-     - 889
-     - 930
-   * - 1.5 δ before
-     - 1397
-     - 1485
+     - 893
+     - 1086
+   * - 1.5 δ, 1 δ and 0.5 δ before
+     - 1449
+     - 1760
      - at least 2000
      - at least 2000
-     - 889
-     - 930
-   * - 1 δ before
-     - 1190
-     - 1444
-     - at least 2000
-     - at least 2000
-     - 782
-     - 920
-   * - 0.5 δ before
-     - 1126
-     - 1306
-     - 1962
-     - at least 2000
-     - 720
-     - 825
+     - 893
+     - 1086
    * - at the edge
-     - 1310
-     - 1406
+     - 1536
+     - 1739
      - at least 2000
      - at least 2000
-     - 820
-     - 870
+     - 953
+     - 1080
    * - 0.5 δ after
-     - 1890
-     - 1978
      - at least 2000
      - at least 2000
-     - 1189
-     - 1230
+     - at least 2000
+     - at least 2000
+     - 1492
+     - 1617
 
-The least width is 1126 ps at typ, 1962 ps at slow and 720 ps at fast, always set by a high pulse ending 0.5 δ before the closing edge, where X1 has already returned to the old value while X5 carries the delayed pulse when the ring closes, so HC1 and HC2 see unequal inputs (design review finding 17). Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 220 ps. The searches of 2235732, each from 0 to 2000 ps, gave 1125, 1964 and 718 ps. δ measured from D to X6 in the same runs is 1190 ps at typ, 2136 ps at slow and 754 ps at fast. The wiring of the long-channel stages adds about a third to δ against the schematic (873 ps at typ, 1516 ps at slow, 572 ps at fast), so the schematic's least widths were lower (796, 1343 and 527 ps).
+The least width is 1449 ps at typ and 893 ps at fast, and at least 2000 ps at slow, always set by a high pulse in the transparent phase. A pulse that ends before the closing edge is now filtered exactly as one in the middle, because HC1 and HC2 float X3 and X4 while X1 and X5 differ, so the ring closes on the old value (design review finding 17, which cost the first cut 160 to 270 ps at these placements). Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 393 ps. δ measured from D to X6 in the same runs is 1740 ps at typ, 3161 ps at slow and 1081 ps at fast, against 1190, 2136 and 754 ps in the first cut, because the input stage and the small stage add two inverters and DI and X6 drive the write gates and CE1's inputs.
 
-Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same CI run) the least width is set by the same case in every sample. Its mean is 1127 ps with a standard deviation of 19.6 ps, so the 3-sigma low is 1068 ps, against 1069 ps from the full searches of each sample at 2235732. The test tests/test_setwidth_crosscheck.py runs five further samples on the extracted netlist both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
+Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same run) the least width has a mean of 1457 ps and a standard deviation of 38.6 ps, so the 3-sigma low is 1341 ps. The test tests/test_setwidth_crosscheck.py runs five further samples on the extracted netlist both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
 
-The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) lets TG2 take D directly, and in the same CI run its least width at typ is 130 ps, with δ still measured at X6, so the search reaches it by widening downwards from the δ bracket and the row fails as it must.
+The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) makes δ's small stage take DI, so that X6 follows D within two inverters, and the row must fail with it.
 
 Strikes
 -------
 
-In hold a strike on one of X1 to X5 moves one input of CE1, which then drives nq neither way, and the keeper holds nq until the ring has restored the node. A strike on a clock net opens one write path only, because GATE_B1 and GATE_B2 are separate, and that path writes X1 or X5 alone. The nodes that can upset Q are therefore those of the output stage (Q, nq and the series nodes of CE1), which the strike rows hold to 25 fC, while the 13 internal nodes are held to 250 fC.
+In hold a strike on one of X1 to X5 moves one input of CE1, which then drives nq neither way, and the keeper holds nq until the ring has restored the node. A strike on X1 or X5 also leaves HC1 and HC2 with unequal inputs, so X3 and X4 float at their levels instead of being pulled half way. A strike on a clock net opens one write path only, because the two clock paths are separate, and that path writes X1 or X5 alone. The nodes that can upset Q are therefore those of the output stage (Q, nq and the series nodes of CE1), which the strike rows hold to 25 fC, while the 21 internal nodes are held to 250 fC.
 
-signoff's strike bench runs ``python -m swarm_tally.strike sw_trlat_1 --screen`` on the extracted netlist at typ and slow. It strikes the 21 nodes with 25 fC and the 13 internal nodes with 250 fC, for both stored values and all four τ pairs, 168 and 104 cases at each corner, and no case upsets. The three rows sw_trlat_1_strike, sw_trlat_1_strike_internal and sw_trlat_1_strike_cases pass at both corners.
+signoff's strike bench runs ``python -m swarm_tally.strike sw_trlat_1 --screen`` on the extracted netlist at typ and slow. It strikes the 29 nodes with 25 fC and the 21 internal nodes with 250 fC, for both stored values and all four τ pairs, 232 and 168 cases at each corner, and no case upsets. The three rows sw_trlat_1_strike, sw_trlat_1_strike_internal and sw_trlat_1_strike_cases pass at both corners.
 
-The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects the critical charge of every node at typ, slow and fast. No strike up to 1000 fC on an internal node moves Q past VDD/2, nor one on the NMOS series nodes of CE1. The least critical charges are on nq with 0 stored at the fastest τ pair:
+The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects the critical charge of every node at typ, slow and fast. No strike up to 1000 fC on an internal node moves Q past VDD/2, nor one on the NMOS series nodes of CE1. The least critical charges are on nq with 0 stored and on Q with 1 stored, at the fastest τ pair:
 
 .. list-table::
    :header-rows: 1
@@ -161,61 +200,78 @@ The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects 
      - slow
      - fast
    * - nq, 0
-     - 50 fC
-     - 36 fC
-     - 70 fC
+     - 48 fC
+     - 35 fC
+     - 68 fC
    * - nq, 1
-     - 67 fC
-     - 46 fC
-     - 93 fC
-   * - Q, 0
-     - 74 fC
+     - 66 fC
      - 45 fC
-     - 110 fC
+     - 91 fC
+   * - Q, 0
+     - 73 fC
+     - 44 fC
+     - 109 fC
    * - Q, 1
-     - 56 fC
-     - 36 fC
-     - 88 fC
+     - 55 fC
+     - 35 fC
+     - 87 fC
    * - PMOS series nodes of CE1, 0
-     - 161 fC
-     - 166 fC
-     - 221 fC
+     - 154 fC
+     - 154 fC
+     - 213 fC
 
-All at τ 50/10 ps, the pair that gives the least charge for every node. The output stage thus clears the 25 fC rows by 11 fC at slow, on nq with 0 stored and on Q with 1 stored. In every case of the study each charge that held lies below each charge that upset, so the screen's single run at 25 fC and 250 fC stands for all smaller charges. The same latch with inv1 and CE1 at the kit inverter's width is upset by 25 fC at slow (tests/test_trlat.py), which is design review finding 4. With three times the width the area of the output stage is 7.7 µm of the row's 23.52 µm.
+All at τ 50/10 ps, the pair that gives the least charge for every node. The output stage is the first cut's and clears the 25 fC rows by 10 fC at slow, but its least charge there is 35 fC against the first cut's 36 fC, one step of the bisection, because nq and Q carry 3.3 and 3.0 fF of wire against 4.2 and 3.4 fF in the first cut's drawing. The second cut asked for at least 36 fC, so this figure stays in signoff/pending. In every case of the study each charge that held lies below each charge that upset, so the screen's single run at 25 fC and 250 fC stands for all smaller charges. The same latch with inv1 and CE1 at the kit inverter's width is upset by 25 fC at slow (tests/test_trlat.py), which is design review finding 4.
 
 Layout
 ------
 
-The devices stand in one row, left to right: the first two stages of δ, its last two with TG2, the clock inverter of GATE_B2, TG3 with HC3 and HC1, HC2 with the clocked HC4, the clock inverter of GATE_B1, TG1, then the keeper, CE1 and inv1. Each clock inverter stands between the two clocked columns it drives, so GATE and GATE_B change sides of the gap there. The transmission gates and half C-elements have split gates, whose NMOS and PMOS halves take different nets. Nets are routed by swarm_tally/maze.py on Metal1 and Metal2.
+The devices stand in one row, left to right: the two long stages of δ; the input stage with TG1, the clocked HC4 and the first clock path's second inverter; both inverters from GATE; the small stage and output of δ with TG2, TG3, HC3 and the second clock path's second inverter; the C-elements HC1 and HC2; then the keeper, CE1 and inv1. The transmission gates, HC3 and HC4 have split gates, whose NMOS and PMOS halves take different nets. The two inverters from GATE stand side by side, so GATE is 0.8 fF of wire and the pin 3.54 fF in all, and HC3 and HC4 stand on either side of the C-elements that drive X3 and X4. Nets are routed by swarm_tally/maze.py on Metal1 and Metal2.
+
+The first cut's row was 5.5 µm of δ, 10.3 µm of ring with its write and clock devices and 7.7 µm of output stage, 23.52 µm in all. The second cut's is 3.44 µm for the long stages of δ, 4.95 µm for the input stage with TG1, HC4 and a clock inverter, 2.10 µm for the inverters from GATE, 4.95 µm for the rest of δ with TG2, TG3, HC3 and a clock inverter, 2.95 µm for the C-elements and 7.54 µm for the output stage, 25.92 µm in all. The twelve devices added (the C-elements' second pairs, DI, the small stage and the clock inverters back) take 2.4 µm more than the placement and the shared diffusions saved. Every contact still stands 0.37 µm from its gates so that a wire and a via fit over both, which is what a denser drawing would have to give up, and no order of these islands places them in fewer than 54 sites.
 
 Comparison with sg13g2_dlhq_1
 -----------------------------
 
-Figures at typ from lib/swarm_tally_typ.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, delays at an input slew of 96.6 ps and a load of 23.4 fF, setup and hold at 18.6 ps on both pins, and area from both LEF files.
+Figures at typ from lib/swarm_tally_typ.lib (``make update-views`` at the commit that wrote it, for the second cut; at 7b3f442 for the first) and the kit's sg13g2_stdcell_typ_1p20V_25C.lib, delays and energies at an input slew of 96.6 ps and a load of 23.4 fF, setup and hold at 18.6 ps on both pins, and area from the LEF files. Energy is the Liberty's internal energy of the D to Q arc, less the load's charge.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - sw_trlat_1
+     - first cut
      - sg13g2_dlhq_1
    * - area (µm²)
+     - 97.98
      - 88.91
      - 30.84
+   * - D to Q internal energy, rise / fall (fJ)
+     - 87.0 / 89.0
+     - 126.2 / 158.4
+     - 14.8 / 15.7
    * - D to Q, rise / fall (ps)
+     - 1736 / 2003
      - 1533 / 1622
      - 277 / 246
    * - GATE to Q, rise / fall (ps)
+     - 396 / 351
      - 462 / 365
      - 251 / 252
    * - setup, D rise / fall (ps)
+     - 1583 / 1783
      - 1288 / 1369
      - 103 / 46
    * - hold, D rise / fall (ps)
+     - −1538 / −1733
      - −1276 / −1322
      - −95 / −37
+   * - D and GATE capacitance (fF)
+     - 1.40 and 3.54
+     - 10.2 and 10.0
+     - 2.3 and 2.3
    * - leakage (pW)
+     - 961
      - 784
      - 369
 
-The latch is 2.88 times the kit latch's area, above the goal of twice. Three parts set it, measured along the row from the drawing script's placement. δ takes the first 5.5 µm, most of it in the two 1 µm gates and the contacts beside them. The output stage at three times the kit inverter (the keeper, three CE1 stacks and three inv1 fingers) takes the last 7.7 µm. The ring with its write and clock devices takes the 10.3 µm between, because every contact stands 0.37 µm from its gates so that a wire and a via fit over both, and the gap between the ring halves carries one more wire. D to Q and the setup time are δ plus CE1 and inv1, the price of the filter, and a negative hold of about the same size lets D change up to δ before GATE falls.
+The second cut meets the energy of at most 90 fJ on both edges, the pin capacitances of at most 5 fF and GATE to Q no slower than the first cut. Its area and leakage are worse than the first cut's, 97.98 against 88.91 µm² and 961 against 784 pW, against the second cut's bounds of 90 µm² and 784 pW, and both stay in signoff/pending. It is 3.18 times the kit latch's area, against the goal of twice (61.7 µm²). Leakage rose with the twelve added devices and the wider write path: in the schematic at typ, averaged over the six states, the input stage takes 175 pW, the clock inverters 132 pW (94 pW with all four at 0.30 and 0.42 µm) and δ's long stages 144 pW, and CE1 and inv1 still take 183 and 172 pW. D to Q, setup and hold grow with δ, which now holds the input stage and the small stage too, and whose DI and X6 also drive the write gates and CE1's inputs.

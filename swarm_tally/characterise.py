@@ -19,6 +19,9 @@ RAMP = 0.6
 TAIL_NS = 0.1
 STEP_PS = 10
 MAX_STEP_PS = 20
+# below this load an output edge lasts a few tens of ps, which the coarser step measured up to 7 % slow
+FINE_STEP_PS = 10
+FINE_LOAD_PF = 0.02
 SETTLED = 0.05
 HELD = 0.1
 # With ngspice's default truncation error the step outgrows a 40 ps output edge and slews come out 7 % high,
@@ -221,8 +224,13 @@ def uniform(steps, slews, loads):
 
 
 def bound(stop_ns):
-    """Time points that a transient of this length may take before it counts as stuck."""
-    return spice.bound(stop_ns, MAX_STEP_PS)
+    """Time points that a transient of this length may take before it counts as stuck, at the finer step."""
+    return spice.bound(stop_ns, FINE_STEP_PS)
+
+
+def step_limit(load_pf):
+    """The step limit of a table transient into a load."""
+    return FINE_STEP_PS if load_pf < FINE_LOAD_PF else MAX_STEP_PS
 
 
 def edges(steps, windows, lead=LEAD_NS):
@@ -279,6 +287,8 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
     for output in outputs:
         lines += [f"c_{_node(output)} {_node(output)} 0 {{load}}", f".nodeset v({_node(output)})={{set_{_node(output)}}}"]
     lines += storage_lines(storage or {})
+    lines += spice.driven_nodesets(spice.transistors(netlist, cell), {pin: f"dc_{_node(pin)}" for pin in inputs},
+                                   [*(storage or {}), *ports])
     lines += [SOLVER, ".control", "set num_threads=1"]
     planned = transients(steps, windows, alone)
     # reset clears every stop, so the bound is set again before each transient
@@ -301,7 +311,7 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
                     level = int(steps[index].rising)
             pairs = " ".join(f"{at * 1e-9:.12g} {share * vdd:g}" for at, share in points + [(transient.stop + 1, level)])
             lines.append(f"alter @v_{_node(pin)}[pwl] = [ {pairs} ]")
-        lines += [f"stop after {limit}", f"tran {STEP_PS}p {transient.stop:.6g}n 0 {MAX_STEP_PS}p"]
+        lines += [f"stop after {limit}", f"tran {STEP_PS}p {transient.stop:.6g}n 0 {step_limit(load)}p"]
         names = []
         for position, index in enumerate(transient.steps):
             step = steps[index]
@@ -462,10 +472,14 @@ class Table:
         expected += [line.split()[1] for line in text.splitlines() if line.startswith("let ")]
         missing = [name for name in expected if name not in found]
         if missing:
-            raise FlowError(f"{where}: measurement did not trigger: "
+            raise NotTriggered(f"{where}: measurement did not trigger: "
                             f"{_describe(missing[0], self.steps, self.slews, self.loads)} ({len(missing)} in all; "
                             f"see {folder}/run.log)")
         return found
+
+
+class NotTriggered(FlowError):
+    """A measure that found no crossing, as when an output has not moved inside its window."""
 
 
 def first_delay(found, steps):
@@ -500,7 +514,8 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
     table = Table(cell, corner, steps, slews, loads, pdk_root, run)
 
     # least slew at the least and greatest load, each in a session of its own with wide windows; a point whose steps
-    # do not all settle inside their windows runs again with the windows doubled
+    # do not all settle inside their windows, or whose output has not crossed inside one (a latch whose δ outlasts
+    # the window filters the step), runs again with the windows doubled
     wide = uniform(steps, slews, loads)
     far = (0, len(loads) - 1)
 
@@ -511,7 +526,13 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
             windows = {key: widths}
             text = deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage, windows, waves=True,
                         leakage=key == (0, 0))
-            found = table(text, folder / name, windows)
+            try:
+                found = table(text, folder / name, windows)
+            except NotTriggered:
+                if attempt == CALIBRATIONS:
+                    raise
+                widths = [2 * width for width in widths]
+                continue
             settled = settling(folder / name / f"wave_{key[0]}_{key[1]}", steps, widths, slews[0], corner.vdd)
             if None not in settled:
                 return widths, found, settled

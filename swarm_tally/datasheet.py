@@ -2,7 +2,7 @@
 import itertools
 from pathlib import Path
 
-from swarm_tally import characterise, liberty
+from swarm_tally import FlowError, characterise, hardening, liberty, setwidth
 from swarm_tally import conventions as cv
 from swarm_tally.verilog import SPECIFY_COLUMN, SPECIFY_ROW
 
@@ -62,8 +62,41 @@ def checks(logic, timings, shown):
     return lines
 
 
-def write(cell, summary, ports, logic, area, sites, timings, folder):
-    """build/views/CELL/CELL.md and CELL.png from the corners just characterised."""
+def hardened(cell, corners, doc):
+    """Critical charge from the committed strike study and SET filter width from the committed signoff figures."""
+    study = hardening.read_study(Path(doc) / "strike" / f"{cell}.rst", cell, corners)
+    figures = hardening.read_figures(Path(doc) / "hardening.csv", cell, corners)
+    lines = ["## Hardening", "",
+             "The critical charge of a node class is the least charge, over its nodes, both stored values and every "
+             "τ pair, that moves an output past VDD/2 while the cell holds. It is taken from the strike study "
+             f"{study.path}, written by `{study.command}` on the netlist extracted at {study.run}. "
+             "The SET filter width is the widest rectangular pulse on the data input that is not stored, the least "
+             "over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken "
+             f"from {figures.path}, which `make hardening-figures` copied from the report of the signoff run at {figures.run}. A width at the bench's upper end ({setwidth.LIMIT_PS} ps) "
+             "means that no pulse up to that width is stored.", "",
+             "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+
+    def charge(value):
+        return f"none up to {study.top} fC" if value is None else f"{value:.0f} fC"
+
+    for kind in hardening.CLASSES:
+        lines.append(f"| least critical charge, {kind} nodes | " + " | ".join(charge(study.least[name][kind]) for name in corners) + " |")
+    def width(value):
+        return f"at least {value:.0f} ps" if value >= setwidth.LIMIT_PS else f"{value:.0f} ps"
+
+    lines.append("| SET filter width | " + " | ".join(width(figures.widths[name]) for name in corners) + " |")
+    sampled = {figures.mismatch[name][1] for name in corners if name in figures.mismatch}
+    if len(sampled) > 1:
+        raise FlowError(f"{figures.path}: the mismatch rows of {cell} differ in their sample counts")
+    if sampled:
+        cells = [width(figures.mismatch[name][0]) if name in figures.mismatch else "" for name in corners]
+        lines.append(f"| SET filter width, 3σ low of {sampled.pop()} mismatch samples | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def write(cell, summary, ports, logic, area, sites, timings, folder, storage=None, doc="doc"):
+    """build/views/CELL/CELL.md and CELL.png from the corners just characterised. A storage cell also gets the
+    hardening figures committed under doc, and fails without them."""
     folder = Path(folder)
     corners = list(timings)
     run = RUN.format(cell=cell, corners=",".join(corners))
@@ -126,10 +159,13 @@ def write(cell, summary, ports, logic, area, sites, timings, folder):
     for name in shown:
         values = list(timings[name].leakage.values())
         cells.append(f"{sum(values) / len(values):.0f} ({min(values):.0f} to {max(values):.0f})")
-    lines.append("| leakage (pW) | " + " | ".join(cells) + " |")
+    lines += ["| leakage (pW) | " + " | ".join(cells) + " |", ""]
+    if storage is not None:
+        lines += hardened(cell, corners, doc)
 
-    lines += ["", "## Source of the figures", "",
-              f"Every figure on this page comes from `{run}`, which simulates the netlist that `signoff extract` "
+    lines += ["## Source of the figures", "",
+              f"Every figure on this page{' outside Hardening' if storage is not None else ''} comes from `{run}`, "
+              "which simulates the netlist that `signoff extract` "
               f"writes (build/extracted/{cell}.spice) in ngspice with the kit's models at each corner. "
               f"Corners: " + "; ".join(f"{name} ({timing.corner.process}, {timing.corner.vdd:g} V, "
                                         f"{timing.corner.temp:g} °C)" for name, timing in timings.items()) + "."]

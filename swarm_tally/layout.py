@@ -318,6 +318,12 @@ class Stacks:
         low, high = nmos_top + reach, pmos_bottom - reach
         if high - low < r.nm("M1.a") + r.nm("M1.b"):
             raise FlowError(f"{self.name}: no room for two tracks between the device rows")
+        # a split gate has a contact pad on each level, one above the other
+        if any(gate.split for island in self.islands for gate in island[1::2]):
+            pads = max(r.nm("Cnt.a") + 2 * r.nm("Cnt.d") + r.nm("Gat.b"), r.nm("Cnt.a") + 2 * r.nm("M1.c1") + r.nm("M1.b"))
+            if high - low < pads:
+                raise FlowError(f"{self.name}: the pads of a split gate need {pads} nm between the two levels, "
+                                f"and the device rows leave {high - low} nm")
         return {"lo": low, "hi": high}
 
     def right_edge(self):

@@ -25,6 +25,10 @@ TROUBLE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(
                      r"|.*simulation interrupted.*|.*singular matrix.*|fatal.*)$")
 
 
+SUPPLIES = ("VDD", "VSS")
+MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -93,6 +97,116 @@ def read_setting(header):
                        int(seeds[0]) if seeds else None)
     except ValueError:
         raise FlowError(f"the header's supply {vdd[-1]} or temperature {temp[-1]} is no number") from None
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    kind: str = "nmos"
+
+
+def read_devices(netlist, cell):
+    """Transistors and nets of one subcircuit. Parasitic capacitors add no nets of their own."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise FlowError(f"{path}: netlist not found")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    body, inside, ports = [], False, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside, ports = True, [word for word in words[2:] if "=" not in word]
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside:
+            body.append(words)
+    if ports is None:
+        raise FlowError(f"{path}: no .subckt {cell}")
+    devices, nets = [], set()
+    for words in body:
+        kind = words[0][0].upper()
+        nodes = [word for word in words[1:] if "=" not in word]
+        if kind in "XM" and len(nodes) >= 5 and MOS.match(nodes[4]):
+            drain, gate, source, _ = nodes[:4]
+            kind = MOS.match(nodes[4]).group(2).lower() + "mos"
+            devices.append(Device(words[0], drain, gate, source, kind))
+            nets.update((drain, gate, source))
+        elif kind in "CR" and len(nodes) >= 3:
+            continue
+        else:
+            raise FlowError(f"{path}: cannot read the line '{' '.join(words)}' of {cell}")
+    if not devices:
+        raise FlowError(f"{path}: {cell} has no transistors")
+    return ports, devices, nets
+
+
+def transistors(netlist, cell):
+    """The kit's transistors of one subcircuit, for nodesets only: other elements are passed over, and a netlist
+    without the subcircuit (a behavioural stand-in) has none."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            break
+        elif inside and words[0][0].upper() in "XM":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) >= 5 and MOS.match(nodes[4]):
+                found.append(Device(words[0], nodes[0], nodes[1], nodes[2], MOS.match(nodes[4]).group(2).lower() + "mos"))
+    return found
+
+
+def flip(level):
+    """The complement of a level written as 0, 1, a parameter or (1-parameter)."""
+    if level in ("0", "1"):
+        return str(1 - int(level))
+    if level.startswith("(1-") and level.endswith(")"):
+        return level[3:-1]
+    return f"(1-{level})"
+
+
+def driven(devices, levels):
+    """Nets that an inverter from VDD and VSS drives from an input held at a level, or from another such net, with
+    their levels ({pin: level} as 0, 1, a parameter or its complement). Other devices on the net (a closed pass
+    gate) do not count. Nets are upper case."""
+    known = {pin.upper(): str(level) for pin, level in levels.items()}
+    found = {}
+    while True:
+        added = {}
+        for pmos in devices:
+            if pmos.kind != "pmos" or pmos.gate.upper() not in known:
+                continue
+            ends = {pmos.drain.upper(), pmos.source.upper()}
+            if "VDD" not in ends or len(ends) != 2:
+                continue
+            (net,) = ends - {"VDD"}
+            if net in known or net in SUPPLIES:
+                continue
+            pulled = any(nmos.kind == "nmos" and nmos.gate.upper() == pmos.gate.upper()
+                         and {nmos.drain.upper(), nmos.source.upper()} == {net, "VSS"} for nmos in devices)
+            if pulled:
+                added[net] = flip(known[pmos.gate.upper()])
+        if not added:
+            return found
+        known.update(added)
+        found.update(added)
+
+
+def driven_nodesets(devices, levels, skip=(), prefix="xdut."):
+    """Nodesets of the nets that driven() finds, except those in skip. An operating point that starts them at 0 V
+    can fall back on gmin stepping, which drops every nodeset, and then lands in either stored state."""
+    skip = {net.upper() for net in skip}
+    return [f".nodeset v({prefix}{net.lower()})={{{level}*vdd}}"
+            for net, level in sorted(driven(devices, levels).items()) if net not in skip]
 
 
 def deck(title, header, netlist, lines, control):

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from swarm_tally import FlowError, spice
+from swarm_tally.spice import Device, driven, read_devices
 
 # (τα, τβ) in ps
 TAUS = ((50, 10), (100, 25), (164, 50), (250, 50))
@@ -57,7 +58,6 @@ WINDOW_PS = 5000
 DELAY_STEP_PS = 10
 
 SUPPLIES = ("VDD", "VSS")
-MOS = re.compile(r"(?i)^sg13_(lv|hv)_(n|p)mos$")
 CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
 ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
 TRANSIENT = re.compile(r"(?m)^strike_transient (\S+) (\S+) (\S+) (\S+)\s*$")
@@ -95,15 +95,6 @@ class Subject:
     holds: list
     storage: dict
     devices: list = field(default_factory=list)
-
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    kind: str = "nmos"
 
 
 @dataclass(frozen=True)
@@ -158,43 +149,6 @@ class Sequence:
 
 
 # netlist and node classes
-
-def read_devices(netlist, cell):
-    """Transistors and nets of one subcircuit. Parasitic capacitors add no nets of their own."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise FlowError(f"{path}: netlist not found")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    body, inside, ports = [], False, None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside, ports = True, [word for word in words[2:] if "=" not in word]
-        elif inside and words[0].lower() == ".ends":
-            break
-        elif inside:
-            body.append(words)
-    if ports is None:
-        raise FlowError(f"{path}: no .subckt {cell}")
-    devices, nets = [], set()
-    for words in body:
-        kind = words[0][0].upper()
-        nodes = [word for word in words[1:] if "=" not in word]
-        if kind in "XM" and len(nodes) >= 5 and MOS.match(nodes[4]):
-            drain, gate, source, _ = nodes[:4]
-            kind = MOS.match(nodes[4]).group(2).lower() + "mos"
-            devices.append(Device(words[0], drain, gate, source, kind))
-            nets.update((drain, gate, source))
-        elif kind in "CR" and len(nodes) >= 3:
-            continue
-        else:
-            raise FlowError(f"{path}: cannot read the line '{' '.join(words)}' of {cell}")
-    if not devices:
-        raise FlowError(f"{path}: {cell} has no transistors")
-    return ports, devices, nets
-
 
 def _stages(devices, stop):
     """Nets joined by transistor channels, never through a supply or an input pin."""
@@ -343,7 +297,8 @@ def _node(subject, net):
 
 
 def _circuit(subject, levels, stepped=None):
-    """Supplies, inputs, nodesets of the stored value and the cell. stepped is (pin, pwl points) or None."""
+    """Supplies, inputs, nodesets of the stored value and of the nets that inverters drive from the held inputs, and
+    the cell. stepped is (pin, pwl points) or None."""
     lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0"]
     held = dict(levels)
     for pin in subject.inputs:
@@ -353,6 +308,9 @@ def _circuit(subject, levels, stepped=None):
             lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {_pin_level(held[pin])}")
     for net, level in subject.storage.items():
         lines.append(f".nodeset v(xdut.{net.lower()})={{{'stored' if level else '(1-stored)'}*vdd}}")
+    if not stepped:
+        levels = {pin: "(1-stored)" if level == "other" else str(level) for pin, level in held.items()}
+        lines += spice.driven_nodesets(subject.devices, levels, [*subject.storage, *subject.ports])
     return lines + [f"xdut {' '.join(_port(port) for port in subject.ports)} {subject.cell}"]
 
 
@@ -1118,13 +1076,15 @@ def report(cell, command, corners, revision):
     return "\n".join(lines)
 
 
-def revision(root="."):
-    """The commit of the sources, marked when the working tree differs from it."""
+def revision(root=".", exclude=()):
+    """The commit of the sources, marked when the working tree differs from it anywhere but in the paths of exclude
+    (relative to root)."""
+    spec = ["--", ".", *[f":(exclude){path}" for path in exclude]]
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
-                               text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", *spec], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise FlowError("the sources are not a git checkout, so the report cannot name its run") from None
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")

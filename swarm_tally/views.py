@@ -144,7 +144,8 @@ def characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root=
             liberty.write(liberty_path(out, name, corner), timings[corner].corner, slews, loads, index, [text])
         typical = liberty_path(out, name, "typ")
         (Path(out) / name / f"{name}.v").write_text(verilog.model(name, ports[name], module.LOGIC, typical))
-        datasheet.write(name, module.SUMMARY, ports[name], module.LOGIC, area, round(width * 1000 / cv.SITE_WIDTH), timings, Path(out) / name)
+        datasheet.write(name, module.SUMMARY, ports[name], module.LOGIC, area, round(width * 1000 / cv.SITE_WIDTH), timings, Path(out) / name,
+                        storage=getattr(module, "STORAGE", None))
     return results
 
 

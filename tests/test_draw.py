@@ -101,3 +101,16 @@ def test_device_too_wide_for_row_is_refused(table):
     with pytest.raises(FlowError, match="NMOS of gate A is too wide"):
         Stacks("wide", table, [[Diff("VSS", "VDD"), Gate("A", too_wide, 500), Diff("Y", "Y")]], cv.SITE_WIDTH)
     Stacks("wide", table, [[Diff("VSS", "VDD"), Gate("A", too_wide - 5, 500), Diff("Y", "Y")]], cv.SITE_WIDTH)
+
+
+def test_split_gate_pads_need_room_between_the_levels(table):
+    from swarm_tally.layout import Diff, Gate, Stacks
+
+    def island(wide):
+        return [[Diff("VSS", "VDD"), Gate("A", wide, 1120), Diff("Y", "Y"), Gate("B", 300, 300, net_p="C"),
+                 Diff("Z", "Z")]]
+
+    # 790 nm of NMOS lifts the lower level to 470 nm below the upper one, 10 nm short of the pads' 480 nm
+    with pytest.raises(FlowError, match="split gate"):
+        Stacks("split", table, island(790), cv.SITE_WIDTH)
+    Stacks("split", table, island(780), cv.SITE_WIDTH)

@@ -229,7 +229,8 @@ def test_extracted_latch_output_set_is_q_nq_and_the_ce1_series_nodes(extracted):
     series = {net for net in classes if net.startswith("net_")}
     assert len(series) == 6
     assert outputs == {"Q", "nq"} | series
-    internal = {"x1", "x2", "x3", "x4", "x5", "x6", "gb1", "gb2", "p6", "n7", "dl1", "dl2", "dl3"}
+    internal = {"x1", "x2", "x3", "x4", "x5", "x6", "gb1", "gb2", "g1", "g2", "p6", "n7", "p8", "n8", "p10", "n10", "di",
+                "dl1", "dl2", "dl3", "dl4"}
     assert {net for net, kind in classes.items() if kind == "internal"} == internal
 
 
@@ -622,3 +623,16 @@ def test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot
 def test_delay_that_never_arrives_fails(tmp_path):
     with pytest.raises(FlowError, match="the delay of clk_high from mq to s_gb1 was not measured"):
         pair_runner(tmp_path, Delay((("D", 0), ("CLK", 0)), "D", "mq", "s_gb1"))
+
+
+def test_nets_that_inverters_drive_from_held_inputs_get_their_levels():
+    devices = [strike.Device("MP1", "a", "D", "VDD", "pmos"), strike.Device("MN1", "a", "D", "VSS", "nmos"),
+               strike.Device("MP2", "b", "a", "VDD", "pmos"), strike.Device("MN2", "VSS", "a", "b", "nmos"),
+               strike.Device("MN3", "x1", "GATE", "b", "nmos"),
+               strike.Device("MP4", "gb", "GATE", "VDD", "pmos"), strike.Device("MN4", "gb", "GATE", "VSS", "nmos"),
+               strike.Device("MP5", "c", "x1", "VDD", "pmos"), strike.Device("MN5", "c", "x1", "VSS", "nmos"),
+               strike.Device("MP6", "half", "D", "VDD", "pmos")]
+    found = strike.driven(devices, {"D": "(1-stored)", "GATE": 0})
+    assert found == {"A": "stored", "B": "(1-stored)", "GB": "1"}
+    assert strike.driven(devices, {"D": "dc_d", "GATE": "dc_gate"}) == {"A": "(1-dc_d)", "B": "dc_d", "GB": "(1-dc_gate)"}
+    assert strike.driven([], {"D": "(1-stored)"}) == {}

@@ -57,7 +57,8 @@ def test_extracted_latch_screen_in_sequence_gives_the_upsets_of_one_transient_pe
 def series_node(extracted):
     """The first PMOS series node of CE1, which Magic names after its position."""
     _, devices, nets = strike.read_devices(Path(extracted) / "sw_trlat_1.spice", "sw_trlat_1")
-    found = sorted(net for net in nets if strike.describe(net, devices) == "PMOS channels, gates x1 x5")
+    found = sorted(net for net in nets
+                   if net.startswith("net_") and strike.describe(net, devices) == "PMOS channels, gates x1 x5")
     assert len(found) == 3
     return found[0]
 
@@ -72,5 +73,6 @@ def test_study_with_the_following_step_is_within_one_bisection_step_of_the_fixed
             assert critical.charge is None and old[case].charge is None, case.label
             continue
         assert critical.charge is not None and old[case].charge is not None, case.label
-        assert abs(critical.charge - old[case].charge) <= TOP_FC / 2 ** STEPS * (1 + 1e-9), case.label
+        # charges carry four decimals of fC, so two of them one step apart may differ by a step and that rounding
+        assert abs(critical.charge - old[case].charge) <= TOP_FC / 2 ** STEPS + 1e-4, case.label
         assert critical.monotonic and old[case].monotonic, case.label

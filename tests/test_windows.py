@@ -213,3 +213,29 @@ def test_missing_ngspice_fails(tmp_path, pdk_root, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(FlowError, match="ngspice is not installed"):
         spice.session("* nothing\n.end\n", tmp_path / "run", pdk_root)
+
+
+def test_first_point_whose_output_outlasts_its_window_runs_again_doubled(tmp_path, pdk_root, monkeypatch):
+    # with 1 ns of settling in the first window, 2 kΩ into 1 pF crosses half way after 1.39 ns, past its end; the
+    # charge settles to its last 0.1 % only after 14 ns, so the doublings may go on twice more than usual
+    monkeypatch.setattr(characterise, "SETTLE_NS", 1.0)
+    monkeypatch.setattr(characterise, "CALIBRATIONS", 5)
+    netlist = tmp_path / "sw_dly_1.spice"
+    netlist.write_text(".param rise_ohm=2000 fall_ohm=200\n" + (CASES / "dly_stub_rc.spice").read_text())
+    timing = dly(netlist, tmp_path / "sim")
+    assert timing.arcs[("A", "Y", True)].delay[0][0] == pytest.approx(2000 * 1.001 * 0.693e-3, rel=0.05)
+
+
+def test_first_point_whose_output_never_crosses_fails_after_its_doublings(tmp_path, pdk_root):
+    # 200 kΩ into 1 pF needs 139 ns, past three doublings of the first window
+    netlist = tmp_path / "sw_dly_1.spice"
+    netlist.write_text(".param rise_ohm=200000 fall_ohm=200\n" + (CASES / "dly_stub_rc.spice").read_text())
+    with pytest.raises(characterise.NotTriggered, match="measurement did not trigger"):
+        dly(netlist, tmp_path / "sim")
+
+
+def test_step_limit_is_finer_below_the_load_of_fast_edges():
+    assert characterise.step_limit(0.0199) == characterise.FINE_STEP_PS
+    assert characterise.step_limit(0.02) == characterise.MAX_STEP_PS
+    assert characterise.FINE_STEP_PS < characterise.MAX_STEP_PS
+    assert characterise.bound(3.0) == spice.bound(3.0, characterise.FINE_STEP_PS)

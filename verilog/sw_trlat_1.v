@@ -33,11 +33,11 @@ module sw_trlat_1 (D, GATE, Q);
   buf (Q, Q_function);
 
   specify
-    (D => Q) = (1.533, 1.622);
-    (GATE => Q) = (0.465, 0.367);
-    $setuphold (negedge GATE, posedge D, 1.285, -1.275);
-    $setuphold (negedge GATE, negedge D, 1.366, -1.321);
-    $width (posedge GATE, 0.206);
+    (D => Q) = (1.736, 2.003);
+    (GATE => Q) = (0.395, 0.351);
+    $setuphold (negedge GATE, posedge D, 1.585, -1.536);
+    $setuphold (negedge GATE, negedge D, 1.782, -1.732);
+    $width (posedge GATE, 0.248);
   endspecify
 endmodule
 `endcelldefine

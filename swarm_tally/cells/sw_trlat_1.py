@@ -16,12 +16,31 @@ SEQUENCE = "GATE+ D+ D- GATE- D+ D- D+ GATE+ GATE- D- D+ D- GATE+ GATE-"
 # storage nets, 1 where the net carries the stored value and 0 where it carries its complement
 STORAGE = {"X1": 1, "X5": 1, "X2": 1, "X3": 0, "X4": 0, "NQ": 0}
 
+# devices of each stage, for the supply-split energy bench
+STAGES = {
+    "clock": ("XMP1", "XMN1", "XMP23", "XMN23", "XMP2", "XMN2", "XMP24", "XMN24"),
+    "input": ("XMP11", "XMN11", "XMP25", "XMN25"),
+    "write": ("XMP3", "XMN3", "XMP4", "XMN4", "XMP5", "XMN5"),
+    "HC4": ("XMP6", "XMP7", "XMN7", "XMN6"),
+    "HC1": ("XMP8", "XMP26", "XMN8", "XMN26"),
+    "HC2": ("XMP10", "XMP27", "XMN10", "XMN27"),
+    "HC3": ("XMP9", "XMN9"),
+    "delta": ("XMP12", "XMN12", "XMP13", "XMN13", "XMP28", "XMN28"),
+    "delta_out": ("XMP14", "XMN14"),
+    "CE1": ("XMP15", "XMP16", "XMN16", "XMN15", "XMP19", "XMP20", "XMN20", "XMN19", "XMP21", "XMP22", "XMN22", "XMN21"),
+    "inv1": ("XMP17", "XMN17"),
+    "keeper": ("XMP18", "XMN18"),
+}
+
 # output of δ, where the delayed copy of D enters the ring
 DELAY_NET = "X6"
 
-# ring, write and clock devices
+# ring and clock devices; the write gates are wider, so that X1 and X5 follow GATE as fast as in the first cut
 RING_N, RING_P = 300, 300
-CLOCK_N, CLOCK_P = 300, 420
+WRITE_N, WRITE_P = 500, 480
+# each clock path: an inverter from GATE, then a wider one back that drives the write gates' NMOS
+CLOCK_N, CLOCK_P = 450, 420
+BACK_N, BACK_P = 300, 840
 # output stage at three times the kit inverter, one finger each
 OUTPUT_N, OUTPUT_P = 740, 1120
 OUTPUT_FINGERS = 3
@@ -37,23 +56,29 @@ def ring(net, net_p=None):
     return Gate(net, RING_N, RING_P, net_p=net_p)
 
 
+def write(net, net_p):
+    return Gate(net, WRITE_N, WRITE_P, net_p=net_p)
+
+
 def draw(rules, layers):
-    # δ is sw_dly_1's own gates; two 1 µm gates take fewer sites than stacks of shorter ones
-    d1, d2, d3, d4 = sw_dly_1.stages(("D", "DL1", "DL2", "DL3"), pads=("lo",) * 4, grid=True)
-    dl1, dl2, dl3 = Diff("DL1", "DL1"), Diff("DL2", "DL2"), Diff("DL3", "DL3")
+    # the data input stage and δ are sw_dly_1's own gates; TG1 takes DI, the input stage's second inverter
+    d1, di_inverter, long1, long2, small, output = sw_dly_1.stages(("D", "DL1", "DI", "DL2", "DL3", "DL4"),
+                                                                   pads=("lo", "hi", "lo", "lo", "lo", "lo"), grid=True)
+    dl1, di, dl2, dl3, dl4, x6 = (Diff(net, net) for net in ("DL1", "DI", "DL2", "DL3", "DL4", "X6"))
 
-    tg2, tg3 = ring("GATE", "GB2"), ring("GB2", "GATE")
-    hc3, hc1 = ring("X4", "X3"), ring("X5", "X1")
-    hc2, hc4_rail, hc4_node, tg1 = ring("X1", "X5"), ring("X3", "X4"), ring("GB1", "GATE"), ring("GATE", "GB1")
-    x6, x2, x3, x4, d = Diff("X6", "X6"), Diff("X2", "X2"), Diff("X3", "X3"), Diff("X4", "X4"), Diff("D", "D")
-    x5_write, x5_hold = Diff("X5", "X5"), Diff("X5", "X5")
-    x1_hold, x1_write = Diff("X1", "X1"), Diff("X1", "X1")
+    tg1, tg2 = write("G1", "GB1"), write("G2", "GB2")
+    tg3, hc3 = ring("GB2", "G2"), ring("X4", "X3")
+    hc4_rail, hc4_node = ring("X3", "X4"), ring("GB1", "G1")
+    # HC1 and HC2 are full C-elements, each a series pair with X1 and X5 on both halves
+    hc1_rail, hc1_node = Gate("X1", RING_N, RING_P), Gate("X5", RING_N, RING_P)
+    hc2_rail, hc2_node = Gate("X5", RING_N, RING_P), Gate("X1", RING_N, RING_P)
+    x2, x3, x4 = Diff("X2", "X2"), Diff("X3", "X3"), Diff("X4", "X4")
+    x1, x5 = Diff("X1", "X1"), Diff("X5", "X5")
 
-    # each clock inverter sits between the two clocked columns it drives, so GATE and its
-    # complement change sides of the gap at the inverter and need one track each
-    clock1 = Gate("GATE", CLOCK_N, CLOCK_P, grid=True)
-    clock2 = Gate("GATE", CLOCK_N, CLOCK_P)
-    gb1, gb2 = Diff("GB1", "GB1"), Diff("GB2", "GB2")
+    # each clock path is an inverter from GATE and one back; the two from GATE stand side by side to keep GATE short
+    clock1, back1 = Gate("GATE", CLOCK_N, CLOCK_P, grid=True), Gate("GB1", BACK_N, BACK_P)
+    clock2, back2 = Gate("GATE", CLOCK_N, CLOCK_P), Gate("GB2", BACK_N, BACK_P)
+    gb1, g1, gb2, g2 = Diff("GB1", "GB1"), Diff("G1", "G1"), Diff("GB2", "GB2"), Diff("G2", "G2")
 
     keeper = Gate("Q", KEEPER_W, KEEPER_W, KEEPER_L)
     ce = [Gate(net, OUTPUT_N, OUTPUT_P) for net in ("X5", "X1", "X1", "X5", "X5", "X1")]
@@ -64,35 +89,39 @@ def draw(rules, layers):
     def rail():
         return Diff("VSS", "VDD")
 
+    def gap():
+        return Diff(None, None)
+
+    # δ's long stages, the input stage with TG1, HC4 and the first clock path's second inverter, both inverters from GATE,
+    # the rest of the ring with δ's output and the second clock path's second inverter, the C-elements, the output stage
     islands = [
-        [dl1, d1, rail(), d2, dl2],
-        [dl3, d3, rail(), d4, x6, tg2, x5_write],
-        [gb2, clock2, rail()],
-        [x5_hold, tg3, x2, hc3, rail(), hc1, x3],
-        ring_hold := [x4, hc2, rail(), hc4_rail, Diff(None, None), hc4_node, x1_hold],
-        [rail(), clock1, gb1],
-        [x1_write, tg1, d],
-        [rail(), keeper, nq_keeper, ce[0], Diff(None, None), ce[1], rail(), ce[2], Diff(None, None), ce[3], nq_ce,
-         ce[4], Diff(None, None), ce[5], rail(), inverter[0], q_columns[0], inverter[1], rail(), inverter[2], q_columns[1]],
+        [dl2, long1, rail(), long2, dl3],
+        [dl1, d1, rail(), di_inverter, di, tg1, x1, hc4_node, gap(), hc4_rail, rail(), back1, g1],
+        [gb1, clock1, rail(), clock2, gb2],
+        [dl4, small, rail(), output, x6, tg2, x5, tg3, x2, hc3, rail(), back2, g2],
+        [x3, hc1_node, gap(), hc1_rail, rail(), hc2_rail, gap(), hc2_node, x4],
+        [rail(), keeper, nq_keeper, ce[0], gap(), ce[1], rail(), ce[2], gap(), ce[3], nq_ce, ce[4], gap(), ce[5], rail(),
+         inverter[0], q_columns[0], inverter[1], rail(), inverter[2], q_columns[1]],
     ]
-    # the gap between the ring halves is widened by one wire so that X3 and X4 can cross it
-    cell, stacks = row_cell("sw_trlat_1", rules, layers, islands, tight=True, feeds={islands.index(ring_hold)})
+    cell, stacks = row_cell("sw_trlat_1", rules, layers, islands, tight=True)
 
     nets = {
-        "GATE": [Point(tg2, "gn"), Point(tg3, "gp"), Point(clock2, "g"), Point(hc4_node, "gp"), Point(tg1, "gn"),
-                 Point(clock1, "g")],
-        "GB1": [Point(hc4_node, "gn"), Point(tg1, "gp"), Point(gb1, "c")],
-        "GB2": [Point(tg2, "gp"), Point(tg3, "gn"), Point(gb2, "c")],
-        "D": [Point(d, "c"), Point(d1, "g")],
-        "X1": [Point(hc1, "gp"), Point(hc2, "gn"), *strips(x1_hold), *strips(x1_write)]
+        "GATE": [Point(clock1, "g"), Point(clock2, "g")],
+        "GB1": [Point(gb1, "c"), Point(back1, "g"), Point(tg1, "gp"), Point(hc4_node, "gn")],
+        "G1": [Point(g1, "c"), Point(tg1, "gn"), Point(hc4_node, "gp")],
+        "GB2": [Point(gb2, "c"), Point(back2, "g"), Point(tg2, "gp"), Point(tg3, "gn")],
+        "G2": [Point(g2, "c"), Point(tg2, "gn"), Point(tg3, "gp")],
+        "DL1": [Point(dl1, "c"), Point(di_inverter, "g")],
+        "DI": [Point(di, "c"), Point(long1, "g")],
+        "DL2": [Point(dl2, "c"), Point(long2, "g")],
+        "DL3": [Point(dl3, "c"), Point(small, "g")],
+        "DL4": [Point(dl4, "c"), Point(output, "g")],
+        "X1": [Point(hc1_rail, "g"), Point(hc2_node, "g"), *strips(x1)]
               + [Point(gate, "g") for gate in ce if gate.net == "X1"],
-        "X5": [*strips(x5_write), *strips(x5_hold), Point(hc1, "gn"), Point(hc2, "gp")]
+        "X5": [*strips(x5), Point(hc1_node, "g"), Point(hc2_rail, "g")]
               + [Point(gate, "g") for gate in ce if gate.net == "X5"],
-        "X3": [*strips(x3), Point(hc3, "gp"), Point(hc4_rail, "gn")],
-        "X4": [*strips(x4), Point(hc3, "gn"), Point(hc4_rail, "gp")],
-        "DL1": [Point(dl1, "c"), Point(d2, "g")],
-        "DL2": [Point(dl2, "c"), Point(d3, "g")],
-        "DL3": [Point(dl3, "c"), Point(d4, "g")],
+        "X3": [Point(x3, "c"), Point(hc3, "gp"), Point(hc4_rail, "gn")],
+        "X4": [Point(x4, "c"), Point(hc3, "gn"), Point(hc4_rail, "gp")],
         "NQ": [Point(nq_keeper, "c"), Point(nq_ce, "c")] + [Point(gate, "g") for gate in inverter],
         "Q": [Point(column, "c") for column in q_columns] + [Point(keeper, "g")],
     }

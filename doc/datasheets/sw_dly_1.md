@@ -11,14 +11,14 @@ Y = A.
 
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
-| A | input | 1.46 |
+| A | input | 1.43 |
 | Y | output |  |
 | VDD | inout |  |
 | VSS | inout |  |
 
 ## Area
 
-29.03 µm², 16 sites of 0.48 µm in a 3.78 µm row.
+36.29 µm², 20 sites of 0.48 µm in a 3.78 µm row.
 
 ## Delay
 
@@ -26,21 +26,21 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| A to Y falling | 1177.8 | 2059.5 |
-| A to Y rising | 1121.3 | 1886.5 |
+| A to Y falling | 1396.5 | 2487.2 |
+| A to Y rising | 1052.6 | 1870.0 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| A to Y falling | 956.9 | 1697.1 | 613.2 |
-| A to Y rising | 944.2 | 1604.2 | 615.0 |
+| A to Y falling | 1291.0 | 2330.1 | 809.8 |
+| A to Y rising | 937.4 | 1699.7 | 592.3 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
 | Output | typ (fF) | slow (fF) | fast (fF) |
 |---|---|---|---|
-| Y | 300 | 265 | 300 |
+| Y | 300 | 300 | 300 |
 
 ![delay against load](./sw_dly_1.png)
 
@@ -50,9 +50,9 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, A to Y falling (fJ) | 13.05 | 10.28 |
-| energy, A to Y rising (fJ) | 11.56 | 9.05 |
-| leakage (pW) | 278 (272 to 285) | 678 (590 to 766) |
+| energy, A to Y falling (fJ) | 20.80 | 16.55 |
+| energy, A to Y rising (fJ) | 18.36 | 14.71 |
+| leakage (pW) | 358 (322 to 393) | 1111 (805 to 1417) |
 
 ## Source of the figures
 

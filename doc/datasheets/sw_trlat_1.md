@@ -17,15 +17,15 @@ Q = IQ.
 
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
-| D | input | 10.15 |
-| GATE | input | 10.04 |
+| D | input | 1.41 |
+| GATE | input | 3.54 |
 | Q | output |  |
 | VDD | inout |  |
 | VSS | inout |  |
 
 ## Area
 
-88.91 µm², 49 sites of 0.48 µm in a 3.78 µm row.
+97.98 µm², 54 sites of 0.48 µm in a 3.78 µm row.
 
 ## Delay
 
@@ -33,19 +33,19 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| D to Q falling | 1621.6 | 2850.2 |
-| D to Q rising | 1532.7 | 2590.7 |
-| GATE to Q falling | 366.8 | 587.7 |
-| GATE to Q rising | 465.3 | 743.6 |
+| D to Q falling | 2002.7 | 3572.9 |
+| D to Q rising | 1735.9 | 3091.8 |
+| GATE to Q falling | 351.1 | 548.9 |
+| GATE to Q rising | 395.5 | 618.0 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| D to Q falling | 1558.4 | 2767.3 | 982.3 |
-| D to Q rising | 1468.5 | 2500.5 | 937.0 |
-| GATE to Q falling | 303.8 | 504.4 | 198.9 |
-| GATE to Q rising | 391.1 | 646.3 | 241.9 |
+| D to Q falling | 1939.3 | 3493.1 | 1210.5 |
+| D to Q rising | 1671.6 | 3008.2 | 1042.7 |
+| GATE to Q falling | 286.9 | 465.3 | 189.6 |
+| GATE to Q rising | 328.0 | 530.1 | 210.2 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -61,11 +61,11 @@ Setup and hold of D against GATE falling, and the least high pulse on GATE that 
 
 | Check | typ (ps) | slow (ps) |
 |---|---|---|
-| setup, D rising | 1285 | 2227 |
-| setup, D falling | 1366 | 2454 |
-| hold, D rising | -1275 | -2187 |
-| hold, D falling | -1321 | -2349 |
-| least high pulse on GATE | 206 | 351 |
+| setup, D rising | 1585 | 2881 |
+| setup, D falling | 1782 | 3245 |
+| hold, D rising | -1535 | -2796 |
+| hold, D falling | -1732 | -3160 |
+| least high pulse on GATE | 248 | 404 |
 
 ## Energy and leakage
 
@@ -73,12 +73,23 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, D to Q falling (fJ) | 158.43 | 133.49 |
-| energy, D to Q rising (fJ) | 126.18 | 104.06 |
-| energy, GATE to Q falling (fJ) | 54.24 | 43.45 |
-| energy, GATE to Q rising (fJ) | 40.48 | 32.39 |
-| leakage (pW) | 784 (736 to 814) | 2806 (2143 to 3354) |
+| energy, D to Q falling (fJ) | 88.98 | 70.82 |
+| energy, D to Q rising (fJ) | 87.00 | 69.50 |
+| energy, GATE to Q falling (fJ) | 75.46 | 60.63 |
+| energy, GATE to Q rising (fJ) | 73.71 | 59.61 |
+| leakage (pW) | 961 (865 to 1030) | 3815 (2583 to 4629) |
+
+## Hardening
+
+The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds. It is taken from the strike study doc/strike/sw_trlat_1.rst, written by `python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast` on the netlist extracted at commit 7b3f442 with uncommitted changes. The SET filter width is the widest rectangular pulse on the data input that is not stored, the least over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of signoff run at commit 7b3f442 with uncommitted changes.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| least critical charge, output nodes | 48 fC | 35 fC | 68 fC |
+| least critical charge, internal nodes | none up to 1000 fC | none up to 1000 fC | none up to 1000 fC |
+| SET filter width | 1449 ps | 2000 ps | 893 ps |
+| SET filter width, 3σ low of 50 mismatch samples | 1341 ps |  |  |
 
 ## Source of the figures
 
-Every figure on this page comes from `python -m swarm_tally.views sw_trlat_1 --corners typ,slow,fast`, which simulates the netlist that `signoff extract` writes (build/extracted/sw_trlat_1.spice) in ngspice with the kit's models at each corner. Corners: typ (tt, 1.2 V, 25 °C); slow (ss, 1.08 V, 125 °C); fast (ff, 1.32 V, -40 °C).
+Every figure on this page outside Hardening comes from `python -m swarm_tally.views sw_trlat_1 --corners typ,slow,fast`, which simulates the netlist that `signoff extract` writes (build/extracted/sw_trlat_1.spice) in ngspice with the kit's models at each corner. Corners: typ (tt, 1.2 V, 25 °C); slow (ss, 1.08 V, 125 °C); fast (ff, 1.32 V, -40 °C).

@@ -91,7 +91,7 @@ The input stage and δ are the six stages of sw_dly_1, drawn by the same generat
 The second cut
 --------------
 
-The first cut (cells/sw_trlat_1.spice at 7b3f442) spent 126 and 158 fJ per rising and falling D edge at typ beyond the load, ten times sg13g2_dlhq_1. The supply-split bench (benches/energy_sw_trlat_1.sp, written by ``python -m swarm_tally.energy sw_trlat_1 --write``) gives each stage of the schematic its own VDD source, toggles D while GATE is high at typ with a 96.6 ps slew and 23.4 fF on Q, and integrates each source's current over the edge less its leakage. Run on each schematic it gives, in fJ per rising and falling D edge:
+The first cut (cells/sw_trlat_1.spice at 7b3f442) spent 126 and 158 fJ per rising and falling D edge at typ beyond the load, ten times sg13g2_dlhq_1. The supply-split bench (benches/energy_sw_trlat_1.sp, written by ``python -m swarm_tally.energy sw_trlat_1 --write``) gives each stage of the schematic its own VDD source, toggles D while GATE is high at typ with a 96.6 ps slew and 23.4 fF on Q, and integrates each source's current over the edge less its leakage. Run on each schematic (the first cut's is tests/cases/trlat_first_cut.spice, and tests/test_energy.py::test_second_cut_removes_the_current_of_the_half_c_elements runs both) it gives, in fJ per rising and falling D edge:
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The first cut (cells/sw_trlat_1.spice at 7b3f442) spent 126 and 158 fJ per risin
      - 23.5 / −0.2
      - 27.7 / −0.7
    * - rest of δ (first cut: with its input inverter)
-     - 6.6 / 11.3
+     - 6.5 / 11.3
      - 2.1 / 12.1
    * - input stage
      - none
@@ -115,10 +115,10 @@ The first cut (cells/sw_trlat_1.spice at 7b3f442) spent 126 and 158 fJ per risin
      - −4.4 / 40.7
      - −4.5 / 39.8
    * - inv1, less the load's 33.7 fJ
-     - 13.2 / −3.8
+     - 13.3 / −3.8
      - 13.3 / −3.5
    * - every stage, less the load
-     - 89.2 / 115.5
+     - 89.2 / 115.4
      - 62.5 / 64.8
 
 While X1 and X5 differ, a half C-element of the first cut whose inputs disagree had both devices on, and HC2 on a rising edge and HC1 on a falling one conducted from VDD to VSS for all of δ. Longer channels in HC1 and HC2 would only have divided that current. The full C-elements remove it and cost two gate columns, and they also hold X3 and X4 at the old value when a pulse inside δ ends at the closing edge, which was design review finding 17: the least SET width is now δ at every placement (below). The internal nodes gave up no margin for it: no strike up to 1000 fC on any of them upsets Q (doc/strike/sw_trlat_1.rst).
@@ -136,7 +136,7 @@ Widths are bisected to 5 ps between the fixed ends 0 and 2000 ps. The searches o
 
 A mismatch sample bisects only the case with the least nominal width, from 20 ps either side of it, and runs every other case once at the width found. A case that fails its single run is bisected too, from 40 ps below that width, so the sample's least width is exact to 5 ps as long as a wider pulse is never safer. The nominal widths are kept in build/setwidth/sw_trlat_1/nominal_CORNER_KEY.json, keyed by the netlist and the header less its comments, mismatch sections and seed, so that a sample's header leads to the nominal row's. The first row that needs them, the nominal row or a sample, simulates them under a lock with its header less those lines, and every other row reads them and says so. A header without mismatch sections draws nothing, so its seed changes no run. Each sample's result is kept in sample_KEY.json, keyed by the netlist, the header text and the seed, so that a second run of the same sample (mc) reads it and says so. Both keys also hold the code of swarm_tally/setwidth.py and spice.py, so that a changed bench never reads the results of the one before it. A cache file that cannot be read, or whose stored netlist, header or seed differ from its key, stops the bench.
 
-Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in ``signoff run signoff/swarm_tally.toml`` on the tree of this cut:
+Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in ``signoff run signoff/swarm_tally.toml`` at 76c9951:
 
 .. list-table::
    :header-rows: 1

@@ -315,3 +315,40 @@ def test_small_stage_leaves_the_output_inverter_its_charge(tmp_path, pdk_root):
     assert abs(with_stage["delta_out"][0] - without["delta_out"][0]) < 1
     for edge in ("rise", "fall"):
         assert abs(with_totals[edge] - without_totals[edge]) < 2
+
+
+FIRST_CUT_STAGES = {
+    "clock": ("XMP1", "XMN1", "XMP2", "XMN2"),
+    "write": ("XMP3", "XMN3", "XMP4", "XMN4", "XMP5", "XMN5"),
+    "HC4": ("XMP6", "XMP7", "XMN7", "XMN6"),
+    "HC1": ("XMP8", "XMN8"),
+    "HC3": ("XMP9", "XMN9"),
+    "HC2": ("XMP10", "XMN10"),
+    "delta": ("XMP11", "XMN11", "XMP12", "XMN12", "XMP13", "XMN13"),
+    "delta_out": ("XMP14", "XMN14"),
+    "CE1": ("XMP15", "XMP16", "XMN16", "XMN15", "XMP19", "XMP20", "XMN20", "XMN19", "XMP21", "XMP22", "XMN22", "XMN21"),
+    "inv1": ("XMP17", "XMN17"),
+    "keeper": ("XMP18", "XMN18"),
+}
+
+
+# the figures that decided the second cut: the half C-elements of the first cut conduct for all of δ; runs ngspice
+# twice
+def test_second_cut_removes_the_current_of_the_half_c_elements(tmp_path, pdk_root):
+    from swarm_tally.cells import sw_trlat_1
+
+    def measured(path, stages):
+        text = energy.deck("sw_trlat_1", path.read_text(), stages)
+        bench = energy.read(text)
+        found = energy.run(text, bench, tmp_path / path.stem, pdk_root)
+        return found, energy.totals(found, bench)
+
+    first, first_totals = measured(CASES / "trlat_first_cut.spice", FIRST_CUT_STAGES)
+    second, second_totals = measured(ROOT / "cells" / "sw_trlat_1.spice", sw_trlat_1.STAGES)
+    print({stage: [round(value, 1) for value in pair] for stage, pair in first.items()}, first_totals)
+    print({stage: [round(value, 1) for value in pair] for stage, pair in second.items()}, second_totals)
+    for edge in (0, 1):
+        assert first["HC1"][edge] + first["HC2"][edge] > 40
+        assert second["HC1"][edge] + second["HC2"][edge] < 10
+    assert second_totals["rise"] < first_totals["rise"] - 20
+    assert second_totals["fall"] < first_totals["fall"] - 40

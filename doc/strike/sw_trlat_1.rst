@@ -1,14 +1,14 @@
 Critical charge of sw_trlat_1
 =============================
 
-Written by ``python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast`` (swarm_tally/strike.py) on the netlist extracted at commit 7b3f442 with uncommitted changes. Each case is the least charge that moves an output past VDD/2, after a run at 1000 fC and a bisection between 0 and 1000 fC in 10 steps (about 1 fC). The output set is held to 25 fC and the internal nodes to 250 fC.
+Written by ``python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast`` (swarm_tally/strike.py) on the netlist extracted at commit 76c9951. Each case is the least charge that moves an output past VDD/2, after a run at 1000 fC and a bisection between 0 and 1000 fC in 10 steps (about 1 fC). The output set is held to 25 fC and the internal nodes to 250 fC.
 
 Corner typ
 ----------
 
 The least critical charge is 48 fC, on nq (output node) with 0 stored and τ 50/10 ps.
 Every case is monotonic in charge: each run that holds lies below each run that upsets.
-976 runs, 93 s of ngspice.
+976 runs, 119 s of ngspice.
 
 ============================================ ====== ====== ================== ================== ================== ==================
 Node                                         Class  Stored τ 50/10 ps         τ 100/25 ps        τ 164/50 ps        τ 250/50 ps
@@ -32,7 +32,7 @@ Corner slow
 
 The least critical charge is 35 fC, on nq (output node) with 0 stored and τ 50/10 ps.
 Every case is monotonic in charge: each run that holds lies below each run that upsets.
-976 runs, 93 s of ngspice.
+976 runs, 100 s of ngspice.
 
 ============================================ ====== ====== ================== ================== ================== ==================
 Node                                         Class  Stored τ 50/10 ps         τ 100/25 ps        τ 164/50 ps        τ 250/50 ps
@@ -56,7 +56,7 @@ Corner fast
 
 The least critical charge is 68 fC, on nq (output node) with 0 stored and τ 50/10 ps.
 Every case is monotonic in charge: each run that holds lies below each run that upsets.
-976 runs, 103 s of ngspice.
+976 runs, 108 s of ngspice.
 
 ============================================ ====== ====== ================== ================== ================== ==================
 Node                                         Class  Stored τ 50/10 ps         τ 100/25 ps        τ 164/50 ps        τ 250/50 ps

@@ -354,6 +354,34 @@ Every bench writes its counts after its figures, and .ci/run adds them up after 
 
 The strike rows of sw_trlat_1 (typ and slow) judged 272 strikes a corner in 164 and 184 transients, with 43 s of ngspice in the 6-core run and 70 s in the 2-core run, against 317 s at 2235732 and the line of 150 s. Their results are those of 2235732: no upset in 168 cases at 25 fC and 104 at 250 fC at each corner. Run alone with ``--workers 1`` on build/extracted/sw_trlat_1.spice, the former screen took 64 s of ngspice at each corner and this one 21 s at typ and at slow (the two corners side by side). After most strikes some net of sw_trlat_1 is not back within 10 % of VDD before the next slot (the series nodes of CE1 and HC4, which float in hold, and the long-channel stages of δ), so 154 of the 164 transients at typ and 174 of the 184 at slow start again from the operating point. ``make strike-study`` bisected 2,352 cases at three corners in 30 s on 8 cores with 182 s of ngspice, against 1,005 s before.
 
+The figures above are those of the first cut of sw_trlat_1. Its second cut (doc/trlat.rst) has 60 devices instead of 48 and a δ of 1740 ps at typ instead of 1190 ps, and it costs more in every stage. CI on a clean clone of b373101 on 8 cores, with an empty HOME, exited 0 with SIGNOFF OPEN in 570 s of wall time and 2,721 CPU s, against 388 s and 1,613 CPU s at 7b3f442 on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - 7b3f442
+     - b373101
+     - line
+   * - sw_trlat_1 characterisation at typ, slow and fast (CPU s of ngspice)
+     - 142, 188, 122
+     - 297, 373, 260
+     - 800 in all
+   * - SET width rows (simulations, s of ngspice)
+     - 1,222, 360
+     - 1,241, 671
+     - 1,300, 700
+   * - strike rows (simulations, s of ngspice)
+     - 544, 46
+     - 800, 147
+     - 150 s
+   * - unit tests (CPU s)
+     - 484
+     - 579
+     - 400
+
+The same latch characterised alone by ``python -m swarm_tally.views`` on 7 cores took 744 CPU s, so about a fifth of CI's figure is the cost of eight busy cores. The SET width rows ran as many simulations as before, each about 1.9 times as long, because every window holds δ. The strike rows strike 29 nodes instead of 21 (400 strikes a corner instead of 272), and as in the first cut nearly every strike leaves some net short of its level, so 251 of 261 transients at typ and 271 of 281 at slow start again from the operating point (``signoff run`` at 76c9951). These lines stand in signoff/pending (budget:sw_trlat_1_second_cut and budget:unit_tests).
+
 Rules for cells not built yet
 -----------------------------
 

@@ -125,7 +125,7 @@ While X1 and X5 differ, a half C-element of the first cut whose inputs disagree 
 
 The 24 fJ of δ's output inverter is not the current of its slow input edge. It is the charge of X6, X5 and CE1's three X5 inputs, which that inverter supplies on every rising D edge, as the input stage now supplies X1's. The schematic without the small stage (tests/cases/trlat_without_small_stage.spice, with δ fed from DL1 and the output inverter from the second long stage) gives 62.0 and 66.3 fJ against 62.5 and 64.8 fJ with it, and the output inverter takes 27.9 fJ on a rising edge against 27.7 fJ (tests/test_energy.py). The small stage stays because it keeps the chain's count of inverters even once TG1 takes DI, and because it spares sw_dly_1, which drives the column's hit filters, a slow edge on a wide inverter.
 
-The input stages take CE1's three X1 inputs and the clock inverters off D and GATE. The D edge now pays for X1's charge through DI, which the driver of D paid before, so the input stage's 27.6 fJ on a rising edge is mostly load moved into the cell. The extracted layout adds about 25 fJ to either edge over the schematic, most of it the wires of X1, X5, X3 and X4 (9.7, 6.1, 4.8 and 5.9 fF in the extracted netlist), which run between the ring and the output stage.
+The input stages take CE1's three X1 inputs and the clock inverters off D and GATE. The D edge now pays for X1's charge through DI, which the driver of D paid before, so the input stage's 27.6 fJ on a rising edge is mostly load moved into the cell. The extracted layout adds about 25 fJ to either edge over the schematic, most of it the wires of X1, X5, X3 and X4 (9.7, 6.1, 4.8 and 5.9 fF in the extracted netlist), which run between the ring and the output stage. The same bench is the second simulation of the Liberty's energy: on the schematic it gives 0.72 and 0.73 of the Liberty's D to Q energy at typ (62.5 and 64.8 fJ against 87.0 and 89.0 fJ), outside the 25 % that the check allows, for those wires. Its test (tests/test_energy.py::test_real_bench_against_the_committed_library) stays in as a listed miss, and the check as a row of signoff/pending.
 
 SET filter width
 ----------------

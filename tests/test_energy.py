@@ -286,8 +286,8 @@ def test_report_of_a_passing_bench(tmp_path, ngspice, capsys):
 # the real bench, once
 
 # runs ngspice on the kit under PDK_ROOT. A listed miss (signoff/pending, crosscheck:energy_sw_trlat_1): the
-# schematic gives 0.70 of the extracted netlist's energy on the rising edge, whose wiring adds about 27 fJ
-@pytest.mark.xfail(strict=True, reason="schematic bench 25 % below the Liberty on Q rising, a listed miss")
+# schematic gives 0.72 and 0.73 of the extracted netlist's energy, whose wires add about 25 fJ to either edge
+@pytest.mark.xfail(strict=True, reason="schematic bench 28 % below the Liberty, a listed miss in signoff/pending")
 def test_real_bench_against_the_committed_library(tmp_path, pdk_root, capsys):
     status = energy.main(["sw_trlat_1", "--deck", str(DECK), "--folder", str(tmp_path), "--pdk-root", pdk_root])
     shown = capsys.readouterr()
@@ -296,21 +296,23 @@ def test_real_bench_against_the_committed_library(tmp_path, pdk_root, capsys):
     assert status == 0, shown.err
 
 
+def measured(path, stages, folder, pdk_root):
+    """Each stage's energy and the totals of the bench written from a netlist and a stage table."""
+    text = energy.deck("sw_trlat_1", path.read_text(), stages)
+    bench = energy.read(text)
+    found = energy.run(text, bench, folder / path.stem, pdk_root)
+    return found, energy.totals(found, bench)
+
+
 # δ's output inverter charges X6, X5 and CE1's X5 inputs on a rising edge whatever drives it, so the small stage
 # before it moves its energy by little; runs ngspice twice
 def test_small_stage_leaves_the_output_inverter_its_charge(tmp_path, pdk_root):
     from swarm_tally.cells import sw_trlat_1
 
-    def measured(path, stages):
-        text = energy.deck("sw_trlat_1", path.read_text(), stages)
-        bench = energy.read(text)
-        found = energy.run(text, bench, tmp_path / path.stem, pdk_root)
-        return found, energy.totals(found, bench)
-
     stages = dict(sw_trlat_1.STAGES)
-    with_stage, with_totals = measured(ROOT / "cells" / "sw_trlat_1.spice", stages)
+    with_stage, with_totals = measured(ROOT / "cells" / "sw_trlat_1.spice", stages, tmp_path, pdk_root)
     stages["delta"] = tuple(device for device in stages["delta"] if device not in ("XMP28", "XMN28"))
-    without, without_totals = measured(CASES / "trlat_without_small_stage.spice", stages)
+    without, without_totals = measured(CASES / "trlat_without_small_stage.spice", stages, tmp_path, pdk_root)
     assert with_stage["delta_out"][0] > 20
     assert abs(with_stage["delta_out"][0] - without["delta_out"][0]) < 1
     for edge in ("rise", "fall"):
@@ -337,14 +339,8 @@ FIRST_CUT_STAGES = {
 def test_second_cut_removes_the_current_of_the_half_c_elements(tmp_path, pdk_root):
     from swarm_tally.cells import sw_trlat_1
 
-    def measured(path, stages):
-        text = energy.deck("sw_trlat_1", path.read_text(), stages)
-        bench = energy.read(text)
-        found = energy.run(text, bench, tmp_path / path.stem, pdk_root)
-        return found, energy.totals(found, bench)
-
-    first, first_totals = measured(CASES / "trlat_first_cut.spice", FIRST_CUT_STAGES)
-    second, second_totals = measured(ROOT / "cells" / "sw_trlat_1.spice", sw_trlat_1.STAGES)
+    first, first_totals = measured(CASES / "trlat_first_cut.spice", FIRST_CUT_STAGES, tmp_path, pdk_root)
+    second, second_totals = measured(ROOT / "cells" / "sw_trlat_1.spice", sw_trlat_1.STAGES, tmp_path, pdk_root)
     print({stage: [round(value, 1) for value in pair] for stage, pair in first.items()}, first_totals)
     print({stage: [round(value, 1) for value in pair] for stage, pair in second.items()}, second_totals)
     for edge in (0, 1):

@@ -6,7 +6,7 @@ XMN1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMP2 n2 n1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMN2 n2 n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 * long-channel stages
-XMP3 n3 n2 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+XMP3 n3 n2 VDD VDD sg13_lv_pmos w=0.25u l=1u ng=1 m=1
 XMN3 n3 n2 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
 XMP4 n4 n3 VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1 m=1
 XMN4 n4 n3 VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1

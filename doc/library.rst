@@ -24,14 +24,14 @@ Cells
    * - sw_dly_1
      - non-inverting delay element, the δ of the latch
      - A, Y
-     - 16
-     - 29.03
+     - 20
+     - 36.29
      - drawn, characterised at three corners, signed off for drawing, logic, Liberty, arcs and its delay row
    * - sw_trlat_1
      - time-redundant hardened latch, transparent while GATE is high
      - D, GATE, Q
-     - 49
-     - 88.91
+     - 54
+     - 97.98
      - drawn, characterised at three corners; doc/trlat.rst gives its design, SET filter width and the comparison with sg13g2_dlhq_1
 
 Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/swarm_tally.toml`` on the commit that last changed this table. Each cell's datasheet, with its delays, energy and leakage at typ and slow, is doc/datasheets/CELL.md. The other cells of the architecture are not built yet and are rows of signoff/pending.
@@ -65,7 +65,7 @@ In W/L the keeper is 0.3, against 2.8 for the NMOS stack and 4.3 for the PMOS st
 sw_dly_1
 ~~~~~~~~
 
-Four inverting stages form the delay. The first stage is small so that A presents a light load, the second and third are long-channel devices (L = 1 µm, W = 0.15 µm, with a 0.2 µm PMOS in the second stage to even out rise and fall), and the fourth drives the output.
+Six inverting stages form the delay, drawn by the generator that also draws the latch's input stage and δ. The first stage is small so that A presents a light load and the second buffers it, the third and fourth are long-channel devices (L = 1 µm, W = 0.15 µm, with a 0.25 µm PMOS in the third to even out rise and fall), the fifth is a narrow inverter, so that the slow edge of the fourth drives no wide inverter through its switching region, and the sixth drives the output. The second and sixth stages are 0.74 µm NMOS and 1.12 µm PMOS, because in the latch they drive TG1 and TG2 and CE1's inputs behind them.
 
 .. list-table::
    :header-rows: 1
@@ -74,14 +74,14 @@ Four inverting stages form the delay. The first stage is small so that A present
      - Rise (ps)
      - Fall (ps)
    * - typ (tt, 1.20 V, 25 °C)
-     - 944.6
-     - 956.4
+     - 937.7
+     - 1292.4
    * - slow (ss, 1.08 V, 125 °C)
-     - 1604.4
-     - 1697.9
+     - 1700.5
+     - 2331.6
    * - fast (ff, 1.32 V, −40 °C)
-     - 615.5
-     - 612.3
+     - 592.3
+     - 810.8
 
 The delays are from A to Y at 50 % of VDD, with an 18.6 ps input slew and a 1 fF load, the least index values of the kit's tables. They come from benches/delay_sw_dly_1.sp as run by ``signoff run signoff/swarm_tally.toml`` on the extracted netlist (spec row sw_dly_1_delay, build/signoff/swarm_tally/spec/values.csv), on the commit that last changed this table. The row's limit, at least 500 ps for the smaller edge at every corner, is met with 22 % to spare at the fast corner. The slowest edge, 1.70 ns at the slow corner, stays under the 2 ns of the shortest HIT pulse. For comparison, the kit's longest delay cell sg13g2_dlygate4sd3_1 gives 240 ps at the fast corner in 16.33 µm² (its Liberty table at the same slew and load).
 
@@ -173,7 +173,7 @@ At the least load every slew runs the whole sequence, for the hidden energies an
 
 The C-element is written as a statetable with ``state_function``, which OpenSTA 3.1 and Yosys read without warning and which signoff's logic, liberty and arcs checks judge. The Verilog model is written from the same function, a primitive that spells out the state table over 0, 1 and x for a cell with memory and a buffered assignment for a combinational output. Its specify delays are cell_rise and cell_fall of the typical Liberty at the second slew and second load of the index (96.6 ps, 23.4 fF), read back from build/views/CELL/CELL__typ.lib.
 
-A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high. The nets that inverters drive from an input (in sw_trlat_1 DL1 to DL4, DI, X6 and the four clock nets) get ``.nodeset`` at the level that the input gives them, in the characteriser's decks and in the strike bench alike (swarm_tally/spice.py, ``driven``). Without them ngspice started DI at 0 V against a D of 1, its first Newton iterations failed, and gmin stepping, which drops every nodeset, put the latch in the other state, at the slow corner and on the schematic.
+A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high. The nets that inverters drive from an input (in sw_trlat_1 DL1 to DL4, DI, X6 and the four clock nets) get ``.nodeset`` at the level that the input gives them, in the characteriser's tables and races and in the strike bench alike (swarm_tally/spice.py, ``driven``), so a race session also resets where the input levels its probes start from change. Without them ngspice started DI at 0 V against a D of 1, its first Newton iterations failed, and gmin stepping, which drops every nodeset, put the latch in the other state, at the slow corner and on the schematic.
 
 An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger, an output that does not settle and a transient that ends short each stop views with the cell, corner, arc and table point named, and no Liberty of that cell is left for the corners asked for. No run is bounded in time. Before every transient a deck sets ``stop after N`` time points, four per step limit of its longest transient and 2,000 to spare (``reset`` clears it, so it is set again after each), and a transient that reaches it fails as one that hit its bound. The setwidth and strike benches set the same bound, and their runs that end short fail with their folder named. The characteriser and both benches write their decks, run their sessions and check logs, bounds and ends through swarm_tally/spice.py, which also holds the bracketed bisection with fixed ends that the constraint and SET-width searches share, and none of them imports from another.
 

@@ -70,12 +70,15 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm unless the table s
    * - TG1, TG2
      - 0.50
      - 0.48
-   * - TG3, HC3, HC4, and each device of HC1 and HC2
+   * - TG3
      - 0.30
      - 0.30
+   * - HC3, HC4, and each device of HC1 and HC2
+     - 0.20
+     - 0.20
    * - δ: two long stages (L = 1 µm), small stage, output inverter
      - 0.15, 0.15, 0.15, 0.74
-     - 0.15, 0.15, 0.15, 1.12
+     - 0.25, 0.15, 0.15, 1.12
    * - CE1 (three parallel stacks, each of two devices in series)
      - 0.74
      - 1.12
@@ -86,7 +89,7 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 µm unless the table s
      - 0.15
      - 0.15
 
-The input stage and δ are the six stages of sw_dly_1, drawn by the same generator (swarm_tally/cells/sw_dly_1.py), and TG1 takes DI, the second stage. inv1 and every CE1 device are three times the kit's inverter (0.74 µm and 1.12 µm), because a kit-sized output stage is upset by about 12 fC at the slow corner, below the 25 fC of the strike rows. The write gates TG1 and TG2, the inverters that drive them and the second clock inverters are wider than the ring so that X1 and X5 follow a rising GATE as fast as in the first cut, although the NMOS of each write gate now opens two inverter delays after GATE.
+The input stage and δ are the six stages of sw_dly_1, drawn by the same generator (swarm_tally/cells/sw_dly_1.py), and TG1 takes DI, the second stage. inv1 and every CE1 device are three times the kit's inverter (0.74 µm and 1.12 µm), because a kit-sized output stage is upset by about 12 fC at the slow corner, below the 25 fC of the strike rows. The write gates TG1 and TG2, the inverters that drive them and the second clock inverters are wider than the ring so that X1 and X5 follow a rising GATE as fast as in the first cut, although the NMOS of each write gate now opens two inverter delays after GATE. HC1 to HC4 are narrower than the first cut's ring, because X3 and X4 are charged on every falling D edge and their gates load them, and the strike study finds no internal node that upsets Q up to 1000 fC with them.
 
 The second cut
 --------------

@@ -805,6 +805,7 @@ class RaceBench:
         lines = [f"* races of {self.cell} at {self.corner.name}", spice.header(self.corner.name).rstrip(),
                  f".include {Path(self.netlist).resolve()}",
                  ".param set_state=0 " + " ".join(f"set_{_node(output)}=0" for output in self.outputs),
+                 ".param " + " ".join(f"start_{_node(pin)}=0" for pin in self.inputs),
                  "vsupply vdd 0 {vdd}", "vground vss 0 0"]
         lines += [f"v_{_node(pin)} {_node(pin)} 0 pwl(0 0 1 0)" for pin in self.inputs]
         lines.append(f"xdut {' '.join(_node(port) for port in self.ports)} {self.cell}")
@@ -812,12 +813,14 @@ class RaceBench:
             lines += [f"c_{_node(output)} {_node(output)} 0 {self.load:g}p",
                       f".nodeset v({_node(output)})={{set_{_node(output)}}}"]
         lines += storage_lines(self.storage)
+        lines += spice.driven_nodesets(spice.transistors(self.netlist, self.cell),
+                                       {pin: f"start_{_node(pin)}" for pin in self.inputs}, [*self.storage, *self.ports])
         lines += [SOLVER, ".control", "set num_threads=1"]
         limit = self.bound(probes)
 
         # a reset costs about a third of a short transient, so probes that start from one state go together
         start = self._start
-        now = (0,) * (1 + len(self.outputs))
+        now = (0,) * (1 + len(self.outputs) + len(self.inputs))
         for index in sorted(range(len(probes)), key=lambda index: start(probes[index])):
             race, pin_slew, related_slew, value = probes[index]
             levels, state, times, ramps, _, end = stimulus(logic, race, value, pin_slew, related_slew)
@@ -827,6 +830,8 @@ class RaceBench:
                 now = start(probes[index])
                 lines.append(f"alterparam set_state={state}")
                 lines += [f"alterparam set_{_node(output)}={level * vdd:g}" for output, level in zip(self.outputs, now[1:])]
+                lines += [f"alterparam start_{_node(pin)}={level}"
+                          for pin, level in zip(self.inputs, now[1 + len(self.outputs):])]
                 lines.append("reset")
             for pin in self.inputs:
                 points = waveform(levels[pin], times.get(pin, []), ramps.get(pin, 1.0))
@@ -936,9 +941,11 @@ class RaceBench:
         return found
 
     def _start(self, probe):
+        """The stored state, the outputs and the input levels that a probe starts from, which its nodesets set."""
         levels, state, *_ = stimulus(self.logic, probe[0], probe[3], probe[1], probe[2])
         known = dict(levels, **{self.logic.state: state})
-        return (state, *(evaluate(self.logic.outputs[output], known) for output in self.outputs))
+        return (state, *(evaluate(self.logic.outputs[output], known) for output in self.outputs),
+                *(levels[pin] for pin in self.inputs))
 
     def _session(self, probes, folder):
         text = self.deck(probes)

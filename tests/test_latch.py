@@ -541,10 +541,12 @@ def test_probes_from_one_state_share_a_reset(tmp_path):
     pulse = Race("pulse", "GATE", "GATE", True, (("D", 0), ("state", 1)))
     text = bench(tmp_path, None).deck([(fall, 0.0186, 0.0186, 0.9), (setup, 0.0186, 0.0186, 0.9),
                                        (pulse, 0.0186, 0.0186, 0.2), (setup, 0.0186, 0.0186, 0.8)])
-    # the deck starts at state 0, so only the move to state 1 needs a reset
-    assert re.findall(r"^\* (\d):", text, re.M) == ["1", "3", "0", "2"]
-    assert text.count("\nreset\n") == 1
-    assert "alterparam set_state=1\nalterparam set_q=1.2\nreset\n" in text
+    # a start is the state, Q and the input levels, which the nodesets of the nets that D and GATE drive follow; the
+    # two setups of D rising start alike and share one reset
+    assert re.findall(r"^\* (\d):", text, re.M) == ["1", "3", "2", "0"]
+    assert text.count("\nreset\n") == 3
+    assert "alterparam set_state=0\nalterparam set_q=0\nalterparam start_d=0\nalterparam start_gate=1\nreset\n" in text
+    assert "alterparam set_state=1\nalterparam set_q=1.2\nalterparam start_d=1\nalterparam start_gate=1\nreset\n" in text
 
 
 def test_storage_net_named_only_by_a_device_is_missing(tmp_path):

@@ -10,7 +10,7 @@ module sw_dly_1 (A, Y);
   buf (Y, Y_function);
 
   specify
-    (A => Y) = (1.053, 1.397);
+    (A => Y) = (1.079, 1.127);
   endspecify
 endmodule
 `endcelldefine

@@ -33,11 +33,11 @@ module sw_trlat_1 (D, GATE, Q);
   buf (Q, Q_function);
 
   specify
-    (D => Q) = (1.736, 2.003);
-    (GATE => Q) = (0.395, 0.351);
-    $setuphold (negedge GATE, posedge D, 1.585, -1.536);
-    $setuphold (negedge GATE, negedge D, 1.782, -1.732);
-    $width (posedge GATE, 0.248);
+    (D => Q) = (1.759, 1.650);
+    (GATE => Q) = (0.389, 0.347);
+    $setuphold (negedge GATE, posedge D, 1.618, -1.558);
+    $setuphold (negedge GATE, negedge D, 1.446, -1.376);
+    $width (posedge GATE, 0.251);
   endspecify
 endmodule
 `endcelldefine

@@ -9,13 +9,15 @@ LOGIC = Logic(("A",), {"Y": "A"})
 SEQUENCE = "A+ A-"
 
 # an input stage of two inverters, two long-channel stages that set the delay, then a small stage so that the slow
-# edge of the second long stage drives only a narrow inverter before the output
+# edge of the second long stage drives only a narrow inverter before the output; the wider PMOS of the first long
+# stage evens out rise and fall, so that the slower edge stays under the 2 ns between two HIT pulses at slow
 INPUT_N, INPUT_P = 300, 300
 BUFFER_N, BUFFER_P = 740, 1120
 DELAY_W, DELAY_L = 150, 1000
+DELAY_WP = 250
 SMALL_N, SMALL_P = 150, 150
 OUTPUT_N, OUTPUT_P = 740, 1120
-WIDTHS = ((INPUT_N, INPUT_P, 0), (BUFFER_N, BUFFER_P, 0), (DELAY_W, DELAY_W, DELAY_L), (DELAY_W, DELAY_W, DELAY_L),
+WIDTHS = ((INPUT_N, INPUT_P, 0), (BUFFER_N, BUFFER_P, 0), (DELAY_W, DELAY_WP, DELAY_L), (DELAY_W, DELAY_W, DELAY_L),
           (SMALL_N, SMALL_P, 0), (OUTPUT_N, OUTPUT_P, 0))
 
 

@@ -35,8 +35,10 @@ STAGES = {
 # output of δ, where the delayed copy of D enters the ring
 DELAY_NET = "X6"
 
-# ring and clock devices; the write gates are wider, so that X1 and X5 follow GATE as fast as in the first cut
+# ring and clock devices; the write gates are wider, so that X1 and X5 follow GATE as fast as in the first cut, and
+# the C-elements and the half C-elements narrower, because X3 and X4 are charged on every falling D edge
 RING_N, RING_P = 300, 300
+HOLD_N, HOLD_P = 200, 200
 WRITE_N, WRITE_P = 500, 480
 # each clock path: an inverter from GATE, then a wider one back that drives the write gates' NMOS
 CLOCK_N, CLOCK_P = 450, 420
@@ -56,6 +58,10 @@ def ring(net, net_p=None):
     return Gate(net, RING_N, RING_P, net_p=net_p)
 
 
+def hold(net, net_p=None):
+    return Gate(net, HOLD_N, HOLD_P, net_p=net_p)
+
+
 def write(net, net_p):
     return Gate(net, WRITE_N, WRITE_P, net_p=net_p)
 
@@ -67,11 +73,11 @@ def draw(rules, layers):
     dl1, di, dl2, dl3, dl4, x6 = (Diff(net, net) for net in ("DL1", "DI", "DL2", "DL3", "DL4", "X6"))
 
     tg1, tg2 = write("G1", "GB1"), write("G2", "GB2")
-    tg3, hc3 = ring("GB2", "G2"), ring("X4", "X3")
-    hc4_rail, hc4_node = ring("X3", "X4"), ring("GB1", "G1")
+    tg3, hc3 = ring("GB2", "G2"), hold("X4", "X3")
+    hc4_rail, hc4_node = hold("X3", "X4"), hold("GB1", "G1")
     # HC1 and HC2 are full C-elements, each a series pair with X1 and X5 on both halves
-    hc1_rail, hc1_node = Gate("X1", RING_N, RING_P), Gate("X5", RING_N, RING_P)
-    hc2_rail, hc2_node = Gate("X5", RING_N, RING_P), Gate("X1", RING_N, RING_P)
+    hc1_rail, hc1_node = hold("X1"), hold("X5")
+    hc2_rail, hc2_node = hold("X5"), hold("X1")
     x2, x3, x4 = Diff("X2", "X2"), Diff("X3", "X3"), Diff("X4", "X4")
     x1, x5 = Diff("X1", "X1"), Diff("X5", "X5")
 

@@ -26,15 +26,15 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| A to Y falling | 1396.5 | 2487.2 |
-| A to Y rising | 1052.6 | 1870.0 |
+| A to Y falling | 1127.2 | 1901.2 |
+| A to Y rising | 1079.0 | 1915.0 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| A to Y falling | 1291.0 | 2330.1 | 809.8 |
-| A to Y rising | 937.4 | 1699.7 | 592.3 |
+| A to Y falling | 1022.4 | 1744.8 | 662.3 |
+| A to Y rising | 964.0 | 1744.7 | 610.1 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -50,9 +50,9 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, A to Y falling (fJ) | 20.80 | 16.55 |
-| energy, A to Y rising (fJ) | 18.36 | 14.71 |
-| leakage (pW) | 358 (322 to 393) | 1111 (805 to 1417) |
+| energy, A to Y falling (fJ) | 22.09 | 17.56 |
+| energy, A to Y rising (fJ) | 18.95 | 15.13 |
+| leakage (pW) | 363 (323 to 403) | 1123 (826 to 1420) |
 
 ## Source of the figures
 

@@ -33,19 +33,19 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| D to Q falling | 2002.7 | 3572.9 |
-| D to Q rising | 1735.9 | 3091.8 |
-| GATE to Q falling | 351.1 | 548.9 |
-| GATE to Q rising | 395.5 | 618.0 |
+| D to Q falling | 1650.1 | 2802.3 |
+| D to Q rising | 1758.6 | 3130.6 |
+| GATE to Q falling | 347.0 | 542.1 |
+| GATE to Q rising | 389.4 | 608.0 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| D to Q falling | 1939.3 | 3493.1 | 1210.5 |
-| D to Q rising | 1671.6 | 3008.2 | 1042.7 |
-| GATE to Q falling | 286.9 | 465.3 | 189.6 |
-| GATE to Q rising | 328.0 | 530.1 | 210.2 |
+| D to Q falling | 1586.9 | 2722.0 | 1019.7 |
+| D to Q rising | 1694.6 | 3047.5 | 1058.3 |
+| GATE to Q falling | 283.0 | 458.8 | 187.1 |
+| GATE to Q rising | 322.6 | 520.9 | 207.1 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -61,11 +61,11 @@ Setup and hold of D against GATE falling, and the least high pulse on GATE that 
 
 | Check | typ (ps) | slow (ps) |
 |---|---|---|
-| setup, D rising | 1585 | 2881 |
-| setup, D falling | 1782 | 3245 |
-| hold, D rising | -1535 | -2796 |
-| hold, D falling | -1732 | -3160 |
-| least high pulse on GATE | 248 | 404 |
+| setup, D rising | 1618 | 2943 |
+| setup, D falling | 1446 | 2510 |
+| hold, D rising | -1558 | -2838 |
+| hold, D falling | -1376 | -2390 |
+| least high pulse on GATE | 251 | 416 |
 
 ## Energy and leakage
 
@@ -73,11 +73,11 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, D to Q falling (fJ) | 88.98 | 70.82 |
-| energy, D to Q rising (fJ) | 87.00 | 69.50 |
-| energy, GATE to Q falling (fJ) | 75.46 | 60.63 |
-| energy, GATE to Q rising (fJ) | 73.71 | 59.61 |
-| leakage (pW) | 961 (865 to 1030) | 3815 (2583 to 4629) |
+| energy, D to Q falling (fJ) | 88.69 | 70.58 |
+| energy, D to Q rising (fJ) | 85.95 | 68.63 |
+| energy, GATE to Q falling (fJ) | 73.75 | 59.21 |
+| energy, GATE to Q rising (fJ) | 72.24 | 58.54 |
+| leakage (pW) | 936 (840 to 1012) | 3730 (2533 to 4503) |
 
 ## Hardening
 

@@ -114,7 +114,7 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - A latch pulse just shorter than δ that ends at the closing edge leaves X1 and X5 unequal while HC1 and HC2 fight or float, and can be stored.
      - high
      - The pulse also ends at five offsets around the closing edge, Q is checked after closing, and the least over placements and polarities is reported, under mismatch too.
-     - swarm_tally/setwidth.py with tests/test_setwidth.py, and signoff's rows sw_trlat_1_setwidth and sw_trlat_1_setwidth_mc, which pass. In the first cut the least width was set by a high pulse ending 0.5 δ before the closing edge, 160 to 270 ps below the middle placement. The second cut makes HC1 and HC2 full C-elements, which float X3 and X4 while X1 and X5 differ, and the closing placements now give the middle placement's width or more: 1449 ps at typ, at least 2000 ps at slow and 893 ps at fast, each set by a high pulse. The 3-sigma low of 50 mismatch samples at typ is 1341 ps. Figures from ``signoff run signoff/swarm_tally.toml`` at 76c9951 (doc/trlat.rst).
+     - swarm_tally/setwidth.py with tests/test_setwidth.py, and signoff's rows sw_trlat_1_setwidth and sw_trlat_1_setwidth_mc, which pass. In the first cut the least width was set by a high pulse ending 0.5 δ before the closing edge, 160 to 270 ps below the middle placement. The second cut makes HC1 and HC2 full C-elements, which float X3 and X4 while X1 and X5 differ, and the least width now lies within 23 ps of the middle placement's: 1384 ps at typ, at least 2000 ps at slow and 890 ps at fast, each set by a low pulse ending at the closing edge. The 3-sigma low of 50 mismatch samples at typ is 1315 ps. Figures from ``signoff run signoff/swarm_tally.toml`` at 6cfa5bc (doc/trlat.rst).
    * - 18
      - The mask latches followed the chain while it was reset and read, so a mask loaded from the chain was lost.
      - medium

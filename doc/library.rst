@@ -74,16 +74,16 @@ Six inverting stages form the delay, drawn by the generator that also draws the 
      - Rise (ps)
      - Fall (ps)
    * - typ (tt, 1.20 V, 25 °C)
-     - 937.7
-     - 1292.4
+     - 964.3
+     - 1023.7
    * - slow (ss, 1.08 V, 125 °C)
-     - 1700.5
-     - 2331.6
+     - 1745.5
+     - 1747.5
    * - fast (ff, 1.32 V, −40 °C)
-     - 592.3
-     - 810.8
+     - 610.3
+     - 663.0
 
-The delays are from A to Y at 50 % of VDD, with an 18.6 ps input slew and a 1 fF load, the least index values of the kit's tables. They come from benches/delay_sw_dly_1.sp as run by ``signoff run signoff/swarm_tally.toml`` on the extracted netlist (spec row sw_dly_1_delay, build/signoff/swarm_tally/spec/values.csv), on the commit that last changed this table. The row's limit, at least 500 ps for the smaller edge at every corner, is met with 22 % to spare at the fast corner. The slowest edge, 1.70 ns at the slow corner, stays under the 2 ns of the shortest HIT pulse. For comparison, the kit's longest delay cell sg13g2_dlygate4sd3_1 gives 240 ps at the fast corner in 16.33 µm² (its Liberty table at the same slew and load).
+The delays are from A to Y at 50 % of VDD, with an 18.6 ps input slew and a 1 fF load, the least index values of the kit's tables. They come from benches/delay_sw_dly_1.sp as run by ``signoff run signoff/swarm_tally.toml`` on the extracted netlist (spec row sw_dly_1_delay, build/signoff/swarm_tally/spec/values.csv), on the commit that last changed this table. The row's limit, at least 500 ps for the smaller edge at every corner, is met with 22 % to spare at the fast corner. The slowest edge, 1.75 ns at the slow corner, stays under the 2 ns of the shortest HIT pulse and of the shortest gap between two, which a hit filter needs to return before the next pulse. With the first long stage's PMOS at 0.15 µm, as 76c9951 had it, the falling edge took 2.33 ns at slow. For comparison, the kit's longest delay cell sg13g2_dlygate4sd3_1 gives 240 ps at the fast corner in 16.33 µm² (its Liberty table at the same slew and load).
 
 Row conventions
 ---------------
@@ -354,7 +354,7 @@ Every bench writes its counts after its figures, and .ci/run adds them up after 
 
 The strike rows of sw_trlat_1 (typ and slow) judged 272 strikes a corner in 164 and 184 transients, with 43 s of ngspice in the 6-core run and 70 s in the 2-core run, against 317 s at 2235732 and the line of 150 s. Their results are those of 2235732: no upset in 168 cases at 25 fC and 104 at 250 fC at each corner. Run alone with ``--workers 1`` on build/extracted/sw_trlat_1.spice, the former screen took 64 s of ngspice at each corner and this one 21 s at typ and at slow (the two corners side by side). After most strikes some net of sw_trlat_1 is not back within 10 % of VDD before the next slot (the series nodes of CE1 and HC4, which float in hold, and the long-channel stages of δ), so 154 of the 164 transients at typ and 174 of the 184 at slow start again from the operating point. ``make strike-study`` bisected 2,352 cases at three corners in 30 s on 8 cores with 182 s of ngspice, against 1,005 s before.
 
-The figures above are those of the first cut of sw_trlat_1. Its second cut (doc/trlat.rst) has 60 devices instead of 48 and a δ of 1740 ps at typ instead of 1190 ps, and it costs more in every stage. CI on a clean clone of b373101 on 8 cores, with an empty HOME, exited 0 with SIGNOFF OPEN in 570 s of wall time and 2,721 CPU s, against 388 s and 1,613 CPU s at 7b3f442 on the same machine.
+The figures above are those of the first cut of sw_trlat_1. Its second cut (doc/trlat.rst) has 60 devices instead of 48 and a δ of 1468 ps at typ instead of 1190 ps (1740 ps at b373101, before the first long stage's PMOS went back to 0.25 µm), and it costs more in every stage. CI on a clean clone of b373101 on 8 cores, with an empty HOME, exited 0 with SIGNOFF OPEN in 570 s of wall time and 2,721 CPU s, against 388 s and 1,613 CPU s at 7b3f442 on the same machine.
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +380,7 @@ The figures above are those of the first cut of sw_trlat_1. Its second cut (doc/
      - 579
      - 400
 
-The same latch characterised alone by ``python -m swarm_tally.views`` on 7 cores took 744 CPU s, so about a fifth of CI's figure is the cost of eight busy cores. The SET width rows ran as many simulations as before, each about 1.9 times as long, because every window holds δ. The strike rows strike 29 nodes instead of 21 (400 strikes a corner instead of 272), and as in the first cut nearly every strike leaves some net short of its level, so 251 of 261 transients at typ and 271 of 281 at slow start again from the operating point (``signoff run`` at 76c9951). These lines stand in signoff/pending (budget:sw_trlat_1_second_cut and budget:unit_tests).
+The same latch characterised alone by ``python -m swarm_tally.views`` on 7 cores took 744 CPU s, so about a fifth of CI's figure is the cost of eight busy cores. The SET width rows ran as many simulations as before, each about 1.9 times as long, because every window holds δ. The strike rows strike 29 nodes instead of 21 (400 strikes a corner instead of 272), and as in the first cut nearly every strike leaves some net short of its level, so 257 of 267 transients at typ and 281 of 291 at slow start again from the operating point (``signoff run`` at 6cfa5bc). These lines stand in signoff/pending (budget:sw_trlat_1_second_cut and budget:unit_tests).
 
 Rules for cells not built yet
 -----------------------------

@@ -104,16 +104,16 @@ The first cut (cells/sw_trlat_1.spice at 7b3f442) spent 126 and 158 fJ per risin
      - second cut
    * - HC1 and HC2
      - 49.6 / 66.5
-     - −1.4 / 7.4
+     - −0.8 / 4.9
    * - δ's output inverter
      - 23.5 / −0.2
-     - 27.7 / −0.7
+     - 26.6 / −0.8
    * - rest of δ (first cut: with its input inverter)
      - 6.5 / 11.3
-     - 2.1 / 12.1
+     - 1.3 / 13.4
    * - input stage
      - none
-     - 27.6 / 5.6
+     - 27.8 / 5.6
    * - CE1
      - −4.4 / 40.7
      - −4.5 / 39.8
@@ -122,13 +122,13 @@ The first cut (cells/sw_trlat_1.spice at 7b3f442) spent 126 and 158 fJ per risin
      - 13.3 / −3.5
    * - every stage, less the load
      - 89.2 / 115.4
-     - 62.5 / 64.8
+     - 60.6 / 63.8
 
-While X1 and X5 differ, a half C-element of the first cut whose inputs disagree had both devices on, and HC2 on a rising edge and HC1 on a falling one conducted from VDD to VSS for all of δ. Longer channels in HC1 and HC2 would only have divided that current. The full C-elements remove it and cost two gate columns, and they also hold X3 and X4 at the old value when a pulse inside δ ends at the closing edge, which was design review finding 17: the least SET width is now δ at every placement (below). The internal nodes gave up no margin for it: no strike up to 1000 fC on any of them upsets Q (doc/strike/sw_trlat_1.rst).
+While X1 and X5 differ, a half C-element of the first cut whose inputs disagree had both devices on, and HC2 on a rising edge and HC1 on a falling one conducted from VDD to VSS for all of δ. Longer channels in HC1 and HC2 would only have divided that current. The full C-elements remove it and cost two gate columns, and they also hold X3 and X4 at the old value when a pulse inside δ ends at the closing edge, which was design review finding 17: a pulse that ends near the closing edge is now filtered within 23 ps as well as one in the transparent phase (below). The internal nodes gave up no margin for it: no strike up to 1000 fC on any of them upsets Q (doc/strike/sw_trlat_1.rst).
 
-The 24 fJ of δ's output inverter is not the current of its slow input edge. It is the charge of X6, X5 and CE1's three X5 inputs, which that inverter supplies on every rising D edge, as the input stage now supplies X1's. The schematic without the small stage (tests/cases/trlat_without_small_stage.spice, with δ fed from DL1 and the output inverter from the second long stage) gives 62.0 and 66.3 fJ against 62.5 and 64.8 fJ with it, and the output inverter takes 27.9 fJ on a rising edge against 27.7 fJ (tests/test_energy.py). The small stage stays because it keeps the chain's count of inverters even once TG1 takes DI, and because it spares sw_dly_1, which drives the column's hit filters, a slow edge on a wide inverter.
+The 24 fJ of δ's output inverter is not the current of its slow input edge. It is the charge of X6, X5 and CE1's three X5 inputs, which that inverter supplies on every rising D edge, as the input stage now supplies X1's. The schematic without the small stage (tests/cases/trlat_without_small_stage.spice, with δ fed from DL1 and the output inverter from the second long stage) gives 61.0 and 64.5 fJ against 60.6 and 63.8 fJ with it, and the output inverter takes 26.8 fJ on a rising edge against 26.6 fJ (tests/test_energy.py). The small stage stays because it keeps the chain's count of inverters even once TG1 takes DI, and because it spares sw_dly_1, which drives the column's hit filters, a slow edge on a wide inverter.
 
-The input stages take CE1's three X1 inputs and the clock inverters off D and GATE. The D edge now pays for X1's charge through DI, which the driver of D paid before, so the input stage's 27.6 fJ on a rising edge is mostly load moved into the cell. The extracted layout adds about 25 fJ to either edge over the schematic, most of it the wires of X1, X5, X3 and X4 (9.7, 6.1, 4.8 and 5.9 fF in the extracted netlist), which run between the ring and the output stage. The same bench is the second simulation of the Liberty's energy: on the schematic it gives 0.72 and 0.73 of the Liberty's D to Q energy at typ (62.5 and 64.8 fJ against 87.0 and 89.0 fJ), outside the 25 % that the check allows, for those wires. Its test (tests/test_energy.py::test_real_bench_against_the_committed_library) stays in as a listed miss, and the check as a row of signoff/pending.
+The input stages take CE1's three X1 inputs and the clock inverters off D and GATE. The D edge now pays for X1's charge through DI, which the driver of D paid before, so the input stage's 27.8 fJ on a rising edge is mostly load moved into the cell. The extracted layout adds about 25 fJ to either edge over the schematic, most of it the wires of X1, X5, X3 and X4 (9.7, 6.1, 4.8 and 5.9 fF in the extracted netlist), which run between the ring and the output stage. The same bench is the second simulation of the Liberty's energy: on the schematic it gives 0.71 and 0.72 of the Liberty's D to Q energy at typ (60.6 and 63.8 fJ against 86.0 and 88.7 fJ), outside the 25 % that the check allows, for those wires. Its test (tests/test_energy.py::test_real_bench_against_the_committed_library) stays in as a listed miss, and the check as a row of signoff/pending.
 
 SET filter width
 ----------------
@@ -139,7 +139,7 @@ Widths are bisected to 5 ps between the fixed ends 0 and 2000 ps. The searches o
 
 A mismatch sample bisects only the case with the least nominal width, from 20 ps either side of it, and runs every other case once at the width found. A case that fails its single run is bisected too, from 40 ps below that width, so the sample's least width is exact to 5 ps as long as a wider pulse is never safer. The nominal widths are kept in build/setwidth/sw_trlat_1/nominal_CORNER_KEY.json, keyed by the netlist and the header less its comments, mismatch sections and seed, so that a sample's header leads to the nominal row's. The first row that needs them, the nominal row or a sample, simulates them under a lock with its header less those lines, and every other row reads them and says so. A header without mismatch sections draws nothing, so its seed changes no run. Each sample's result is kept in sample_KEY.json, keyed by the netlist, the header text and the seed, so that a second run of the same sample (mc) reads it and says so. Both keys also hold the code of swarm_tally/setwidth.py and spice.py, so that a changed bench never reads the results of the one before it. A cache file that cannot be read, or whose stored netlist, header or seed differ from its key, stops the bench.
 
-Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in ``signoff run signoff/swarm_tally.toml`` at 76c9951:
+Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swarm_tally.setwidth sw_trlat_1`` on signoff's extracted netlist and header) in ``signoff run signoff/swarm_tally.toml`` at 6cfa5bc:
 
 .. list-table::
    :header-rows: 1
@@ -152,37 +152,37 @@ Widths in ps, from the nominal runs of signoff's setwidth rows (``python -m swar
      - fast high
      - fast low
    * - middle
-     - 1449
-     - 1760
+     - 1472
+     - 1407
      - at least 2000
      - at least 2000
+     - 910
      - 893
-     - 1086
    * - 1.5 δ, 1 δ and 0.5 δ before
-     - 1449
-     - 1760
+     - 1472
+     - 1407
      - at least 2000
      - at least 2000
+     - 910
      - 893
-     - 1086
    * - at the edge
-     - 1536
-     - 1739
+     - 1559
+     - 1384
      - at least 2000
      - at least 2000
-     - 953
-     - 1080
+     - 970
+     - 890
    * - 0.5 δ after
      - at least 2000
      - at least 2000
      - at least 2000
      - at least 2000
-     - 1492
-     - 1617
+     - 1426
+     - 1342
 
-The least width is 1449 ps at typ and 893 ps at fast, and at least 2000 ps at slow, always set by a high pulse in the transparent phase. A pulse that ends before the closing edge is now filtered exactly as one in the middle, because HC1 and HC2 float X3 and X4 while X1 and X5 differ, so the ring closes on the old value (design review finding 17, which cost the first cut 160 to 270 ps at these placements). Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 393 ps. δ measured from D to X6 in the same runs is 1740 ps at typ, 3161 ps at slow and 1081 ps at fast, against 1190, 2136 and 754 ps in the first cut, because the input stage and the small stage add two inverters and DI and X6 drive the write gates and CE1's inputs.
+The least width is 1384 ps at typ and 890 ps at fast, and at least 2000 ps at slow, set by a low pulse that ends at the closing edge, 23 ps and 3 ps below the middle placement. The first cut lost 160 to 270 ps at the placements before the edge (design review finding 17), because its half C-elements pulled X3 and X4 half way while X1 and X5 differed. Every corner meets the 500 ps of row sw_trlat_1_setwidth, the fast corner by 390 ps. δ measured from D to X6 in the same runs is 1468 ps at typ, 2678 ps at slow and 916 ps at fast, against 1190, 2136 and 754 ps in the first cut, because the input stage and the small stage add two inverters and DI and X6 drive the write gates and CE1's inputs.
 
-Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same run) the least width has a mean of 1457 ps and a standard deviation of 38.6 ps, so the 3-sigma low is 1341 ps. The test tests/test_setwidth_crosscheck.py runs five further samples on the extracted netlist both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
+Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same run) the least width has a mean of 1381 ps and a standard deviation of 21.9 ps, so the 3-sigma low is 1315 ps. The test tests/test_setwidth_crosscheck.py runs five further samples on the extracted netlist both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
 
 The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) makes δ's small stage take DI, so that X6 follows D within two inverters, and the row must fail with it.
 
@@ -203,13 +203,13 @@ The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects 
      - slow
      - fast
    * - nq, 0
-     - 48 fC
+     - 49 fC
      - 35 fC
-     - 68 fC
+     - 69 fC
    * - nq, 1
      - 66 fC
      - 45 fC
-     - 91 fC
+     - 92 fC
    * - Q, 0
      - 73 fC
      - 44 fC
@@ -219,9 +219,9 @@ The study (doc/strike/sw_trlat_1.rst, written by ``make strike-study``) bisects 
      - 35 fC
      - 87 fC
    * - PMOS series nodes of CE1, 0
+     - 155 fC
      - 154 fC
-     - 154 fC
-     - 213 fC
+     - 215 fC
 
 All at τ 50/10 ps, the pair that gives the least charge for every node. The output stage is the first cut's and clears the 25 fC rows by 10 fC at slow, but its least charge there is 35 fC against the first cut's 36 fC, one step of the bisection, because nq and Q carry 3.3 and 3.0 fF of wire against 4.2 and 3.4 fF in the first cut's drawing. The second cut asked for at least 36 fC, so this figure stays in signoff/pending. In every case of the study each charge that held lies below each charge that upset, so the screen's single run at 25 fC and 250 fC stands for all smaller charges. The same latch with inv1 and CE1 at the kit inverter's width is upset by 25 fC at slow (tests/test_trlat.py), which is design review finding 4.
 
@@ -249,32 +249,32 @@ Figures at typ from lib/swarm_tally_typ.lib (``make update-views`` at the commit
      - 88.91
      - 30.84
    * - D to Q internal energy, rise / fall (fJ)
-     - 87.0 / 89.0
+     - 86.0 / 88.7
      - 126.2 / 158.4
      - 14.8 / 15.7
    * - D to Q, rise / fall (ps)
-     - 1736 / 2003
+     - 1759 / 1650
      - 1533 / 1622
      - 277 / 246
    * - GATE to Q, rise / fall (ps)
-     - 396 / 351
+     - 389 / 347
      - 462 / 365
      - 251 / 252
    * - setup, D rise / fall (ps)
-     - 1583 / 1783
+     - 1618 / 1446
      - 1288 / 1369
      - 103 / 46
    * - hold, D rise / fall (ps)
-     - −1538 / −1733
+     - −1558 / −1376
      - −1276 / −1322
      - −95 / −37
    * - D and GATE capacitance (fF)
-     - 1.40 and 3.54
+     - 1.41 and 3.54
      - 10.2 and 10.0
      - 2.3 and 2.3
    * - leakage (pW)
-     - 961
+     - 936
      - 784
      - 369
 
-The second cut meets the energy of at most 90 fJ on both edges, the pin capacitances of at most 5 fF and GATE to Q no slower than the first cut. Its area and leakage are worse than the first cut's, 97.98 against 88.91 µm² and 961 against 784 pW, against the second cut's bounds of 90 µm² and 784 pW, and both stay in signoff/pending. It is 3.18 times the kit latch's area, against the goal of twice (61.7 µm²). Leakage rose with the twelve added devices and the wider write path: in the schematic at typ, averaged over the six states, the input stage takes 175 pW, the clock inverters 132 pW (94 pW with all four at 0.30 and 0.42 µm) and δ's long stages 144 pW, and CE1 and inv1 still take 183 and 172 pW. D to Q, setup and hold grow with δ, which now holds the input stage and the small stage too, and whose DI and X6 also drive the write gates and CE1's inputs.
+The second cut meets the energy of at most 90 fJ on both edges, the pin capacitances of at most 5 fF and GATE to Q no slower than the first cut. Its area and leakage are worse than the first cut's, 97.98 against 88.91 µm² and 936 against 784 pW, against the second cut's bounds of 90 µm² and 784 pW, and both stay in signoff/pending. It is 3.18 times the kit latch's area, against the goal of twice (61.7 µm²). Leakage rose with the twelve added devices and the wider write path. In the schematic at typ, averaged over the six states, the input stage takes 173 pW, the four clock inverters 127 pW, δ's long stages 150 pW, CE1 113 pW and inv1 182 pW, each stage counted with the gates that it drives, 961 pW in all. D to Q, setup and hold grow with δ, which now holds the input stage and the small stage too, and whose DI and X6 also drive the write gates and CE1's inputs.

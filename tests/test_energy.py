@@ -286,7 +286,7 @@ def test_report_of_a_passing_bench(tmp_path, ngspice, capsys):
 # the real bench, once
 
 # runs ngspice on the kit under PDK_ROOT. A listed miss (signoff/pending, crosscheck:energy_sw_trlat_1): the
-# schematic gives 0.72 and 0.73 of the extracted netlist's energy, whose wires add about 25 fJ to either edge
+# schematic gives 0.71 and 0.72 of the extracted netlist's energy, whose wires add about 25 fJ to either edge
 @pytest.mark.xfail(strict=True, reason="schematic bench 28 % below the Liberty, a listed miss in signoff/pending")
 def test_real_bench_against_the_committed_library(tmp_path, pdk_root, capsys):
     status = energy.main(["sw_trlat_1", "--deck", str(DECK), "--folder", str(tmp_path), "--pdk-root", pdk_root])

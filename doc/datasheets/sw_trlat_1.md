@@ -81,14 +81,14 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 ## Hardening
 
-The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds. It is taken from the strike study doc/strike/sw_trlat_1.rst, written by `python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast` on the netlist extracted at commit 76c9951. The SET filter width is the widest rectangular pulse on the data input that is not stored, the least over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of the signoff run at commit 76c9951. A width at the bench's upper end (2000 ps) means that no pulse up to that width is stored.
+The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds. It is taken from the strike study doc/strike/sw_trlat_1.rst, written by `python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast` on the netlist extracted at commit 6cfa5bc. The SET filter width is the widest rectangular pulse on the data input that is not stored, the least over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of the signoff run at commit 6cfa5bc. A width at the bench's upper end (2000 ps) means that no pulse up to that width is stored.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| least critical charge, output nodes | 48 fC | 35 fC | 68 fC |
+| least critical charge, output nodes | 49 fC | 35 fC | 69 fC |
 | least critical charge, internal nodes | none up to 1000 fC | none up to 1000 fC | none up to 1000 fC |
-| SET filter width | 1449 ps | at least 2000 ps | 893 ps |
-| SET filter width, 3σ low of 50 mismatch samples | 1341 ps |  |  |
+| SET filter width | 1384 ps | at least 2000 ps | 890 ps |
+| SET filter width, 3σ low of 50 mismatch samples | 1315 ps |  |  |
 
 ## Source of the figures
 

@@ -184,7 +184,7 @@ The least width is 1384 ps at typ and 890 ps at fast, and at least 2000 ps at sl
 
 Under mismatch (row sw_trlat_1_setwidth_mc, 50 samples at typ, the same run) the least width has a mean of 1381 ps and a standard deviation of 21.9 ps, so the 3-sigma low is 1315 ps. The test tests/test_setwidth_crosscheck.py runs five further samples on the extracted netlist both ways, the search above and every case bisected from 0 to 2000 ps, and requires the same least width within 5 ps and the same case.
 
-The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the delay of sw_dly_1 simulated apart, within 25 %. The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) makes δ's small stage take DI, so that X6 follows D within two inverters, and the row must fail with it.
+The test tests/test_setwidth.py::test_width_agrees_with_sw_dly_1_simulated_apart compares the width at typ with the slower edge of sw_dly_1 simulated apart, within 25 %. In this cut the width is 1.35 times that delay (1384 against 1024 ps), because in the latch DI and X6 also drive TG1, TG2 and CE1's inputs, so the test stays in as a listed miss (signoff/pending, crosscheck:setwidth_sw_dly_1). The δ-cut fault (tests/faults/sw_trlat_1_delta_cut.patch) makes δ's small stage take DI, so that X6 follows D within two inverters, and the row must fail with it.
 
 Strikes
 -------

@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/swarm_tally.toml
 CELLS ?= $(shell $(PYTHON) -c 'from swarm_tally.cells import NAMES; print(*NAMES)')
 CORNERS ?= typ,slow,fast
-STORAGE ?= $(shell $(PYTHON) -c 'import importlib; from swarm_tally.cells import NAMES; print(*[name for name in NAMES if hasattr(importlib.import_module("swarm_tally.cells." + name), "STORAGE")])')
+STORAGE ?= $(shell $(PYTHON) -c 'from swarm_tally.hardening import storage_cells; print(*storage_cells())')
 WORKERS ?= $(shell nproc)
 STAMP := build/.installed
 

@@ -15,7 +15,7 @@ from swarm_tally.logic import evaluate
 LEAD_NS = 1.0
 SETTLE_NS = 3.0
 SETTLE_NS_PER_PF = 20.0
-RAMP = 0.6
+RAMP = spice.RAMP
 TAIL_NS = 0.1
 STEP_PS = 10
 MAX_STEP_PS = 20
@@ -24,9 +24,7 @@ FINE_STEP_PS = 10
 FINE_LOAD_PF = 0.02
 SETTLED = 0.05
 HELD = 0.1
-# With ngspice's default truncation error the step outgrows a 40 ps output edge and slews come out 7 % high,
-# so every transient integrates by gear with a tighter truncation error, as signoff's own runs do.
-SOLVER = ".option method=gear trtol=0.15"
+SOLVER = spice.SOLVER
 MEASURE_ERROR = re.compile(r"Error: (measure\b|&\S+: no such variable)")
 
 # fitted windows: a step has settled once all but this share of its supply current has flowed and every output

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEW_NS = 0.0966
 LOAD_PF = 0.0234
 PORTS = ("D", "GATE", "Q", "VDD", "VSS")
-RAMP = 0.6
+RAMP = spice.RAMP
 SETTLE_NS = 2.0
 EDGE_NS = 6.0
 # leakage of each D level is measured over QUIET_NS, ending GUARD_NS before the edge that leaves it
@@ -24,7 +24,7 @@ GUARD_NS = 0.2
 STEP_PS = 1
 MAX_STEP_PS = 5
 # the characteriser's solver, so that both integrate the supply current alike
-SOLVER = ".option method=gear trtol=0.15"
+SOLVER = spice.SOLVER
 TOLERANCE = 0.25
 WINDOWS = ("lead", "rise", "high", "fall")
 STAGE = re.compile(r"[A-Za-z][A-Za-z0-9_]*")

@@ -49,7 +49,7 @@ STRIKE_POINTS = 400
 NEAR_PS = 0.01
 WATCH_MARGIN = 1e-3
 
-SOLVER = ".option method=gear trtol=0.15"
+SOLVER = spice.SOLVER
 
 # delay measurement: the pin steps at EDGE_PS and back WINDOW_PS later, each edge a RAMP_PS ramp
 EDGE_PS = 100

@@ -27,15 +27,11 @@ XMP6 P6 X4 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
 XMP7 X1 G1 P6 VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
 XMN7 X1 GB1 N7 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 XMN6 N7 X3 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-* C-elements HC1 and HC2, which float their node while X1 and X5 differ
-XMP8 P8 X1 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-XMP26 X3 X5 P8 VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-XMN8 X3 X5 N8 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMN26 N8 X1 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMP10 P10 X5 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-XMP27 X4 X1 P10 VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
-XMN10 X4 X1 N10 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMN27 N10 X5 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+* half C-elements HC1 and HC2 with long channels, one of which conducts while X1 and X5 differ
+XMP8 X3 X1 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+XMN8 X3 X5 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+XMP10 X4 X5 VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
+XMN10 X4 X1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 * half C-element HC3
 XMP9 X2 X3 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 m=1
 XMN9 X2 X4 VSS VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1

@@ -195,3 +195,58 @@ The third round is the review of the cost of verification after the hardened lat
      - high
      - No bench or tool limits a run in seconds; limits are counts; workers follow the cores the process may use.
      - swarm_tally/spice.py runs ngspice without a time limit, and the characterisation, setwidth and strike decks bound every transient by ``stop after`` a count of time points (tests/test_windows.py, test_transient_that_hits_its_count_bound_fails, tests/test_latch.py, test_race_that_hits_its_count_bound_fails, and the count-bound cases of tests/test_setwidth.py and tests/test_strike.py). Workers follow os.sched_getaffinity (test_cores_follow_the_affinity). .ci/run on a clean clone pinned to 2 cores: see doc/library.rst, section Run time.
+
+Fourth round
+------------
+
+The fourth round is the review of the latch's third cut, which returns HC1 and HC2 to the reference latch's half C-elements, and of the toggle bit's clock timing against the column's hit timing. Finding 34 came from a random draw of design mutations at that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - HC1 and HC2 of the second cut were full C-elements, while the reference latch has half C-elements HC1 to HC3, so sw_trlat_1 was not the latch it names.
+     - high
+     - Half C-elements with long channels; the full C-element version's figures kept as a record.
+     - cells/sw_trlat_1.spice (XMP8 and XMN8 drive X3, XMP10 and XMN10 drive X4, each W = 0.15 µm and L = 0.5 µm) and tests/test_trlat.py::test_hc1_and_hc2_are_half_c_elements, which reads the schematic. signoff's lvs of sw_trlat_1 matches the drawn layout to it. doc/trlat.rst gives the three cuts side by side, each figure with its run, and tests/test_energy.py::test_long_half_c_elements_draw_a_fraction_of_the_first_cuts_current runs the supply-split bench on all three schematics.
+   * - 32
+     - With pulses 2 ns wide and 2 ns apart a toggle bit of two sw_trlat_1 stages misses counts at slow.
+     - high
+     - HIT pulses at least 5 ns wide and apart; the least half period of a counter bit at most 4.5 ns at slow.
+     - planned: the clock pulse rows of sw_cnttff_1 and sw_cntshf_1 (signoff/pending) and the Icarus test at the least HIT width and spacing (column:first_version).
+   * - 33
+     - A strike that leaves a ring node short of its level at the end of the window counted as held, while the keeper held nq.
+     - high
+     - Every storage net must be back within 10 % of VDD of its level at the end of the window; one that is not is followed for up to three doublings and then counted as an upset.
+     - STRIKE33
+   * - 34
+     - A random draw that deleted the keeper's NMOS passed the strike screen and the SET width bench, although nq then floats whenever CE1's inputs differ.
+     - high
+     - A hold bench holds X1 opposite to X5 and draws 10 nA from nq for 1 µs at slow, and Q must stay within 10 % of its rail.
+     - KEEPER34
+   * - 35
+     - In a flip-flop one stage is always open, and a strike on its DI or DL1 is an SET on its D.
+     - medium
+     - DI's driver keeps a 250 fC strike at slow shorter than the stage's SET width, or TG1 and δ take separate input inverters.
+     - planned: the strike rows of sw_cnttff_1 with CLK held high (signoff/pending).
+   * - 36
+     - δ's lower end was set by the middle placement, while with half C-elements a pulse ending just before the closing edge is filtered for about a quarter less.
+     - medium
+     - The lower end of δ is set from the least placement.
+     - SETWIDTH36
+   * - 37
+     - HIT was required quiet only from the load edge, while a late hit still ripples through the counter when the shift stages load.
+     - medium
+     - HIT quiet from 12 ns before the load edge and the edge that sets MODE; the routed block's timing check confirms it.
+     - planned: the Icarus test with one HIT ending 12 ns before the load edge, and the routed block's timing check at slow (column:first_version).
+   * - 38
+     - The plan's own figures put the first group just over 60 minutes on 2 cores and this release at 64 minutes on 8 cores.
+     - medium
+     - The scope table restated from the measured figures; the latch's characterisation and the unit tests back under their lines before the second group.
+     - BUDGET38

@@ -29,8 +29,12 @@ START_PS = 20
 SLOT_TAUS = 5
 RECOVERY_PS = 500
 
-# before each strike every node must be back within this share of VDD of its operating point
+# before each strike every node must be back within this share of VDD of its operating point, and at the end of a
+# strike's window every storage net
 RECOVERED = 0.1
+
+# a strike whose storage nets are short at the end of its window is followed over this many doublings of the window
+FOLLOWS = 3
 
 # fixed step control: a fifth of τβ throughout, which resolves the rise of the pulse
 STEP_SHARE = 0.2
@@ -58,8 +62,8 @@ WINDOW_PS = 5000
 DELAY_STEP_PS = 10
 
 SUPPLIES = ("VDD", "VSS")
-CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
-ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
+CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
+ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
 TRANSIENT = re.compile(r"(?m)^strike_transient (\S+) (\S+) (\S+) (\S+)\s*$")
 LEVEL = re.compile(r"(?m)^strike_level (\S+) (\S+) (\S+)")
 DELAY = re.compile(r"(?m)^strike_delay (\S+) (\S+) (\S+) (\S+)\s*$")
@@ -111,8 +115,14 @@ class Case:
 
 @dataclass(frozen=True)
 class Run:
+    """One strike's outcome. doublings counts the doublings of the window that the strike was followed over, short
+    marks an upset by a storage net still short after the last of them, and crossing is the time in ps from the
+    strike's start to an output crossing that ended the run."""
     charge: float
     upset: bool
+    doublings: int = field(default=0, compare=False)
+    short: bool = field(default=False, compare=False)
+    crossing: float | None = field(default=None, compare=False)
 
 
 @dataclass(frozen=True)
@@ -314,11 +324,36 @@ def _circuit(subject, levels, stepped=None):
     return lines + [f"xdut {' '.join(_port(port) for port in subject.ports)} {subject.cell}"]
 
 
-def bench(subject, hold, nodes, signs, follow=True, levels=None):
-    """The circuit of every strike deck, with one source per node (one per net of a group), and for the following
-    step control the breakpoint source. Strike index sits in slot index - first, where first is the voltage of
-    'first', and a strike before first is off. levels ({stored: {net: level}}) adds the sources 'watch', the largest
-    distance of any net from its level, and 'near', the time to the nearest strike's start."""
+def storage_nets(subject, nets):
+    """The nets of nets that subject.storage names, in the netlist's own spelling."""
+    by_name = {net.lower(): net for net in nets}
+    missing = [net for net in subject.storage if net.lower() not in by_name]
+    if missing:
+        raise FlowError(f"storage net {missing[0]} of {subject.cell} has no level")
+    return sorted((by_name[net.lower()] for net in subject.storage), key=str.lower)
+
+
+def _largest(terms, pick="max"):
+    # a balanced tree of max() or min() over one source per net, which parses and runs far faster than a chain
+    while len(terms) > 1:
+        terms = [f"{pick}({terms[index]},{terms[index + 1]})" if index + 1 < len(terms) else terms[index]
+                 for index in range(0, len(terms), 2)]
+    return terms[0]
+
+
+def window_ends(stop):
+    """Ends of the window of a strike at START_PS and of each of its doublings, from the window's own end."""
+    return [START_PS + (stop - START_PS) * 2 ** number for number in range(FOLLOWS + 1)]
+
+
+def bench(subject, hold, nodes, signs, follow=True, levels=None, alone=False):
+    """The circuit of every strike deck, with one source per node (one per net of a group), and the breakpoint
+    source. Strike index sits in slot index - first, where first is the voltage of 'first', and a strike before first
+    is off. levels ({stored: {net: level}}) adds the sources 'watch', the largest distance of any net from its level,
+    and 'near', the time to the nearest strike's start. With alone set every strike is made alone at START_PS, the
+    following step puts breakpoints on that slot only, and levels add instead 'storage', the largest distance of a
+    storage net from its level, and 'ends', the time to the nearest end of the window or of a doubling before the
+    last."""
     lines = [SOLVER, ".param stored=0 ta=50 tb=10 slot=750 first=0 " +
              " ".join(f"q{index}=0" for index in range(len(nodes))), *_circuit(subject, hold.levels)]
     if nodes:
@@ -338,25 +373,32 @@ def bench(subject, hold, nodes, signs, follow=True, levels=None):
                          f"i=(v(first) < {index + 0.5} ? {amplitude}*{shape} : 0)")
         # the charge in fC is a source too, so that a bisection needs no reset between its runs
         lines.append(f"vcharge{index} charge{index} 0 {{q{index}}}")
-    if follow and nodes:
+    if nodes and (follow or alone):
         corners = ["0 0"]
-        for position in range(len(nodes)):
+        for position in range(1 if alone else len(nodes)) if follow else []:
             corners += [f"{{({START_PS}+{position}*slot+{share}*tb)*1e-12}} {number % 2}"
                         for number, share in enumerate(BREAKS)]
+        if alone:
+            # a point on the end of the window and of each doubling, where the storage nets are judged
+            corners += [f"{{({START_PS}+{2 ** number}*slot)*1e-12}} {(number + 1) % 2}"
+                        for number in range(FOLLOWS + 1)]
         lines += [f"vbreak breaks 0 pwl({' '.join(corners)})", "rbreak breaks 0 1meg"]
     if levels:
-        # ps from the nearest strike's start
-        lines.append(f"bnear near 0 v=abs((time*1e12-{START_PS})-{{slot}}*floor((time*1e12-{START_PS})/{{slot}}+0.5))")
-        # a balanced tree of max() over one source per net, which parses and runs far faster than a chain
+        if not alone:
+            # ps from the nearest strike's start
+            lines.append(f"bnear near 0 v=abs((time*1e12-{START_PS})-{{slot}}*floor((time*1e12-{START_PS})/{{slot}}"
+                         "+0.5))")
+        watched = storage_nets(subject, levels[0]) if alone else sorted(levels[0], key=str.lower)
         terms = []
-        for number, net in enumerate(sorted(levels[0], key=str.lower)):
+        for number, net in enumerate(watched):
             level = f"{{stored*{levels[1][net]:.9g}+(1-stored)*{levels[0][net]:.9g}}}"
             lines.append(f"bdistance{number} distance{number} 0 v=abs(v({_node(subject, net)})-({level}))")
             terms.append(f"v(distance{number})")
-        while len(terms) > 1:
-            terms = [f"max({terms[index]},{terms[index + 1]})" if index + 1 < len(terms) else terms[index]
-                     for index in range(0, len(terms), 2)]
-        lines.append(f"bwatch watch 0 v={terms[0]}")
+        if alone:
+            ends = [f"abs(time*1e12-{START_PS}-{2 ** number}*{{slot}})" for number in range(FOLLOWS)]
+            lines += [f"bstorage storage 0 v={_largest(terms)}", f"bends ends 0 v={_largest(ends, 'min')}"]
+        else:
+            lines.append(f"bwatch watch 0 v={_largest(terms)}")
     return lines
 
 
@@ -416,15 +458,24 @@ def _limit(stop_ps, strikes, tau, follow):
     return spice.bound(stop_ps / 1000, _step(tau, follow)) + (strikes * STRIKE_POINTS if follow else 0)
 
 
+def _settle(vdd):
+    """A stop at the end of the window or of a doubling before the last, once every storage net is back. It fires a
+    little below the limit that the run is judged by, so that every such stop is a recovery that the judgement
+    confirms."""
+    return f"stop when v(ends) lt {NEAR_PS:g} when v(storage) lt {RECOVERED * vdd * (1 - WATCH_MARGIN):.6g}"
+
+
 def _upset_lines(outputs, vdd):
-    """Vectors 'upset', 1 where any output crossed VDD/2 in the run just made, 'reached' and 'points'."""
+    """Vectors 'upset', 1 where any output crossed VDD/2 in the run just made, 'reached', 'points', 'distance', the
+    largest distance of a storage net from its level at the run's end, and 'outcome', 1 where either upsets."""
     half = f"{vdd / 2:g}"
     lines = ["let reached = vecmax(time) * 1e12", "let points = length(time)", "let upset = 0"]
     for name, level in outputs.items():
         node = f"v({_port(name)})"
         lines.append(f"if vecmin({node}) lt {half}" if level else f"if vecmax({node}) gt {half}")
         lines += ["  let upset = 1", "end"]
-    return lines
+    return lines + ["let distance = v(storage)[length(time) - 1]", "let outcome = upset",
+                    f"if distance gt {RECOVERED * vdd:.6g}", "  let outcome = 1", "end"]
 
 
 def _settings(stored, tau, slot, first):
@@ -432,21 +483,33 @@ def _settings(stored, tau, slot, first):
             f"alterparam slot={slot:.12g}", f"alterparam first={first}"]
 
 
-def case_setup(case, index, slot):
-    """Stored value, τ pair, slot and strike of one case, which a reset puts in place."""
-    return [*_settings(case.stored, case.tau, slot, index), "reset"]
+def case_setups(cases, slots):
+    """(case, source index, lines that put the case in place) for each case of [(case, source index)], grouped by
+    stored value and τ pair. A reset puts a group's values in place and takes every charge off, and alter moves the
+    case's strike to START_PS. The case before in the group has its charge taken off, because its strike would
+    otherwise fire again in the window or a doubling of this one."""
+    previous = None
+    for case, index in sorted(cases, key=lambda item: (item[0].stored, item[0].tau)):
+        if previous and (previous[0].stored, previous[0].tau) == (case.stored, case.tau):
+            lines = [f"alter @vcharge{previous[1]}[dc] = 0"]
+        else:
+            lines = [*_settings(case.stored, case.tau, slots[case], index), "reset"]
+        yield case, index, lines + [f"alter @vfirst[dc] = {index}"]
+        previous = case, index
 
 
 def run_block(subject, outputs, case, index, vdd, slot, follow):
-    """One transient of strike index at the charge in the vector 'charge' (fC), alone in its slot, stopped as soon
-    as an output crosses VDD/2. case_setup must come first."""
+    """One transient of strike index at the charge in the vector 'charge' (fC), alone at START_PS. It stops as soon
+    as an output crosses VDD/2, or at the end of the window or of a doubling before the last once every storage net
+    is back, and otherwise runs to the end of the last doubling. The lines of case_setups must come first."""
     stop = START_PS + slot
+    end = window_ends(stop)[-1]
     step = _step(case.tau, follow)
-    limit = _limit(stop, 1, case.tau, follow)
-    lines = [f"alter @vcharge{index}[dc] = $&charge", "delete all", *_stops(subject, outputs, vdd),
-             f"stop after {limit}", *_tran(stop, step, follow), *_upset_lines(outputs, vdd)]
-    return lines + [f'echo "strike_case {case.label} $&charge $&upset $&reached $&points {stop:.9g} {limit}"',
-                    "set outcome = $&upset", "destroy all", "setplot const"]
+    limit = _limit(end, 1, case.tau, follow)
+    lines = [f"alter @vcharge{index}[dc] = $&charge", "delete all", *_stops(subject, outputs, vdd), _settle(vdd),
+             f"stop after {limit}", *_tran(end, step, follow), *_upset_lines(outputs, vdd)]
+    return lines + [f'echo "strike_case {case.label} $&charge $&upset $&reached $&points {stop:.9g} {limit} '
+                    '$&distance"', "set outcome = $&outcome", "destroy all", "setplot const"]
 
 
 def zero_block(subject, outputs, stored, hold, vdd, tau, slot, follow):
@@ -456,7 +519,7 @@ def zero_block(subject, outputs, stored, hold, vdd, tau, slot, follow):
     limit = _limit(stop, 1, tau, follow)
     lines = [*_settings(stored, tau, slot, 0), "reset", "delete all", *_stops(subject, outputs, vdd),
              f"stop after {limit}", *_tran(stop, step, follow), *_upset_lines(outputs, vdd)]
-    return lines + [f'echo "strike_zero {hold} {stored} $&upset $&reached $&points {stop:.9g} {limit}"',
+    return lines + [f'echo "strike_zero {hold} {stored} $&upset $&reached $&points {stop:.9g} {limit} $&distance"',
                     "destroy all", "setplot const"]
 
 
@@ -501,9 +564,9 @@ def sequence_control(subject, outputs, plan, first, nets, vdd, tag, zero=False):
 
 def screen_control(subject, output_levels, cases, charges, vdd, slots, follow):
     control = []
-    for case, index in cases:
+    for case, index, setup in case_setups(cases, slots):
         block = run_block(subject, output_levels[case.stored], case, index, vdd, slots[case], follow)
-        control += case_setup(case, index, slots[case])
+        control += setup
         for charge in charges[case]:
             control += [f"let charge = {charge}", *block]
     return control
@@ -512,10 +575,10 @@ def screen_control(subject, output_levels, cases, charges, vdd, slots, follow):
 def study_control(subject, output_levels, cases, vdd, slots, follow):
     """The top charge, the screen's charges and, where the top charge upsets, bisection in STEPS steps."""
     control = []
-    for case, index in cases:
+    for case, index, setup in case_setups(cases, slots):
         block = run_block(subject, output_levels[case.stored], case, index, vdd, slots[case], follow)
         inner = ["  " + line for line in block]
-        control += [*case_setup(case, index, slots[case]), f"let charge = {TOP_FC}", *block, "set top = $outcome",
+        control += [*setup, f"let charge = {TOP_FC}", *block, "set top = $outcome",
                     f"let charge = {SCREEN_FC}", *block, f"let charge = {INTERNAL_FC}", *block,
                     "if $top gt 0.5", "  let lo = 0", f"  let hi = {TOP_FC}", f"  repeat {STEPS}",
                     "    let charge = (lo + hi) / 2", *["  " + line for line in inner],
@@ -536,24 +599,47 @@ def _numbers(name, words):
     return values
 
 
-def _result(name, words):
-    """Charge and outcome of one printed run, which must neither hit its count bound nor end short unless it
-    crossed."""
-    charge, upset, reached, points, stop, limit = _numbers(name, words)
-    spice.check_end(name, reached, round(points), round(limit), stop, crossed=bool(upset), unit="ps")
-    return charge, bool(upset)
+def settle(where, ends, reached, crossing, distance, allowed):
+    """(upset, doublings, short) of one strike from the ends of its window and of its doublings. crossing is the time
+    of the first output crossing or None, and distance(end) the largest distance of a storage net from its level at
+    end. The strike upsets at a crossing up to the end judged, and holds at the first end at which every storage net
+    is back within allowed. One that is still short at the last end upsets, and short marks that case."""
+    for number, end in enumerate(ends):
+        if crossing is not None and crossing <= end:
+            return True, number, False
+        if spice.ended_short(reached, end, NEAR_PS):
+            raise FlowError(f"{where} ended at {reached:.6g} ps, before its window's end at {end:.6g} ps")
+        if distance(end) <= allowed:
+            return False, number, False
+    return True, len(ends) - 1, True
 
 
-def parse_runs(text):
+def _result(name, words, vdd):
+    """One printed run, which must neither hit its count bound nor end before the end that decides it. The printed
+    distance is that of the run's last point, and an end that the run went past had a storage net short there."""
+    charge, crossed, reached, points, stop, limit, distance = _numbers(name, words)
+    spice.check_bound(name, reached, round(points), round(limit), unit="ps")
+
+    def at(end):
+        return distance if reached <= end + max(1e-5 * end, NEAR_PS) else math.inf
+
+    upset, doublings, short = settle(name, window_ends(stop), reached, reached if crossed else None, at,
+                                     RECOVERED * vdd)
+    return Run(charge, upset, doublings, short, reached - START_PS if crossed else None)
+
+
+def parse_runs(text, vdd):
     runs, zeros = {}, {}
     for label, *words in CASE.findall(text):
-        charge, upset = _result(f"{label}: the {words[0]} fC run", words)
-        runs.setdefault(label, []).append(Run(charge, upset))
+        run = _result(f"{label}: the {words[0]} fC run", words, vdd)
+        runs.setdefault(label, []).append(run)
     for hold, stored, *words in ZERO.findall(text):
         if not stored.isdigit():
             raise FlowError(f"{hold}: unreadable stored value {stored} of the run without charge")
-        _, upset = _result(f"{hold} {stored}: the run without charge", ["0", *words])
-        zeros[(hold, int(stored))] = upset
+        where = f"{hold} {stored}: the run without charge"
+        crossed, reached, points, stop, limit, distance = _numbers(where, words)
+        spice.check_end(where, reached, round(points), round(limit), stop, crossed=bool(crossed), unit="ps")
+        zeros[(hold, int(stored))] = bool(crossed) or distance > RECOVERED * vdd
     return runs, zeros
 
 
@@ -603,11 +689,13 @@ def first_crossing(times, outputs, vdd):
     return None
 
 
-def judge_sequence(where, plan, first, times, waves, levels, outputs, vdd, reached, points, limit):
+def judge_sequence(where, plan, first, times, waves, levels, storage, outputs, vdd, reached, points, limit):
     """The strikes that one transient of a sequence decides, {index: upset}, and where the next transient starts with
-    the reason, or None where the sequence is done. waves and levels are per net, outputs is [(wave, held level)].
-    An upset belongs to the last strike started before the crossing. A strike before which any net lies more than
-    RECOVERED VDD from its operating point is not judged, and the sequence is made again from it."""
+    the reason, or None where the sequence is done. waves and levels are per net, storage names the storage nets,
+    and outputs is [(wave, held level)]. An upset belongs to the last strike started before the crossing. A strike
+    whose storage nets are not all back within RECOVERED VDD of their levels at the end of its window is judged None,
+    and must be made again alone and followed over the doublings of its window. A strike before which any net lies
+    more than RECOVERED VDD from its operating point is not judged, and the sequence is made again from it."""
     spice.check_bound(where, reached, points, limit, unit="ps")
     crossing = first_crossing(times, outputs, vdd)
     count = len(plan.charges)
@@ -628,13 +716,16 @@ def judge_sequence(where, plan, first, times, waves, levels, outputs, vdd, reach
                 raise FlowError(f"{where}: {net} is at {value:.3f} V at the first strike, not at its operating point "
                                 f"level {levels[net]:.3f} V")
             return judged, index, "recovery"
-        if crossing is not None and crossing <= start + plan.slot:
+        end = start + plan.slot
+        if crossing is not None and crossing <= end:
             judged[index] = True
             return judged, (index + 1 if index + 1 < count else None), "upset"
-        judged[index] = False
-    stop = plan.stop(first)
-    if spice.ended_short(reached, stop):
-        raise FlowError(f"{where} ended at {reached:.6g} ps, before its window's end at {stop:.6g} ps")
+        if spice.ended_short(reached, end, NEAR_PS):
+            mark = "the strike" if index + 1 < count else "its window's end"
+            raise FlowError(f"{where} ended at {reached:.6g} ps, before {mark} at {end:.6g} ps")
+        sample = bisect.bisect_right(times, end + NEAR_PS) - 1
+        short = any(abs(waves[net][sample] - levels[net]) > RECOVERED * vdd for net in storage)
+        judged[index] = None if short else False
     return judged, None, None
 
 
@@ -684,6 +775,8 @@ class Runner:
         self.signs, self.output_levels, self.found_levels, self.delays = {}, {}, {}, {}
         # ps from the start of each upsetting strike in sequence to the crossing
         self.crossings = {}
+        # {(case label, charge): Run} of every strike followed over at least one doubling of its window
+        self.followed = {}
 
     @property
     def nets(self):
@@ -746,7 +839,8 @@ class Runner:
 
     def _deck(self, hold, nodes, control, follow):
         return spice.deck(f"strike of {self.subject.cell}", self.setting.header, self.subject.netlist,
-                          bench(self.subject, hold, nodes, self.signs[hold.name], follow), control)
+                          bench(self.subject, hold, nodes, self.signs[hold.name], follow, self.found_levels[hold.name],
+                                alone=True), control)
 
     # one transient per strike
 
@@ -767,7 +861,7 @@ class Runner:
             self.subject, outputs[stored], stored, hold.name, self.setting.vdd, longest, slot, self.follow)]
         text = self._session(self._deck(hold, nodes, zeros + control, self.follow), folder)
         try:
-            runs, zeros = parse_runs(text)
+            runs, zeros = parse_runs(text, self.setting.vdd)
         except FlowError as error:
             raise FlowError(f"{folder}/run.sp: {error} (see {folder}/run.log)") from None
         missing = [case.label for case in cases if case.label not in runs]
@@ -778,8 +872,9 @@ class Runner:
                 raise FlowError(f"{folder}/run.sp: no run without charge for {stored} stored (see {folder}/run.log)")
         return runs, zeros
 
-    def run(self, cases, make_control):
-        """One transient per strike: make_control(hold, [(case, source index)], {case: slot}) gives the runs."""
+    def run(self, cases, make_control, prefix=""):
+        """One transient per strike: make_control(hold, [(case, source index)], {case: slot}) gives the runs. Each
+        process has a folder prefix + hold_N."""
         jobs = []
         for hold in self.subject.holds:
             mine = [case for case in cases if case.hold == hold.name]
@@ -789,7 +884,8 @@ class Runner:
             longest = self._longest(hold, [case.tau for case in mine])
             for number, (nodes, share) in enumerate(self._share(mine)):
                 indexed = [(case, nodes.index(case.node)) for case in share]
-                jobs.append((f"{hold.name}_{number}", hold, nodes, make_control(hold, indexed, slots), share, longest))
+                jobs.append((f"{prefix}{hold.name}_{number}", hold, nodes, make_control(hold, indexed, slots), share,
+                             longest))
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
             futures = [pool.submit(self._simulate, *job) for job in jobs]
         runs, zeros = {}, {}
@@ -799,16 +895,20 @@ class Runner:
             self.transients += sum(len(each) for each in found.values()) + len(zero)
             runs |= found
             zeros |= zero
+        for label, found in runs.items():
+            self.followed |= {(label, run.charge): run for run in found if run.doublings}
         return runs, zeros
 
     # strikes in sequence
 
     def _transients(self, name, hold, nodes, items):
-        """One process for the items (sequence, first strike, zero run). Returns, for each, the strikes judged, the
-        strike that a further transient must start from or None, and the reruns by reason."""
+        """One process for the items (sequence, first strike, zero run). Returns, for each, the strikes judged as
+        judge_sequence judges them, the strike that a further transient must start from or None, and the reruns by
+        reason."""
         folder = self.folder / name
         vdd = self.setting.vdd
         nets = self.nets
+        storage = storage_nets(self.subject, nets)
         control = ["set wr_singlescale", "set wr_vecnames"]
         limits = []
         for number, (plan, first, zero) in enumerate(items):
@@ -844,10 +944,10 @@ class Runner:
                 waves = dict(zip(nets, values))
                 outputs = [(waves[net], level) for net, level in self._output_nets(held[plan.stored]).items()]
                 found, after, reason = judge_sequence(where, plan, expected, times, waves,
-                                                      self.found_levels[hold.name][plan.stored], outputs, vdd,
-                                                      times[-1], len(times), limit)
+                                                      self.found_levels[hold.name][plan.stored], storage, outputs,
+                                                      vdd, times[-1], len(times), limit)
                 transients += 1
-                if zero and (after is not None or any(found.values())):
+                if zero and (after is not None or any(upset is not False for upset in found.values())):
                     problem = "an output moves" if reason == "upset" else "a net leaves its operating point"
                     raise FlowError(f"{where}: {problem} with no charge, so the bench or the cell is broken "
                                     f"(see {folder}/run.log)")
@@ -868,12 +968,14 @@ class Runner:
     def sequences(self, taus, strikes):
         """Every strike (node, charge) of strikes in each hold, stored value and τ pair, made in sequence, with the
         runs without charge; returns {(Case, charge): upset}. A sequence whose waves disagree with the deck's own
-        choice of where to go on is made again from the waves' choice in one more round of processes."""
+        choice of where to go on is made again from the waves' choice in one more round of processes. A strike whose
+        storage nets are short at the end of its window is made again alone once the rounds are done, and followed
+        over the doublings of its window as one transient per strike does."""
         nodes = [node for node, _ in strikes]
         charges = tuple(charge for _, charge in strikes)
         pending = {Sequence(hold.name, stored, tau, self.slot(hold.name, tau), charges): 0
                    for hold in self.subject.holds for stored in (0, 1) for tau in taus}
-        found = {}
+        found, follows = {}, []
         # each round moves every sequence on by a strike at least
         for number in range(len(charges) + 1):
             if not pending:
@@ -898,9 +1000,12 @@ class Runner:
                     self.transients += transients
                     if zero:
                         continue
-                    self.runs += len(judged)
+                    self.runs += sum(1 for upset in judged.values() if upset is not None)
                     for index, upset in judged.items():
                         case = Case(plan.hold, plan.stored, nodes[index], plan.tau)
+                        if upset is None:
+                            follows.append((case, charges[index]))
+                            continue
                         found[(case, charges[index])] = upset
                         if index in crossings:
                             self.crossings[(case, charges[index])] = crossings[index]
@@ -910,6 +1015,32 @@ class Runner:
                         pending[plan] = after
         if pending:
             raise FlowError(f"{next(iter(pending)).label}: strikes left after {len(charges) + 1} rounds")
+        if follows:
+            for (case, charge), run in self.alone(follows).items():
+                found[(case, charge)] = run.upset
+                if run.crossing is not None:
+                    self.crossings[(case, charge)] = run.crossing
+        return found
+
+    def alone(self, strikes):
+        """Each strike (Case, charge) in a transient of its own, with the following step, judged as run_block judges
+        it; returns {(Case, charge): Run}."""
+        cases = list(dict.fromkeys(case for case, _ in strikes))
+        charges = {case: [charge for other, charge in strikes if other == case] for case in cases}
+        runs, zeros = self.run(cases, lambda hold, indexed, slots: screen_control(
+            self.subject, self.output_levels[hold.name], indexed, charges, self.setting.vdd, slots, self.follow),
+            "alone_")
+        for (hold, stored), upset in zeros.items():
+            if upset:
+                raise FlowError(f"{hold}: an output or a storage net moves with no charge and {stored} stored, "
+                                "so the bench or the cell is broken")
+        found = {}
+        for case in cases:
+            made = {run.charge: run for run in runs[case.label]}
+            for charge in charges[case]:
+                if charge not in made:
+                    raise FlowError(f"{case.label}: no run at {charge} fC")
+                found[(case, charge)] = made[charge]
         return found
 
 
@@ -929,6 +1060,8 @@ class Screen:
     by_hold: dict = field(default_factory=dict)
     transients: int = 0
     reruns: dict = field(default_factory=dict)
+    # {(case label, charge): Run} of the strikes followed past their window
+    followed: dict = field(default_factory=dict)
 
 
 def screen(runner, classes, taus):
@@ -949,7 +1082,7 @@ def screen(runner, classes, taus):
             {case: charges[case.node] for case, _ in indexed}, vdd, slots, runner.follow))
         for (hold, stored), upset in zeros.items():
             if upset:
-                raise FlowError(f"{hold}: an output moves with no charge and {stored} stored, "
+                raise FlowError(f"{hold}: an output or a storage net moves with no charge and {stored} stored, "
                                 "so the bench or the cell is broken")
     upsets = {SCREEN_FC: [], INTERNAL_FC: []}
     by_hold = {}
@@ -962,7 +1095,9 @@ def screen(runner, classes, taus):
                 upsets[charge].append(case)
         by_hold[case.hold] = by_hold.get(case.hold, 0) + 1
     internal = sum(1 for case in cases if node_class(classes, case.node) == "internal")
-    return Screen(upsets, len(cases), internal, runner.runs, by_hold, runner.transients, dict(runner.reruns))
+    followed = {(case.label, charge): runner.followed[(case.label, charge)] for case in cases
+                for charge in charges[case.node] if (case.label, charge) in runner.followed}
+    return Screen(upsets, len(cases), internal, runner.runs, by_hold, runner.transients, dict(runner.reruns), followed)
 
 
 def study(runner, taus):
@@ -992,18 +1127,22 @@ def screen_lines(result, classes):
     lines = []
     for charge, cases in result.upsets.items():
         for case in cases:
+            run = result.followed.get((case.label, charge))
+            late = ""
+            if run:
+                late = f", {'storage net short' if run.short else 'output crossing'} after {run.doublings} doublings"
             lines.append(f"upset at {charge} fC: {case.node} ({node_class(classes, case.node)}), {case.stored} stored, "
-                         f"τ {case.tau[0]}/{case.tau[1]} ps, {case.hold}")
+                         f"τ {case.tau[0]}/{case.tau[1]} ps, {case.hold}{late}")
     lines += [f"upsets_25fc = {len(result.upsets[SCREEN_FC])}",
               f"upsets_internal_250fc = {len(result.upsets[INTERNAL_FC])}",
               f"cases_25fc = {result.cases_25fc}", f"cases_internal_250fc = {result.cases_internal}"]
     lines += [f"cases_25fc_{hold} = {count}" for hold, count in result.by_hold.items() if len(result.by_hold) > 1]
     return lines + [f"runs = {result.runs}", f"transients = {result.transients}",
                     f"reruns_upset = {result.reruns.get('upset', 0)}",
-                    f"reruns_recovery = {result.reruns.get('recovery', 0)}"]
+                    f"reruns_recovery = {result.reruns.get('recovery', 0)}", f"followed = {len(result.followed)}"]
 
 
-def study_lines(criticals, classes, runs, transients=None):
+def study_lines(criticals, classes, runs, transients=None, followed=None):
     lines = []
     for case, critical in criticals.items():
         lines.append(f"{case.node} {node_class(classes, case.node)} {case.hold} stored={case.stored} "
@@ -1017,7 +1156,8 @@ def study_lines(criticals, classes, runs, transients=None):
         lines.append(f"qcrit_fc = {critical.charge:.1f}")
     broken = [case.label for case, critical in criticals.items() if not critical.monotonic]
     lines.append(f"not monotonic: {' '.join(broken)}" if broken else "monotonic: every case")
-    return lines + [f"runs = {runs}"] + ([f"transients = {transients}"] if transients is not None else [])
+    return (lines + [f"runs = {runs}"] + ([f"transients = {transients}"] if transients is not None else []) +
+            ([f"followed = {followed}"] if followed is not None else []))
 
 
 def report(cell, command, corners, revision):
@@ -1026,7 +1166,9 @@ def report(cell, command, corners, revision):
     title = f"Critical charge of {cell}"
     lines = [title, "=" * len(title), "",
              f"Written by ``{command}`` (swarm_tally/strike.py) on the netlist extracted at {revision}. Each case "
-             f"is the least charge that moves an output past VDD/2, after a run at {TOP_FC} fC and a bisection "
+             f"is the least charge that moves an output past VDD/2, or that leaves a storage net more than "
+             f"{RECOVERED * 100:.0f} % of VDD from its level at the end of the strike's window and of each of its "
+             f"{FOLLOWS} doublings. It is found by a run at {TOP_FC} fC and a bisection "
              f"between 0 and {TOP_FC} fC in {STEPS} steps (about {TOP_FC / 2 ** STEPS:.0f} fC). The output set is "
              f"held to {SCREEN_FC} fC and the internal nodes to {INTERNAL_FC} fC.", ""]
     for name, criticals, runner, seconds in corners:
@@ -1134,7 +1276,7 @@ def main(argv=None):
                 text += screen_lines(screen(runner, runner.classes, taus), runner.classes)
             else:
                 criticals = study(runner, taus)
-                text += study_lines(criticals, runner.classes, runner.runs, runner.transients)
+                text += study_lines(criticals, runner.classes, runner.runs, runner.transients, len(runner.followed))
                 done.append((corner, criticals, runner, _ngspice_seconds() - before))
         if args.report:
             command = " ".join(["python -m swarm_tally.strike", args.cell, "--node", *args.node, "--corner", args.corner,

@@ -286,8 +286,9 @@ def test_report_of_a_passing_bench(tmp_path, ngspice, capsys):
 # the real bench, once
 
 # runs ngspice on the kit under PDK_ROOT. A listed miss (signoff/pending, crosscheck:energy_sw_trlat_1): the
-# schematic gives 0.71 and 0.72 of the extracted netlist's energy, whose wires add about 25 fJ to either edge
-@pytest.mark.xfail(strict=True, reason="schematic bench 28 % below the Liberty, a listed miss in signoff/pending")
+# schematic gives 0.67 and 0.68 of the extracted netlist's energy, whose wires add about 20 fJ to either edge and whose
+# longer δ keeps HC1 or HC2 conducting about twice as long
+@pytest.mark.xfail(strict=True, reason="schematic bench 32 % below the Liberty, a listed miss in signoff/pending")
 def test_real_bench_against_the_committed_library(tmp_path, pdk_root, capsys):
     status = energy.main(["sw_trlat_1", "--deck", str(DECK), "--folder", str(tmp_path), "--pdk-root", pdk_root])
     shown = capsys.readouterr()
@@ -305,7 +306,8 @@ def measured(path, stages, folder, pdk_root):
 
 
 # δ's output inverter charges X6, X5 and CE1's X5 inputs on a rising edge whatever drives it, so the small stage
-# before it moves its energy by little; runs ngspice twice
+# before it moves its energy by little, and without it δ's falling edge is slower, so HC1 conducts longer; runs
+# ngspice twice
 def test_small_stage_leaves_the_output_inverter_its_charge(tmp_path, pdk_root):
     from swarm_tally.cells import sw_trlat_1
 
@@ -315,8 +317,8 @@ def test_small_stage_leaves_the_output_inverter_its_charge(tmp_path, pdk_root):
     without, without_totals = measured(CASES / "trlat_without_small_stage.spice", stages, tmp_path, pdk_root)
     assert with_stage["delta_out"][0] > 20
     assert abs(with_stage["delta_out"][0] - without["delta_out"][0]) < 1
-    for edge in ("rise", "fall"):
-        assert abs(with_totals[edge] - without_totals[edge]) < 2
+    assert with_totals["rise"] < without_totals["rise"] + 2
+    assert with_totals["fall"] < without_totals["fall"] - 2
 
 
 FIRST_CUT_STAGES = {
@@ -334,17 +336,32 @@ FIRST_CUT_STAGES = {
 }
 
 
-# the figures that decided the second cut: the half C-elements of the first cut conduct for all of δ; runs ngspice
-# twice
-def test_second_cut_removes_the_current_of_the_half_c_elements(tmp_path, pdk_root):
+SECOND_CUT_STAGES = {
+    **{stage: devices for stage, devices in FIRST_CUT_STAGES.items() if stage not in ("clock", "HC1", "HC2")},
+    "clock": ("XMP1", "XMN1", "XMP23", "XMN23", "XMP2", "XMN2", "XMP24", "XMN24"),
+    "input": ("XMP11", "XMN11", "XMP25", "XMN25"),
+    "HC1": ("XMP8", "XMP26", "XMN8", "XMN26"),
+    "HC2": ("XMP10", "XMP27", "XMN10", "XMN27"),
+    "delta": ("XMP12", "XMN12", "XMP13", "XMN13", "XMP28", "XMN28"),
+}
+
+
+# the figures that decided the cuts: the short half C-elements of the first cut conduct hard for all of δ, the full
+# C-elements of the second conduct not at all, and the long half C-elements of the third conduct a little; runs
+# ngspice three times
+def test_long_half_c_elements_draw_a_fraction_of_the_first_cuts_current(tmp_path, pdk_root):
     from swarm_tally.cells import sw_trlat_1
 
     first, first_totals = measured(CASES / "trlat_first_cut.spice", FIRST_CUT_STAGES, tmp_path, pdk_root)
-    second, second_totals = measured(ROOT / "cells" / "sw_trlat_1.spice", sw_trlat_1.STAGES, tmp_path, pdk_root)
-    print({stage: [round(value, 1) for value in pair] for stage, pair in first.items()}, first_totals)
-    print({stage: [round(value, 1) for value in pair] for stage, pair in second.items()}, second_totals)
+    second, second_totals = measured(CASES / "trlat_second_cut.spice", SECOND_CUT_STAGES, tmp_path, pdk_root)
+    third, third_totals = measured(ROOT / "cells" / "sw_trlat_1.spice", sw_trlat_1.STAGES, tmp_path, pdk_root)
+    for name, found, totals in (("first", first, first_totals), ("second", second, second_totals),
+                                ("third", third, third_totals)):
+        print(name, {stage: [round(value, 1) for value in pair] for stage, pair in found.items()}, totals)
     for edge in (0, 1):
         assert first["HC1"][edge] + first["HC2"][edge] > 40
         assert second["HC1"][edge] + second["HC2"][edge] < 10
-    assert second_totals["rise"] < first_totals["rise"] - 20
-    assert second_totals["fall"] < first_totals["fall"] - 40
+        assert 2 < third["HC1"][edge] + third["HC2"][edge] < 20
+    for edge, saved in (("rise", 15), ("fall", 35)):
+        assert third_totals[edge] < first_totals[edge] - saved
+        assert second_totals[edge] < third_totals[edge] < second_totals[edge] + 10

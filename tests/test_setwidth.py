@@ -599,9 +599,9 @@ def test_delta_shorted_gives_a_width_near_zero(tmp_path, typical):
     assert setwidth.least(typical)[1].width > 4 * width
 
 
-# a listed miss (signoff/pending, crosscheck:setwidth_sw_dly_1): in the latch DI and X6 also drive TG1, TG2 and
-# CE1's inputs, which sw_dly_1's own nodes do not, and the width at typ is 1.35 times sw_dly_1's slower edge
-@pytest.mark.xfail(strict=True, reason="latch width 35 % above sw_dly_1's delay, a listed miss in signoff/pending")
+# the least width lies at a placement that ends 0.5 δ before the closing edge, about three quarters of the middle
+# placement's, which brings it within a quarter of sw_dly_1's slower edge although DI and X6 also drive TG1, TG2 and
+# CE1's inputs in the latch
 def test_width_agrees_with_sw_dly_1_simulated_apart(root, extracted, tmp_path, typical):
     cell = (extracted / "sw_dly_1.spice").read_text()
     deck = "* delay of sw_dly_1\n" + spice.header("typ") + cell + (root / "benches" / "delay_sw_dly_1.sp").read_text()

@@ -229,7 +229,7 @@ def test_extracted_latch_output_set_is_q_nq_and_the_ce1_series_nodes(extracted):
     series = {net for net in classes if net.startswith("net_")}
     assert len(series) == 6
     assert outputs == {"Q", "nq"} | series
-    internal = {"x1", "x2", "x3", "x4", "x5", "x6", "gb1", "gb2", "g1", "g2", "p6", "n7", "p8", "n8", "p10", "n10", "di",
+    internal = {"x1", "x2", "x3", "x4", "x5", "x6", "gb1", "gb2", "g1", "g2", "p6", "n7", "di",
                 "dl1", "dl2", "dl3", "dl4"}
     assert {net for net, kind in classes.items() if kind == "internal"} == internal
 
@@ -357,33 +357,92 @@ def test_output_set_holds_25fc_at_slow(extracted, tmp_path):
 
 def test_held_run_that_stopped_early_fails():
     with pytest.raises(FlowError, match="ended at 300 ps, before its window's end at 770 ps"):
-        strike.parse_runs("strike_case hold:0:Q:50/10 25 0 300 40 770 5000\n")
+        strike.parse_runs("strike_case hold:0:Q:50/10 25 0 300 40 770 5000 0.01\n", VDD)
 
 
 def test_run_that_hit_its_count_bound_fails():
     with pytest.raises(FlowError, match="hit its bound of 5000 time points"):
-        strike.parse_runs("strike_case hold:0:Q:50/10 25 1 300 5000 770 5000\n")
+        strike.parse_runs("strike_case hold:0:Q:50/10 25 1 300 5000 770 5000 0.01\n", VDD)
 
 
 def test_run_without_charge_that_stopped_early_fails():
     with pytest.raises(FlowError, match="run without charge ended"):
-        strike.parse_runs("strike_zero hold 0 0 1 20 770 5000\n")
+        strike.parse_runs("strike_zero hold 0 0 1 20 770 5000 0\n", VDD)
 
 
-@pytest.mark.parametrize("line", ["strike_case hold:0:Q:50/10 25 nan? 770 40 770 5000",
-                                  "strike_case hold:0:Q:50/10 25 0 770 40 770 inf",
-                                  "strike_zero hold 1 x 770 40 770 5000",
+def test_run_without_charge_that_leaves_a_storage_net_short_moves():
+    _, zeros = strike.parse_runs("strike_zero hold 0 0 770 60 770 5000 0.2\n", VDD)
+    assert zeros == {("hold", 0): True}
+
+
+@pytest.mark.parametrize("line", ["strike_case hold:0:Q:50/10 25 nan? 770 40 770 5000 0.01",
+                                  "strike_case hold:0:Q:50/10 25 0 770 40 770 inf 0.01",
+                                  "strike_case hold:0:Q:50/10 25 0 770 40 770 5000 O.01",
+                                  "strike_zero hold 1 x 770 40 770 5000 0",
                                   "strike_transient w0_0 0 77O 40"])
 def test_garbled_result_fails(line):
     with pytest.raises(FlowError, match="unreadable"):
-        for parse in (strike.parse_runs, strike.parse_transients):
-            parse(line + "\n")
+        strike.parse_runs(line + "\n", VDD)
+        strike.parse_transients(line + "\n")
 
 
 def test_upset_run_may_stop_early():
-    runs, zeros = strike.parse_runs("strike_case hold:1:Q:50/10 40 1 100 30 770 5000\n"
-                                    "strike_zero hold 1 0 770 60 770 5000\n")
+    runs, zeros = strike.parse_runs("strike_case hold:1:Q:50/10 40 1 100 30 770 5000 0.5\n"
+                                    "strike_zero hold 1 0 770 60 770 5000 0.001\n", VDD)
     assert runs == {"hold:1:Q:50/10": [Run(40, True)]} and zeros == {("hold", 1): False}
+    assert runs["hold:1:Q:50/10"][0].doublings == 0
+
+
+# the end of a strike's window and its doublings (design review finding 33)
+
+# a 750 ps window from 20 ps, and its doublings
+ENDS = [770, 1520, 3020, 6020]
+
+
+def settled(crossing=None, reached=6020, **distances):
+    """settle() on the ends above, with the storage distance at each end given as at770=0.3 and so on, 0.3 V at an
+    end not given."""
+    return strike.settle("the run", ENDS, reached, crossing, lambda end: distances.get(f"at{end:.0f}", 0.3), 0.12)
+
+
+def test_storage_back_at_the_window_end_holds_without_doubling():
+    assert strike.window_ends(770) == ENDS
+    assert settled(at770=0.05, reached=770) == (False, 0, False)
+
+
+@pytest.mark.parametrize("end, doublings", [(1520, 1), (3020, 2), (6020, 3)])
+def test_storage_back_at_a_doubling_holds(end, doublings):
+    assert settled(reached=end, **{f"at{end}": 0.1}) == (False, doublings, False)
+
+
+def test_storage_short_after_the_third_doubling_upsets():
+    assert settled() == (True, 3, True)
+
+
+def test_crossing_in_a_doubling_upsets_and_one_after_the_storage_is_back_does_not():
+    assert settled(crossing=2000, reached=2000) == (True, 2, False)
+    assert settled(crossing=3500, reached=6020, at3020=0.1) == (False, 2, False)
+
+
+def test_run_that_stops_before_its_storage_is_back_fails():
+    with pytest.raises(FlowError, match="the run ended at 1520 ps, before its window's end at 3020 ps"):
+        settled(reached=1520)
+    with pytest.raises(FlowError, match="the run ended at 5000 ps, before its window's end at 6020 ps"):
+        settled(reached=5000)
+
+
+def test_printed_run_is_judged_at_its_last_point():
+    def run(words):
+        return strike.parse_runs(f"strike_case hold:1:x1:50/10 {words}\n", VDD)[0]["hold:1:x1:50/10"][0]
+
+    held = run("100 0 3020 300 770 5000 0.11")
+    assert (held.upset, held.doublings, held.short) == (False, 2, False)
+    short = run("100 0 6020 400 770 5000 0.3")
+    assert (short.upset, short.doublings, short.short) == (True, 3, True)
+    crossed = run("100 1 1000 200 770 5000 0.8")
+    assert (crossed.upset, crossed.doublings, crossed.short) == (True, 1, False)
+    with pytest.raises(FlowError, match="ended at 3020 ps, before its window's end at 6020 ps"):
+        run("100 0 3020 300 770 5000 0.2")
 
 
 @pytest.mark.parametrize("sequence, folder", [(True, "hold_0_0"), (False, "hold_0")])
@@ -414,9 +473,9 @@ def written(tmp_path, rows):
     return times, {"x1": x1, "Q": q}
 
 
-def judged(tmp_path, rows, first=0, points=100, limit=5000):
+def judged(tmp_path, rows, first=0, points=100, limit=5000, storage=()):
     times, waves = written(tmp_path, rows)
-    return strike.judge_sequence(f"{tmp_path}/run.sp: the transient", PLAN, first, times, waves, LEVELS,
+    return strike.judge_sequence(f"{tmp_path}/run.sp: the transient", PLAN, first, times, waves, LEVELS, storage,
                                  [(waves["Q"], 1)], VDD, times[-1], points, limit)
 
 
@@ -430,9 +489,18 @@ def test_recovered_sequence_judges_every_strike(tmp_path):
 
 
 def test_node_not_back_before_a_strike_reruns_from_that_strike(tmp_path):
-    # x1 is 0.2 V low at the second strike, so the first stands and the second is made again from the op
+    # x1 stores nothing here and is 0.2 V low at the second strike, so the first stands and the second is made
+    # again from the op
     rows = [*quiet(0, 20), (20, 1.2, 1.2), (100, 0.4, 1.1), (770, 1.0, 1.2), (800, 0.9, 1.2)]
     assert judged(tmp_path, rows) == ({0: False}, 1, "recovery")
+
+
+def test_storage_net_not_back_at_the_end_of_a_window_is_left_to_be_followed_alone(tmp_path):
+    # as above with x1 a storage net: the first strike is judged None, to be made again alone and followed
+    rows = [*quiet(0, 20), (20, 1.2, 1.2), (100, 0.4, 1.1), (770, 1.0, 1.2), (800, 0.9, 1.2)]
+    assert judged(tmp_path, rows, storage=["x1"]) == ({0: None}, 1, "recovery")
+    rows = [*quiet(0, 20), (770, 1.2, 1.2), (1520, 1.2, 1.2), (1600, 0.5, 1.2), (2270, 1.0, 1.2)]
+    assert judged(tmp_path, rows, storage=["x1"]) == ({0: False, 1: False, 2: None}, None, None)
 
 
 def test_node_that_is_not_at_its_level_at_the_first_strike_fails(tmp_path):
@@ -547,6 +615,136 @@ def test_waves_overrule_a_deck_that_strikes_before_recovery(tmp_path, monkeypatc
     assert (tmp_path / "sequence" / "hold_1_0").is_dir()
 
 
+# storage nets that come back late, or never (design review finding 33)
+
+SLOW = CASES / "strike_slow_storage.spice"
+SLOW_STORAGE = {"x1": 1, "x2": 0, "x5": 1, "nq": 0, "s1": 1, "s3": 1, "s4": 1, "sn": 1}
+# x1 flips the weak ring, s1 to sn come back late, and s4 would be back only in a fourth doubling
+SLOW_NODES = ["x1", "s1", "s3", "s4", "sn"]
+SLOW_FC = 100
+
+
+def slow_runner(folder, sequence=True, nodes=SLOW_NODES):
+    found = Subject("strike_slow_storage", SLOW, [], ["D", "GATE"], ["Q"], [HOLD], SLOW_STORAGE)
+    classes = strike.check(found)
+    runner = strike.Runner(found, spice.read_setting(spice.header("typ")), classes, nodes, folder, 1, sequence)
+    runner.levels()
+    return runner
+
+
+def struck(runner, charge=SLOW_FC):
+    """{(node, stored): Run} of each node struck once, in sequence or one transient per strike."""
+    if runner.sequence:
+        found = runner.sequences([FAST_TAU], [(node, charge) for node in runner.nodes])
+        return {(case.node, case.stored): runner.followed.get((case.label, charge), Run(charge, upset))
+                for (case, _), upset in found.items()}
+    cases = strike.cases_for(runner.subject, runner.nodes, [FAST_TAU])
+    runs, zeros = runner.run(cases, lambda hold, indexed, slots: strike.screen_control(
+        runner.subject, runner.output_levels[hold.name], indexed, {case: [charge] for case in cases},
+        runner.setting.vdd, slots, runner.follow))
+    assert not any(zeros.values())
+    return {(case.node, case.stored): runs[case.label][0] for case in cases}
+
+
+@pytest.fixture(scope="module")
+def slow_strikes(tmp_path_factory):
+    """The fixture's nodes struck at typ and 50/10 ps, with the runner, in sequence and one transient per strike."""
+    found = {}
+    for sequence in (True, False):
+        runner = slow_runner(tmp_path_factory.mktemp("sequence" if sequence else "alone"), sequence)
+        found[sequence] = (runner, struck(runner))
+    return found
+
+
+def outcomes(slow_strikes, node):
+    return {(sequence, stored): (run.upset, run.doublings, run.short)
+            for sequence, (_, runs) in slow_strikes.items() for (name, stored), run in runs.items() if name == node}
+
+
+def test_ring_left_in_the_wrong_state_with_q_held_is_an_upset(slow_strikes):
+    # the keeper holds nq while x1 and x5 differ, so Q does not move in the window or its doublings
+    assert set(outcomes(slow_strikes, "x1").values()) == {(True, 3, True)}
+    for runner, _ in slow_strikes.values():
+        assert not [key for key in runner.crossings if key[0].node == "x1"]
+
+
+def test_storage_net_back_in_the_first_doubling_holds(slow_strikes):
+    assert set(outcomes(slow_strikes, "s1").values()) == {(False, 1, False)}
+
+
+def test_storage_net_back_only_in_the_third_doubling_holds(slow_strikes):
+    assert set(outcomes(slow_strikes, "s3").values()) == {(False, 3, False)}
+
+
+def test_storage_net_that_never_comes_back_is_an_upset(slow_strikes):
+    assert set(outcomes(slow_strikes, "sn").values()) == {(True, 3, True)}
+
+
+def test_sequence_and_one_transient_per_strike_agree_on_the_slow_storage(slow_strikes):
+    (runner, runs), (_, alone) = slow_strikes[True], slow_strikes[False]
+    assert {key: (run.upset, run.doublings, run.short) for key, run in runs.items()} == \
+        {key: (run.upset, run.doublings, run.short) for key, run in alone.items()}
+    # the sequence found every strike short at the end of its window, and made each again alone
+    made = strike.CASE.findall((runner.folder / "alone_hold_0" / "run.log").read_text())
+    assert len(made) == 2 * len(SLOW_NODES)
+    assert runner.runs == 2 * len(SLOW_NODES)
+
+
+def test_no_fourth_doubling_is_made(slow_strikes, tmp_path, monkeypatch):
+    assert set(outcomes(slow_strikes, "s4").values()) == {(True, 3, True)}
+    for runner, _ in slow_strikes.values():
+        folder = runner.folder / ("alone_hold_0" if runner.sequence else "hold_0")
+        ends = [float(words[2]) for label, *words in strike.CASE.findall((folder / "run.log").read_text())]
+        assert max(ends) == pytest.approx(strike.START_PS + 8 * runner.slot("hold", FAST_TAU), abs=0.01)
+
+    # s4 is back in a fourth doubling, which a bench with four would allow
+    monkeypatch.setattr(strike, "FOLLOWS", 4)
+    found = struck(slow_runner(tmp_path, nodes=["s4"]))
+    assert {(run.upset, run.doublings) for run in found.values()} == {(False, 4)}
+
+
+@pytest.mark.parametrize("sequence", [True, False])
+def test_followed_strike_that_hits_its_count_bound_fails(tmp_path, monkeypatch, sequence):
+    # a strike that holds in its window takes 60 to 80 points, and one followed to the end of the third doubling
+    # about 130
+    monkeypatch.setattr(spice, "POINTS_PER_STEP", 0)
+    monkeypatch.setattr(spice, "POINTS_SPARE", 0)
+    monkeypatch.setattr(strike, "STRIKE_POINTS", 100)
+    held = struck(slow_runner(tmp_path / "held", sequence, ["s1"]), 10)
+    assert {(run.upset, run.doublings) for run in held.values()} == {(False, 0)}
+    folder = tmp_path / "followed" / ("alone_hold_0" if sequence else "hold_0")
+    with pytest.raises(FlowError, match=f"{folder}/run.sp: hold:.:sn:50/10: the 100 fC run hit its bound of 100 time "
+                                        "points"):
+        struck(slow_runner(tmp_path / "followed", sequence, ["sn"]))
+
+
+def test_study_counts_the_ring_left_in_the_wrong_state(tmp_path):
+    runner = slow_runner(tmp_path, False, ["x1"])
+    criticals = strike.study(runner, [FAST_TAU])
+    for case, critical in criticals.items():
+        # about 8 fC with 1 stored and 10 fC with 0, where Q never crosses
+        assert critical.charge is not None and critical.charge < 25 and critical.monotonic, case.label
+        upsets = [run for (label, _), run in runner.followed.items() if label == case.label and run.upset]
+        assert upsets and all(run.short for run in upsets), case.label
+    assert "followed = " in "\n".join(strike.study_lines(criticals, runner.classes, runner.runs, runner.transients,
+                                                         len(runner.followed)))
+
+
+def test_screen_prints_the_strikes_followed():
+    case = Case("hold", 1, "x1", FAST_TAU)
+    result = strike.Screen({strike.SCREEN_FC: [case], strike.INTERNAL_FC: []}, 2, 2, 4, {"hold": 2}, 4,
+                           {"upset": 0, "recovery": 1},
+                           {(case.label, strike.SCREEN_FC): Run(strike.SCREEN_FC, True, 3, True),
+                            ("hold:0:x1:50/10", strike.SCREEN_FC): Run(strike.SCREEN_FC, False, 1)})
+    lines = strike.screen_lines(result, {"x1": "internal"})
+    assert lines[0] == ("upset at 25 fC: x1 (internal), 1 stored, τ 50/10 ps, hold, storage net short after "
+                        "3 doublings")
+    assert "followed = 2" in lines
+    for name in ("upsets_25fc", "upsets_internal_250fc", "cases_25fc", "cases_internal_250fc", "runs", "transients",
+                 "reruns_upset", "reruns_recovery"):
+        assert any(line.startswith(f"{name} = ") for line in lines), name
+
+
 # a flip-flop whose master upset reaches Q through the slave's δ (design review finding 28)
 
 PAIR = CASES / "strike_ms_pair.spice"
@@ -603,12 +801,11 @@ def test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot
         assert found[(case, MASTER_FC)], f"{stored} stored"
         assert 5 * 50 + 500 < runner.crossings[(case, MASTER_FC)] < slot
 
-    # without it the slot ends with the master flipped and Q still at its level, and the strike counts as held
+    # without it the slot ends with the master flipped and Q still at its level, so the master's storage nets are
+    # short and the strike is followed alone until Q moves in a doubling of the window
     runner = pair_runner(tmp_path / "bare", None)
     found = runner.sequences([FAST_TAU], [(MASTER, MASTER_FC)])
     assert runner.slot("clk_high", FAST_TAU) == 750
-    for stored in (0, 1):
-        assert not found[(Case("clk_high", stored, MASTER, FAST_TAU), MASTER_FC)], f"{stored} stored"
     nets = runner.nets
     columns = [f"v({strike._node(runner.subject, net)})" for net in nets]
     ends = []
@@ -618,6 +815,12 @@ def test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot
     vdd = runner.setting.vdd
     assert len(ends) == 4
     assert sum(abs(end["mq"] - end["Q"]) > vdd / 2 for end in ends) == 2, "the master did not flip in both sequences"
+    for stored in (0, 1):
+        case = Case("clk_high", stored, MASTER, FAST_TAU)
+        assert found[(case, MASTER_FC)], f"{stored} stored"
+        run = runner.followed[(case.label, MASTER_FC)]
+        assert run.doublings >= 1 and not run.short
+        assert 750 < runner.crossings[(case, MASTER_FC)] < 750 * 2 ** run.doublings
 
 
 def test_delay_that_never_arrives_fails(tmp_path):

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from swarm_tally import spice, strike
-from swarm_tally.strike import STEPS, TOP_FC, Hold, Subject
+from swarm_tally.strike import STEPS, TOP_FC, Hold, Run, Subject
 
 from conftest import CASES
 
@@ -76,3 +76,41 @@ def test_study_with_the_following_step_is_within_one_bisection_step_of_the_fixed
         # charges carry four decimals of fC, so two of them one step apart may differ by a step and that rounding
         assert abs(critical.charge - old[case].charge) <= TOP_FC / 2 ** STEPS + 1e-4, case.label
         assert critical.monotonic and old[case].monotonic, case.label
+
+
+SLOW = CASES / "strike_slow_storage.spice"
+SLOW_STORAGE = {"x1": 1, "x2": 0, "x5": 1, "nq": 0, "s1": 1, "s3": 1, "s4": 1, "sn": 1}
+# the ring left in the wrong state, and nets back in the first and the third doubling
+SLOW_NODES = ["x1", "s1", "s3"]
+SLOW_FC = 100
+
+
+def slow_outcomes(folder, sequence):
+    """{(node, stored): (upset, doublings, short)} of each node struck once at typ and 50/10 ps, in sequence with the
+    following step or one transient per strike with the fixed step."""
+    hold = Hold("hold", (("D", "other"), ("GATE", 0)))
+    found = Subject("strike_slow_storage", SLOW, [], ["D", "GATE"], ["Q"], [hold], SLOW_STORAGE)
+    classes = strike.check(found)
+    runner = strike.Runner(found, spice.read_setting(spice.header("typ")), classes, SLOW_NODES, folder, 1, sequence,
+                           sequence)
+    runner.levels()
+    if sequence:
+        judged = runner.sequences([FAST_TAU], [(node, SLOW_FC) for node in SLOW_NODES])
+        runs = {(case.node, case.stored): runner.followed.get((case.label, SLOW_FC), Run(SLOW_FC, upset))
+                for (case, _), upset in judged.items()}
+    else:
+        cases = strike.cases_for(found, SLOW_NODES, [FAST_TAU])
+        found_runs, zeros = runner.run(cases, lambda hold, indexed, slots: strike.screen_control(
+            found, runner.output_levels[hold.name], indexed, {case: [SLOW_FC] for case in cases},
+            runner.setting.vdd, slots, False))
+        assert not any(zeros.values())
+        runs = {(case.node, case.stored): found_runs[case.label][0] for case in cases}
+    return {key: (run.upset, run.doublings, run.short) for key, run in runs.items()}
+
+
+def test_slow_storage_is_judged_alike_with_the_fixed_step(tmp_path):
+    new = slow_outcomes(tmp_path / "sequence", True)
+    old = slow_outcomes(tmp_path / "fixed", False)
+    assert new == old
+    assert {new[(node, stored)] for node in SLOW_NODES for stored in (0, 1)} == {(True, 3, True), (False, 1, False),
+                                                                                 (False, 3, False)}

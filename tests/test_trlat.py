@@ -48,3 +48,25 @@ def test_bench_sees_a_large_strike(tmp_path, schematic):
     for case, critical in criticals.items():
         assert critical.charge is not None and critical.charge < strike.TOP_FC, case.label
         assert critical.monotonic, case.label
+
+
+def devices_driving(text, net):
+    """(type, gate, source, w, l) of every device whose drain or source is net."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("XM"):
+            continue
+        drain, gate, source = words[1:4]
+        if net in (drain, source):
+            size = dict(word.split("=") for word in words[6:] if "=" in word)
+            found.append((words[5], gate, source if drain == net else drain, size["w"], size["l"]))
+    return sorted(found)
+
+
+def test_hc1_and_hc2_are_half_c_elements(schematic):
+    pmos, nmos = "sg13_lv_pmos", "sg13_lv_nmos"
+    assert devices_driving(schematic, "X3") == [
+        (nmos, "X5", "VSS", "0.15u", "0.5u"), (pmos, "X1", "VDD", "0.15u", "0.5u")]
+    assert devices_driving(schematic, "X4") == [
+        (nmos, "X1", "VSS", "0.15u", "0.5u"), (pmos, "X5", "VDD", "0.15u", "0.5u")]

@@ -22,8 +22,8 @@ STAGES = {
     "input": ("XMP11", "XMN11", "XMP25", "XMN25"),
     "write": ("XMP3", "XMN3", "XMP4", "XMN4", "XMP5", "XMN5"),
     "HC4": ("XMP6", "XMP7", "XMN7", "XMN6"),
-    "HC1": ("XMP8", "XMP26", "XMN8", "XMN26"),
-    "HC2": ("XMP10", "XMP27", "XMN10", "XMN27"),
+    "HC1": ("XMP8", "XMN8"),
+    "HC2": ("XMP10", "XMN10"),
     "HC3": ("XMP9", "XMN9"),
     "delta": ("XMP12", "XMN12", "XMP13", "XMN13", "XMP28", "XMN28"),
     "delta_out": ("XMP14", "XMN14"),
@@ -36,7 +36,7 @@ STAGES = {
 DELAY_NET = "X6"
 
 # ring and clock devices; the write gates are wider, so that X1 and X5 follow GATE as fast as in the first cut, and
-# the C-elements and the half C-elements narrower, because X3 and X4 are charged on every falling D edge
+# HC3 and HC4 narrower, because X3 and X4 are charged on every falling D edge
 RING_N, RING_P = 300, 300
 HOLD_N, HOLD_P = 200, 200
 WRITE_N, WRITE_P = 500, 480
@@ -47,6 +47,8 @@ BACK_N, BACK_P = 300, 840
 OUTPUT_N, OUTPUT_P = 740, 1120
 OUTPUT_FINGERS = 3
 KEEPER_W, KEEPER_L = 150, 500
+# HC1 and HC2 long, so that the one whose inputs disagree draws little current for the δ after every D edge
+HALF_W, HALF_L = 150, 500
 
 
 def strips(diff):
@@ -62,6 +64,10 @@ def hold(net, net_p=None):
     return Gate(net, HOLD_N, HOLD_P, net_p=net_p)
 
 
+def half(net, net_p):
+    return Gate(net, HALF_W, HALF_W, HALF_L, net_p=net_p)
+
+
 def write(net, net_p):
     return Gate(net, WRITE_N, WRITE_P, net_p=net_p)
 
@@ -75,9 +81,8 @@ def draw(rules, layers):
     tg1, tg2 = write("G1", "GB1"), write("G2", "GB2")
     tg3, hc3 = ring("GB2", "G2"), hold("X4", "X3")
     hc4_rail, hc4_node = hold("X3", "X4"), hold("GB1", "G1")
-    # HC1 and HC2 are full C-elements, each a series pair with X1 and X5 on both halves
-    hc1_rail, hc1_node = hold("X1"), hold("X5")
-    hc2_rail, hc2_node = hold("X5"), hold("X1")
+    # HC1 and HC2 take X1 and X5 on opposite halves, so that one of them conducts while X1 and X5 differ
+    hc1, hc2 = half("X5", "X1"), half("X1", "X5")
     x2, x3, x4 = Diff("X2", "X2"), Diff("X3", "X3"), Diff("X4", "X4")
     x1, x5 = Diff("X1", "X1"), Diff("X5", "X5")
 
@@ -99,17 +104,18 @@ def draw(rules, layers):
         return Diff(None, None)
 
     # δ's long stages, the input stage with TG1, HC4 and the first clock path's second inverter, both inverters from GATE,
-    # the rest of the ring with δ's output and the second clock path's second inverter, the C-elements, the output stage
+    # the rest of the ring with δ's output and the second clock path's second inverter, HC1 and HC2, the output stage
     islands = [
         [dl2, long1, rail(), long2, dl3],
         [dl1, d1, rail(), di_inverter, di, tg1, x1, hc4_node, gap(), hc4_rail, rail(), back1, g1],
         [gb1, clock1, rail(), clock2, gb2],
         [dl4, small, rail(), output, x6, tg2, x5, tg3, x2, hc3, rail(), back2, g2],
-        [x3, hc1_node, gap(), hc1_rail, rail(), hc2_rail, gap(), hc2_node, x4],
+        [x3, hc1, rail(), hc2, x4],
         [rail(), keeper, nq_keeper, ce[0], gap(), ce[1], rail(), ce[2], gap(), ce[3], nq_ce, ce[4], gap(), ce[5], rail(),
          inverter[0], q_columns[0], inverter[1], rail(), inverter[2], q_columns[1]],
     ]
-    cell, stacks = row_cell("sw_trlat_1", rules, layers, islands, tight=True)
+    # a feed before the output stage, without which X1 and X5 find no way through to CE1
+    cell, stacks = row_cell("sw_trlat_1", rules, layers, islands, tight=True, feeds=(5,))
 
     nets = {
         "GATE": [Point(clock1, "g"), Point(clock2, "g")],
@@ -122,9 +128,9 @@ def draw(rules, layers):
         "DL2": [Point(dl2, "c"), Point(long2, "g")],
         "DL3": [Point(dl3, "c"), Point(small, "g")],
         "DL4": [Point(dl4, "c"), Point(output, "g")],
-        "X1": [Point(hc1_rail, "g"), Point(hc2_node, "g"), *strips(x1)]
+        "X1": [Point(hc1, "gp"), Point(hc2, "gn"), *strips(x1)]
               + [Point(gate, "g") for gate in ce if gate.net == "X1"],
-        "X5": [*strips(x5), Point(hc1_node, "g"), Point(hc2_rail, "g")]
+        "X5": [*strips(x5), Point(hc1, "gn"), Point(hc2, "gp")]
               + [Point(gate, "g") for gate in ce if gate.net == "X5"],
         "X3": [Point(x3, "c"), Point(hc3, "gp"), Point(hc4_rail, "gn")],
         "X4": [Point(x4, "c"), Point(hc3, "gn"), Point(hc4_rail, "gp")],
@@ -137,7 +143,8 @@ def draw(rules, layers):
     pins = [(d1, "D"), (clock1, "GATE")]
     for gate, net in pins:
         maze.claim(gate.x, net, *gate_pin_span(cell, stacks, gate))
-    maze.wire(nets)
+    # the output stage's nets first, in which order the first schedule finds a routing
+    maze.wire(dict(reversed(nets.items())))
 
     for gate, net in pins:
         gate_pin(cell, stacks, gate, net)

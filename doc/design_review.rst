@@ -114,7 +114,7 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - A latch pulse just shorter than δ that ends at the closing edge leaves X1 and X5 unequal while HC1 and HC2 fight or float, and can be stored.
      - high
      - The pulse also ends at five offsets around the closing edge, Q is checked after closing, and the least over placements and polarities is reported, under mismatch too.
-     - swarm_tally/setwidth.py with tests/test_setwidth.py, and signoff's rows sw_trlat_1_setwidth and sw_trlat_1_setwidth_mc, which pass. In the first cut the least width was set by a high pulse ending 0.5 δ before the closing edge, 160 to 270 ps below the middle placement. The second cut makes HC1 and HC2 full C-elements, which float X3 and X4 while X1 and X5 differ, and the least width now lies within 23 ps of the middle placement's: 1384 ps at typ, at least 2000 ps at slow and 890 ps at fast, each set by a low pulse ending at the closing edge. The 3-sigma low of 50 mismatch samples at typ is 1315 ps. Figures from ``signoff run signoff/swarm_tally.toml`` at 6cfa5bc (doc/trlat.rst).
+     - swarm_tally/setwidth.py with tests/test_setwidth.py, and signoff's rows sw_trlat_1_setwidth and sw_trlat_1_setwidth_mc, which pass. In the third cut, whose HC1 and HC2 are half C-elements with long channels, the least width is set by a high pulse ending 0.5 δ before the closing edge, 21 % and 23 % below the middle placement at typ and fast: 1129 ps at typ, at least 2000 ps at slow and 674 ps at fast. The 3-sigma low of 50 mismatch samples at typ is 1026 ps. The second cut's full C-elements had brought the loss down to 23 ps (1384, at least 2000 and 890 ps at 6cfa5bc). Figures from ``signoff run signoff/swarm_tally.toml`` at d508b66 (doc/trlat.rst).
    * - 18
      - The mask latches followed the chain while it was reset and read, so a mask loaded from the chain was lost.
      - medium
@@ -224,12 +224,12 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - A strike that leaves a ring node short of its level at the end of the window counted as held, while the keeper held nq.
      - high
      - Every storage net must be back within 10 % of VDD of its level at the end of the window; one that is not is followed for up to three doublings and then counted as an upset.
-     - STRIKE33
+     - swarm_tally/strike.py judges every storage net at the end of each window, in the sequence screen, in the one-transient-per-strike screen and in the study, and follows a short strike over up to three doublings (doc/library.rst, Strikes). tests/test_strike.py, on the fixture tests/cases/strike_slow_storage.spice: a ring left in the wrong state with Q held (upset), storage nets back in the first and in the third doubling (held), one that never comes back (upset), one that would come back only in a fourth doubling (upset, with no run past eight windows), and a followed run that hits its count bound (an error), in the screen and in the study; tests/test_strike_crosscheck.py compares the following step with the fixed step on the same fixture. The strike rows of sw_trlat_1 pass at typ and slow with it in ``signoff run`` at d508b66, after following 93 and 134 strikes, while the second cut's full C-elements leave X1 hung after a strike on X3 or X4 and fail it.
    * - 34
      - A random draw that deleted the keeper's NMOS passed the strike screen and the SET width bench, although nq then floats whenever CE1's inputs differ.
      - high
      - A hold bench holds X1 opposite to X5 and draws 10 nA from nq for 1 µs at slow, and Q must stay within 10 % of its rail.
-     - KEEPER34
+     - swarm_tally/keeper.py, run by signoff's keeper bench for row sw_trlat_1_keeper_hold, which passes at slow with Q moving less than 0.001 % of VDD (``signoff run`` at d508b66). tests/test_keeper.py deletes the keeper's NMOS and its PMOS from the extracted netlist in turn, and each fails the row; the patches tests/faults/sw_trlat_1_keeper_nmos_cut.patch and sw_trlat_1_keeper_pmos_cut.patch do the same on the schematic, where the PMOS deletion moves Q 7.9 % only and passes, a listed miss (case:keeper_pmos_schematic). The time nq takes without a keeper is compared with C(nq) × VDD / (2 × 10 nA), within a factor of 2.
    * - 35
      - In a flip-flop one stage is always open, and a strike on its DI or DL1 is an SET on its D.
      - medium
@@ -239,7 +239,7 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - δ's lower end was set by the middle placement, while with half C-elements a pulse ending just before the closing edge is filtered for about a quarter less.
      - medium
      - The lower end of δ is set from the least placement.
-     - SETWIDTH36
+     - The SET width rows of sw_trlat_1 at every corner, with the least placement reported: 674 ps at fast, set by a high pulse ending 0.5 δ before the closing edge, against 876 ps in the middle placement (``signoff run`` at d508b66, doc/trlat.rst). HC1 and HC2 were sized against that placement at fast.
    * - 37
      - HIT was required quiet only from the load edge, while a late hit still ripples through the counter when the shift stages load.
      - medium
@@ -249,4 +249,4 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - The plan's own figures put the first group just over 60 minutes on 2 cores and this release at 64 minutes on 8 cores.
      - medium
      - The scope table restated from the measured figures; the latch's characterisation and the unit tests back under their lines before the second group.
-     - BUDGET38
+     - .ci/run prints the CPU seconds of every stage and of the simulated rows. The latch's characterisation, its strike rows and the unit tests stand over their lines in signoff/pending with their counts and seconds (budget:sw_trlat_1_third_cut, budget:unit_tests), so the second group is not drawn yet.

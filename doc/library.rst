@@ -32,7 +32,7 @@ Cells
      - D, GATE, Q
      - 54
      - 97.98
-     - drawn, characterised at three corners; doc/trlat.rst gives its design, SET filter width and the comparison with sg13g2_dlhq_1
+     - third cut drawn, characterised at three corners, signed off for drawing, logic, Liberty, arcs and its SET width, strike and keeper hold rows; doc/trlat.rst gives its design, its three cuts and the comparison with sg13g2_dlhq_1
 
 Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/swarm_tally.toml`` on the commit that last changed this table. Each cell's datasheet, with its delays, energy and leakage at typ and slow, is doc/datasheets/CELL.md. The other cells of the architecture are not built yet and are rows of signoff/pending.
 
@@ -215,13 +215,17 @@ Strikes
 
     I(t) = Q / (τα − τβ) · (e^(−t/τα) − e^(−t/τβ))
 
-from its start on, drawn out of a node whose operating point lies above VDD/2 and driven into one below. A case upsets when any output crosses VDD/2 at any time. Each strike has a slot of 5 τα and 0.5 ns, to which a hold adds every delay that stands between its held stage and the output (design review finding 28). The τ pairs are (50, 10), (100, 25), (164, 50) and (250, 50) ps.
+from its start on, drawn out of a node whose operating point lies above VDD/2 and driven into one below. A case upsets when any output crosses VDD/2 at any time, or when a storage net is left short of its level (below). Each strike has a slot of 5 τα and 0.5 ns, to which a hold adds every delay that stands between its held stage and the output (design review finding 28). The τ pairs are (50, 10), (100, 25), (164, 50) and (250, 50) ps.
 
 The strikes of one hold, stored value and τ pair are made one after another in one transient, each in its own slot, and the transient stops when an output crosses VDD/2. The upset belongs to the last strike started before the crossing, and the rest of the sequence runs again from the next strike, in a new transient that starts from the operating point. Just before each strike every net of the cell must lie within 10 % of VDD of its operating-point level. Where one does not, the strike is not made: the transient stops there and the rest runs again from that strike, from the operating point. The strike before it stands, since its whole slot passed without a crossing. Every transient writes the waves of every net, and the bench judges each strike from them again. A transient that hits its count bound, or ends short without a crossing or a recovery stop that its waves confirm, fails with its folder named. The step limit is 100 ps, and a breakpoint at each strike's start and at every τβ after it up to 8 τβ makes ngspice take small steps while the strike current rises and falls back. With breakpoints up to 3 τβ only, the critical charges of the PMOS series nodes of CE1 at slow came out 2 fC below those of a step limit of τβ/20 throughout. ``--fixed-step`` gives the former control, one transient per strike with a step limit of τβ/5 throughout.
 
+At the end of each strike's window (5 τα plus 0.5 ns, plus the hold's own delay), every storage net of the cell must be back within 10 % of VDD of its level in the operating point of that hold and stored value (design review finding 33). While a ring node recovers, CE1's inputs differ and the keeper holds nq, so Q can stay put for the whole window while the ring settles in the wrong state. A strike that leaves a storage net short is followed over up to three doublings of its window (two, four and eight windows). It holds at the first of these ends at which every storage net is back. A storage net still short at the end of the third doubling is an upset, and so is an output crossing VDD/2 at any time up to the end at which the strike is judged. Nets that store nothing, such as the series nodes of CE1 or the nodes of δ, only delay the next strike of a sequence. In the screen, a strike found short at the end of its window is made again alone from the operating point, in a transient that stops at the first end at which the storage nets are back and otherwise runs to the eighth window. The study and the ``--fixed-step`` screen make every strike in this way. Every transient is bounded by a count of time points that covers its last end. The screen prints the number of strikes followed past their window as ``followed``. tests/test_strike.py holds a ring left in the wrong state with Q held (an upset), storage nets back in the first and in the third doubling (held), one that never comes back (an upset), one that would come back only in a fourth doubling (an upset, with no run past eight windows), and a followed run that hits its count bound (an error), each in the screen and in the study, on the fixture tests/cases/strike_slow_storage.spice.
+
+The second cut of sw_trlat_1, whose HC1 and HC2 were full C-elements, fails this judgement: 25 fC or 250 fC on X3 or X4 with 1 stored leaves its ring hung with X1 near 0.16 V while Q stays at VDD, since the full C-elements float while X1 and X5 differ. The screen of d508b66 (``python -m swarm_tally.strike sw_trlat_1 --screen``) on the netlist extracted at c017209 counts 6 upsets at 25 fC and 8 at 250 fC at typ, and 8 and 10 at slow. The third cut's half C-elements pull the node back, and its screen counts none.
+
 A hold may name a delay, from the crossing of one net to the crossing of another, with its input levels and the pin that is stepped. The bench measures it in the same deck at the same corner, the larger of rise and fall, and adds it to every slot of the hold. This is how a flip-flop struck with CLK high waits for the slave's δ, through which a master upset reaches Q. A case may also strike several nets together (``--node X1+X5``), each with the full charge and the sign of its own level.
 
-The nodes are every net of the cell's transistors except the supplies and the input pins. The output set is found from the netlist's connectivity, without a list of names. The nets joined to an output through transistor channels (never through a supply or an input pin) form the stages that drive the outputs. The nets at the gates of those stages (nq) and the nets joined to them through channels (the series nodes of CE1) complete the set. Every other node is internal. For sw_trlat_1 the output set is Q, nq and the six series nodes of CE1, which Magic names after their position (net_20_015_0_48 and the like), and the 21 internal nodes are X1 to X6, DI, DL1 to DL4, GB1, GB2, G1, G2, P6, N7 and the series nodes of HC1 and HC2 (P8, N8, P10, N10).
+The nodes are every net of the cell's transistors except the supplies and the input pins. The output set is found from the netlist's connectivity, without a list of names. The nets joined to an output through transistor channels (never through a supply or an input pin) form the stages that drive the outputs. The nets at the gates of those stages (nq) and the nets joined to them through channels (the series nodes of CE1) complete the set. Every other node is internal. For sw_trlat_1 the output set is Q, nq and the six series nodes of CE1, which Magic names after their position (net_20_905_2_18 and the like), and the 17 internal nodes are X1 to X6, DI, DL1 to DL4, GB1, GB2, G1, G2 and the series nodes of HC4 (P6, N7).
 
 ``--screen`` is the gate that signoff's strike bench runs at typ and slow: one run at 25 fC on every node and one at 250 fC on every internal node, for both stored values and every τ pair. It prints ``upsets_25fc``, ``upsets_internal_250fc`` and ``cases_25fc``, with every upset named. Without ``--screen`` the study runs each case at 1000 fC, 25 fC and 250 fC and bisects the cases that upset at 1000 fC between 0 and 1000 fC in 10 steps, to about 1 fC. A case that holds at 1000 fC is reported as "none up to 1000 fC". A case is monotonic when every charge that held lies below every charge that upset, and any other case is reported as not monotonic with its least upsetting charge. ``make strike-study`` runs the study for every storage cell at typ, slow and fast and writes doc/strike/CELL.rst, the only files it writes.
 

@@ -68,7 +68,9 @@ def hardened(cell, corners, doc):
     figures = hardening.read_figures(Path(doc) / "hardening.csv", cell, corners)
     lines = ["## Hardening", "",
              "The critical charge of a node class is the least charge, over its nodes, both stored values and every "
-             "τ pair, that moves an output past VDD/2 while the cell holds. It is taken from the strike study "
+             "τ pair, that moves an output past VDD/2 while the cell holds, or that leaves a storage net more than "
+             "10 % of VDD from its level at the end of the strike's window and of its three doublings. It is taken "
+             "from the strike study "
              f"{study.path}, written by `{study.command}` on the netlist extracted at {study.run}. "
              "The SET filter width is the widest rectangular pulse on the data input that is not stored, the least "
              "over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken "

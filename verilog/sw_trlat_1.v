@@ -33,11 +33,11 @@ module sw_trlat_1 (D, GATE, Q);
   buf (Q, Q_function);
 
   specify
-    (D => Q) = (1.759, 1.650);
-    (GATE => Q) = (0.389, 0.347);
-    $setuphold (negedge GATE, posedge D, 1.618, -1.558);
-    $setuphold (negedge GATE, negedge D, 1.446, -1.376);
-    $width (posedge GATE, 0.251);
+    (D => Q) = (1.696, 1.576);
+    (GATE => Q) = (0.398, 0.361);
+    $setuphold (negedge GATE, posedge D, 1.479, -1.459);
+    $setuphold (negedge GATE, negedge D, 1.336, -1.296);
+    $width (posedge GATE, 0.229);
   endspecify
 endmodule
 `endcelldefine

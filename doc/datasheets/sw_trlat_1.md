@@ -17,7 +17,7 @@ Q = IQ.
 
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
-| D | input | 1.41 |
+| D | input | 1.43 |
 | GATE | input | 3.54 |
 | Q | output |  |
 | VDD | inout |  |
@@ -33,19 +33,19 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| D to Q falling | 1650.1 | 2802.3 |
-| D to Q rising | 1758.6 | 3130.6 |
-| GATE to Q falling | 347.0 | 542.1 |
-| GATE to Q rising | 389.4 | 608.0 |
+| D to Q falling | 1575.6 | 2670.8 |
+| D to Q rising | 1696.4 | 3013.4 |
+| GATE to Q falling | 360.7 | 563.3 |
+| GATE to Q rising | 397.8 | 620.5 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| D to Q falling | 1586.9 | 2722.0 | 1019.7 |
-| D to Q rising | 1694.6 | 3047.5 | 1058.3 |
-| GATE to Q falling | 283.0 | 458.8 | 187.1 |
-| GATE to Q rising | 322.6 | 520.9 | 207.1 |
+| D to Q falling | 1513.5 | 2591.9 | 973.7 |
+| D to Q rising | 1633.1 | 2931.4 | 1022.8 |
+| GATE to Q falling | 296.9 | 481.1 | 196.5 |
+| GATE to Q rising | 331.6 | 534.3 | 213.1 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -61,11 +61,11 @@ Setup and hold of D against GATE falling, and the least high pulse on GATE that 
 
 | Check | typ (ps) | slow (ps) |
 |---|---|---|
-| setup, D rising | 1618 | 2943 |
-| setup, D falling | 1446 | 2510 |
-| hold, D rising | -1558 | -2838 |
-| hold, D falling | -1376 | -2390 |
-| least high pulse on GATE | 251 | 416 |
+| setup, D rising | 1479 | 2731 |
+| setup, D falling | 1336 | 2317 |
+| hold, D rising | -1459 | -2646 |
+| hold, D falling | -1296 | -2247 |
+| least high pulse on GATE | 229 | 386 |
 
 ## Energy and leakage
 
@@ -73,22 +73,22 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, D to Q falling (fJ) | 88.69 | 70.58 |
-| energy, D to Q rising (fJ) | 85.95 | 68.63 |
-| energy, GATE to Q falling (fJ) | 73.75 | 59.21 |
-| energy, GATE to Q rising (fJ) | 72.24 | 58.54 |
-| leakage (pW) | 936 (840 to 1012) | 3730 (2533 to 4503) |
+| energy, D to Q falling (fJ) | 104.56 | 82.91 |
+| energy, D to Q rising (fJ) | 100.25 | 80.39 |
+| energy, GATE to Q falling (fJ) | 79.56 | 63.87 |
+| energy, GATE to Q rising (fJ) | 75.18 | 60.62 |
+| leakage (pW) | 1039 (968 to 1140) | 4008 (2552 to 5040) |
 
 ## Hardening
 
-The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds. It is taken from the strike study doc/strike/sw_trlat_1.rst, written by `python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast` on the netlist extracted at commit 6cfa5bc. The SET filter width is the widest rectangular pulse on the data input that is not stored, the least over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of the signoff run at commit 6cfa5bc. A width at the bench's upper end (2000 ps) means that no pulse up to that width is stored.
+The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds, or that leaves a storage net more than 10 % of VDD from its level at the end of the strike's window and of its three doublings. It is taken from the strike study doc/strike/sw_trlat_1.rst, written by `python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast` on the netlist extracted at commit f50a6d5. The SET filter width is the widest rectangular pulse on the data input that is not stored, the least over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of the signoff run at commit d508b66. A width at the bench's upper end (2000 ps) means that no pulse up to that width is stored.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| least critical charge, output nodes | 49 fC | 35 fC | 69 fC |
+| least critical charge, output nodes | 50 fC | 36 fC | 70 fC |
 | least critical charge, internal nodes | none up to 1000 fC | none up to 1000 fC | none up to 1000 fC |
-| SET filter width | 1384 ps | at least 2000 ps | 890 ps |
-| SET filter width, 3σ low of 50 mismatch samples | 1315 ps |  |  |
+| SET filter width | 1129 ps | at least 2000 ps | 674 ps |
+| SET filter width, 3σ low of 50 mismatch samples | 1026 ps |  |  |
 
 ## Source of the figures
 

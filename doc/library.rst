@@ -386,6 +386,58 @@ The figures above are those of the first cut of sw_trlat_1. Its second cut (doc/
 
 The same latch characterised alone by ``python -m swarm_tally.views`` on 7 cores took 744 CPU s, so about a fifth of CI's figure is the cost of eight busy cores. The SET width rows ran as many simulations as before, each about 1.9 times as long, because every window holds δ. The strike rows strike 29 nodes instead of 21 (400 strikes a corner instead of 272), and as in the first cut nearly every strike leaves some net short of its level, so 257 of 267 transients at typ and 281 of 291 at slow start again from the operating point (``signoff run`` at 6cfa5bc). These lines stand in signoff/pending (budget:sw_trlat_1_second_cut and budget:unit_tests).
 
+The third cut of sw_trlat_1 (doc/trlat.rst) has 56 devices, and its strike rows follow every strike that leaves a storage net short at the end of its window (Strikes, above). CI on a clean clone of 96ef843 on 8 cores with nothing else running, with an empty HOME, exited 0 with SIGNOFF OPEN in 844 s of wall time and 3,989 CPU s, with rebuilt, lock and faults passing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - wall
+     - CPU s
+     - share of 8 cores
+   * - install
+     - 8 s
+     - 8
+     - 12 %
+   * - draw and characterise
+     - 243 s
+     - 1,290
+     - 66 %
+   * - unit tests (686 passed, 2 listed misses)
+     - 340 s
+     - 1,168
+     - 43 %
+   * - signoff run
+     - 252 s
+     - 1,523
+     - 75 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - b373101, second cut
+     - 96ef843, third cut
+     - line
+   * - sw_trlat_1 characterisation at typ, slow and fast (CPU s of ngspice)
+     - 297, 373, 260
+     - 352, 496, 314
+     - 800 in all
+   * - SET width rows (simulations, s of ngspice)
+     - 1,241, 671
+     - 1,222, 925
+     - 1,300, 700
+   * - strike rows (simulations, s of ngspice)
+     - 800, 147
+     - 672, 221
+     - 150 s
+   * - unit tests (CPU s)
+     - 579
+     - 1,168
+     - 400
+
+Most of the rise is the machine's. The second cut, characterised alone on 8 cores of the same machine by ``python -m swarm_tally.views sw_trlat_1`` at c017209, took 463, 605 and 405 CPU s of ngspice at typ, slow and fast (1,473 in all), where the third cut took 358, 502 and 312 s (1,172) in ``make views`` with nothing else running. The SET width rows ran as many simulations as at b373101, each 1.4 times as long. The strike rows struck 25 nodes instead of 29 and followed 93 strikes at typ and 134 at slow past their window, each made again alone over up to eight windows. The unit tests grew with the strike screen's second simulation on the extracted latch, whose followed strikes run eight windows at a fixed step of τβ/5 (144 s of test time in a run with 8 workers at d508b66), beside the five-sample second simulation of the SET-width search (306 s). These lines stand in signoff/pending (budget:sw_trlat_1_third_cut and budget:unit_tests).
+
 Rules for cells not built yet
 -----------------------------
 

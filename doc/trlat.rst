@@ -147,7 +147,7 @@ Figures of the three cuts at typ, delays and energies at an input slew of 96.6 p
    * - runs
      - views at 7b3f442, signoff in CI at 0686af6
      - views and signoff at 6cfa5bc, unchanged at c017209
-     - views at the commit that wrote lib/, signoff at d508b66, strike study at f50a6d5
+     - views at 96ef843, signoff at d508b66 and in CI at 96ef843, strike study at f50a6d5
    * - D to Q energy, rise / fall (fJ)
      - 126.2 / 158.4
      - 86.0 / 88.7
@@ -244,7 +244,7 @@ Keeper hold
 
 signoff's keeper bench runs ``python -m swarm_tally.keeper sw_trlat_1`` on the extracted netlist at slow. It holds the latch with GATE low and D opposite the stored value, and holds X1 opposite X5 through voltage sources on both internal nets, so that neither stack of CE1 conducts and only the keeper holds nq. X5 is held as well because with X1 forced HC1 or HC2 stops holding its node, and TG3 could then carry X2 onto X5. A current of 10 nA is drawn from nq against its level for 1 µs, out of nq while it is high and into it while it is low. nq starts at its rail through ``.ic``, which clamps it only in the operating point, so a netlist without a keeper starts from the same state. Each stored value is one transient with a 5 ns step limit and a bound on its time points, and both run in one ngspice process. The waves of Q and nq are written with wrdata and judged in Python. The bench prints q_move_pct, the largest distance of Q from its rail over both stored values in % of VDD, with the stored value that set it. Row sw_trlat_1_keeper_hold allows 10 %. A netlist without nq, X1, X5 or Q fails with the net named, and so does a wave file that is missing, holds fewer points than the transient took or ends before the window, and no figure is printed then.
 
-In ``signoff run`` at d508b66 Q moved less than 0.001 % of VDD and nq 0.058 % with 0 stored and 0.020 % with 1 stored. nq carries about 23 fF (4.0 fF of wiring, 15.4 fF of inv1's gates and 4.0 fF of CE1's drains), so 10 nA moves it by VDD/2 only after about 1 µs, and a missing keeper device is caught with little margin. tests/test_keeper.py deletes the keeper's NMOS and PMOS from the extracted netlist in turn, and each fails the row. It also applies tests/faults/sw_trlat_1_keeper_nmos_cut.patch and sw_trlat_1_keeper_pmos_cut.patch to the schematic. Without the NMOS the row fails, but without the PMOS nq falls only 45.8 % of VDD in the window and Q moves 7.9 %, so the row passes, and that case is a listed miss (signoff/pending). The second calculation deletes both keeper devices from the extracted netlist and compares the time nq takes to move by VDD/2 with C(nq) × VDD / (2 × 10 nA), C(nq) summed from the netlist's wire capacitors and the kit's gate, overlap and junction figures, within a factor of 2: 1283 ns with 0 stored and 1021 ns with 1 stored, against 1266 ns by hand. With 1 stored the leakage of the off devices at 125 °C adds to the 10 nA.
+In ``signoff run`` at d508b66 Q moved less than 0.001 % of VDD and nq 0.058 % with 0 stored and 0.020 % with 1 stored. nq carries about 23 fF (4.0 fF of wiring, 15.4 fF of inv1's gates and 4.0 fF of CE1's drains), so 10 nA moves it by VDD/2 only after about 1 µs, and a missing keeper device is caught with little margin. tests/test_keeper.py deletes the keeper's NMOS and PMOS from the extracted netlist in turn, and each fails the row. It also applies tests/faults/sw_trlat_1_keeper_nmos_cut.patch and sw_trlat_1_keeper_pmos_cut.patch to the schematic. Without the NMOS the row fails, but without the PMOS nq falls only 45.8 % of VDD in the window and Q moves 7.9 %, so the row passes, and that case is a listed miss (signoff/pending). The second calculation deletes both keeper devices from the extracted netlist and compares the time nq takes to move by VDD/2 with C(nq) × VDD / (2 × 10 nA), C(nq) summed from the netlist's wire capacitors and the kit's gate, overlap and junction figures, within a factor of 2. On the netlist extracted at d508b66 it took 1283 ns with 0 stored and 1021 ns with 1 stored, against 1266 ns from 23.45 fF, because with 1 stored the leakage of the off devices at 125 °C adds to the 10 nA.
 
 Strikes
 -------

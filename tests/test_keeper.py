@@ -155,7 +155,7 @@ def test_time_without_keeper_agrees_with_the_hand_estimate(extracted, tmp_path):
         assert move.half_ns is not None, f"nq moved only {move.node_pct:.1f} % with {move.case.stored} stored"
         ratio = move.half_ns / hand_ns
         assert 0.5 <= ratio <= 2, (f"{move.half_ns:.0f} ns simulated with {move.case.stored} stored against "
-                                   f"{hand_ns:.0f} ns by hand from {total:.2f} fF ({parts})")
+                                   f"{hand_ns:.0f} ns estimated from {total:.2f} fF ({parts})")
 
 
 # bad input

@@ -224,7 +224,7 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - A strike that leaves a ring node short of its level at the end of the window counted as held, while the keeper held nq.
      - high
      - Every storage net must be back within 10 % of VDD of its level at the end of the window; one that is not is followed for up to three doublings and then counted as an upset.
-     - swarm_tally/strike.py judges every storage net at the end of each window, in the sequence screen, in the one-transient-per-strike screen and in the study, and follows a short strike over up to three doublings (doc/library.rst, Strikes). tests/test_strike.py, on the fixture tests/cases/strike_slow_storage.spice: a ring left in the wrong state with Q held (upset), storage nets back in the first and in the third doubling (held), one that never comes back (upset), one that would come back only in a fourth doubling (upset, with no run past eight windows), and a followed run that hits its count bound (an error), in the screen and in the study; tests/test_strike_crosscheck.py compares the following step with the fixed step on the same fixture. The strike rows of sw_trlat_1 pass at typ and slow with it in ``signoff run`` at d508b66, after following 93 and 134 strikes, while the second cut's full C-elements leave X1 hung after a strike on X3 or X4 and fail it.
+     - swarm_tally/strike.py judges every storage net at the end of each window, in the sequence screen, in the one-transient-per-strike screen and in the study, and follows a short strike over up to three doublings (doc/library.rst, Strikes). tests/test_strike.py, on the fixture tests/cases/strike_slow_storage.spice: a ring left in the wrong state with Q held (upset), storage nets back in the first and in the third doubling (held), one that never comes back (upset), one that would come back only in a fourth doubling (upset, with no run past eight windows), and a followed run that hits its count bound (an error), in the sequence screen and with one transient per strike, the path of the study, and the study itself on the ring left in the wrong state; tests/test_strike_crosscheck.py compares the following step with the fixed step on the same fixture. The strike rows of sw_trlat_1 pass at typ and slow with it in ``signoff run`` at d508b66, after following 93 and 134 strikes, while the second cut's full C-elements leave X1 hung after a strike on X3 or X4 and fail it.
    * - 34
      - A random draw that deleted the keeper's NMOS passed the strike screen and the SET width bench, although nq then floats whenever CE1's inputs differ.
      - high

@@ -219,7 +219,7 @@ from its start on, drawn out of a node whose operating point lies above VDD/2 an
 
 The strikes of one hold, stored value and τ pair are made one after another in one transient, each in its own slot, and the transient stops when an output crosses VDD/2. The upset belongs to the last strike started before the crossing, and the rest of the sequence runs again from the next strike, in a new transient that starts from the operating point. Just before each strike every net of the cell must lie within 10 % of VDD of its operating-point level. Where one does not, the strike is not made: the transient stops there and the rest runs again from that strike, from the operating point. The strike before it stands, since its whole slot passed without a crossing. Every transient writes the waves of every net, and the bench judges each strike from them again. A transient that hits its count bound, or ends short without a crossing or a recovery stop that its waves confirm, fails with its folder named. The step limit is 100 ps, and a breakpoint at each strike's start and at every τβ after it up to 8 τβ makes ngspice take small steps while the strike current rises and falls back. With breakpoints up to 3 τβ only, the critical charges of the PMOS series nodes of CE1 at slow came out 2 fC below those of a step limit of τβ/20 throughout. ``--fixed-step`` gives the former control, one transient per strike with a step limit of τβ/5 throughout.
 
-At the end of each strike's window (5 τα plus 0.5 ns, plus the hold's own delay), every storage net of the cell must be back within 10 % of VDD of its level in the operating point of that hold and stored value (design review finding 33). While a ring node recovers, CE1's inputs differ and the keeper holds nq, so Q can stay put for the whole window while the ring settles in the wrong state. A strike that leaves a storage net short is followed over up to three doublings of its window (two, four and eight windows). It holds at the first of these ends at which every storage net is back. A storage net still short at the end of the third doubling is an upset, and so is an output crossing VDD/2 at any time up to the end at which the strike is judged. Nets that store nothing, such as the series nodes of CE1 or the nodes of δ, only delay the next strike of a sequence. In the screen, a strike found short at the end of its window is made again alone from the operating point, in a transient that stops at the first end at which the storage nets are back and otherwise runs to the eighth window. The study and the ``--fixed-step`` screen make every strike in this way. Every transient is bounded by a count of time points that covers its last end. The screen prints the number of strikes followed past their window as ``followed``. tests/test_strike.py holds a ring left in the wrong state with Q held (an upset), storage nets back in the first and in the third doubling (held), one that never comes back (an upset), one that would come back only in a fourth doubling (an upset, with no run past eight windows), and a followed run that hits its count bound (an error), each in the screen and in the study, on the fixture tests/cases/strike_slow_storage.spice.
+At the end of each strike's window (5 τα plus 0.5 ns, plus the hold's own delay), every storage net of the cell must be back within 10 % of VDD of its level in the operating point of that hold and stored value (design review finding 33). While a ring node recovers, CE1's inputs differ and the keeper holds nq, so Q can stay put for the whole window while the ring settles in the wrong state. A strike that leaves a storage net short is followed over up to three doublings of its window (two, four and eight windows). It holds at the first of these ends at which every storage net is back. A storage net still short at the end of the third doubling is an upset, and so is an output crossing VDD/2 at any time up to the end at which the strike is judged. Nets that store nothing, such as the series nodes of CE1 or the nodes of δ, only delay the next strike of a sequence. In the screen, a strike found short at the end of its window is made again alone from the operating point, in a transient that stops at the first end at which the storage nets are back and otherwise runs to the eighth window. The study and the ``--fixed-step`` screen make every strike in this way. Every transient is bounded by a count of time points that covers its last end. The screen prints the number of strikes followed past their window as ``followed``. tests/test_strike.py holds a ring left in the wrong state with Q held (an upset), storage nets back in the first and in the third doubling (held), one that never comes back (an upset), one that would come back only in a fourth doubling (an upset, with no run past eight windows), and a followed run that hits its count bound (an error), each in the sequence screen and with one transient per strike, the path that the study takes, on the fixture tests/cases/strike_slow_storage.spice. The study itself is run on the ring left in the wrong state, which the former rule passed and which now has a critical charge.
 
 The second cut of sw_trlat_1, whose HC1 and HC2 were full C-elements, fails this judgement: 25 fC or 250 fC on X3 or X4 with 1 stored leaves its ring hung with X1 near 0.16 V while Q stays at VDD, since the full C-elements float while X1 and X5 differ. The screen of d508b66 (``python -m swarm_tally.strike sw_trlat_1 --screen``) on the netlist extracted at c017209 counts 6 upsets at 25 fC and 8 at 250 fC at typ, and 8 and 10 at slow. The third cut's half C-elements pull the node back, and its screen counts none.
 

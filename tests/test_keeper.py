@@ -89,7 +89,7 @@ def test_fault_patches_delete_one_keeper_device_each(tmp_path):
     pytest.param("pmos", 0, marks=pytest.mark.xfail(strict=True, reason=(
         "listed miss: without XMP18 the schematic at slow lets nq fall only 45.8 % of VDD in the 1 us window, so Q "
         "rises 7.9 % and the row passes; without either keeper device 10 nA moves nq by VDD/2 only after 1252 ns "
-        "with 0 stored, because C(nq) is about 20 fF"))),
+        "with 0 stored, because the schematic's C(nq) is about 20 fF"))),
 ])
 def test_schematic_without_a_keeper_device_fails_the_row(tmp_path, fault, stored):
     moves, _ = keeper.measure("sw_trlat_1", patched(tmp_path, fault), "slow", folder=tmp_path / "run")

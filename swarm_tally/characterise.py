@@ -1,6 +1,6 @@
-"""Delay, slew, energy, pin capacitance and leakage of a cell at one corner, and a latch's setup, hold and pulse width
-by bisection. The delay table's corner points come first, with wide windows, and the other points' windows are fitted
-to the settling that those points show."""
+"""Delay, slew, energy, pin capacitance and leakage of a cell at one corner, a latch's setup, hold and pulse width,
+and a flip-flop's recovery, removal and pulse widths by bisection. The delay table's corner points come first, with
+wide windows, and the other points' windows are fitted to the settling that those points show."""
 import itertools
 import re
 import threading
@@ -10,7 +10,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from swarm_tally import FlowError, spice
-from swarm_tally.logic import evaluate
 
 LEAD_NS = 1.0
 SETTLE_NS = 3.0
@@ -122,7 +121,7 @@ def plan(logic, sequence):
             raise FlowError(f"sequence step '{word}' finds {pin} already at {target}")
         side = tuple((name, values[name]) for name in logic.inputs if name != pin) + ((("state", state),) if logic.state else ())
         values[pin] = target
-        after, state = logic.settle(values, state)
+        after, state = logic.settle(values, state, pin)
         if None in after.values():
             raise FlowError(f"sequence step '{word}' leaves an output unknown")
         steps.append(Step(pin, bool(target), side, tuple(outputs.items()), tuple(after.items()), state))
@@ -143,7 +142,7 @@ def walk(logic):
         edges = []
         for index, pin in enumerate(logic.inputs):
             flipped = levels[:index] + (1 - levels[index],) + levels[index + 1:]
-            after, new_state = logic.settle(dict(zip(logic.inputs, flipped)), state)
+            after, new_state = logic.settle(dict(zip(logic.inputs, flipped)), state, pin)
             edges.append((pin, flipped, after, new_state))
             if None not in after.values() and (flipped, new_state) not in seen:
                 seen.add((flipped, new_state))
@@ -200,17 +199,69 @@ def states(logic, steps):
     return found
 
 
+def phased(storage):
+    """Whether storage names its nets for each phase, {phase: {net: level}}, as a flip-flop does whose master carries
+    the state or its complement by the clock level. The cell module's HOLDS gives each phase's input levels."""
+    return bool(storage) and all(isinstance(levels, dict) for levels in storage.values())
+
+
+def storage_names(storage):
+    return list(next(iter(storage.values()))) if phased(storage) else list(storage)
+
+
+def phase(holds, values):
+    """The phase whose input levels agree with values at the most pins, the first of a tie. No phase holds while a
+    clear is active, and the nets that it forces then settle whatever their nodesets say."""
+    return max(holds, key=lambda name: sum(values.get(pin) == level for pin, level in holds[name].items()))
+
+
+def storage_at(storage, holds, values):
+    """{net: 1 where it carries the state, 0 where it carries the complement} at input levels values."""
+    return storage[phase(holds, values)] if phased(storage) else storage
+
+
+def phase_params(storage, holds, values):
+    """phase_NAME=1 for the phase of values and 0 for the others, which the nodesets of phased storage read."""
+    if not phased(storage):
+        return []
+    now = phase(holds, values)
+    return [f"phase_{name}={int(name == now)}" for name in storage]
+
+
+def storage_levels(storage):
+    """{net: its level as a share of VDD}, from the state parameter set_state and, in phased storage, the phase
+    parameters."""
+    if phased(storage):
+        return {net: "(" + "+".join(f"phase_{name}*{'set_state' if levels[net] else '(1-set_state)'}"
+                                    for name, levels in storage.items()) + ")" for net in storage_names(storage)}
+    return {net: "set_state" if level else "(1-set_state)" for net, level in storage.items()}
+
+
 def storage_lines(storage):
     """Nodesets that put each storage net at the level of the state parameter set_state, or at its complement."""
-    return [f".nodeset v(xdut.{net.lower()})={{{'set_state' if level else '(1-set_state)'}*vdd}}"
-            for net, level in storage.items()]
+    return [f".nodeset v(xdut.{net.lower()})={{{level}*vdd}}" for net, level in storage_levels(storage).items()]
 
 
-def check_storage(cell, netlist, storage):
+def driven_lines(netlist, cell, inputs, storage, skip):
+    """Nodesets of the nets that inverters drive from the inputs (levels as parameters) or from the storage nets,
+    such as a flip-flop's data path from its outputs, without which the operating point can land in the other
+    state."""
+    return spice.driven_nodesets(spice.transistors(netlist, cell), {**inputs, **storage_levels(storage)},
+                                 [*storage_names(storage), *skip])
+
+
+def check_storage(cell, netlist, storage, holds=None):
+    if phased(storage):
+        if not holds or set(holds) != set(storage):
+            raise FlowError(f"{cell}: its STORAGE names the phases {', '.join(storage)}, and its HOLDS must give the "
+                            "input levels of exactly those")
+        names = {frozenset(levels) for levels in storage.values()}
+        if len(names) != 1:
+            raise FlowError(f"{cell}: the phases of its STORAGE name different nets")
     # element names such as X1 are no nets, so only the words after them count
     nets = {word.lower() for line in re.sub(r"\n\+", " ", Path(netlist).read_text()).splitlines()
             if line.strip() and line.lstrip()[0] not in "*." for word in line.split()[1:] if "=" not in word}
-    missing = [net for net in storage if net.lower() not in nets]
+    missing = [net for net in storage_names(storage) if net.lower() not in nets]
     if missing:
         raise FlowError(f"{cell}: storage net {missing[0]} is not in {netlist}")
 
@@ -251,22 +302,33 @@ class Transient:
         return self.starts[-1] + TAIL_NS
 
 
+def arc_steps(steps):
+    """The steps that measure an arc: each that switches an output, unless an earlier step made the same edge from
+    the same side state (a flip-flop's sequence must toggle Q up again before each way of bringing it down)."""
+    seen, found = set(), []
+    for index, step in enumerate(steps):
+        if step.switched() and (step.pin, step.rising, step.side) not in seen:
+            seen.add((step.pin, step.rising, step.side))
+            found.append(index)
+    return found
+
+
 def transients(steps, windows, alone=()):
     """The transients of a deck: the whole sequence at each point of windows, except that a point in alone runs each
-    step that switches an output on its own, from the state before it."""
+    step that measures an arc on its own, from the state before it."""
     found = []
     for point, widths in sorted(windows.items()):
         prefix = f"c{point[0]}_{point[1]}"
         if point in alone:
             found += [Transient(point, f"{prefix}_t{index}", (index,), (ALONE_LEAD_NS, ALONE_LEAD_NS + widths[index]))
-                      for index, step in enumerate(steps) if step.switched()]
+                      for index in arc_steps(steps)]
         else:
             found.append(Transient(point, prefix, tuple(range(len(steps))), tuple(edges(steps, widths))))
     return found
 
 
 def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None, windows=None, waves=False,
-         leakage=True, alone=()):
+         leakage=True, alone=(), holds=None):
     """Transients at each point of windows ({(row, column): [ns per step]}, by default every point of the grid with
     the fixed rule's windows), then an operating point of each state. With waves, each transient writes the supply
     current and the outputs to wave_ROW_COLUMN in the run folder."""
@@ -275,18 +337,19 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
     outputs = [port for port in ports if port in logic.outputs]
     known = states(logic, steps)
     start_inputs, start_outputs, start_state = known[0]
+    phases = phase_params(storage, holds, start_inputs)
     lines = [f"* characterisation of {cell} at {corner.name}", spice.header(corner.name).rstrip(),
              f".include {Path(netlist).resolve()}", ".param load=1f",
              ".param " + " ".join(f"dc_{_node(pin)}={start_inputs[pin]}" for pin in inputs),
              ".param " + " ".join(f"set_{_node(output)}={start_outputs[output] * corner.vdd:g}" for output in outputs),
-             f".param set_state={start_state or 0}", "vsupply vdd 0 {vdd}", "vground vss 0 0"]
+             f".param set_state={start_state or 0}", *([".param " + " ".join(phases)] if phases else []),
+             "vsupply vdd 0 {vdd}", "vground vss 0 0"]
     lines += [f"v_{_node(pin)} {_node(pin)} 0 dc {{dc_{_node(pin)}*vdd}} pwl(0 0 1 0)" for pin in inputs]
     lines.append(f"xdut {' '.join(_node(port) for port in ports)} {cell}")
     for output in outputs:
         lines += [f"c_{_node(output)} {_node(output)} 0 {{load}}", f".nodeset v({_node(output)})={{set_{_node(output)}}}"]
     lines += storage_lines(storage or {})
-    lines += spice.driven_nodesets(spice.transistors(netlist, cell), {pin: f"dc_{_node(pin)}" for pin in inputs},
-                                   [*(storage or {}), *ports])
+    lines += driven_lines(netlist, cell, {pin: f"dc_{_node(pin)}" for pin in inputs}, storage or {}, ports)
     lines += [SOLVER, ".control", "set num_threads=1"]
     planned = transients(steps, windows, alone)
     # reset clears every stop, so the bound is set again before each transient
@@ -300,7 +363,9 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
         values, settled, state = known[transient.steps[0]]
         lines += [f"alterparam dc_{_node(pin)}={values[pin]}" for pin in inputs]
         lines += [f"alterparam set_{_node(output)}={settled[output] * vdd:g}" for output in outputs]
-        lines += [f"alterparam set_state={state or 0}", f"alterparam load={load}p", "reset"]
+        lines += [f"alterparam set_state={state or 0}"]
+        lines += [f"alterparam {phase}" for phase in phase_params(storage, holds, values)]
+        lines += [f"alterparam load={load}p", "reset"]
         for pin in inputs:
             points, level = [(0.0, values[pin])], values[pin]
             for index, start in zip(transient.steps, transient.starts):
@@ -345,6 +410,7 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
         lines += [f"alterparam dc_{_node(pin)}={values[pin]}" for pin in inputs]
         lines += [f"alterparam set_{_node(output)}={settled[output] * vdd:g}" for output in outputs]
         lines += [f"alterparam set_state={state or 0}"]
+        lines += [f"alterparam {phase}" for phase in phase_params(storage, holds, values)]
         power = " ".join(f"- v({_node(pin)})*i(v_{_node(pin)})" for pin in inputs)
         lines += ["reset", "op", f"let leak{index} = -v(vdd)*i(vsupply) {power}", f'echo "leak{index} = $&leak{index}"']
         for output in outputs:
@@ -480,6 +546,17 @@ class NotTriggered(FlowError):
     """A measure that found no crossing, as when an output has not moved inside its window."""
 
 
+def race_settle(logic, delay, near):
+    """How long a race runs after its last edge: RACE_SETTLE times the slowest delay of the first point. A
+    flip-flop's open stage takes its δ input only δ after the other stage has switched, and a reset forces its second
+    node only after the reset branch's delay, so its races run at least as long as the slowest step of the first
+    point (near) takes to settle, with the table's own margin."""
+    settle = RACE_SETTLE * delay
+    if logic.flipflop:
+        settle = max(settle, FIT_FACTOR * max(near) + FIT_PAD_NS)
+    return settle
+
+
 def first_delay(found, steps):
     """The slowest delay of the first point in ns, which sets every race window and the constraints' fixed ends."""
     values = [found[f"c0_0_d{index}_{_node(output)}"] for index, step in enumerate(steps) for output, _ in step.switched()]
@@ -489,10 +566,11 @@ def first_delay(found, steps):
 
 
 def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, loads, folder, pdk_root=None,
-                 storage=None, constraint_index=None, run=None, race_workers=1):
-    """Timing of one cell at one corner. A latch also needs its storage nets and the constraint index
-    (constrained slews, related slews, pulse slews). run takes a deck, a folder and the kit root, and returns the
-    output, the error lines and optionally the CPU seconds; by default sessions run side by side up to the cores."""
+                 storage=None, constraint_index=None, run=None, race_workers=1, holds=None):
+    """Timing of one cell at one corner. A latch or flip-flop also needs its storage nets and the constraint index
+    (constrained slews, related slews, pulse slews), and phased storage the input levels of each phase (holds). run
+    takes a deck, a folder and the kit root, and returns the output, the error lines and optionally the CPU seconds;
+    by default sessions run side by side up to the cores."""
     corner = spice.corner(corner_name)
     netlist = Path(netlist)
     folder = Path(folder)
@@ -506,9 +584,14 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
     storage = dict(storage or {})
     if logic.state and logic.settle({pin: 0 for pin in logic.inputs}, None)[1] is None and not storage:
         raise FlowError(f"{cell}: it holds its state with every input low, and its module names no STORAGE nets to set it")
+    if logic.flipflop and not storage:
+        raise FlowError(f"{cell}: a flip-flop needs STORAGE nets, which set the stored value of each state")
     if logic.latch and not constraint_index:
         raise FlowError(f"{cell} {corner_name}: a latch needs the constraint index for its setup, hold and pulse width")
-    check_storage(cell, netlist, storage)
+    if logic.flipflop and not constraint_index:
+        raise FlowError(f"{cell} {corner_name}: a flip-flop needs the constraint index for its recovery, removal and "
+                        "pulse widths")
+    check_storage(cell, netlist, storage, holds)
     table = Table(cell, corner, steps, slews, loads, pdk_root, run)
 
     # least slew at the least and greatest load, each in a session of its own with wide windows; a point whose steps
@@ -523,7 +606,7 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
         for attempt in range(CALIBRATIONS + 1):
             windows = {key: widths}
             text = deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage, windows, waves=True,
-                        leakage=key == (0, 0))
+                        leakage=key == (0, 0), holds=holds)
             try:
                 found = table(text, folder / name, windows)
             except NotTriggered:
@@ -553,19 +636,21 @@ def characterise(cell, ports, logic, sequence, netlist, corner_name, slews, load
                 rows.setdefault(key[0], {})[key] = windows[key]
         with ThreadPoolExecutor(max_workers=max(1, len(rows))) as rows_pool:
             parts = [rows_pool.submit(table, deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage,
-                                                  part, leakage=False, alone=alone), folder / f"slew{row}", part, alone)
+                                                  part, leakage=False, alone=alone, holds=holds),
+                                      folder / f"slew{row}", part, alone)
                      for row, part in sorted(rows.items())]
             return windows, alone, [far_found] + [part.result() for part in parts]
 
-    # a latch's races need only the first point, so they run beside the rest of the table
+    # the races need only the first point, so they run beside the rest of the table
     with ThreadPoolExecutor(max_workers=2) as pool:
         later = pool.submit(calibrate, far) if far != (0, 0) else None
         near_widths, found, near = calibrate((0, 0))
         remaining = pool.submit(rest, later)
         constrained, bench = {}, None
-        if logic.latch:
-            bench = RaceBench(cell, ports, netlist, corner, logic, storage, loads[0], RACE_SETTLE * first_delay(found, steps),
-                              folder / "races", pdk_root, run, race_workers)
+        if logic.latch or logic.flipflop:
+            settle = race_settle(logic, first_delay(found, steps), near)
+            bench = RaceBench(cell, ports, netlist, corner, logic, storage, loads[0], settle, folder / "races", pdk_root,
+                              run, race_workers, holds)
             try:
                 constrained = constraints(logic, constraint_index, first_delay(found, steps), bench)
             except FlowError as error:
@@ -602,8 +687,9 @@ def worst(tables):
 
 
 def collect(cell, corner, steps, slews, loads, found, logic, windows=None, alone=()):
-    """Tables from the figures of the decks. Points in alone ran only the steps that switch an output, so the pin
-    capacitance is taken from the other points, where every step ran."""
+    """Tables from the figures of the decks. Points in alone ran only the steps that measure an arc, so the pin
+    capacitance is taken from the other points, where every step ran. An arc that the sequence makes again is taken
+    from its first step at every point."""
     vdd = corner.vdd
     windows = windows if windows is not None else uniform(steps, slews, loads)
     timing = Timing(cell, corner, list(slews), list(loads))
@@ -623,10 +709,11 @@ def collect(cell, corner, steps, slews, loads, found, logic, windows=None, alone
     powers = [leaks[(tuple(values.items()), state)] for values, _, state in states(logic, steps)]
 
     arcs, hidden, capacitance = {}, {}, {}
+    measured = arc_steps(steps)
     for (row, slew), (column, load) in itertools.product(enumerate(slews), enumerate(loads)):
         prefix = f"c{row}_{column}"
         for index, step in enumerate(steps):
-            if (row, column) in alone and not step.switched():
+            if (row, column) in alone and index not in measured:
                 continue
             win = windows[(row, column)][index] * 1e-9
             for output, level in step.after:
@@ -645,6 +732,8 @@ def collect(cell, corner, steps, slews, loads, found, logic, windows=None, alone
                 if column == 0:
                     key = (step.pin, step.rising, _side_when(logic, step))
                     hidden.setdefault(key, [None] * len(slews))[row] = energy * 1e12
+                continue
+            if index not in measured:
                 continue
             share = energy / len(switched)
             for output, level in switched:
@@ -692,15 +781,45 @@ class Race:
 
     def describe(self, logic):
         closing = "falling" if logic.enable_level else "rising"
+        if logic.flipflop:
+            closing = "rising" if logic.clock_level else "falling"
         side = " ".join(f"{name}={level}" for name, level in self.side)
         if self.kind == "pulse":
             return f"least {'high' if self.rising else 'low'} pulse on {self.pin} from {side}"
         return f"{self.kind} of {self.pin} {'rising' if self.rising else 'falling'} to {self.related} {closing} from {side}"
 
 
+def flipflop_races(logic):
+    """The recovery and removal of each clear or preset against the clock's storing edge, the least high and low
+    pulse of the clock that stores from either state, and the least active pulse of each clear or preset that forces
+    the other state, at either clock level."""
+    clock = logic.clock
+    controls = logic.asynchronous
+    others = [pin for pin in logic.inputs if pin != clock and pin not in controls]
+    if others:
+        raise FlowError(f"the setup and hold of a flip-flop's data input ({others[0]}) are not characterised")
+    idle = {pin: 1 - active for pin, (_, active) in controls.items()}
+    found = []
+    for pin, (key, active) in controls.items():
+        rest = tuple((other, level) for other, level in idle.items() if other != pin)
+        forced = int(key == "preset")
+        for kind in ("recovery", "removal"):
+            found.append(Race(kind, pin, clock, not active, rest + (("state", forced),)))
+    for rising, state in itertools.product((True, False), (0, 1)):
+        found.append(Race("pulse", clock, clock, rising, tuple(idle.items()) + (("state", state),)))
+    for pin, (key, active) in controls.items():
+        rest = tuple((other, level) for other, level in idle.items() if other != pin)
+        for level in (0, 1):
+            found.append(Race("pulse", pin, pin, bool(active), rest + ((clock, level), ("state", int(key != "preset")))))
+    return found
+
+
 def races(logic):
     """The setup and hold of a latch's data against the closing edge of its enable, for both data edges, and the least
-    pulse of the enable that stores a changed data level, in every state of the other inputs where the latch follows."""
+    pulse of the enable that stores a changed data level, in every state of the other inputs where the latch follows;
+    or a flip-flop's races."""
+    if logic.flipflop:
+        return flipflop_races(logic)
     if not logic.latch:
         return []
     data, enable, active = logic.data, logic.enable, logic.enable_level
@@ -743,7 +862,9 @@ def stimulus(logic, race, value, pin_slew, related_slew):
     levels = {pin: 0 for pin in logic.inputs}
     levels.update(side)
     data, enable, active = logic.data, logic.enable, logic.enable_level
-    if race.kind == "pulse":
+    if logic.flipflop:
+        times, ramps, after = _flipflop_edges(logic, race, value, levels, state, pin_slew, related_slew)
+    elif race.kind == "pulse":
         levels[enable] = 1 - active
         times, ramps = {enable: [0.0, value]}, {enable: pin_slew / RAMP}
         after = levels[data]
@@ -758,6 +879,25 @@ def stimulus(logic, race, value, pin_slew, related_slew):
     return levels, state, times, ramps, after, end
 
 
+def _flipflop_edges(logic, race, value, levels, state, pin_slew, related_slew):
+    """Edge times, ramps and the state that a flip-flop's race must end in, where its edges come in their due order;
+    levels is set to the start. A recovery moves the pin first, a removal the clock."""
+    if race.kind == "pulse":
+        levels[race.pin] = int(not race.rising)
+        times, ramps, order = {race.pin: [0.0, value]}, {race.pin: pin_slew / RAMP}, [race.pin, race.pin]
+    else:
+        levels[race.pin] = int(not race.rising)
+        levels[race.related] = 1 - logic.clock_level
+        order = [race.pin, race.related] if race.kind == "recovery" else [race.related, race.pin]
+        times = {order[0]: [0.0], order[1]: [value]}
+        ramps = {race.pin: pin_slew / RAMP, race.related: related_slew / RAMP}
+    now, after = dict(levels), state
+    for pin in order:
+        now[pin] = 1 - now[pin]
+        after = logic.next_state(now, after, pin)
+    return times, ramps, after
+
+
 def _past(value, level, vdd):
     """Whether a node is within DECIDED of the rail of level, or beyond it, give or take the millivolt that ngspice's
     printed digits may round away at the stop."""
@@ -770,9 +910,10 @@ class RaceBench:
     moves to; otherwise it runs until settle ns after its last edge."""
 
     def __init__(self, cell, ports, netlist, corner, logic, storage, load, settle, folder, pdk_root=None, run=None,
-                 workers=1):
+                 workers=1, holds=None):
         self.cell, self.ports, self.netlist, self.corner, self.logic = cell, ports, netlist, corner, logic
         self.storage, self.load, self.settle, self.folder, self.pdk_root = storage, load, settle, folder, pdk_root
+        self.holds = holds
         self.run = run or spice.Cores()
         self.workers = max(1, workers)
         self.lock = threading.Lock()
@@ -786,12 +927,12 @@ class RaceBench:
         return end, end + self.settle
 
     def moved(self, probe):
-        """Levels of the outputs and storage nets once the race has moved the latch to the other state."""
+        """Levels of the outputs and storage nets once the race has moved the cell to the other state."""
         levels, state, times, *_ = stimulus(self.logic, probe[0], probe[3], probe[1], probe[2])
         final = {pin: (level + len(times.get(pin, []))) % 2 for pin, level in levels.items()}
-        known = dict(final, **{self.logic.state: 1 - state})
-        outputs = {output: evaluate(self.logic.outputs[output], known) for output in self.outputs}
-        nets = {net: (1 - state) if same else state for net, same in self.storage.items()}
+        shown = self.logic.shown(final, 1 - state)
+        outputs = {output: shown[output] for output in self.outputs}
+        nets = {net: (1 - state) if same else state for net, same in storage_at(self.storage, self.holds, final).items()}
         return outputs, nets
 
     def bound(self, probes):
@@ -804,6 +945,7 @@ class RaceBench:
                  f".include {Path(self.netlist).resolve()}",
                  ".param set_state=0 " + " ".join(f"set_{_node(output)}=0" for output in self.outputs),
                  ".param " + " ".join(f"start_{_node(pin)}=0" for pin in self.inputs),
+                 *[".param " + " ".join(phases) for phases in [phase_params(self.storage, self.holds, {})] if phases],
                  "vsupply vdd 0 {vdd}", "vground vss 0 0"]
         lines += [f"v_{_node(pin)} {_node(pin)} 0 pwl(0 0 1 0)" for pin in self.inputs]
         lines.append(f"xdut {' '.join(_node(port) for port in self.ports)} {self.cell}")
@@ -811,8 +953,8 @@ class RaceBench:
             lines += [f"c_{_node(output)} {_node(output)} 0 {self.load:g}p",
                       f".nodeset v({_node(output)})={{set_{_node(output)}}}"]
         lines += storage_lines(self.storage)
-        lines += spice.driven_nodesets(spice.transistors(self.netlist, self.cell),
-                                       {pin: f"start_{_node(pin)}" for pin in self.inputs}, [*self.storage, *self.ports])
+        lines += driven_lines(self.netlist, self.cell, {pin: f"start_{_node(pin)}" for pin in self.inputs}, self.storage,
+                              self.ports)
         lines += [SOLVER, ".control", "set num_threads=1"]
         limit = self.bound(probes)
 
@@ -830,6 +972,7 @@ class RaceBench:
                 lines += [f"alterparam set_{_node(output)}={level * vdd:g}" for output, level in zip(self.outputs, now[1:])]
                 lines += [f"alterparam start_{_node(pin)}={level}"
                           for pin, level in zip(self.inputs, now[1 + len(self.outputs):])]
+                lines += [f"alterparam {phase}" for phase in phase_params(self.storage, self.holds, levels)]
                 lines.append("reset")
             for pin in self.inputs:
                 points = waveform(levels[pin], times.get(pin, []), ramps.get(pin, 1.0))
@@ -858,7 +1001,7 @@ class RaceBench:
                           f"let r{index}_hi_{node} = vecmax(v({node}))",
                           f"let r{index}_lo_{node} = vecmin(v({node}))"]
                 names += [f"r{index}_start_{node}", f"r{index}_{node}", f"r{index}_hi_{node}", f"r{index}_lo_{node}"]
-            for net in self.storage:
+            for net in storage_names(self.storage):
                 lines.append(f"let r{index}_net_{net.lower()} = v(xdut.{net.lower()})[length(time) - 1]")
                 names.append(f"r{index}_net_{net.lower()}")
             lines += [f'echo "{name} = $&{name}"' for name in names]
@@ -894,8 +1037,8 @@ class RaceBench:
             if any(name not in found for name in names):
                 raise FlowError(f"{self.cell} {self.corner.name}: no sample of {output} in the race {race.describe(logic)} at "
                                 f"{value:.6g} ns (see {folder}/run.log)")
-            before = evaluate(logic.outputs[output], dict(levels, **{logic.state: state}))
-            wanted = evaluate(logic.outputs[output], dict(final, **{logic.state: after}))
+            before = logic.shown(levels, state)[output]
+            wanted = logic.shown(final, after)[output]
             started, sampled, high, low = (found[name] for name in names)
             # a start that the nodesets did not hold would let a pulse that writes the old value pass
             if abs(started - before * vdd) >= WORKS * vdd:
@@ -905,7 +1048,7 @@ class RaceBench:
             decided &= _past(sampled, moved_outputs[output], vdd)
             if before == wanted:
                 works &= (high < GLITCH * vdd) if wanted == 0 else (low > (1 - GLITCH) * vdd)
-        for net, same in self.storage.items():
+        for net, same in storage_at(self.storage, self.holds, final).items():
             name = f"r{index}_net_{net.lower()}"
             if name not in found:
                 raise FlowError(f"{self.cell} {self.corner.name}: no sample of storage net {net} in the race "
@@ -941,9 +1084,8 @@ class RaceBench:
     def _start(self, probe):
         """The stored state, the outputs and the input levels that a probe starts from, which its nodesets set."""
         levels, state, *_ = stimulus(self.logic, probe[0], probe[3], probe[1], probe[2])
-        known = dict(levels, **{self.logic.state: state})
-        return (state, *(evaluate(self.logic.outputs[output], known) for output in self.outputs),
-                *(levels[pin] for pin in self.inputs))
+        shown = self.logic.shown(levels, state)
+        return (state, *(shown[output] for output in self.outputs), *(levels[pin] for pin in self.inputs))
 
     def _session(self, probes, folder):
         text = self.deck(probes)
@@ -963,11 +1105,21 @@ def bisect(low, high, ends, resolution=RESOLUTION_NS, step=WIDEN_STEP_NS, widen=
     return spice.bisect(low, high, ends, resolution, step, widen)
 
 
+def above(value, ends):
+    """A search that tries value, the worst found in another side state, and searches upward from it only if the
+    cell fails there. It returns value where the cell works, so that only the worst of the side states is exact."""
+    (works,) = yield [value]
+    if works:
+        return value
+    return (yield from bisect(value, value + SEED_NS, ends))
+
+
 def constraints(logic, index, delay, simulate):
-    """Setup and hold tables (rows: constrained slew, columns: related slew) and pulse widths of a latch, each the worst
-    over side states. Every search keeps fixed ends at BRACKET times delay and the ramps on either side (zero below a
-    pulse). The first entry of a table searches between them. A hold entry starts from its setup entry, which it
-    mirrors about the latch's aperture. The other entries start from a narrow bracket: within a table's first row and
+    """Setup and hold tables (rows: constrained slew, columns: related slew) and pulse widths of a latch, or recovery
+    and removal tables and pulse widths of a flip-flop, each the worst over side states. Every search keeps fixed ends
+    at BRACKET times delay and the ramps on either side (zero below a pulse). The first entry of a table searches
+    between them. A hold or removal entry starts from its setup or recovery entry, which it mirrors about the
+    aperture. The other entries start from a narrow bracket: within a table's first row and
     column around the neighbour, carried on along the trend of the entry before it where there is one, and inside
     the table around the neighbours' sum, since each slew adds its own share."""
     constrained, related, pulsed = index
@@ -983,7 +1135,8 @@ def constraints(logic, index, delay, simulate):
         return (pin_slew + (related_slew if race.kind != "pulse" else 0)) / RAMP
 
     def mirror(race):
-        return Race("setup", race.pin, race.related, race.rising, race.side) if race.kind == "hold" else None
+        pairs = {"hold": "setup", "removal": "recovery"}
+        return Race(pairs[race.kind], race.pin, race.related, race.rising, race.side) if race.kind in pairs else None
 
     def make(race, row, column):
         span = BRACKET * delay + ramps(race, row, column)
@@ -1023,11 +1176,23 @@ def constraints(logic, index, delay, simulate):
             return bisect(guess - half, guess + half, ends)
         return start
 
+    def follow(race, lead, row, column):
+        span = BRACKET * delay + ramps(race, row, column)
+        ends = (0.0, span) if race.kind == "pulse" else (-span, span)
+
+        def start(found):
+            return above(found[(lead, row, column)], ends) if (lead, row, column) in found else None
+        return start
+
+    # a flip-flop's other side states of a check only need to be tried at the worst value found so far, since the
+    # table keeps the worst; a latch searches each side state on its own
     found_races = races(logic)
+    leads = {}
     for race in found_races:
+        lead = leads.setdefault(race.key, race) if logic.flipflop else race
         rows, columns = (len(pulsed), 1) if race.kind == "pulse" else (len(constrained), len(related))
         for row, column in itertools.product(range(rows), range(columns)):
-            entries[(race, row, column)] = make(race, row, column)
+            entries[(race, row, column)] = make(race, row, column) if lead == race else follow(race, lead, row, column)
 
     def run(probes):
         return simulate([(race, *slews(race, row, column), value) for (race, row, column), value in probes])

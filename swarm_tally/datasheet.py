@@ -2,7 +2,7 @@
 import itertools
 from pathlib import Path
 
-from swarm_tally import FlowError, characterise, hardening, liberty, setwidth
+from swarm_tally import FlowError, characterise, hardening, keeper, liberty, pulse, setwidth, spice, strike
 from swarm_tally import conventions as cv
 from swarm_tally.verilog import SPECIFY_COLUMN, SPECIFY_ROW
 
@@ -38,11 +38,45 @@ def plot(timings, arc_key, path):
     pyplot.close(figure)
 
 
+def flipflop_checks(logic, timings, shown):
+    """Recovery, removal and least pulses of a flip-flop at the least slew of the constraint index."""
+    first = timings[shown[0]]
+    constrained, related, _ = first.constraint_index
+    clock, edge = logic.clock, "rising" if logic.clock_level else "falling"
+    controls = logic.asynchronous
+    releases = " and ".join(f"{pin} {'falling' if active else 'rising'}" for pin, (_, active) in controls.items())
+    pulses = " and ".join(f"the least {'high' if active else 'low'} pulse on {pin} that forces "
+                          f"{'a stored 1 to 0' if key == 'clear' else 'a stored 0 to 1'}" for pin, (key, active) in controls.items())
+    lines = ["## Timing checks", ""]
+    text = (f"The least high and low pulse on {clock} that stores, at an edge of {constrained[0] * 1000:.1f} ps. "
+            if not controls else
+            f"Recovery and removal of {releases} against {clock} {edge}, the least high and low pulse on {clock} that "
+            f"stores, and {pulses}, at an edge of {constrained[0] * 1000:.1f} ps on {' and '.join(controls)} and "
+            f"{related[0] * 1000:.1f} ps on {clock}. A negative removal lets the release come before the {clock} edge "
+            "that it must still block. ")
+    lines += [text + f"Each is found by bisection to {characterise.RESOLUTION_NS * 1000:g} ps on the sampled outputs "
+              "and storage nets.", "", "| Check | " + " | ".join(f"{name} (ps)" for name in shown) + " |",
+              "|---|" + "---|" * len(shown)]
+    rows = []
+    for pin, (_, active) in controls.items():
+        rows += [(f"{kind}, {pin} {'falling' if active else 'rising'}", (kind, pin, clock, not active))
+                 for kind in ("recovery", "removal")]
+    rows += [(f"least {'high' if rising else 'low'} pulse on {clock}", ("pulse", clock, clock, rising))
+             for rising in (True, False)]
+    rows += [(f"least {'high' if active else 'low'} pulse on {pin}", ("pulse", pin, pin, bool(active)))
+             for pin, (_, active) in controls.items()]
+    for label, key in rows:
+        lines.append(f"| {label} | " + " | ".join(f"{timings[name].constraints[key][0][0] * 1000:.0f}" for name in shown) + " |")
+    return lines + [""]
+
+
 def checks(logic, timings, shown):
-    """Setup, hold and least pulse of a latch at the least slew of the constraint index."""
+    """Setup, hold and least pulse of a latch, or a flip-flop's checks, at the least slew of the constraint index."""
     first = timings[shown[0]]
     if not first.constraints:
         return []
+    if logic.flipflop:
+        return flipflop_checks(logic, timings, shown)
     constrained, related, _ = first.constraint_index
     closing = "falling" if logic.enable_level else "rising"
     lines = ["## Timing checks", "",
@@ -62,8 +96,103 @@ def checks(logic, timings, shown):
     return lines
 
 
-def hardened(cell, corners, doc):
-    """Critical charge from the committed strike study and SET filter width from the committed signoff figures."""
+# label and value format of each row not built yet
+LATER = {"reset_filter": ("reset filter width", "{:.0f} ps"),
+         "reset_spacing": ("least spacing of the two reset branches", "{:.2f} µm")}
+UNITS = {"um": "µm"}
+
+
+def _limit(spec):
+    unit = UNITS.get(spec.unit, spec.unit)
+    words = [f"at least {spec.low:g} {unit}" if spec.low is not None else "",
+             f"at most {spec.high:g} {unit}" if spec.high is not None else ""]
+    return " and ".join(word for word in words if word)
+
+
+def _listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + f" and {names[-1]}"
+
+
+def flipflop_hardened(cell, corners, doc, logic):
+    """Critical charge at each clock level from the committed strike study, and the screen, keeper, clock pulse and
+    reset rows from the committed signoff figures. A reset row that is missing or short of its limit gets no value."""
+    families = hardening.kind(cell)
+    holds = getattr(strike.cell_module(cell), "HOLDS", None) or {}
+    if set(holds) != set(families.holds):
+        raise FlowError(f"{cell}: its HOLDS ({', '.join(holds) or 'none'}) are not the holds of its hardening rows "
+                        f"({', '.join(families.holds)})")
+    levels = {hold: f"{logic.clock} {'high' if holds[hold].get(logic.clock) else 'low'}" for hold in families.holds}
+    # a new cell's first views come before its first study and signoff run; either one alone is an error
+    study_path, rows_path = Path(doc) / "strike" / f"{cell}.rst", Path(doc) / "hardening.csv"
+    rows_found = rows_path.is_file() and any(line.startswith(f"{cell}_") for line in rows_path.read_text().splitlines())
+    if not study_path.is_file() and not rows_found:
+        return ["## Hardening", "",
+                f"The hardening figures of {cell} are not measured yet. `make strike-study` writes its strike study "
+                f"to {study_path}, and `make hardening-figures` copies its rows from a signoff run into {rows_path}.", ""]
+    study = hardening.read_study(study_path, cell, corners, families.holds)
+    measured = hardening.read_measured(Path(doc) / "hardening.csv", cell)
+    values = {name.removeprefix(f"{cell}_"): found for name, found in measured.values.items()}
+
+    lines = ["## Hardening", "",
+             "The critical charge of a node class is the least charge, over its nodes, both stored values and every "
+             "τ pair, that moves an output past VDD/2 while the cell holds, or that leaves a storage net more than "
+             "10 % of VDD from its level at the end of the strike's window and of its three doublings. The cell is "
+             f"struck in hold at either clock level, and each level has rows of its own. It is taken from the strike "
+             f"study {study.path}, written by `{study.command}` on the netlist extracted at {study.run}.", "",
+             "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+
+    def charge(value):
+        return f"none up to {study.top} fC" if value is None else f"{value:.0f} fC"
+
+    for kind in hardening.CLASSES:
+        for hold in families.holds:
+            lines.append(f"| least critical charge, {kind} nodes, {levels[hold]} | "
+                         + " | ".join(charge(study.charge(name, kind, hold)) for name in corners) + " |")
+
+    def half(value):
+        if value >= pulse.TOP_PS:
+            return f"at least {value:.0f} ps"
+        return f"at most {value:.0f} ps" if value <= pulse.BOTTOM_PS else f"{value:.0f} ps"
+
+    met = {name for name, state in measured.later.items() if state == "met"}
+    rows = [(f"strikes of {strike.SCREEN_FC} fC that upset, of those made at {_listed(list(levels.values()))}",
+             {corner: f"{count:.0f} of " + " and ".join(f"{values[f'strike_cases_{hold}'][corner]:.0f}"
+                                                       for hold in families.holds)
+              for corner, count in values["strike"].items()}),
+            (f"strikes of {strike.INTERNAL_FC} fC on internal nodes that upset",
+             {corner: f"{count:.0f}" for corner, count in values["strike_internal"].items()}),
+            ("largest move of Q in hold", {corner: f"{move:.2g} % of VDD" for corner, move in values["keeper_hold"].items()}),
+            (f"least half period of {logic.clock} that toggles",
+             {corner: half(value) for corner, value in values["clock_pulse"].items()})]
+    rows += [(LATER[name][0], {corner: LATER[name][1].format(value) for corner, value in values[name].items()})
+             for name in families.later if name in met]
+    measured_at = [name for name in spice.corners() if any(name in found for _, found in rows)]
+
+    text = (f"The other figures are taken from {measured.path}, which `make hardening-figures` copied from the "
+            f"report of the signoff run at {measured.run}. The screen strikes every node with {strike.SCREEN_FC} fC "
+            f"and every internal node with {strike.INTERNAL_FC} fC, with both stored values and every τ pair. The "
+            f"move of Q is the largest in hold while X1 is held opposite to X5 and {keeper.CURRENT_NA} nA is drawn "
+            f"from nq against its level for {keeper.WINDOW_NS / 1000:g} µs. The least half period is the shortest "
+            f"time for which {logic.clock} is high and then low at which the bit toggles on every rising edge, "
+            f"searched from {pulse.BOTTOM_PS} to {pulse.TOP_PS} ps.")
+    waiting = [f"the {LATER[name][0]}" for name, state in measured.later.items() if state == "not measured yet"]
+    if waiting:
+        text += f" T{_listed(waiting)[1:]} {'is' if len(waiting) == 1 else 'are'} not measured yet."
+    for name, state in measured.later.items():
+        if state == "not met":
+            spec = measured.specs[f"{cell}_{name}"]
+            text += (f" The {LATER[name][0]} does not meet its limit ({_limit(spec)} at {_listed(list(spec.corners))}) "
+                     "in that run, so no value is given.")
+    lines += ["", text, "", "| Figure | " + " | ".join(measured_at) + " |", "|---|" + "---|" * len(measured_at)]
+    lines += [f"| {label} | " + " | ".join(found.get(name, "") for name in measured_at) + " |" for label, found in rows]
+    return lines + [""]
+
+
+def hardened(cell, corners, doc, logic=None):
+    """Critical charge from the committed strike study and SET filter width from the committed signoff figures, or a
+    flip-flop's own figures."""
+    if logic is not None and logic.flipflop:
+        return flipflop_hardened(cell, corners, doc, logic)
     study = hardening.read_study(Path(doc) / "strike" / f"{cell}.rst", cell, corners)
     figures = hardening.read_figures(Path(doc) / "hardening.csv", cell, corners)
     lines = ["## Hardening", "",
@@ -82,7 +211,7 @@ def hardened(cell, corners, doc):
         return f"none up to {study.top} fC" if value is None else f"{value:.0f} fC"
 
     for kind in hardening.CLASSES:
-        lines.append(f"| least critical charge, {kind} nodes | " + " | ".join(charge(study.least[name][kind]) for name in corners) + " |")
+        lines.append(f"| least critical charge, {kind} nodes | " + " | ".join(charge(study.charge(name, kind)) for name in corners) + " |")
     def width(value):
         return f"at least {value:.0f} ps" if value >= setwidth.LIMIT_PS else f"{value:.0f} ps"
 
@@ -94,6 +223,22 @@ def hardened(cell, corners, doc):
         cells = [width(figures.mismatch[name][0]) if name in figures.mismatch else "" for name in corners]
         lines.append(f"| SET filter width, 3σ low of {sampled.pop()} mismatch samples | " + " | ".join(cells) + " |")
     return lines + [""]
+
+
+def flipflop_table(logic):
+    """A flip-flop's function as a table of its clock, clear and preset."""
+    clock, controls = logic.clock, logic.asynchronous
+    idle = {pin: str(1 - active) for pin, (_, active) in controls.items()}
+    rows = []
+    for pin, (key, active) in controls.items():
+        rows.append(({**idle, pin: str(active)}, str(int(key == "preset"))))
+    rows.append(({**idle, clock: "rising" if logic.clock_level else "falling"}, logic.flipflop["next_state"]))
+    rows.append(({**idle, clock: "other"}, "holds"))
+    lines = ["| " + " | ".join(logic.inputs) + f" | {logic.state} next |", "|" + "---|" * (len(logic.inputs) + 1)]
+    lines += ["| " + " | ".join(levels.get(pin, "any") for pin in logic.inputs) + f" | {after} |" for levels, after in rows]
+    lines += ["", f"{logic.complement} is the complement of {logic.state}. "
+              + ", ".join(f"{output} = {expression}" for output, expression in logic.outputs.items()) + "."]
+    return lines
 
 
 def write(cell, summary, ports, logic, area, sites, timings, folder, storage=None, doc="doc"):
@@ -108,7 +253,9 @@ def write(cell, summary, ports, logic, area, sites, timings, folder, storage=Non
     lines = [f"# {cell}", "", f"{summary}", ""]
 
     lines += ["## Function", ""]
-    if logic.state:
+    if logic.flipflop:
+        lines += flipflop_table(logic)
+    elif logic.state:
         lines += ["| " + " | ".join(logic.inputs) + f" | {logic.state} next |",
                   "|" + "---|" * (len(logic.inputs) + 1)]
         spell = {"H": "1", "L": "0", "-": "any", "N": "holds"}
@@ -163,7 +310,7 @@ def write(cell, summary, ports, logic, area, sites, timings, folder, storage=Non
         cells.append(f"{sum(values) / len(values):.0f} ({min(values):.0f} to {max(values):.0f})")
     lines += ["| leakage (pW) | " + " | ".join(cells) + " |", ""]
     if storage is not None:
-        lines += hardened(cell, corners, doc)
+        lines += hardened(cell, corners, doc, logic)
 
     lines += ["## Source of the figures", "",
               f"Every figure on this page{' outside Hardening' if storage is not None else ''} comes from `{run}`, "

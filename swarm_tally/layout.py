@@ -135,7 +135,8 @@ class CellLayout:
 
 @dataclass
 class Gate:
-    """A gate column; with net_p set, the poly is cut in the gap and the PMOS gate is a net of its own."""
+    """A gate column; with net_p set, the poly is cut in the gap and the PMOS gate is a net of its own. With wp of 0
+    it is an NMOS only, in an island of NMOS only, and its poly ends at its pad."""
     net: str
     wn: int
     wp: int
@@ -198,15 +199,20 @@ class Stacks:
             expected = Diff if index % 2 == 0 else Gate
             if not isinstance(item, expected):
                 raise FlowError(f"{self.name}: island item {index} must be a {expected.__name__}")
+        nmos_only = all(gate.wp == 0 for gate in island[1::2])
+        if nmos_only and any(diff.p is not None for diff in island[::2]):
+            raise FlowError(f"{self.name}: an island of NMOS only has no PMOS contacts")
+        if not nmos_only and any(gate.wp == 0 for gate in island[1::2]):
+            raise FlowError(f"{self.name}: an island has PMOS under all its gates or under none")
         for end in (island[0], island[-1]):
-            if end.n is None or end.p is None:
+            if end.n is None or (end.p is None and not nmos_only):
                 raise FlowError(f"{self.name}: an island must end in contacted diffusion")
         for gate in island[1::2]:
-            if min(gate.wn, gate.wp) < self.rules.nm("Act.a") or gate.length < self.rules.nm("Gat.a"):
+            if min(gate.wn, gate.wp or gate.wn) < self.rules.nm("Act.a") or gate.length < self.rules.nm("Gat.a"):
                 raise FlowError(f"{self.name}: gate {gate.net} is below the least width or length")
             if nmos_bottom(self.rules) + gate.wn > nmos_limit(self.rules):
                 raise FlowError(f"{self.name}: NMOS of gate {gate.net} is too wide for the row ({gate.wn} nm)")
-            if pmos_top(self.rules) - gate.wp < pmos_limit(self.rules):
+            if gate.wp and pmos_top(self.rules) - gate.wp < pmos_limit(self.rules):
                 raise FlowError(f"{self.name}: PMOS of gate {gate.net} is too wide for the row ({gate.wp} nm)")
 
     def _grid_up(self, value):
@@ -360,6 +366,8 @@ class Stacks:
             for index in range(1, len(island), 2):
                 gate = island[index]
                 width = gate.wn if row == "n" else gate.wp
+                if not width:
+                    continue
                 left, right = island[index - 1], island[index + 1]
                 self._row_box(row, left.x, right.x, width)
                 for side in (left, right):
@@ -391,6 +399,13 @@ class Stacks:
         bottom = nmos_bottom(r) - r.nm("Gat.c")
         top = pmos_top(r) + r.nm("Gat.c")
         half = gate.length / 2
+        if not gate.wp:
+            # an NMOS gate stops at its pad in the gap
+            if gate.split or gate.pad != "lo":
+                raise FlowError(f"{self.name}: NMOS-only gate {gate.net} takes one net and its pad below the gap")
+            self.cell.box("GatPoly", gate.x - half, bottom, gate.x + half, self.levels["lo"])
+            self._draw_pad(gate, self.levels["lo"])
+            return
         if not gate.split:
             self.cell.box("GatPoly", gate.x - half, bottom, gate.x + half, top)
             self._draw_pad(gate, self.levels[gate.pad])

@@ -270,7 +270,7 @@ def cell_group(timing, logic, ports, area):
 
     for output in [port for port in ports if port in logic.outputs]:
         lines += [f"    pin ({output}) {{", "      direction : output;"]
-        if logic.state and not logic.latch:
+        if logic.state and not logic.latch and not logic.flipflop:
             lines += [f"      state_function : \"{logic.outputs[output]}\";", f"      internal_node : \"{logic.state}\";"]
         else:
             lines.append(f"      function : \"{logic.outputs[output]}\";")
@@ -288,6 +288,13 @@ def cell_group(timing, logic, ports, area):
             kind = "combinational"
             if pin == logic.enable:
                 kind = "rising_edge" if logic.enable_level else "falling_edge"
+            elif pin == logic.clock:
+                kind = "rising_edge" if logic.clock_level else "falling_edge"
+            elif pin in logic.asynchronous:
+                if rise and fall:
+                    raise FlowError(f"{cell} {timing.corner.name}: {pin} both raises and lowers {output}, which no clear "
+                                    "or preset does")
+                kind = "preset" if rise else "clear"
             lines += ["      timing () {", f"        related_pin : \"{pin}\";", f"        timing_sense : {sense};",
                       f"        timing_type : {kind};"]
             for arc, delay, slew in ((rise, "cell_rise", "rise_transition"), (fall, "cell_fall", "fall_transition")):
@@ -306,7 +313,7 @@ def cell_group(timing, logic, ports, area):
         falls = timing.capacitance[(pin, False)]
         rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
         lines += [f"    pin ({pin}) {{", "      direction : input;"]
-        if pin == logic.enable:
+        if pin in (logic.enable, logic.clock):
             lines.append("      clock : true;")
         lines += [f"      max_transition : {slews[-1]:.6g};", f"      capacitance : {(rise + fall) / 2:.6g};",
                   f"      rise_capacitance : {rise:.6g};", f"      rise_capacitance_range ({min(rises):.6g}, {max(rises):.6g});",
@@ -324,8 +331,39 @@ def cell_group(timing, logic, ports, area):
     return "\n".join(lines) + "\n"
 
 
+def flipflop_groups(timing, logic, pin):
+    """Recovery and removal of a flip-flop's clear or preset against the clock's storing edge, the least pulse of
+    either level on the clock, and the least active pulse on the clear or preset."""
+    constrained, related, pulsed = timing.constraint_index
+    edge = "rising" if logic.clock_level else "falling"
+    groups = []
+    if pin in logic.asynchronous:
+        active = logic.asynchronous[pin][1]
+        groups += [(kind, logic.clock, f"{kind}_{edge}", [not active]) for kind in ("recovery", "removal")]
+        groups.append(("pulse", pin, "min_pulse_width", [bool(active)]))
+    elif pin == logic.clock:
+        groups.append(("pulse", pin, "min_pulse_width", [True, False]))
+    lines = []
+    for kind, other, name, edges in groups:
+        tables = {rising: timing.constraints.get((kind, pin, other, rising)) for rising in edges}
+        if not all(tables.values()):
+            raise FlowError(f"{timing.cell} {timing.corner.name}: no {kind} table of {pin} to write")
+        lines += ["      timing () {", f"        related_pin : \"{other}\";", f"        timing_type : {name};"]
+        for rising, table in tables.items():
+            constraint = "rise_constraint" if rising else "fall_constraint"
+            if kind == "pulse":
+                lines += _table(constraint, TEMPLATES["pulse"], pulsed, table, "        ")
+            else:
+                lines += _table(constraint, TEMPLATES["constraint"], constrained, table, "        ", related)
+        lines.append("      }")
+    return lines
+
+
 def constraint_groups(timing, logic, pin):
-    """Setup and hold of a latch's data pin against the closing edge of its enable, and the enable's least pulse."""
+    """Setup and hold of a latch's data pin against the closing edge of its enable, and the enable's least pulse, or
+    a flip-flop's groups."""
+    if logic.flipflop:
+        return flipflop_groups(timing, logic, pin)
     if not logic.latch or pin not in (logic.data, logic.enable):
         return []
     constrained, related, pulsed = timing.constraint_index

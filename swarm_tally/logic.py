@@ -1,4 +1,5 @@
-"""A cell's function: Liberty expressions of its outputs, and for a cell with memory a level-sensitive state table."""
+"""A cell's function: Liberty expressions of its outputs, and for a cell with memory a level-sensitive state table or
+the ff group of an edge-triggered flip-flop."""
 import itertools
 import re
 from dataclasses import dataclass, field
@@ -7,6 +8,7 @@ from swarm_tally import FlowError
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 LEVELS = {"H": (1,), "L": (0,), "-": (0, 1)}
+CONTROLS = ("clocked_on", "next_state", "clear", "preset")
 # binary operators, loosest first
 BINDING = ((("+", "|"), "or"), (("^",), "xor"), (("*", "&"), "and"))
 
@@ -19,15 +21,22 @@ class Logic:
     table: tuple = field(default_factory=tuple)
     # data_in and enable of a latch, which Liberty states as a latch group; Verilog still takes the table
     latch: dict | None = None
+    # clocked_on, next_state and any clear or preset of an edge-triggered flip-flop, as Liberty's ff group, which
+    # also names the state's complement (the state with N appended)
+    flipflop: dict | None = None
 
     def __post_init__(self):
         names = set(self.inputs) | ({self.state} if self.state else set())
+        if self.flipflop is not None and self.state:
+            names.add(self.complement)
         for output, expression in self.outputs.items():
             _parse(expression)
             unknown = set(variables(expression)) - names
             if unknown:
                 raise FlowError(f"function of {output} names {', '.join(sorted(unknown))}, which is no input or state")
-        if bool(self.state) != bool(self.table):
+        if self.flipflop is not None:
+            self._check_flipflop()
+        elif bool(self.state) != bool(self.table):
             raise FlowError("a state node needs a table, and a table needs a state node")
         self.rows = [self._row(text) for text in self.table]
         if self.latch is not None:
@@ -56,6 +65,61 @@ class Logic:
                     raise FlowError(f"with {condition} and {self.state}={state} the state table does not store "
                                     f"what a latch with data_in {data} and enable {enable} stores")
 
+    def _check_flipflop(self):
+        found = self.flipflop if isinstance(self.flipflop, dict) else {}
+        if not found.get("clocked_on") or not found.get("next_state") or set(found) - set(CONTROLS):
+            raise FlowError("a flip-flop needs clocked_on and next_state, and may have clear and preset, nothing else")
+        if not self.state:
+            raise FlowError("a flip-flop needs a state node")
+        if self.table or self.latch is not None:
+            raise FlowError("a flip-flop takes its function from its ff group, not from a state table or a latch group")
+        pins = []
+        for key in ("clocked_on", "clear", "preset"):
+            text = found.get(key)
+            if text is None:
+                continue
+            if not isinstance(text, str) or not re.fullmatch(r"!?[A-Za-z_][A-Za-z0-9_]*", text) \
+                    or text.lstrip("!") not in self.inputs:
+                raise FlowError(f"the flip-flop's {key} '{text}' is not an input or its inverse")
+            pins.append(text.lstrip("!"))
+        shared = [pin for pin in pins if pins.count(pin) > 1]
+        if shared:
+            raise FlowError(f"the flip-flop's clocked_on, clear and preset share the pin {shared[0]}")
+        _parse(found["next_state"])
+        unknown = set(variables(found["next_state"])) - set(self.inputs) - {self.state, self.complement}
+        if unknown:
+            raise FlowError(f"the flip-flop's next_state names {', '.join(sorted(unknown))}, which is no input or state")
+        if self.clock in variables(found["next_state"]):
+            raise FlowError(f"the flip-flop's next_state names its own clock {self.clock}")
+
+    @property
+    def complement(self):
+        return f"{self.state}N" if self.state else None
+
+    def control(self, key):
+        """The pin of a flip-flop's clocked_on, clear or preset and the level at which it acts, or (None, None)."""
+        text = self.flipflop.get(key) if self.flipflop else None
+        return (text.lstrip("!"), int(not text.startswith("!"))) if text else (None, None)
+
+    @property
+    def clock(self):
+        return self.control("clocked_on")[0]
+
+    @property
+    def clock_level(self):
+        """The level that a flip-flop's clock moves to on its storing edge."""
+        return self.control("clocked_on")[1]
+
+    @property
+    def asynchronous(self):
+        """{pin: (control, active level)} of a flip-flop's clear and preset."""
+        found = {}
+        for key in ("clear", "preset"):
+            pin, level = self.control(key)
+            if pin:
+                found[pin] = (key, level)
+        return found
+
     @property
     def data(self):
         return self.latch["data_in"] if self.latch else None
@@ -78,27 +142,62 @@ class Logic:
             raise FlowError(f"state table row '{text}' has a level other than H, L, - (or N as next)")
         return inputs, now, after
 
-    def next_state(self, values, state):
-        """The state after the inputs have settled at values, or None where no row decides it."""
+    def next_state(self, values, state, moved=None):
+        """The state after the inputs have settled at values, or None where no row decides it. A flip-flop also needs
+        the pin that moved last, since only its clock's storing edge stores."""
         if not self.state:
             return None
+        if self.flipflop:
+            return self._flipflop_next(values, state, moved)
         for inputs, now, after in self.rows:
             if all(values[name] in LEVELS[level] for name, level in zip(self.inputs, inputs)) and (now == "-" or state in LEVELS[now]):
                 return state if after == "N" else int(after == "H")
         return None
 
-    def settle(self, values, state):
-        """Output values and state once the inputs have been at values long enough."""
-        state = self.next_state(values, state) if self.state else None
-        known = dict(values, **({self.state: state} if self.state else {}))
+    def _flipflop_next(self, values, state, moved):
+        forced = {key: values[pin] == level for pin, (key, level) in self.asynchronous.items()}
+        if forced.get("clear") and forced.get("preset"):
+            return None
+        if forced.get("clear"):
+            return 0
+        if forced.get("preset"):
+            return 1
+        clock, level = self.clock, self.clock_level
+        if moved != clock or values[clock] != level:
+            return state
+        before = dict(values, **{clock: 1 - level})
+        stored = {evaluate(self.flipflop["next_state"], self.known(before, now))
+                  for now in ((state,) if state is not None else (0, 1))}
+        return stored.pop() if len(stored) == 1 else None
+
+    def known(self, values, state):
+        """Input levels with the state, and a flip-flop's complement of it, for evaluating an expression."""
+        found = dict(values, **({self.state: state} if self.state else {}))
+        if self.flipflop:
+            found[self.complement] = 1 - state
+        return found
+
+    def shown(self, values, state):
+        """Each output's level at input levels values and a known state."""
+        known = self.known(values, state)
+        return {output: evaluate(expression, known) for output, expression in self.outputs.items()}
+
+    def settle(self, values, state, moved=None):
+        """Output values and state once the inputs have been at values long enough, moved being the pin that moved
+        last."""
+        state = self.next_state(values, state, moved) if self.state else None
         if self.state and state is None:
             return {output: None for output in self.outputs}, None
-        return {output: evaluate(expression, known) for output, expression in self.outputs.items()}, state
+        return self.shown(values, state), state
 
     def liberty(self, indent="    "):
-        """The latch or statetable group of the cell, or nothing for a combinational cell."""
+        """The latch, ff or statetable group of the cell, or nothing for a combinational cell."""
         if not self.state:
             return ""
+        if self.flipflop:
+            lines = [f"{indent}ff ({self.state},{self.complement}) {{"]
+            lines += [f"{indent}  {key} : \"{self.flipflop[key]}\";" for key in CONTROLS if key in self.flipflop]
+            return "\n".join(lines + [f"{indent}}}"]) + "\n"
         if self.latch:
             return (f"{indent}latch ({self.state},{self.state}N) {{\n{indent}  data_in : \"{self.latch['data_in']}\";\n"
                     f"{indent}  enable : \"{self.latch['enable']}\";\n{indent}}}\n")

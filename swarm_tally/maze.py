@@ -82,12 +82,24 @@ class Maze:
         xs.update(stacks.feeds())
         self.xs = sorted(xs)
         self.place = {x: i for i, x in enumerate(self.xs)}
+        # grid places held by wiring drawn outside the router, such as a via that leaves for the pass track
+        self.fixed = defaultdict(set)
 
     def claim(self, x, net, low, high):
         """Metal1 of a net drawn outside the router, such as a column or a pin."""
         self.anchors[x].append((net, low, high))
         for key in [key for key in self.small if key[0] == x and low <= key[1] and key[2] <= high]:
             del self.small[key]
+
+    def reserve_via(self, x, j, net):
+        """A via at column x on track j drawn outside the router for net, with the places its pads keep clear."""
+        i = self.place[x]
+        electric = self.electric(net)
+        for resource, user in ((("via", i, j), net), (("m", i, j, 2), electric), (("m", i, j, 1), electric),
+                               (("m2near", i - 1, j), electric), (("m2near", i + 1, j), electric),
+                               (("vianear", i - 1, j), net), (("vianear", i + 1, j), net),
+                               (("vianear", i, j - 1), net), (("vianear", i, j + 1), net)):
+            self.fixed[resource].add(user)
 
     def owner(self, i, j):
         y = self.ys[j]
@@ -158,7 +170,7 @@ class Maze:
         self.stacks.column(diff)
         self.claim(diff.x, net, diff.contacts["n"][0], diff.contacts["p"][1])
 
-    def wire(self, nets):
+    def wire(self, nets, schedules=SCHEDULES):
         """Route and draw nets given as points; columns are drawn and claimed first."""
         for net, points in nets.items():
             for point in points:
@@ -166,30 +178,30 @@ class Maze:
                     self.column(point.item, self.electric(net))
                 elif point.part not in ("n", "p", "g", "gn", "gp"):
                     raise FlowError(f"{self.cell.name}: unknown point part {point.part}")
-        trees = self.route({net: sorted({point.item.x for point in points}) for net, points in nets.items()})
+        trees = self.route({net: sorted({point.item.x for point in points}) for net, points in nets.items()}, schedules)
         self.draw(trees)
         return trees
 
-    def route(self, nets):
+    def route(self, nets, schedules=SCHEDULES):
         """nets: {net: [x of each point]}, each point's Metal1 already claimed. Returns {net: (nodes, edges)}."""
         for net, xs in nets.items():
             if len(xs) < 2 and len(self.terminals(self.electric(net), xs[0])) < 2:
                 raise FlowError(f"{self.cell.name}: net {net} needs two points to route")
         terminals = {net: [group for x in xs for group in self.terminals(self.electric(net), x)] for net, xs in nets.items()}
         failures = []
-        for schedule in SCHEDULES:
+        for schedule in schedules:
             trees, shared = self._negotiate(nets, terminals, *schedule)
             if not shared:
                 return trees
             failures.append(f"{len(shared)} places shared (first {shared[0]})")
-        raise FlowError(f"{self.cell.name}: no routing after {ROUNDS} rounds of each of {len(SCHEDULES)} schedules: {'; '.join(failures)}")
+        raise FlowError(f"{self.cell.name}: no routing after {ROUNDS} rounds of each of {len(schedules)} schedules: {'; '.join(failures)}")
 
     def _negotiate(self, nets, terminals, pressure, growth, penalty, reverse):
         history = defaultdict(float)
         trees = {}
         order = list(nets)[::-1] if reverse else list(nets)
         for round_number in range(ROUNDS):
-            use = defaultdict(set)
+            use = defaultdict(set, {resource: set(users) for resource, users in self.fixed.items()})
             for net in order:
                 trees[net] = self._tree(net, terminals[net], use, history, pressure)
                 for resource in self._resources(trees[net]):

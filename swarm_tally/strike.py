@@ -55,10 +55,11 @@ WATCH_MARGIN = 1e-3
 
 SOLVER = spice.SOLVER
 
-# delay measurement: the pin steps at EDGE_PS and back WINDOW_PS later, each edge a RAMP_PS ramp
+# delay measurement: the pin steps at EDGE_PS and back WINDOW_PS later, each edge a RAMP_PS ramp. A toggle bit's
+# master and slave δ both run after the falling clock edge, about 6 ns at slow, before the rising edge comes.
 EDGE_PS = 100
 RAMP_PS = 20
-WINDOW_PS = 5000
+WINDOW_PS = 10000
 DELAY_STEP_PS = 10
 
 SUPPLIES = ("VDD", "VSS")
@@ -66,27 +67,36 @@ CASE = re.compile(r"strike_case (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)"
 ZERO = re.compile(r"strike_zero (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
 TRANSIENT = re.compile(r"(?m)^strike_transient (\S+) (\S+) (\S+) (\S+)\s*$")
 LEVEL = re.compile(r"(?m)^strike_level (\S+) (\S+) (\S+)")
-DELAY = re.compile(r"(?m)^strike_delay (\S+) (\S+) (\S+) (\S+)\s*$")
-MISSED = re.compile(r"(?i)^error: (measure\s+delay_(first|second)\b.*|&delay_(first|second): no such variable\.)$")
+DELAY = re.compile(r"(?m)^strike_delay (\S+) (\S+) (\S+)\s*$")
 
 
 @dataclass(frozen=True)
 class Delay:
     """A delay between a held stage and the output, which every strike in the hold must wait for. It is measured with
-    the inputs at levels and pin stepped to the other level and back, from each crossing of start to the next
-    crossing of end, and the larger of the two counts."""
+    the inputs at levels and pin stepped to the other level and back, with each stored value. Each leg runs from the
+    first crossing of its start to the first crossing of its end after an edge of pin, the larger where both edges
+    give one, and a leg that neither edge gives fails. The legs (start to end, then each of legs) add up, and the
+    larger sum of the two stored values counts."""
     levels: tuple
     pin: str
     start: str
     end: str
+    legs: tuple = ()
+
+    @property
+    def path(self):
+        return ((self.start, self.end), *self.legs)
 
 
 @dataclass(frozen=True)
 class Hold:
-    """Input levels that hold the cell: 0, 1, or 'other' for the level opposite the stored value."""
+    """Input levels that hold the cell: 0, 1, or 'other' for the level opposite the stored value. storage, pairs of
+    net and level, gives the storage nets of this hold in place of the cell's own (a flip-flop's master carries the
+    stored value at one clock level and its complement at the other)."""
     name: str
     levels: tuple
     delay: Delay | None = None
+    storage: tuple | None = None
 
 
 @dataclass
@@ -99,6 +109,8 @@ class Subject:
     holds: list
     storage: dict
     devices: list = field(default_factory=list)
+    # {hold: nets} of the data input stage that is open in each hold
+    data: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -214,16 +226,23 @@ def describe(net, devices):
     return f"{' and '.join(kinds)} channels, gates {' '.join(gates)}" if touching else "gates only"
 
 
-def subject(cell, netlist):
-    """What the bench needs of a cell: ports, holding input levels and the nets that set the stored value."""
+def cell_module(cell):
     try:
-        module = importlib.import_module(f"swarm_tally.cells.{cell}")
+        return importlib.import_module(f"swarm_tally.cells.{cell}")
     except ModuleNotFoundError:
         raise FlowError(f"no cell module swarm_tally.cells.{cell}") from None
+
+
+def subject(cell, netlist, module=None):
+    """What the bench needs of a cell: ports, holding input levels and the nets that set the stored value. A cell
+    module with HOLDS is a flip-flop, which needs no LOGIC."""
+    module = module or cell_module(cell)
     storage = getattr(module, "STORAGE", None)
     if not storage:
         raise FlowError(f"{cell} names no STORAGE nets, so it is no storage cell")
     directions = dict(module.PORTS)
+    if getattr(module, "HOLDS", None) is not None:
+        return flip_flop(cell, netlist, module)
     logic = module.LOGIC
     if not logic.latch:
         raise FlowError(f"{cell}: only a latch's hold is known to the strike bench")
@@ -240,6 +259,84 @@ def subject(cell, netlist):
                    [Hold("hold", tuple(levels))], dict(storage))
 
 
+def _open_stage(cell, module, hold, nets):
+    """'master' or 'slave', the stage whose data input nets these are."""
+    for stage, prefix in (("master", module.MASTER), ("slave", module.SLAVE)):
+        if nets and all(net.upper().startswith(prefix.upper()) for net in nets):
+            return stage
+    raise FlowError(f"{cell}: the data nets {' '.join(nets) or '(none)'} of hold {hold} are not all of one stage")
+
+
+def flip_flop(cell, netlist, module):
+    """A flip-flop's holds from HOLDS, each with its own storage nets and levels from STORAGE[hold]. In the hold in
+    which the slave is open, a master upset reaches the output through the slave's input stage, δ, write gate and
+    output stage, so that hold waits for a delay in two legs measured with the clock pin stepped away and back: from
+    the master's output to the slave's δ output after the edge that opens the master, and from the clock pin to the
+    slave's output after the edge that opens the slave."""
+    directions = dict(module.PORTS)
+    inputs = [pin for pin, direction in directions.items() if direction == "input"]
+    outputs = [pin for pin, direction in directions.items() if direction == "output"]
+    holds, storage = module.HOLDS, module.STORAGE
+    data = getattr(module, "DATA_NETS", None) or {}
+    if not holds:
+        raise FlowError(f"{cell}: HOLDS names no hold")
+    for name, levels in holds.items():
+        unknown = [pin for pin in levels if pin not in inputs]
+        if unknown:
+            raise FlowError(f"{cell}: hold {name} sets {unknown[0]}, which is no input")
+        missing = [pin for pin in inputs if pin not in levels]
+        if missing:
+            raise FlowError(f"{cell}: input {missing[0]} has no level in hold {name}")
+        wrong = [(pin, level) for pin, level in levels.items() if level not in (0, 1, "other")]
+        if wrong:
+            raise FlowError(f"{cell}: {wrong[0][0]} is at {wrong[0][1]!r} in hold {name}, not 0, 1 or 'other'")
+        nets = storage.get(name) if isinstance(storage.get(name), dict) else None
+        if not nets:
+            raise FlowError(f"{cell}: STORAGE gives no storage nets of hold {name}")
+        odd = [net for net, level in nets.items() if level not in (0, 1)]
+        if odd:
+            raise FlowError(f"{cell}: storage net {odd[0]} of hold {name} has level {nets[odd[0]]!r}, not 0 or 1")
+        if name not in data:
+            raise FlowError(f"{cell}: DATA_NETS gives no data input nets of hold {name}")
+    if len(holds) != 2:
+        raise FlowError(f"{cell}: a flip-flop holds at two clock levels, not in {len(holds)} holds")
+    first, second = holds.values()
+    clocks = [pin for pin in inputs if first[pin] != second[pin]]
+    if len(clocks) != 1 or {first[clocks[0]], second[clocks[0]]} != {0, 1}:
+        raise FlowError(f"{cell}: its holds must differ in one clock pin held at 0 and at 1, not in "
+                        f"{' '.join(clocks) or 'none'}")
+    clock = clocks[0]
+    stages = {name: _open_stage(cell, module, name, data[name]) for name in holds}
+    if sorted(stages.values()) != ["master", "slave"]:
+        raise FlowError(f"{cell}: one hold must open the master and the other the slave, not "
+                        f"{' and '.join(stages.values())}")
+    keepers = getattr(module, "KEEPERS", None) or {}
+    if set(keepers) != {"master", "slave"} or any(len(nets) != 4 for nets in keepers.values()):
+        raise FlowError(f"{cell}: KEEPERS must give held, other, node and output of the master and of the slave")
+    made = []
+    for name, levels in holds.items():
+        delay = None
+        if stages[name] == "slave":
+            delay = Delay(tuple(levels.items()), clock, keepers["master"][3], module.SLAVE + _delay_net(module),
+                          ((clock, keepers["slave"][3]),))
+        made.append(Hold(name, tuple(levels.items()), delay, tuple(storage[name].items())))
+    return Subject(cell, Path(netlist), [], inputs, outputs, made, {}, data={name: tuple(data[name]) for name in holds})
+
+
+def _delay_net(module):
+    """The δ output of a stage built as sw_trlat_1."""
+    found = getattr(module, "DELAY_NET", None)
+    if found:
+        return found
+    from swarm_tally.cells import sw_trlat_1
+    return sw_trlat_1.DELAY_NET
+
+
+def storage_of(subject, hold):
+    """{net: level} of the storage nets in a hold, 1 where the net carries the stored value."""
+    return dict(hold.storage) if hold.storage is not None else subject.storage
+
+
 def check(subject):
     ports, devices, nets = read_devices(subject.netlist, subject.cell)
     upper = [port.upper() for port in ports]
@@ -250,9 +347,14 @@ def check(subject):
               {pin.upper() for pin in (*subject.inputs, *subject.outputs, *SUPPLIES)}]
     if others:
         raise FlowError(f"{subject.netlist}: {subject.cell} has pins {' '.join(others)}, which the strike bench does not drive")
-    missing = [net for net in subject.storage if net.lower() not in {net.lower() for net in nets}]
+    known = {net.lower() for net in nets}
+    wanted = dict.fromkeys([*subject.storage, *[net for hold in subject.holds for net in storage_of(subject, hold)]])
+    missing = [net for net in wanted if net.lower() not in known]
     if missing:
         raise FlowError(f"{subject.netlist}: storage net {missing[0]} of {subject.cell} is not in the netlist")
+    missing = [net for nets in subject.data.values() for net in nets if net.lower() not in known]
+    if missing:
+        raise FlowError(f"{subject.netlist}: data input net {missing[0]} of {subject.cell} is not in the netlist")
     subject.ports = ports
     subject.devices = devices
     return classify(devices, nets, subject.inputs, subject.outputs)
@@ -306,9 +408,10 @@ def _node(subject, net):
     return _port(net) if net.upper() in {port.upper() for port in subject.ports} else f"xdut.{net.lower()}"
 
 
-def _circuit(subject, levels, stepped=None):
-    """Supplies, inputs, nodesets of the stored value and of the nets that inverters drive from the held inputs, and
-    the cell. stepped is (pin, pwl points) or None."""
+def _circuit(subject, levels, storage, stepped=None, seeded=False):
+    """Supplies, inputs, nodesets of the stored value ({net: level} in storage) and of the nets that inverters drive
+    from the held inputs, and the cell. stepped is (pin, pwl points) or None. seeded adds the nets that inverters
+    drive from the storage nets, and those of a stepped pin at its first level."""
     lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0"]
     held = dict(levels)
     for pin in subject.inputs:
@@ -316,21 +419,26 @@ def _circuit(subject, levels, stepped=None):
             lines.append(f"vin_{pin.lower()} {pin.lower()} 0 pwl({stepped[1]})")
         else:
             lines.append(f"vin_{pin.lower()} {pin.lower()} 0 {_pin_level(held[pin])}")
-    for net, level in subject.storage.items():
+    for net, level in storage.items():
         lines.append(f".nodeset v(xdut.{net.lower()})={{{'stored' if level else '(1-stored)'}*vdd}}")
-    if not stepped:
+    if seeded or not stepped:
         levels = {pin: "(1-stored)" if level == "other" else str(level) for pin, level in held.items()}
-        lines += spice.driven_nodesets(subject.devices, levels, [*subject.storage, *subject.ports])
+        # a toggle bit's data input comes from its own output, so no held pin reaches its input stages and δ,
+        # and an operating point that falls back on gmin stepping lands in either stored state
+        if seeded:
+            levels |= {net: "stored" if level else "(1-stored)" for net, level in storage.items()}
+        lines += spice.driven_nodesets(subject.devices, levels, [*storage, *subject.ports])
     return lines + [f"xdut {' '.join(_port(port) for port in subject.ports)} {subject.cell}"]
 
 
-def storage_nets(subject, nets):
-    """The nets of nets that subject.storage names, in the netlist's own spelling."""
+def storage_nets(subject, nets, hold):
+    """The nets of nets that are storage nets in hold, in the netlist's own spelling."""
     by_name = {net.lower(): net for net in nets}
-    missing = [net for net in subject.storage if net.lower() not in by_name]
+    storage = storage_of(subject, hold)
+    missing = [net for net in storage if net.lower() not in by_name]
     if missing:
         raise FlowError(f"storage net {missing[0]} of {subject.cell} has no level")
-    return sorted((by_name[net.lower()] for net in subject.storage), key=str.lower)
+    return sorted((by_name[net.lower()] for net in storage), key=str.lower)
 
 
 def _largest(terms, pick="max"):
@@ -355,7 +463,8 @@ def bench(subject, hold, nodes, signs, follow=True, levels=None, alone=False):
     storage net from its level, and 'ends', the time to the nearest end of the window or of a doubling before the
     last."""
     lines = [SOLVER, ".param stored=0 ta=50 tb=10 slot=750 first=0 " +
-             " ".join(f"q{index}=0" for index in range(len(nodes))), *_circuit(subject, hold.levels)]
+             " ".join(f"q{index}=0" for index in range(len(nodes))),
+             *_circuit(subject, hold.levels, storage_of(subject, hold), seeded=hold.storage is not None)]
     if nodes:
         # first is a source rather than a parameter, so that alter moves the strikes without a reset
         lines.append("vfirst first 0 {first}")
@@ -388,7 +497,7 @@ def bench(subject, hold, nodes, signs, follow=True, levels=None, alone=False):
             # ps from the nearest strike's start
             lines.append(f"bnear near 0 v=abs((time*1e12-{START_PS})-{{slot}}*floor((time*1e12-{START_PS})/{{slot}}"
                          "+0.5))")
-        watched = storage_nets(subject, levels[0]) if alone else sorted(levels[0], key=str.lower)
+        watched = storage_nets(subject, levels[0], hold) if alone else sorted(levels[0], key=str.lower)
         terms = []
         for number, net in enumerate(watched):
             level = f"{{stored*{levels[1][net]:.9g}+(1-stored)*{levels[0][net]:.9g}}}"
@@ -412,8 +521,19 @@ def levels_control(subject, nets):
     return control
 
 
-def delay_deck(subject, setting, delay):
-    """A transient with the delay's input levels and its pin stepped to the other level and back."""
+def delay_nets(delay):
+    return list(dict.fromkeys(net for leg in delay.path for net in leg))
+
+
+def delay_windows():
+    """(from, to) in ps after each edge of the delay's pin."""
+    back = EDGE_PS + WINDOW_PS
+    return [(EDGE_PS, back), (back, back + WINDOW_PS)]
+
+
+def delay_deck(subject, setting, delay, storage, seeded=False):
+    """A transient for each stored value with the delay's input levels and its pin stepped to the other level and
+    back, each writing the waves of the delay's nets to delay_STORED."""
     level = dict(delay.levels)[delay.pin]
     if level not in (0, 1):
         raise FlowError(f"the delay's pin {delay.pin} must start at 0 or 1, not {level}")
@@ -421,19 +541,67 @@ def delay_deck(subject, setting, delay):
     points = [(0, level), (EDGE_PS, level), (EDGE_PS + RAMP_PS, 1 - level), (back, 1 - level),
               (back + RAMP_PS, level)]
     pwl = " ".join(f"{at * 1e-12:.6g} {{{value}*vdd}}" for at, value in points)
-    lines = [SOLVER, ".param stored=0", *_circuit(subject, delay.levels, (delay.pin, pwl))]
+    lines = [SOLVER, ".param stored=0", *_circuit(subject, delay.levels, storage, (delay.pin, pwl), seeded)]
     stop = back + WINDOW_PS
-    half = f"{setting.vdd / 2:g}"
-    start, end = (f"v({_node(subject, net)})" for net in (delay.start, delay.end))
+    columns = " ".join(f"v({_node(subject, net)})" for net in delay_nets(delay))
     limit = spice.bound(stop / 1000, DELAY_STEP_PS)
-    control = [f"stop after {limit}", f"tran 1p {stop}p 0 {DELAY_STEP_PS}p"]
-    for name, at in (("first", EDGE_PS), ("second", back)):
-        control.append(f"meas tran delay_{name} trig {start} val={half} cross=1 td={at}p "
-                       f"targ {end} val={half} cross=1 td={at}p")
-    control += ["let reached = vecmax(time)", "let points = length(time)",
-                'echo "strike_delay $&delay_first $&delay_second $&reached $&points"']
-    return spice.deck(f"delay of {subject.cell} from {delay.start} to {delay.end}", setting.header, subject.netlist,
-                      lines, control), stop, limit
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for stored in (0, 1):
+        control += [f"alterparam stored={stored}", "reset", f"stop after {limit}",
+                    f"tran 1p {stop}p 0 {DELAY_STEP_PS}p", f"wrdata delay_{stored} {columns}",
+                    "let reached = vecmax(time)", "let points = length(time)",
+                    f'echo "strike_delay {stored} $&reached $&points"', "destroy all"]
+    legs = ", ".join(f"{start} to {end}" for start, end in delay.path)
+    return spice.deck(f"delay of {subject.cell} from {legs}", setting.header, subject.netlist, lines, control), stop, \
+        limit
+
+
+def crossings(times, wave, level, low, high):
+    """Times at which wave crosses level between low and high, each between the points around it."""
+    found = []
+    for position in range(1, len(times)):
+        before, after = wave[position - 1] - level, wave[position] - level
+        if (before < 0) == (after < 0):
+            continue
+        at = times[position - 1] + before / (before - after) * (times[position] - times[position - 1])
+        if low <= at < high:
+            found.append(at)
+    return found
+
+
+def leg_delay(where, times, waves, leg, pin, stored, windows, level):
+    """The delay of one leg (start, end) from its waves, the larger over the windows that give a pair of crossings."""
+    start, end = leg
+    found = []
+    for low, high in windows:
+        starts = crossings(times, waves[start], level, low, high)
+        ends = crossings(times, waves[end], level, low, high)
+        if not starts or not ends:
+            continue
+        if ends[0] <= starts[0]:
+            raise FlowError(f"{where} from {start} to {end} with {stored} stored: {end} crosses VDD/2 at "
+                            f"{ends[0]:.6g} ps, before {start} at {starts[0]:.6g} ps")
+        found.append(ends[0] - starts[0])
+    if not found:
+        raise FlowError(f"{where} from {start} to {end} was not measured: after neither edge of {pin} with "
+                        f"{stored} stored does {start} cross VDD/2 and {end} follow")
+    return max(found)
+
+
+def path_delay(where, delay, waves, level, windows=None):
+    """(delay in ps, [each leg's larger delay]) from {stored: (times, {net: wave})}: the larger over the stored values
+    of the legs' sum."""
+    windows = windows or delay_windows()
+    missing = [stored for stored in (0, 1) if stored not in waves]
+    if missing:
+        raise FlowError(f"{where} has no waves with {missing[0]} stored")
+    sums, legs = [], [0.0] * len(delay.path)
+    for stored in (0, 1):
+        times, found = waves[stored]
+        values = [leg_delay(where, times, found, leg, delay.pin, stored, windows, level) for leg in delay.path]
+        sums.append(sum(values))
+        legs = [max(old, new) for old, new in zip(legs, values)]
+    return max(sums), legs
 
 
 def _stops(subject, outputs, vdd):
@@ -773,6 +941,8 @@ class Runner:
         self.seconds = 0.0
         self.lock = threading.Lock()
         self.signs, self.output_levels, self.found_levels, self.delays = {}, {}, {}, {}
+        # {hold: [ps of each leg of its delay]}
+        self.legs = {}
         # ps from the start of each upsetting strike in sequence to the crossing
         self.crossings = {}
         # {(case label, charge): Run} of every strike followed over at least one doubling of its window
@@ -813,25 +983,45 @@ class Runner:
                 if self.output_levels[hold.name][stored][first] != stored:
                     raise FlowError(f"{first} is at {found[stored][by_name[first.upper()]]:.3f} V in {hold.name} with "
                                     f"{stored} stored, so the nodesets did not hold the stored value")
+                self._check_storage(hold, stored, found[stored], by_name)
             self.delays[hold.name] = self.delay(hold) if hold.delay else 0.0
         return self.found_levels
+
+    def _check_storage(self, hold, stored, found, by_name):
+        """Every storage net of the hold must sit within RECOVERED VDD of its level in the operating point."""
+        vdd = self.setting.vdd
+        for net, level in storage_of(self.subject, hold).items():
+            value = found[by_name[net.upper()]]
+            wanted = vdd * (stored if level else 1 - stored)
+            if abs(value - wanted) > RECOVERED * vdd:
+                raise FlowError(f"storage net {net} is at {value:.3f} V in {hold.name} with {stored} stored, not at "
+                                f"{wanted:.3f} V, so the nodesets did not hold the stored value")
 
     def delay(self, hold):
         """The hold's delay in ps, measured in the same deck at the same corner."""
         folder = self.folder / f"delay_{hold.name}"
         delay = hold.delay
-        text, stop, limit = delay_deck(self.subject, self.setting, delay)
-        # a crossing that never comes fails below with the delay named, not as an ngspice error
-        output = self._session(text, folder, MISSED)
-        where = f"{folder}/run.sp: the delay of {hold.name} from {delay.start} to {delay.end}"
-        found = DELAY.findall(output)
-        if len(found) != 1:
-            raise FlowError(f"{where} was not measured (see {folder}/run.log)")
-        first, second, reached, points = _numbers(where, found[0])
-        spice.check_end(where, reached * 1e12, round(points), limit, stop, unit="ps")
-        value = max(first, second) * 1e12
-        if min(first, second) <= 0:
-            raise FlowError(f"{where} is {min(first, second) * 1e12:.6g} ps, so {delay.end} moves before {delay.start}")
+        for stale in folder.glob("delay_*"):
+            stale.unlink()
+        text, stop, limit = delay_deck(self.subject, self.setting, delay, storage_of(self.subject, hold),
+                                       hold.storage is not None)
+        output = self._session(text, folder)
+        where = f"{folder}/run.sp: the delay of {hold.name}"
+        found = {stored: words for stored, *words in DELAY.findall(output)}
+        nets = delay_nets(delay)
+        columns = [f"v({_node(self.subject, net)})" for net in nets]
+        waves = {}
+        for stored in (0, 1):
+            if str(stored) not in found:
+                raise FlowError(f"{where} was not measured with {stored} stored (see {folder}/run.log)")
+            reached, points = _numbers(where, found[str(stored)])
+            spice.check_end(f"{where} with {stored} stored", reached * 1e12, round(points), limit, stop, unit="ps")
+            times, values = read_wave(folder / f"delay_{stored}", columns)
+            if len(times) != round(points):
+                raise FlowError(f"{folder}/delay_{stored}: {len(times)} time points, where the transient took "
+                                f"{round(points)}, so the waves are cut short")
+            waves[stored] = (times, dict(zip(nets, values)))
+        value, self.legs[hold.name] = path_delay(where, delay, waves, self.setting.vdd / 2)
         return value
 
     def slot(self, hold_name, tau):
@@ -908,7 +1098,7 @@ class Runner:
         folder = self.folder / name
         vdd = self.setting.vdd
         nets = self.nets
-        storage = storage_nets(self.subject, nets)
+        storage = storage_nets(self.subject, nets, hold)
         control = ["set wr_singlescale", "set wr_vecnames"]
         limits = []
         for number, (plan, first, zero) in enumerate(items):
@@ -1142,6 +1332,17 @@ def screen_lines(result, classes):
                     f"reruns_recovery = {result.reruns.get('recovery', 0)}", f"followed = {len(result.followed)}"]
 
 
+def delay_lines(runner):
+    """What each hold with a delay waits for in every slot, in words that signoff does not read as figures."""
+    lines = []
+    for hold in runner.subject.holds:
+        if hold.delay:
+            legs = " and ".join(f"{start} to {end} {value:.0f} ps"
+                                for (start, end), value in zip(hold.delay.path, runner.legs[hold.name]))
+            lines.append(f"delay of {hold.name}: {legs}, {runner.delays[hold.name]:.0f} ps in every slot")
+    return lines
+
+
 def study_lines(criticals, classes, runs, transients=None, followed=None):
     lines = []
     for case, critical in criticals.items():
@@ -1272,6 +1473,7 @@ def main(argv=None):
                              sequence=not args.fixed_step, follow=not args.fixed_step)
             if len(corners) > 1:
                 text.append(f"corner {corner}")
+            text += delay_lines(runner)
             if args.screen:
                 text += screen_lines(screen(runner, runner.classes, taus), runner.classes)
             else:

@@ -107,7 +107,8 @@ def characterise_cells(modules, ports, sizes, corners, out, extracted, pdk_root=
         return characterise.characterise(
             name, [port for port, _ in ports[name]], module.LOGIC, module.SEQUENCE,
             Path(extracted) / f"{name}.spice", corner, slews, loads, Path(out) / name / "sim" / corner, pdk_root,
-            storage=getattr(module, "STORAGE", None), constraint_index=index, run=cores, race_workers=cores.count)
+            storage=getattr(module, "STORAGE", None), constraint_index=index, run=cores, race_workers=cores.count,
+            holds=getattr(module, "HOLDS", None))
 
     jobs = [(name, corner) for name in names for corner in corners]
     started = time.monotonic()

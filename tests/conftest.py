@@ -8,6 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "slow: runs a whole bench for minutes of CPU time, and runs in CI all the same")
+
+
 @pytest.fixture(scope="session")
 def root():
     return ROOT

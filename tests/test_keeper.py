@@ -269,9 +269,10 @@ def waves(folder, number, stored, move_pct, vdd=VDD_SLOW):
 
 @pytest.mark.parametrize("first, second", [(10.01, 9.99), (9.99, 10.01)])
 def test_larger_move_is_picked_in_both_orders(tmp_path, first, second):
-    subject = keeper.prepare("sw_trlat_1", SCHEMATIC)
+    subject, keepers = keeper.prepare("sw_trlat_1", SCHEMATIC)
+    assert keepers == [keeper.LATCH]
     text = "\n".join([waves(tmp_path, 0, 0, first), waves(tmp_path, 1, 1, second)])
-    moves = keeper.collect(tmp_path, text, keeper.cases_for(subject), subject, keeper.LATCH, VDD_SLOW)
+    moves = keeper.collect(tmp_path, text, keeper.cases_for(subject, keepers), subject, VDD_SLOW)
     printed = keeper.lines(moves)
     stored = 0 if first > second else 1
     assert f"largest move of Q with {stored} stored (hold)" in printed

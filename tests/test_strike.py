@@ -823,6 +823,17 @@ def test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot
         assert 750 < runner.crossings[(case, MASTER_FC)] < 750 * 2 ** run.doublings
 
 
+def test_master_upset_behind_the_slave_delta_counts_only_with_the_delay(tmp_path, monkeypatch):
+    # with only the nets behind the slave's δ judged at the end of the window, the bare slot ends before the flipped
+    # master reaches them and the strike counts as held; the slave's delay in the slot lets Q cross inside it
+    monkeypatch.setattr(strike, "storage_nets", lambda subject, nets, hold: ["s_nq", "s_x5"])
+    for name, delay, expected in (("bare", None, False), ("delayed", SLAVE_DELTA, True)):
+        runner = pair_runner(tmp_path / name, delay)
+        found = runner.sequences([FAST_TAU], [(MASTER, MASTER_FC)])
+        assert {case.stored: upset for (case, _), upset in found.items()} == {0: expected, 1: expected}, name
+        assert not runner.followed, name
+
+
 def test_delay_that_never_arrives_fails(tmp_path):
     with pytest.raises(FlowError, match="the delay of clk_high from mq to s_gb1 was not measured"):
         pair_runner(tmp_path, Delay((("D", 0), ("CLK", 0)), "D", "mq", "s_gb1"))

@@ -1,0 +1,51 @@
+sw_cnttff_1, the toggle bit with duplicated reset
+================================================
+
+sw_cnttff_1 is one bit of a ripple counter. Q toggles on every rising edge of CLK, and RESET_B low clears Q asynchronously. It is a master stage, transparent while CLK is low, and a slave stage, transparent while CLK is high, each built as the third cut of sw_trlat_1 (doc/trlat.rst) with its own input stage, δ, ring of half C-elements, CE1, keeper and two clock paths. The master's D is Q_N and the slave's D is the master's output M_Q. Q_N is an inverter from Q as strong as inv1, because it clocks the next bit of the counter.
+
+RESET_B reaches the storage through two branches, as in "Redundancy hardening design for single event upset tolerance in a dual interlocked storage cell flip-flop" (section 4.1). RB1 is one inverter from RESET_B, and its output R1 drives two NMOS that pull X1 of the master and of the slave to VSS. RB2 takes RESET_B through a delay chain drawn by the δ generator and drives R2, which pulls X5 of both stages to VSS. A reset therefore forces X1 at once and X5 one delay later, and the rings follow. A low pulse on RESET_B shorter than the delay, less the time X1 takes to come back after R1 falls, forces X1 only and is restored. A strike on R1 or on the delay chain forces one node of each stage, which its ring restores.
+
+The schematic is cells/sw_cnttff_1.spice and the drawing script swarm_tally/cells/sw_cnttff_1.py, which draws both stages with the latch's own stage generator (swarm_tally/cells/sw_trlat_1.py, ``Stage``). Net names carry the stage's prefix: M\_X1 is X1 of the master and S\_X1 that of the slave.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - Q toggles on its rising edge
+   * - RESET_B
+     - input
+     - Q is 0 while it is low, asynchronously
+   * - Q
+     - output
+     - the count bit
+   * - Q_N
+     - output
+     - complement of Q, the clock of the next bit
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+Circuit
+-------
+
+Each stage is the latch's stage, with three differences. The master is transparent while CLK is low, so the first inverter of each of its clock paths drives the write gates' NMOS (G1 and G2) and the second their PMOS (GB1 and GB2), at the latch's sizes swapped so that the opening edge is the fast one. The input stage of both stages is stronger than the latch's: DL1's inverter has the kit inverter's widths (0.74 µm NMOS, 1.12 µm PMOS) in place of 0.3 µm, and DI's inverter has two fingers of those widths. One stage is always open, so a strike on its DL1, on DI, or on X1, which TG1 joins to DI, is an SET on that stage's D (design review finding 35). With the latch's input stage the strike screen of the schematic counted 5 upsets at 250 fC with CLK high at typ, on S\_DL1, S\_DI and S\_X1 (τ 164/50 and 250/50), 2 with DL1 alone widened, and none with both.
+
+The reset devices overpower the write path of the open stage, which the architecture allows in place of gating it. While RESET_B is low and CLK is low, the master is open and its D (Q_N) is 1, so its TG1 and TG2 drive X1 and X5 against the pulls. The pulls are 0.74 µm, the widest NMOS that leaves room for the split gates' pads, and hold M\_X1 at 0.21 V at fast and 0.14 V at slow in the schematic. The cell then draws a static current from VDD. The slave is reset against its ring only, and with CLK high its D, M\_Q, is already 0.
+
+RB2's chain is sw_dly_1's chain without its second stage, so it inverts and R2 is high during reset. Its two long stages are 1.5 µm long where δ's are 1 µm. After R1 falls, X1 of a holding stage comes back through the 0.2 µm devices of HC4, which takes about a third of a nanosecond, and the widest RESET_B pulse that clears nothing is RB2's delay less that time. On the schematic at fast, with 1 µm long stages a 0.3 ns low pulse on RESET_B cleared a stored 1 at either clock level, with 1.25 µm a 0.5 ns pulse did, and with 1.5 µm 0.6 ns pulses held and 0.7 ns pulses cleared.
+
+Layout
+------
+
+The cell is 146 sites wide (70.08 µm by 3.78 µm, 264.90 µm²). Both stages face the middle of the cell with their output stages, the master drawn right to left and the slave left to right, and each stage's islands run from the output stage outwards: CE1 and inv1, the input inverters, HC1 and HC2, TG1 with HC4, δ's long stages, the clock inverters, and the rest of the ring with δ's output. The middle holds, from left to right, the pulls on both X1 with RB1, the Q_N inverter, RB2's chain and the pulls on both X5. M\_Q and Q_N then run between neighbouring islands, and each stage's own nets stay within its half.
+
+The architecture places RB1 and RB2 at opposite ends of the cell. Drawn so, RESET_B crosses both stages and R1 and R2 one stage each, on top of each stage's own ring, clock and data nets, and the router found no routing for any order of the islands that was tried. The two branches therefore stand side by side in the middle, with the Q_N inverter between them, so that no Activ of one branch comes near the other. The spacing measurement from the layout is a later row (sw_cnttff_1_reset_spacing in signoff/pending).
+
+CLK reaches a clock gate of each stage, one at each end of the cell, on a Metal2 track of its own over the VSS rail, 0.41 µm below the lowest routing track. It holds no via, so it never reaches the rail, and at each end a Metal2 stub rises to a via on the lowest track and Metal1 to the gate's pad, which the router then keeps clear. Rows flip at the rail, so the next row's own pass track lies 0.22 µm away, above the 0.21 µm Metal2 spacing. The router's usual congestion schedules leave two to six places shared on this cell, and it is routed with pressure that grows by 1.1 a round in place of 1.2, which takes about 15 s. Feed columns stand on both sides of each stage's TG1 and HC4.

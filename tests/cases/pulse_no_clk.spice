@@ -1,0 +1,7 @@
+* sw_cnttff_1 whose clock port is named CK, which the clock pulse bench cannot drive
+.subckt sw_cnttff_1 CK RESET_B Q Q_N VDD VSS
+XMP1 Q_N Q VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMN1 Q_N Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP2 Q CK VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMN2 Q RESET_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends sw_cnttff_1

@@ -1,0 +1,7 @@
+* sw_cnttff_1 without its Q_N port
+.subckt sw_cnttff_1 CLK RESET_B Q VDD VSS
+XMP1 QB Q VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMN1 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP2 Q CLK VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XMN2 Q RESET_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends sw_cnttff_1

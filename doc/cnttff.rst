@@ -49,3 +49,36 @@ The cell is 146 sites wide (70.08 µm by 3.78 µm, 264.90 µm²). Both stages fa
 The architecture places RB1 and RB2 at opposite ends of the cell. Drawn so, RESET_B crosses both stages and R1 and R2 one stage each, on top of each stage's own ring, clock and data nets, and the router found no routing for any order of the islands that was tried. The two branches therefore stand side by side in the middle, with the Q_N inverter between them, so that no Activ of one branch comes near the other. The spacing measurement from the layout is a later row (sw_cnttff_1_reset_spacing in signoff/pending).
 
 CLK reaches a clock gate of each stage, one at each end of the cell, on a Metal2 track of its own over the VSS rail, 0.41 µm below the lowest routing track. It holds no via, so it never reaches the rail, and at each end a Metal2 stub rises to a via on the lowest track and Metal1 to the gate's pad, which the router then keeps clear. Rows flip at the rail, so the next row's own pass track lies 0.22 µm away, above the 0.21 µm Metal2 spacing. The router's usual congestion schedules leave two to six places shared on this cell, and it is routed with pressure that grows by 1.1 a round in place of 1.2, which takes about 15 s. Feed columns stand on both sides of each stage's TG1 and HC4.
+
+Hardening
+---------
+
+The strike bench holds the bit with CLK low and with CLK high in turn, RESET_B high, and strikes every net except the supplies and the input pins with both stored values and the four τ pairs of the specification. With CLK low the master is open and follows Q_N, so its storage nets carry the complement of Q, and with CLK high it holds Q and the slave follows it. Q and Q_N are judged for a crossing of VDD/2 at any time, and the storage nets of both stages at the end of every window. With CLK high a master upset reaches Q only through the slave's input stage, δ and output stage, so that hold's slots hold the delay from M\_Q to S\_X6 and from CLK to Q, both measured in the same deck: 1168 and 391 ps at typ, 2132 and 632 ps at slow. The open stage's DL1, DI and X1 are struck like every other net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - strikes of 25 fC that upset, of 912 (456 at each clock level)
+     - 0
+     - 0
+   * - strikes of 250 fC on internal nodes that upset, of 768
+     - 0
+     - 0
+   * - strikes followed past their window
+     - 258
+     - 321
+   * - ngspice CPU seconds, 3 workers
+     - 1752
+     - 1837
+
+These are from ``python -m swarm_tally.strike sw_cnttff_1 --screen --corner typ`` (and slow) on the netlist extracted from the drawing of 66623c8. The output set is Q, Q_N, S\_NQ and the six series nodes of the slave's CE1. M\_Q and M\_NQ are internal and are held to 250 fC, because with CLK high a strike on them is an SET on the slave's D.
+
+The keeper hold bench holds X1 opposite to X5 in one stage at a time, at each clock level and with each stored value, draws 10 nA from that stage's NQ for 1 µs at slow and judges that stage's own output (M\_Q or Q). On the extracted netlist the largest move is below 0.001 % of VDD. Without the master's keeper (XMP18M and XMN18M deleted from the schematic) M\_Q moves 48.2 % of VDD, and without the slave's 48.1 % (tests/test_keeper_flipflop.py).
+
+Clock
+-----
+
+The clock pulse bench bisects the least half period of CLK, high and low for equal times with 100 ps ramps, at which the bit toggles on every one of 16 rising edges, from each stored value, and checks the result with a 32-edge run 5 % above it, which must toggle on every edge, and one 5 % below, which must miss one. On the extracted netlist at slow every edge toggled at 2590 ps and not at 2600 ps (``signoff run`` at 66623c8, bench pulse_sw_cnttff_1), against the row's 4500 ps. The Liberty's least pulse widths of CLK are measured from a settled state, so they do not include the master's δ after each edge and are far shorter than the half period at which the bit counts.

@@ -39,12 +39,12 @@ First review
      - CE1's series nodes counted as internal fail 250 fC on a clean design, so the reset fault could not be caught.
      - high
      - The output set (outputs, nq and the nets of the stages driving them) is held to 25 fC.
-     - swarm_tally.strike.classify finds the output set from the netlist's channel connections. tests/test_strike.py::test_plain_latch_output_set_is_q_and_the_nq_stage and test_extracted_latch_output_set_is_q_nq_and_the_ce1_series_nodes check it, and the strike rows of sw_trlat_1 hold CE1's series nodes to 25 fC. The shared-reset fault that must turn a clean row into a failing one is planned with sw_cnttff_1.
+     - swarm_tally.strike.classify finds the output set from the netlist's channel connections. tests/test_strike.py::test_plain_latch_output_set_is_q_and_the_nq_stage and test_extracted_latch_output_set_is_q_nq_and_the_ce1_series_nodes check it, and the strike rows of sw_trlat_1 hold CE1's series nodes to 25 fC. The shared-reset fault, tests/faults/sw_cnttff_1_shared_reset.patch, must turn sw_cnttff_1's clean strike row into a failing one (signoff's faults check, fault sw_cnttff_1_shared_reset).
    * - 6
      - A strike on a ripple clock net clocks the next bit, and a bench judging Q alone cannot see it.
      - high
      - An upset is any output, Q_N included, crossing VDD/2; a column strike list covers every clock-net driver.
-     - The strike tool judges every output pin of the cell (Q_N where the cell has one). Strike rows on Q_N are planned with sw_cnttff_1, and the column strike list with the column.
+     - The strike tool judges every output pin of the cell, and sw_cnttff_1's strike rows judge Q and Q_N at both clock levels (``signoff run``, doc/cnttff.rst). The column strike list is planned with the column.
    * - 7
      - Views written straight into the committed files make the rebuilt check compare a file with itself.
      - medium
@@ -104,12 +104,12 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - A strike on a RESET_B buffer clears every count behind it, and one on a mode buffer gives false clock edges. No bench struck those drivers.
      - high
      - RB2 takes RESET_B through a delay of its own, and the column strike study covers every driver of a clock, gate, reset or select net.
-     - planned: the reset filter rows and the column strike study (swarm_tally:spec:*_reset_filter, column:strike_list, case:column_control_strike).
+     - The reset part: sw_cnttff_1's RB1 and RB2 (doc/cnttff.rst), whose strike rows strike R1, R2 and every node of RB2's chain at both clock levels with RESET_B high (``signoff run``), and whose strike study covers them at every corner (doc/strike/sw_cnttff_1.rst). planned: the reset filter rows and the column strike study (swarm_tally:spec:*_reset_filter, column:strike_list, case:column_control_strike).
    * - 16
      - A flip-flop struck at one clock level reaches its least case count without striking the master's output stage while the slave is open.
      - high
      - Every flip-flop strike is made with CLK low and with CLK high, and each level reaches the least count on its own.
-     - planned: the locked rows *_strike_cases_clk_low and *_strike_cases_clk_high (signoff/pending).
+     - swarm_tally/strike.py strikes a flip-flop with CLK held low and with CLK held high (the cell's HOLDS) and prints cases_25fc_clk_low and cases_25fc_clk_high; sw_cnttff_1's rows sw_cnttff_1_strike_cases_clk_low and _clk_high run at typ and slow (``signoff run``, doc/cnttff.rst), and tests/test_strike_flipflop.py holds the per-level counts and their sums. The rows of sw_trdfrbp_1, sw_cntshf_1 and sw_tmrbit_1 are planned (signoff/pending).
    * - 17
      - A latch pulse just shorter than δ that ends at the closing edge leaves X1 and X5 unequal while HC1 and HC2 fight or float, and can be stored.
      - high
@@ -129,7 +129,7 @@ The reviewer found sound the delayed RB2 against a transparent stage and against
      - The reset delay sized at 500 ps at fast leaves about 420 to 460 ps of filter once RB1's release and the ring's restore are taken off.
      - high
      - The delay is sized from the reset filter row with that loss and a margin, and a bench bisects the RESET_B pulse for both values and both clock levels.
-     - planned: the reset filter rows at every corner (signoff/pending).
+     - RB2's long stages are 1.5 µm long, because X1 takes about a third of a nanosecond to come back after RB1 releases it. On the schematic at fast, RESET_B pulses from 0.3 ns cleared a stored 1 with 1 µm long stages (doc/cnttff.rst). planned: the reset filter rows at every corner (sw_cnttff_1_reset_filter in signoff/pending, issue 28).
    * - 21
      - CI did not fit in 60 minutes by the plan's own numbers once the placements, the mismatch rows and the second group were counted.
      - high
@@ -234,7 +234,7 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - In a flip-flop one stage is always open, and a strike on its DI or DL1 is an SET on its D.
      - medium
      - DI's driver keeps a 250 fC strike at slow shorter than the stage's SET width, or TG1 and δ take separate input inverters.
-     - planned: the strike rows of sw_cnttff_1 with CLK held high (signoff/pending).
+     - Both stages of sw_cnttff_1 take DL1's inverter at the kit inverter's widths and DI from two fingers. With the latch's input stage the schematic's screen counted 5 upsets at 250 fC on S\_DL1, S\_DI and S\_X1 with CLK high at typ, and none with the stronger one (doc/cnttff.rst). The strike rows of sw_cnttff_1 strike both stages' DL1 and DI at both clock levels (``signoff run``).
    * - 36
      - δ's lower end was set by the middle placement, while with half C-elements a pulse ending just before the closing edge is filtered for about a quarter less.
      - medium

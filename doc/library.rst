@@ -33,6 +33,12 @@ Cells
      - 54
      - 97.98
      - third cut drawn, characterised at three corners, signed off for drawing, logic, Liberty, arcs and its SET width, strike and keeper hold rows; doc/trlat.rst gives its design, its three cuts and the comparison with sg13g2_dlhq_1
+   * - sw_cnttff_1
+     - toggle bit with duplicated reset, toggles on the rising edge of CLK
+     - CLK, RESET_B, Q, Q_N
+     - 146
+     - 264.90
+     - drawn, characterised at three corners with a flip-flop's arcs, with strike, keeper hold and clock pulse rows; its reset filter and reset branch spacing rows are not built yet (signoff/pending); doc/cnttff.rst gives its design
 
 Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/swarm_tally.toml`` on the commit that last changed this table. Each cell's datasheet, with its delays, energy and leakage at typ and slow, is doc/datasheets/CELL.md. The other cells of the architecture are not built yet and are rows of signoff/pending.
 
@@ -223,7 +229,7 @@ At the end of each strike's window (5 τα plus 0.5 ns, plus the hold's own dela
 
 The second cut of sw_trlat_1, whose HC1 and HC2 were full C-elements, fails this judgement: 25 fC or 250 fC on X3 or X4 with 1 stored leaves its ring hung with X1 near 0.16 V while Q stays at VDD, since the full C-elements float while X1 and X5 differ. The screen of d508b66 (``python -m swarm_tally.strike sw_trlat_1 --screen``) on the netlist extracted at c017209 counts 6 upsets at 25 fC and 8 at 250 fC at typ, and 8 and 10 at slow. The third cut's half C-elements pull the node back, and its screen counts none.
 
-A hold may name a delay, from the crossing of one net to the crossing of another, with its input levels and the pin that is stepped. The bench measures it in the same deck at the same corner, the larger of rise and fall, and adds it to every slot of the hold. This is how a flip-flop struck with CLK high waits for the slave's δ, through which a master upset reaches Q. A case may also strike several nets together (``--node X1+X5``), each with the full charge and the sign of its own level.
+A flip-flop's holds are named in its cell script (HOLDS): sw_cnttff_1 is struck with CLK held low and with CLK held high, RESET_B high, and each hold has its own storage levels (with CLK low the open master follows Q_N). Both stages' storage nets are judged at the end of every window, upsets are summed over both holds, and the 25 fC strikes of each hold are counted on their own (cases_25fc_clk_low and cases_25fc_clk_high). A hold may name a delay, from the crossing of one net to the crossing of another, with its input levels and the pin that is stepped. The bench measures it in the same deck at the same corner, the larger of rise and fall, and adds it to every slot of the hold. This is how a flip-flop struck with CLK high waits for the slave's δ, through which a master upset reaches Q. A case may also strike several nets together (``--node X1+X5``), each with the full charge and the sign of its own level.
 
 The nodes are every net of the cell's transistors except the supplies and the input pins. The output set is found from the netlist's connectivity, without a list of names. The nets joined to an output through transistor channels (never through a supply or an input pin) form the stages that drive the outputs. The nets at the gates of those stages (nq) and the nets joined to them through channels (the series nodes of CE1) complete the set. Every other node is internal. For sw_trlat_1 the output set is Q, nq and the six series nodes of CE1, which Magic names after their position (net_20_905_2_18 and the like), and the 17 internal nodes are X1 to X6, DI, DL1 to DL4, GB1, GB2, G1, G2 and the series nodes of HC4 (P6, N7).
 

@@ -170,7 +170,7 @@ class Maze:
         self.stacks.column(diff)
         self.claim(diff.x, net, diff.contacts["n"][0], diff.contacts["p"][1])
 
-    def wire(self, nets, schedules=SCHEDULES):
+    def wire(self, nets, schedules=None):
         """Route and draw nets given as points; columns are drawn and claimed first."""
         for net, points in nets.items():
             for point in points:
@@ -182,13 +182,14 @@ class Maze:
         self.draw(trees)
         return trees
 
-    def route(self, nets, schedules=SCHEDULES):
+    def route(self, nets, schedules=None):
         """nets: {net: [x of each point]}, each point's Metal1 already claimed. Returns {net: (nodes, edges)}."""
         for net, xs in nets.items():
             if len(xs) < 2 and len(self.terminals(self.electric(net), xs[0])) < 2:
                 raise FlowError(f"{self.cell.name}: net {net} needs two points to route")
         terminals = {net: [group for x in xs for group in self.terminals(self.electric(net), x)] for net, xs in nets.items()}
         failures = []
+        schedules = SCHEDULES if schedules is None else schedules
         for schedule in schedules:
             trees, shared = self._negotiate(nets, terminals, *schedule)
             if not shared:

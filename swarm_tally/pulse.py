@@ -20,7 +20,10 @@ BOTTOM_PS = 500
 TOP_PS = 10000
 RESOLUTION_PS = 10
 
-# the second stored value's search starts at the first one's result and widens from there
+# the second stored value's search starts from a bracket of this share either side of the first one's result and
+# widens from there; near the result a longer half period can miss an edge that a shorter one made, because the
+# edge that the bit misses moves, so a bracket one step wide came out inverted on the extracted bit at slow
+SECOND_BRACKET = 0.1
 WIDEN_STEP_PS = 50
 WIDEN = 10
 
@@ -482,6 +485,14 @@ def least(simulate, low, high):
         raise FlowError(f"every edge toggled at {error.low:g} ps and not at {error.high:g} ps") from None
 
 
+def second_bracket(found):
+    """First bracket of the second stored value's search, on the resolution grid and inside the fixed ends."""
+    step = RESOLUTION_PS
+    low = max(BOTTOM_PS, math.floor(found * (1 - SECOND_BRACKET) / step) * step)
+    high = min(TOP_PS, math.ceil(found * (1 + SECOND_BRACKET) / step) * step)
+    return low, max(high, low + step)
+
+
 def closest_miss(failing):
     """(half period, first missed edge) of the run that missed at the greatest half period, None if none missed."""
     if not failing:
@@ -509,7 +520,7 @@ def measure(cell, netlist, corner, header=None, folder=None, pdk_root=None):
     bench = Bench(subject, setting, folder or f"build/pulse/{cell}/{corner}", pdk_root)
     try:
         first = bench.search(0, BOTTOM_PS, TOP_PS)
-        second = bench.search(1, first.half_ps - RESOLUTION_PS, first.half_ps)
+        second = bench.search(1, *second_bracket(first.half_ps))
         check = bench.check(greatest([first, second]))
     except BaseException:
         bench.close(failed=True)

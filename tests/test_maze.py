@@ -110,3 +110,70 @@ def test_no_schedule_left_fails(table, pdk_root, monkeypatch):
     monkeypatch.setattr(maze, "SCHEDULES", ())
     with pytest.raises(FlowError, match="no routing after"):
         build(table, pdk_root, small_nets, "unscheduled")
+
+
+def pull_cell(table, pdk_root, islands_of, name):
+    layers = kit.layers(kit.kit_root(pdk_root))
+    items = {"y": Diff("Y", "Y", grid=True), "a": Gate("A", 300, 420, grid=True), "pull": Gate("A", 740, 0),
+             "drain": Diff("Y", None)}
+    cell, stacks = row_cell(name, table, layers, islands_of(items), tight=True)
+    return cell, stacks, items, layers
+
+
+def nmos_pull(items):
+    return [[items["y"], items["a"], Diff("VSS", "VDD")], [items["drain"], items["pull"], Diff("VSS", None)]]
+
+
+def test_nmos_only_island_is_drc_clean_and_its_poly_ends_at_its_pad(table, pdk_root, tmp_path):
+    cell, stacks, items, layers = pull_cell(table, pdk_root, nmos_pull, "pulled")
+    maze = Maze(cell, stacks)
+    maze.claim(items["a"].x, "A", *gate_pin_span(cell, stacks, items["a"]))
+    maze.wire({"Y": [Point(items["y"], "c"), Point(items["drain"], "n")],
+               "A": [Point(items["a"], "g"), Point(items["pull"], "g")]})
+    gate_pin(cell, stacks, items["a"], "A")
+    path = tmp_path / "pulled.gds"
+    cell.write(path)
+    assert kit_drc(path, pdk_root, tmp_path) == set()
+    poly, keep = region(path, layers, "GatPoly.drawing")
+    x = items["pull"].x
+    top = poly.interacting(db.Region(db.Box(x - 10, 0, x + 10, 3780))).bbox().top
+    assert top <= stacks.pad_span(items["pull"])[1] + table.nm("Cnt.d")
+    active, keep_active = region(path, layers, "Activ.drawing")
+    assert active.interacting(db.Region(db.Box(x - 10, 1750, x + 10, 3500))).is_empty()
+
+
+def mixed(items):
+    return [[items["y"], items["a"], Diff("VSS", "VDD"), items["pull"], items["drain"]]]
+
+
+def pmos_contact(items):
+    return [[Diff("Y", "Y"), items["pull"], Diff("VSS", None)]]
+
+
+@pytest.mark.parametrize("islands_of, message", [
+    (mixed, "PMOS under all its gates or under none"),
+    (pmos_contact, "NMOS only has no PMOS contacts"),
+])
+def test_nmos_only_gates_share_no_island_with_pmos(table, pdk_root, islands_of, message):
+    with pytest.raises(FlowError, match=message):
+        pull_cell(table, pdk_root, islands_of, islands_of.__name__)
+
+
+def test_reserved_via_keeps_every_other_net_off_its_place(table, pdk_root):
+    layers = kit.layers(kit.kit_root(pdk_root))
+    items = {"ab": Diff("AB", "AB"), "y": Diff("Y", "Y", grid=True), "z": Diff("Z", "Z"), "w": Diff("W", "W"),
+             "inverter": Gate("A", 300, 420, grid=True), "transfer": Gate("A", 300, 300, net_p="AB"),
+             "half": Gate("Y", 300, 300, net_p="Z"), "output": Gate("Z", 740, 1120)}
+    islands = [[items["ab"], items["inverter"], Diff("VSS", "VDD"), items["half"], items["z"]],
+               [items["y"], items["transfer"], items["w"], items["output"], Diff("VSS", "VDD")]]
+    cell, stacks = row_cell("reserved", table, layers, islands, tight=True)
+    maze = Maze(cell, stacks)
+    maze.claim(items["inverter"].x, "A", *gate_pin_span(cell, stacks, items["inverter"]))
+    # the lowest track under the output gate, which Z's own pad does not reach
+    column = maze.place[items["output"].x]
+    maze.reserve_via(items["output"].x, 0, "K/pass")
+    trees = maze.wire(small_nets(items))
+    for net, (nodes, edges) in trees.items():
+        assert (column, 0, 2) not in nodes
+        assert not any(a[:2] == (column, 0) and a[2] != b[2] for a, b in edges)
+        assert not any(i in (column - 1, column + 1) and j == 0 and layer == 2 for i, j, layer in nodes)

@@ -464,3 +464,9 @@ def test_missing_or_garbled_results_fail_without_a_figure(tmp_path, monkeypatch,
     code, out, err = command(capsys, SCHEMATIC, tmp_path)
     assert code == 1 and message in err
     assert out == ""
+
+
+@pytest.mark.parametrize("found, bracket", [(2590, (2330, 2850)), (510, (500, 570)), (9990, (8990, 10000)),
+                                            (500, (500, 550))])
+def test_second_search_brackets_a_tenth_either_side_of_the_first_inside_the_fixed_ends(found, bracket):
+    assert pulse.second_bracket(found) == bracket

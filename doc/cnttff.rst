@@ -76,9 +76,11 @@ The strike bench holds the bit with CLK low and with CLK high in turn, RESET_B h
 
 These are from ``python -m swarm_tally.strike sw_cnttff_1 --screen --corner typ`` (and slow) on the netlist extracted from the drawing of 66623c8. The output set is Q, Q_N, S\_NQ and the six series nodes of the slave's CE1. M\_Q and M\_NQ are internal and are held to 250 fC, because with CLK high a strike on them is an SET on the slave's D.
 
+The strike study (doc/strike/sw_cnttff_1.rst, written by ``python -m swarm_tally.strike sw_cnttff_1 --node all --corner typ,slow,fast`` on the netlist extracted at 66623c8) bisects every node at both clock levels, the reset branches' R1, R2 and RD1 to RD4 among them with RESET_B high. The least critical charge is 51 fC at typ (S\_NQ), 36 fC at slow (Q_N) and 72 fC at fast (S\_NQ), each with 0 stored and τ 50/10 ps. Of the internal nodes only S\_X1 at typ (854 fC) and S\_DI at fast (989 fC) upset below 1000 fC, each with CLK high, 1 stored and τ 250/50 ps. The study took 10,388 runs and 6,555 s of ngspice on a machine shared with other runs.
+
 The keeper hold bench holds X1 opposite to X5 in one stage at a time, at each clock level and with each stored value, draws 10 nA from that stage's NQ for 1 µs at slow and judges that stage's own output (M\_Q or Q). On the extracted netlist the largest move is below 0.001 % of VDD. Without the master's keeper (XMP18M and XMN18M deleted from the schematic) M\_Q moves 48.2 % of VDD, and without the slave's 48.1 % (tests/test_keeper_flipflop.py).
 
 Clock
 -----
 
-The clock pulse bench bisects the least half period of CLK, high and low for equal times with 100 ps ramps, at which the bit toggles on every one of 16 rising edges, from each stored value, and checks the result with a 32-edge run 5 % above it, which must toggle on every edge, and one 5 % below, which must miss one. On the extracted netlist at slow every edge toggled at 2590 ps and not at 2600 ps (``signoff run`` at 66623c8, bench pulse_sw_cnttff_1), against the row's 4500 ps. The Liberty's least pulse widths of CLK are measured from a settled state, so they do not include the master's δ after each edge and are far shorter than the half period at which the bit counts.
+The clock pulse bench bisects the least half period of CLK, high and low for equal times with 100 ps ramps, at which the bit toggles on every one of 16 rising edges, from each stored value, and checks the result with a 32-edge run 5 % above it, which must toggle on every edge, and one 5 % below, which must miss one. On the extracted netlist at slow the least half period is 2600 ps with 0 stored and 2620 ps with 1 stored, so the figure is 2620 ps against the row's 4500 ps, and the 32-edge runs toggle 32 times at 2751 ps and 28 times at 2489 ps (``python -m swarm_tally.pulse sw_cnttff_1 --corner slow`` at 19e5081, 22 runs, 414 s of ngspice). Near the threshold the edge that the bit misses moves, so a longer half period can miss where a shorter one did not: at 66623c8 the second stored value's search started from a bracket one step wide, 2590 and 2600 ps, and found it inverted, so it now starts a tenth either side of the first result. The Liberty's least pulse widths of CLK are measured from a settled state, so they do not include the master's δ after each edge and are far shorter than the half period at which the bit counts.

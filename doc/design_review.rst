@@ -184,7 +184,7 @@ The third round is the review of the cost of verification after the hardened lat
      - An early stop missed an upset that arrives through a δ, because the transient ended before the slave's δ and output stage.
      - high
      - A transient ends early only on a settled crossing, and a run without one holds a window with every δ between its last event and the judged output.
-     - For the characteriser's races: a race ends early only once Q and every storage net have settled in the other state after the last edge, and otherwise runs 1.5 D to Q delays (δ included) past it; tests/test_latch.py holds a race that crosses and comes back, and one with a storage net short of its rail, as errors. For the strike bench: a hold names the delay between its held stage and the output, which the bench measures in the same deck and adds to every strike's slot. tests/test_strike.py::test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot strikes X1 and X5 of the master of a master-slave pair (tests/cases/strike_ms_pair.spice) together with CLK high, at slow and τ 50/10 ps, and counts the upset with the slave's δ (1444 ps) in the slot, while the slot without it ends before Q moves.
+     - For the characteriser's races: a race ends early only once Q and every storage net have settled in the other state after the last edge, and otherwise runs 1.5 D to Q delays (δ included) past it; tests/test_latch.py holds a race that crosses and comes back, and one with a storage net short of its rail, as errors. For the strike bench: a hold names the delay between its held stage and the output, which the bench measures in the same deck and adds to every strike's slot. tests/test_strike.py::test_master_upset_with_clk_high_counts_only_with_the_slave_delay_in_its_slot strikes X1 and X5 of the master of a master-slave pair (tests/cases/strike_ms_pair.spice) together with CLK high, at slow and τ 50/10 ps, and counts the upset with the slave's δ (1444 ps) in the slot, while the slot without it ends before Q moves. A test added with the toggle bit judges only the slave's X5 and NQ, so that the upset is missed without the delay rather than caught by following the master's storage nets. For sw_cnttff_1 the CLK-high delay has no D pin to step: CLK is stepped low and back, and the delay is M\_Q to S\_X6 after the falling edge plus CLK to Q after the rising edge, 1559 ps at typ and 2765 ps at slow in every slot (doc/cnttff.rst, Hardening), and tests/test_strike_flipflop.py::test_di_strike_that_outlasts_delta_with_clk_high_is_an_upset counts an upset for a strike on the open slave's DI that outlasts δ.
    * - 29
      - The flip-flop's δ-cut fault, cut only from the master's CE1, would be filtered by the slave, so its SET-width row would still pass.
      - medium
@@ -224,7 +224,7 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - A strike that leaves a ring node short of its level at the end of the window counted as held, while the keeper held nq.
      - high
      - Every storage net must be back within 10 % of VDD of its level at the end of the window; one that is not is followed for up to three doublings and then counted as an upset.
-     - swarm_tally/strike.py judges every storage net at the end of each window, in the sequence screen, in the one-transient-per-strike screen and in the study, and follows a short strike over up to three doublings (doc/library.rst, Strikes). tests/test_strike.py, on the fixture tests/cases/strike_slow_storage.spice: a ring left in the wrong state with Q held (upset), storage nets back in the first and in the third doubling (held), one that never comes back (upset), one that would come back only in a fourth doubling (upset, with no run past eight windows), and a followed run that hits its count bound (an error), in the sequence screen and with one transient per strike, the path of the study, and the study itself on the ring left in the wrong state; tests/test_strike_crosscheck.py compares the following step with the fixed step on the same fixture. The strike rows of sw_trlat_1 pass at typ and slow with it in ``signoff run`` at d508b66, after following 93 and 134 strikes, while the second cut's full C-elements leave X1 hung after a strike on X3 or X4 and fail it.
+     - swarm_tally/strike.py judges every storage net at the end of each window, in the sequence screen, in the one-transient-per-strike screen and in the study, and follows a short strike over up to three doublings (doc/library.rst, Strikes). tests/test_strike.py, on the fixture tests/cases/strike_slow_storage.spice: a ring left in the wrong state with Q held (upset), storage nets back in the first and in the third doubling (held), one that never comes back (upset), one that would come back only in a fourth doubling (upset, with no run past eight windows), and a followed run that hits its count bound (an error), in the sequence screen and with one transient per strike, the path of the study, and the study itself on the ring left in the wrong state; tests/test_strike_crosscheck.py compares the following step with the fixed step on the same fixture. The strike rows of sw_trlat_1 pass at typ and slow with it in ``signoff run`` at d508b66, after following 93 and 134 strikes, while the second cut's full C-elements leave X1 hung after a strike on X3 or X4 and fail it. sw_cnttff_1's screen judges the storage nets of both stages at each clock level, with the levels of that hold, and followed 258 and 321 strikes at typ and slow without an upset (doc/cnttff.rst, Hardening).
    * - 34
      - A random draw that deleted the keeper's NMOS passed the strike screen and the SET width bench, although nq then floats whenever CE1's inputs differ.
      - high

@@ -122,7 +122,8 @@ def flipflop_hardened(cell, corners, doc, logic):
         raise FlowError(f"{cell}: its HOLDS ({', '.join(holds) or 'none'}) are not the holds of its hardening rows "
                         f"({', '.join(families.holds)})")
     levels = {hold: f"{logic.clock} {'high' if holds[hold].get(logic.clock) else 'low'}" for hold in families.holds}
-    # a new cell's first views come before its first study and signoff run; either one alone is an error
+    # a new cell's first views come before its first study and signoff run, and its study before its first rows;
+    # rows without a study are an error
     study_path, rows_path = Path(doc) / "strike" / f"{cell}.rst", Path(doc) / "hardening.csv"
     rows_found = rows_path.is_file() and any(line.startswith(f"{cell}_") for line in rows_path.read_text().splitlines())
     if not study_path.is_file() and not rows_found:
@@ -130,8 +131,6 @@ def flipflop_hardened(cell, corners, doc, logic):
                 f"The hardening figures of {cell} are not measured yet. `make strike-study` writes its strike study "
                 f"to {study_path}, and `make hardening-figures` copies its rows from a signoff run into {rows_path}.", ""]
     study = hardening.read_study(study_path, cell, corners, families.holds)
-    measured = hardening.read_measured(Path(doc) / "hardening.csv", cell)
-    values = {name.removeprefix(f"{cell}_"): found for name, found in measured.values.items()}
 
     lines = ["## Hardening", "",
              "The critical charge of a node class is the least charge, over its nodes, both stored values and every "
@@ -148,6 +147,11 @@ def flipflop_hardened(cell, corners, doc, logic):
         for hold in families.holds:
             lines.append(f"| least critical charge, {kind} nodes, {levels[hold]} | "
                          + " | ".join(charge(study.charge(name, kind, hold)) for name in corners) + " |")
+    if not rows_found:
+        return lines + ["", f"The strike screen, keeper hold and clock pulse figures of {cell} are not copied from a "
+                        f"signoff run yet. `make hardening-figures` copies them into {rows_path}.", ""]
+    measured = hardening.read_measured(rows_path, cell)
+    values = {name.removeprefix(f"{cell}_"): found for name, found in measured.values.items()}
 
     def half(value):
         if value >= pulse.TOP_PS:

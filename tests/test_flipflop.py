@@ -1,5 +1,6 @@
 import re
 import shutil
+from pathlib import Path
 import subprocess
 
 import pytest
@@ -566,12 +567,26 @@ def test_flipflop_datasheet_before_its_first_study_says_the_figures_are_not_meas
     assert "fC" not in text.split("## Hardening")[1]
 
 
-def test_flipflop_datasheet_with_its_study_but_no_rows_fails(tmp_path):
+@pytest.mark.parametrize("study, row", [("sw_cnttff_1 strike study\n", "sw_trlat_1_strike"), (None, "sw_cnttff_1_strike")])
+def test_flipflop_datasheet_with_a_garbled_study_or_rows_without_one_fails(tmp_path, study, row):
     timings = {corner: flipflop_timing(corner) for corner in ("typ", "slow")}
     doc = tmp_path / "doc"
     (doc / "strike").mkdir(parents=True)
-    (doc / "strike" / "sw_cnttff_1.rst").write_text("sw_cnttff_1 strike study\n")
-    (doc / "hardening.csv").write_text("row,where,value,unit,netlist\nsw_trlat_1_strike,typ,0.0,strikes,layout\n")
+    if study is not None:
+        (doc / "strike" / "sw_cnttff_1.rst").write_text(study)
+    (doc / "hardening.csv").write_text(f"row,where,value,unit,netlist\n{row},typ,0.0,strikes,layout\n")
     with pytest.raises(FlowError):
         datasheet.write("sw_cnttff_1", sw_cnttff_1.SUMMARY, sw_cnttff_1.PORTS, TOGGLE, 217.7, 120, timings, tmp_path,
                         storage=STORAGE, doc=doc)
+
+
+def test_flipflop_datasheet_with_its_study_before_its_rows_gives_the_charges_only(tmp_path):
+    timings = {corner: flipflop_timing(corner) for corner in ("typ", "slow")}
+    doc = tmp_path / "doc"
+    (doc / "strike").mkdir(parents=True)
+    shutil.copy(Path(__file__).resolve().parent.parent / "doc" / "strike" / "sw_cnttff_1.rst", doc / "strike")
+    (doc / "hardening.csv").write_text("row,where,value,unit,netlist\nsw_trlat_1_strike,typ,0.0,strikes,layout\n")
+    datasheet.write("sw_cnttff_1", sw_cnttff_1.SUMMARY, sw_cnttff_1.PORTS, TOGGLE, 217.7, 120, timings, tmp_path,
+                    storage=STORAGE, doc=doc)
+    text = (tmp_path / "sw_cnttff_1.md").read_text().split("## Hardening")[1]
+    assert "least critical charge" in text and "are not copied from a signoff run yet" in text

@@ -50,6 +50,33 @@ The architecture places RB1 and RB2 at opposite ends of the cell. Drawn so, RESE
 
 CLK reaches a clock gate of each stage, one at each end of the cell, on a Metal2 track of its own over the VSS rail, 0.41 µm below the lowest routing track. It holds no via, so it never reaches the rail, and at each end a Metal2 stub rises to a via on the lowest track and Metal1 to the gate's pad, which the router then keeps clear. Rows flip at the rail, so the next row's own pass track lies 0.22 µm away, above the 0.21 µm Metal2 spacing. The router's usual congestion schedules leave two to six places shared on this cell, and it is routed with pressure that grows by 1.1 a round in place of 1.2, which takes about 15 s. Feed columns stand on both sides of each stage's TG1 and HC4.
 
+Timing
+------
+
+The Liberty files hold CLK to Q and Q_N as rising_edge arcs, RESET_B to Q as a clear arc and RESET_B to Q_N as a preset arc, recovery and removal of RESET_B against the rising edge of CLK, and the least high and low pulses of CLK and the least low pulse of RESET_B. The datasheet (doc/datasheets/sw_cnttff_1.md) gives them at typ and slow, and a few are repeated here at the least slew and load of the kit's index (18.6 ps, 1 fF), from ``python -m swarm_tally.views sw_cnttff_1`` at 19e5081.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ (ps)
+     - slow (ps)
+     - fast (ps)
+   * - CLK to Q, falling and rising
+     - 331, 395
+     - 537, 638
+     - 218, 251
+   * - CLK to Q_N, falling and rising
+     - 429, 363
+     - 692, 590
+     - 273, 239
+   * - RESET_B to Q falling
+     - 2066
+     - 3716
+     - 1305
+
+RESET_B reaches Q through RB2's delay, because X5 is forced only after it, and the least low pulse on RESET_B that clears a stored 1 (2117 ps at typ, 3835 ps at slow) and the recovery time (1849 and 3153 ps) include it. CLK loads its pin with 21.4 fF at typ, the four clock inverters of the two stages, which a counter's previous bit drives through Q_N. The cell leaks about 3 nW in every state but one: while RESET_B is low with CLK low the master's open write path drives against the pulls, and the cell draws 350 µW at typ, which brings the Liberty's mean leakage over all states to 58 µW (cnttff:reset_current in signoff/pending).
+
 Hardening
 ---------
 
@@ -84,3 +111,8 @@ Clock
 -----
 
 The clock pulse bench bisects the least half period of CLK, high and low for equal times with 100 ps ramps, at which the bit toggles on every one of 16 rising edges, from each stored value, and checks the result with a 32-edge run 5 % above it, which must toggle on every edge, and one 5 % below, which must miss one. On the extracted netlist at slow the least half period is 2600 ps with 0 stored and 2620 ps with 1 stored, so the figure is 2620 ps against the row's 4500 ps, and the 32-edge runs toggle 32 times at 2751 ps and 28 times at 2489 ps (``python -m swarm_tally.pulse sw_cnttff_1 --corner slow`` at 19e5081, 22 runs, 414 s of ngspice). Near the threshold the edge that the bit misses moves, so a longer half period can miss where a shorter one did not: at 66623c8 the second stored value's search started from a bracket one step wide, 2590 and 2600 ps, and found it inverted, so it now starts a tenth either side of the first result. The Liberty's least pulse widths of CLK are measured from a settled state, so they do not include the master's δ after each edge and are far shorter than the half period at which the bit counts.
+
+Cost
+----
+
+The bit has 122 transistors against the latch's 50, and ngspice takes about 4 ms a time point on it. ``python -m swarm_tally.views sw_cnttff_1`` at 19e5081, on 8 cores with nothing else running, took 4,469 CPU s of ngspice (1,423, 1,804 and 1,242 s at typ, slow and fast, 530, 559 and 520 transients), against the architecture's line of 1,100. The strike screen took 1,752 and 1,837 s at typ and slow, against 900 for both. Most of its transients stop before a strike because a series node of CE1 or HC4 or a node of δ is not yet back within 10 % of its operating point, and run again from there (822 and 897 of 1,680 strikes). The keeper hold bench took 15 s at slow and the clock pulse bench 414 s. Both over-runs are in signoff/pending (budget:sw_cnttff_1).

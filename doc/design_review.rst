@@ -249,4 +249,4 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - The plan's own figures put the first group just over 60 minutes on 2 cores and this release at 64 minutes on 8 cores.
      - medium
      - The scope table restated from the measured figures; the latch's characterisation and the unit tests back under their lines before the second group.
-     - .ci/run prints the CPU seconds of every stage and of the simulated rows. The latch's characterisation, its strike rows and the unit tests stand over their lines in signoff/pending with their counts and seconds (budget:sw_trlat_1_third_cut, budget:unit_tests), so the second group is not drawn yet.
+     - .ci/run prints the CPU seconds of every stage and of the simulated rows. The latch's characterisation, its strike rows and the unit tests stand over their lines in signoff/pending with their counts and seconds (budget:sw_trlat_1_third_cut, budget:unit_tests), so the second group is not drawn yet. sw_cnttff_1's characterisation and strike rows stand over their lines too (budget:sw_cnttff_1).

@@ -35,9 +35,6 @@ KEEPERS = {"master": ("M_X1", "M_X5", "M_NQ", "M_Q"), "slave": ("S_X1", "S_X5", 
 # the open stage's data input nets, struck as an SET on that stage's D
 DATA_NETS = {"clk_low": ("M_DL1", "M_DI"), "clk_high": ("S_DL1", "S_DI")}
 
-# reset branches: RB1 drives R1 at once, RB2 drives R2 through its delay chain
-RESET_BRANCHES = {"RB1": ("R1",), "RB2": ("RD1", "RD2", "RD3", "RD4", "R2")}
-
 
 # each stage from its output stage outwards: F, the input inverters, E, TG1 with HC4, A, C and D of sw_trlat_1.Stage
 ORDER = (6, 1, 5, 2, 0, 3, 4)

@@ -315,3 +315,12 @@ def test_screen_prints_each_clock_level_count_and_a_count_just_short_fails():
         assert row["figure"] == f"strike_sw_cnttff_1.cases_25fc_{hold}"
         assert (figures[f"cases_25fc_{hold}"] >= row["min"]) is passes
     assert limit("sw_cnttff_1_strike_internal")["max"] < figures["upsets_internal_250fc"]
+
+
+@pytest.mark.parametrize("fixture, pin", [("pulse_no_clk.spice", "CLK"), ("pulse_no_reset.spice", "RESET_B")])
+def test_toggle_netlist_without_its_clock_or_reset_pin_fails_with_no_figure(tmp_path, capsys, fixture, pin):
+    code = strike.main(["sw_cnttff_1", "--screen", "--netlist", str(CASES / fixture), "--corner", "typ",
+                        "--folder", str(tmp_path), "--workers", "1"])
+    out, err = capsys.readouterr()
+    assert code == 1 and f"no {pin} pin" in err
+    assert "upsets_25fc" not in out and "cases_25fc" not in out

@@ -416,7 +416,7 @@ def test_made_waves_give_the_figure_and_agree(tmp_path, monkeypatch, capsys):
     assert figure(out, "clk_min_ps") == 1510
     assert figure(out, "toggles_above") == 32 and figure(out, "toggles_below") == 31
     assert "0 stored: least half period 1510 ps in 12 runs, edge 3 missed at 1500 ps" in out
-    assert "1 stored: least half period 1510 ps in 2 runs, edge 3 missed at 1500 ps" in out
+    assert "1 stored: least half period 1510 ps in 7 runs, edge 3 missed at 1500 ps" in out
 
 
 @pytest.mark.parametrize("check_least_ps", [1600, 1400])

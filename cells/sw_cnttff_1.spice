@@ -126,9 +126,11 @@ XMP17S Q S_NQ VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1
 XMN17S Q S_NQ VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
 XMP18S S_NQ Q VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 m=1
 XMN18S S_NQ Q VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
-* Q_N from Q, as strong as inv1
-XMP29 Q_N Q VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1
-XMN29 Q_N Q VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
+* Q_N as strong as inv1, from S_NQ through a copy of Q of its own, QC
+XMP40 QC S_NQ VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+XMN40 QC S_NQ VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+XMP29 Q_N QC VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1
+XMN29 Q_N QC VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
 * reset branch RB1: R1 from RESET_B at once, pulling X1 of both stages low
 XMP30 R1 RESET_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMN30 R1 RESET_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

@@ -44,6 +44,8 @@ RESET_DELAY_L = 1500
 # reset pull devices, as wide as the widest NMOS of the stages
 PULL_W = 740
 BRANCH_N, BRANCH_P = 740, 1120
+# QC's inverter at two kit inverters, which holds QC against a strike as well as inv1 holds Q
+QC_FINGERS = 2
 
 
 def rail():
@@ -89,9 +91,11 @@ def draw(rules, layers):
     pull1 = pulls("R1", "M_X1", "S_X1")
     rb1 = Gate("RESET_B", BRANCH_N, BRANCH_P, grid=True)
     r1 = Diff("R1", "R1")
-    # Q_N from Q, as strong as inv1
-    qn_gates = [Gate("Q", OUTPUT_N, OUTPUT_P) for _ in range(OUTPUT_FINGERS)]
+    # Q_N as strong as inv1, from S_NQ through QC, so that neither output waits for the other's edge
+    qn_gates = [Gate("QC", OUTPUT_N, OUTPUT_P) for _ in range(OUTPUT_FINGERS)]
     qn_columns = [Diff("Q_N", "Q_N", grid=True), Diff("Q_N", "Q_N")]
+    qc_gates = [Gate("S_NQ", OUTPUT_N, OUTPUT_P) for _ in range(QC_FINGERS)]
+    qc_column = Diff("QC", "QC")
     # RB2: sw_dly_1's stages less its second, from RESET_B to R2, and the pulls on both X5
     first, _, long1, long2, small, output = sw_dly_1.stages(("RESET_B", None, "RD1", "RD2", "RD3", "RD4"))
     long1.length = long2.length = RESET_DELAY_L
@@ -101,7 +105,8 @@ def draw(rules, layers):
     islands = master.islands + [
         pull1,
         [rail(), rb1, r1],
-        [rail(), qn_gates[0], qn_columns[0], qn_gates[1], rail(), qn_gates[2], qn_columns[1]],
+        [rail(), qc_gates[0], qc_column, qc_gates[1], rail(), qn_gates[0], qn_columns[0], qn_gates[1], rail(),
+         qn_gates[2], qn_columns[1]],
         [rd1, first, rail(), long1, rd2],
         [rd3, long2, rail(), small, rd4],
         [rail(), output, r2],
@@ -121,8 +126,9 @@ def draw(rules, layers):
         "RD4": [Point(rd4, "c"), Point(output, "g")],
         "R2": [Point(r2, "c"), Point(pull2[1], "g"), Point(pull2[3], "g")],
         "Q_N": [Point(column, "c") for column in qn_columns] + [Point(master.data_gate, "g")],
+        "QC": [Point(qc_column, "c")] + [Point(gate, "g") for gate in qn_gates],
     }
-    nets["Q"] = nets["Q"] + [Point(gate, "g") for gate in qn_gates]
+    nets["S_NQ"] = nets["S_NQ"] + [Point(gate, "g") for gate in qc_gates]
     nets["M_Q"] = nets["M_Q"] + [Point(slave.data_gate, "g")]
     for name, diff in (("M_X1", pull1[0]), ("S_X1", pull1[4]), ("M_X5", pull2[0]), ("S_X5", pull2[4])):
         nets[name] = nets[name] + [Point(diff, "n")]
@@ -135,8 +141,9 @@ def draw(rules, layers):
     for gate, net in pins:
         maze.claim(gate.x, net, *gate_pin_span(cell, stacks, gate))
     pass_track(cell, maze, stacks, [master.clock_gates[1], slave.clock_gates[0]], "CLK")
-    # the output stages' nets first, with pressure that grows slowly, which is the schedule that routes this cell
-    maze.wire(dict(reversed(nets.items())), schedules=((0.3, 1.1, 3.0, False),))
+    # the output stages' nets first, with pressure that starts low and grows slowly, which is the schedule that routes
+    # this cell
+    maze.wire(dict(reversed(nets.items())), schedules=((0.2, 1.1, 4.0, False),))
 
     for gate, net in pins:
         gate_pin(cell, stacks, gate, net)

@@ -224,7 +224,7 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - A strike that leaves a ring node short of its level at the end of the window counted as held, while the keeper held nq.
      - high
      - Every storage net must be back within 10 % of VDD of its level at the end of the window; one that is not is followed for up to three doublings and then counted as an upset.
-     - swarm_tally/strike.py judges every storage net at the end of each window, in the sequence screen, in the one-transient-per-strike screen and in the study, and follows a short strike over up to three doublings (doc/library.rst, Strikes). tests/test_strike.py, on the fixture tests/cases/strike_slow_storage.spice: a ring left in the wrong state with Q held (upset), storage nets back in the first and in the third doubling (held), one that never comes back (upset), one that would come back only in a fourth doubling (upset, with no run past eight windows), and a followed run that hits its count bound (an error), in the sequence screen and with one transient per strike, the path of the study, and the study itself on the ring left in the wrong state; tests/test_strike_crosscheck.py compares the following step with the fixed step on the same fixture. The strike rows of sw_trlat_1 pass at typ and slow with it in ``signoff run`` at d508b66, after following 93 and 134 strikes, while the second cut's full C-elements leave X1 hung after a strike on X3 or X4 and fail it. sw_cnttff_1's screen judges the storage nets of both stages at each clock level, with the levels of that hold, and followed 258 and 321 strikes at typ and slow without an upset (doc/cnttff.rst, Hardening).
+     - swarm_tally/strike.py judges every storage net at the end of each window, in the sequence screen, in the one-transient-per-strike screen and in the study, and follows a short strike over up to three doublings (doc/library.rst, Strikes). tests/test_strike.py, on the fixture tests/cases/strike_slow_storage.spice: a ring left in the wrong state with Q held (upset), storage nets back in the first and in the third doubling (held), one that never comes back (upset), one that would come back only in a fourth doubling (upset, with no run past eight windows), and a followed run that hits its count bound (an error), in the sequence screen and with one transient per strike, the path of the study, and the study itself on the ring left in the wrong state; tests/test_strike_crosscheck.py compares the following step with the fixed step on the same fixture. The strike rows of sw_trlat_1 pass at typ and slow with it in ``signoff run`` at d508b66, after following 93 and 134 strikes, while the second cut's full C-elements leave X1 hung after a strike on X3 or X4 and fail it. sw_cnttff_1's screen judges the storage nets of both stages at each clock level, with the levels of that hold, and followed 255 and 320 strikes at typ and slow without an upset (doc/cnttff.rst, Hardening).
    * - 34
      - A random draw that deleted the keeper's NMOS passed the strike screen and the SET width bench, although nq then floats whenever CE1's inputs differ.
      - high
@@ -250,3 +250,23 @@ The fourth round is the review of the latch's third cut, which returns HC1 and H
      - medium
      - The scope table restated from the measured figures; the latch's characterisation and the unit tests back under their lines before the second group.
      - .ci/run prints the CPU seconds of every stage and of the simulated rows. The latch's characterisation, its strike rows and the unit tests stand over their lines in signoff/pending with their counts and seconds (budget:sw_trlat_1_third_cut, budget:unit_tests), so the second group is not drawn yet. sw_cnttff_1's characterisation and strike rows stand over their lines too (budget:sw_cnttff_1).
+
+Faults found in landed cells
+----------------------------
+
+Each of these faults was found in a cell after it landed, with a failing case, and was mended in the cell or its tools.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - sw_cnttff_1's CLK to Q_N waited for Q's edge, so with Q at 300 fF it was 564 ps slower than the Liberty at slow.
+     - high
+     - Q_N from S\_NQ through an inverter of its own.
+     - Row sw_cnttff_1_other_load (crossload_sw_cnttff_1).

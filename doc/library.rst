@@ -36,9 +36,9 @@ Cells
    * - sw_cnttff_1
      - toggle bit with duplicated reset, toggles on the rising edge of CLK
      - CLK, RESET_B, Q, Q_N
-     - 146
-     - 264.90
-     - drawn, characterised at three corners with a flip-flop's arcs, with strike, keeper hold and clock pulse rows; its reset filter and reset branch spacing rows are not built yet (signoff/pending); doc/cnttff.rst gives its design
+     - 149
+     - 270.35
+     - drawn, characterised at three corners with a flip-flop's arcs, with strike, keeper hold, clock pulse and other-load rows; its reset filter and reset branch spacing rows are not built yet (signoff/pending); doc/cnttff.rst gives its design
 
 Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/swarm_tally.toml`` on the commit that last changed this table. Each cell's datasheet, with its delays, energy and leakage at typ and slow, is doc/datasheets/CELL.md. The other cells of the architecture are not built yet and are rows of signoff/pending.
 

@@ -499,9 +499,10 @@ def test_copy_refuses_a_latch_without_its_strike_count(tmp_path):
 
 
 def committed_values(folder):
-    """signoff's values table at the place and with the rows that the committed doc/hardening.csv names, and the
-    toggle bit's rows and another cell's row around them."""
-    lines = (ROOT / "doc" / "hardening.csv").read_text().splitlines(keepends=True)
+    """signoff's values table at the place and with the latch rows that the committed doc/hardening.csv names, and
+    the toggle bit's rows of tests/cases and another cell's row around them."""
+    lines = [line for line in (ROOT / "doc" / "hardening.csv").read_text().splitlines(keepends=True)
+             if not line.startswith("sw_cnttff_1_")]
     first = hardening.FIRST_LINE.fullmatch(lines[0].rstrip("\n"))
     toggle = TOGGLE_VALUES.read_text().splitlines(keepends=True)
     values = folder / first.group("values")

@@ -106,9 +106,9 @@ def test_every_net_but_supplies_and_inputs_is_struck():
     assert set(classes) == nets - {"VDD", "VSS", "CLK", "RESET_B"}
     for hold, data in sw_cnttff_1.DATA_NETS.items():
         assert set(data) <= set(strike.pick_nodes(classes, None)), hold
-    # the output set is Q, Q_N and the slave's output stage; the master's output stage is held to 250 fC
+    # the output set is Q, Q_N, QC and the slave's output stage; the master's output stage is held to 250 fC
     assert {net for net, kind in classes.items() if kind == "output"} == \
-        {"Q", "Q_N", "S_NQ", "S_P15", "S_N15", "S_P19", "S_N19", "S_P21", "S_N21"}
+        {"Q", "Q_N", "QC", "S_NQ", "S_P15", "S_N15", "S_P19", "S_N19", "S_P21", "S_N21"}
     assert classes["M_NQ"] == classes["M_Q"] == classes["S_DI"] == classes["R1"] == "internal"
 
 

@@ -19,14 +19,14 @@ module sw_cnttff_1 (CLK, RESET_B, Q, Q_N);
   buf (Q_N, Q_N_function);
 
   specify
-    (CLK => Q) = (0.455, 0.390);
-    (RESET_B => Q) = (2.124, 2.124);
-    (CLK => Q_N) = (0.455, 0.521);
-    (RESET_B => Q_N) = (2.192, 2.192);
-    $recrem (posedge RESET_B, posedge CLK, 1.849, -1.844);
-    $width (posedge CLK, 0.269);
-    $width (negedge CLK, 0.583);
-    $width (negedge RESET_B, 2.117);
+    (CLK => Q) = (0.496, 0.430);
+    (RESET_B => Q) = (2.185, 2.185);
+    (CLK => Q_N) = (0.465, 0.527);
+    (RESET_B => Q_N) = (2.220, 2.220);
+    $recrem (posedge RESET_B, posedge CLK, 1.876, -1.866);
+    $width (posedge CLK, 0.286);
+    $width (negedge CLK, 0.479);
+    $width (negedge RESET_B, 2.150);
   endspecify
 endmodule
 `endcelldefine

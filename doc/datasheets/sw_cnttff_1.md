@@ -17,8 +17,8 @@ IQN is the complement of IQ. Q = IQ, Q_N = IQN.
 
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
-| CLK | input | 21.40 |
-| RESET_B | input | 6.10 |
+| CLK | input | 19.25 |
+| RESET_B | input | 7.21 |
 | Q | output |  |
 | Q_N | output |  |
 | VDD | inout |  |
@@ -26,7 +26,7 @@ IQN is the complement of IQ. Q = IQ, Q_N = IQN.
 
 ## Area
 
-264.90 µm², 146 sites of 0.48 µm in a 3.78 µm row.
+270.35 µm², 149 sites of 0.48 µm in a 3.78 µm row.
 
 ## Delay
 
@@ -34,23 +34,23 @@ At an input slew of 96.6 ps and a load of 23.4 fF (the Verilog model's specify p
 
 | Arc | typ (ps) | slow (ps) |
 |---|---|---|
-| CLK to Q falling | 390.0 | 614.0 |
-| CLK to Q rising | 454.7 | 714.8 |
-| CLK to Q_N falling | 521.2 | 823.8 |
-| CLK to Q_N rising | 455.3 | 720.0 |
-| RESET_B to Q falling | 2124.5 | 3790.4 |
-| RESET_B to Q_N rising | 2191.9 | 3900.1 |
+| CLK to Q falling | 430.4 | 678.4 |
+| CLK to Q rising | 496.4 | 783.3 |
+| CLK to Q_N falling | 527.4 | 834.1 |
+| CLK to Q_N rising | 464.6 | 732.4 |
+| RESET_B to Q falling | 2185.1 | 3890.3 |
+| RESET_B to Q_N rising | 2219.8 | 3945.0 |
 
 At the least slew and load of the index (18.6 ps, 1 fF), at every corner characterised.
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| CLK to Q falling | 330.7 | 537.2 | 218.4 |
-| CLK to Q rising | 395.4 | 637.6 | 251.2 |
-| CLK to Q_N falling | 428.8 | 692.4 | 272.5 |
-| CLK to Q_N rising | 363.2 | 590.4 | 239.0 |
-| RESET_B to Q falling | 2066.0 | 3715.6 | 1305.2 |
-| RESET_B to Q_N rising | 2100.7 | 3772.4 | 1327.1 |
+| CLK to Q falling | 359.5 | 584.6 | 236.7 |
+| CLK to Q rising | 425.5 | 688.1 | 270.1 |
+| CLK to Q_N falling | 476.9 | 770.0 | 303.8 |
+| CLK to Q_N rising | 409.8 | 664.2 | 269.4 |
+| RESET_B to Q falling | 2111.0 | 3792.1 | 1334.1 |
+| RESET_B to Q_N rising | 2166.9 | 3881.0 | 1370.2 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -67,11 +67,11 @@ Recovery and removal of RESET_B rising against CLK rising, the least high and lo
 
 | Check | typ (ps) | slow (ps) |
 |---|---|---|
-| recovery, RESET_B rising | 1849 | 3153 |
-| removal, RESET_B rising | -1844 | -3133 |
-| least high pulse on CLK | 269 | 451 |
-| least low pulse on CLK | 583 | 1040 |
-| least low pulse on RESET_B | 2117 | 3835 |
+| recovery, RESET_B rising | 1876 | 3228 |
+| removal, RESET_B rising | -1866 | -3178 |
+| least high pulse on CLK | 286 | 488 |
+| least low pulse on CLK | 479 | 851 |
+| least low pulse on RESET_B | 2150 | 3873 |
 
 ## Energy and leakage
 
@@ -79,26 +79,33 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 | Figure | typ | slow |
 |---|---|---|
-| energy, CLK to Q falling (fJ) | 73.84 | 59.43 |
-| energy, CLK to Q rising (fJ) | 68.90 | 55.72 |
-| energy, CLK to Q_N falling (fJ) | 68.90 | 55.72 |
-| energy, CLK to Q_N rising (fJ) | 73.84 | 59.43 |
-| energy, RESET_B to Q falling (fJ) | 478.01 | 405.42 |
-| energy, RESET_B to Q_N rising (fJ) | 478.01 | 405.42 |
-| leakage (pW) | 58309499 (2864 to 349842000) | 28839433 (10488 to 172978000) |
+| energy, CLK to Q falling (fJ) | 84.14 | 67.58 |
+| energy, CLK to Q rising (fJ) | 80.29 | 64.82 |
+| energy, CLK to Q_N falling (fJ) | 80.29 | 64.82 |
+| energy, CLK to Q_N rising (fJ) | 84.14 | 67.58 |
+| energy, RESET_B to Q falling (fJ) | 488.20 | 413.48 |
+| energy, RESET_B to Q_N rising (fJ) | 488.20 | 413.48 |
+| leakage (pW) | 58309602 (3021 to 349842000) | 28840163 (11437 to 172979000) |
 
 ## Hardening
 
-The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds, or that leaves a storage net more than 10 % of VDD from its level at the end of the strike's window and of its three doublings. The cell is struck in hold at either clock level, and each level has rows of its own. It is taken from the strike study doc/strike/sw_cnttff_1.rst, written by `python -m swarm_tally.strike sw_cnttff_1 --node all --corner typ,slow,fast` on the netlist extracted at commit 66623c8.
+The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds, or that leaves a storage net more than 10 % of VDD from its level at the end of the strike's window and of its three doublings. The cell is struck in hold at either clock level, and each level has rows of its own. It is taken from the strike study doc/strike/sw_cnttff_1.rst, written by `python -m swarm_tally.strike sw_cnttff_1 --node all --corner typ,slow,fast` on the netlist extracted at commit 6c74bdc.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| least critical charge, output nodes, CLK low | 53 fC | 36 fC | 74 fC |
-| least critical charge, output nodes, CLK high | 51 fC | 36 fC | 72 fC |
+| least critical charge, output nodes, CLK low | 52 fC | 36 fC | 75 fC |
+| least critical charge, output nodes, CLK high | 52 fC | 36 fC | 75 fC |
 | least critical charge, internal nodes, CLK low | none up to 1000 fC | none up to 1000 fC | none up to 1000 fC |
-| least critical charge, internal nodes, CLK high | 854 fC | none up to 1000 fC | 989 fC |
+| least critical charge, internal nodes, CLK high | none up to 1000 fC | none up to 1000 fC | none up to 1000 fC |
 
-The strike screen, keeper hold and clock pulse figures of sw_cnttff_1 are not copied from a signoff run yet. `make hardening-figures` copies them into doc/hardening.csv.
+The other figures are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of the signoff run at commit 6c74bdc with uncommitted changes. The screen strikes every node with 25 fC and every internal node with 250 fC, with both stored values and every τ pair. The move of Q is the largest in hold while X1 is held opposite to X5 and 10 nA is drawn from nq against its level for 1 µs. The least half period is the shortest time for which CLK is high and then low at which the bit toggles on every rising edge, searched from 500 to 10000 ps. The reset filter width and the least spacing of the two reset branches are not measured yet.
+
+| Figure | typ | slow |
+|---|---|---|
+| strikes of 25 fC that upset, of those made at CLK low and CLK high | 0 of 464 and 464 | 0 of 464 and 464 |
+| strikes of 250 fC on internal nodes that upset | 0 | 0 |
+| largest move of Q in hold |  | 0 % of VDD |
+| least half period of CLK that toggles |  | 2640 ps |
 
 ## Source of the figures
 

@@ -328,10 +328,11 @@ def transients(steps, windows, alone=()):
 
 
 def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None, windows=None, waves=False,
-         leakage=True, alone=(), holds=None):
+         leakage=True, alone=(), holds=None, step_ps=None):
     """Transients at each point of windows ({(row, column): [ns per step]}, by default every point of the grid with
     the fixed rule's windows), then an operating point of each state. With waves, each transient writes the supply
-    current and the outputs to wave_ROW_COLUMN in the run folder."""
+    current and the outputs to wave_ROW_COLUMN in the run folder. step_ps replaces the step limit of every
+    transient."""
     windows = windows if windows is not None else uniform(steps, slews, loads)
     inputs = [port for port in ports if port in logic.inputs]
     outputs = [port for port in ports if port in logic.outputs]
@@ -353,7 +354,8 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
     lines += [SOLVER, ".control", "set num_threads=1"]
     planned = transients(steps, windows, alone)
     # reset clears every stop, so the bound is set again before each transient
-    limit = bound(max((transient.stop for transient in planned), default=0.0))
+    longest = max((transient.stop for transient in planned), default=0.0)
+    limit = bound(longest) if step_ps is None else spice.bound(longest, min(step_ps, FINE_STEP_PS))
 
     vdd = corner.vdd
     for transient in planned:
@@ -374,7 +376,8 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
                     level = int(steps[index].rising)
             pairs = " ".join(f"{at * 1e-9:.12g} {share * vdd:g}" for at, share in points + [(transient.stop + 1, level)])
             lines.append(f"alter @v_{_node(pin)}[pwl] = [ {pairs} ]")
-        lines += [f"stop after {limit}", f"tran {STEP_PS}p {transient.stop:.6g}n 0 {step_limit(load)}p"]
+        most = step_limit(load) if step_ps is None else step_ps
+        lines += [f"stop after {limit}", f"tran {STEP_PS}p {transient.stop:.6g}n 0 {most:g}p"]
         names = []
         for position, index in enumerate(transient.steps):
             step = steps[index]

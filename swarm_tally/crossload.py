@@ -72,7 +72,7 @@ class Row:
 
     @property
     def allowance_ps(self):
-        return max(SHARE * abs(self.table_ns) * 1000, FLOOR_PS)
+        return allowance_ps(self.table_ns)
 
     @property
     def ratio(self):
@@ -85,6 +85,10 @@ class Reference:
     output's max_capacitance in pF."""
     delays: dict
     largest: dict
+
+
+def allowance_ps(table_ns):
+    return max(SHARE * abs(table_ns) * 1000, FLOOR_PS)
 
 
 def node(pin):

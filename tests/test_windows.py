@@ -239,3 +239,13 @@ def test_step_limit_is_finer_below_the_load_of_fast_edges():
     assert characterise.step_limit(0.02) == characterise.MAX_STEP_PS
     assert characterise.FINE_STEP_PS < characterise.MAX_STEP_PS
     assert characterise.bound(3.0) == spice.bound(3.0, characterise.FINE_STEP_PS)
+
+
+def test_step_override_sets_every_transient_and_its_bound():
+    steps = characterise.plan(sw_dly_1.LOGIC, "A+ A-")
+    text = characterise.deck("sw_dly_1", DLY_PORTS, CASES / "dly_stub_rc.spice", spice.corner("typ"), steps, [0.0186],
+                             [0.001, 0.3], sw_dly_1.LOGIC, step_ps=0.5)
+    runs = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+    assert len(runs) == 2 and all(run[-1] == "0.5p" for run in runs)
+    planned = characterise.transients(steps, characterise.uniform(steps, [0.0186], [0.001, 0.3]))
+    assert text.count(f"stop after {spice.bound(max(run.stop for run in planned), 0.5)}") == 2

@@ -66,18 +66,18 @@ The Liberty files hold CLK to Q and Q_N as rising_edge arcs, RESET_B to Q as a c
      - fast (ps)
    * - CLK to Q, falling and rising
      - 360, 426
-     - 585, 688
-     - 237, 270
+     - 586, 689
+     - 237, 271
    * - CLK to Q_N, falling and rising
-     - 477, 410
-     - 770, 664
-     - 304, 269
+     - 478, 410
+     - 771, 665
+     - 305, 269
    * - RESET_B to Q falling
      - 2111
-     - 3792
+     - 3793
      - 1334
 
-RESET_B reaches Q through RB2's delay, because X5 is forced only after it, and the least low pulse on RESET_B that clears a stored 1 (2150 ps at typ, 3873 ps at slow) and the recovery time (1876 and 3228 ps) include it. CLK loads its pin with 19.3 fF at typ, the four clock inverters of the two stages, which a counter's previous bit drives through Q_N. The cell leaks about 3 nW in every state but one: while RESET_B is low with CLK low the master's open write path drives against the pulls, and the cell draws 350 µW at typ, which brings the Liberty's mean leakage over all states to 58 µW (cnttff:reset_current in signoff/pending).
+RESET_B reaches Q through RB2's delay, because X5 is forced only after it, and the least low pulse on RESET_B that clears a stored 1 (2150 ps at typ, 3874 ps at slow) and the recovery time (1876 and 3229 ps) include it. CLK loads its pin with 19.3 fF at typ, the four clock inverters of the two stages, which a counter's previous bit drives through Q_N. The cell leaks about 3 nW in every state but one: while RESET_B is low with CLK low the master's open write path drives against the pulls, and the cell draws 350 µW at typ, which brings the Liberty's mean leakage over all states to 58 µW (cnttff:reset_current in signoff/pending).
 
 Each output's delay depends on its own load only, which the characteriser's tables assume, since they put the table's load on both outputs. ``python -m swarm_tally.crossload sw_cnttff_1`` measures CLK to Q and to Q_N at 23.4 fF with 96.6 ps on CLK while the other output carries 1 fF, 23.4 fF or its max_capacitance (0.3 pF), and compares each delay with the Liberty's table. Q_N still moves by 10 ps between Q at 1 fF and at 0.3 pF at slow, because Q reaches S\_NQ, the one node that both outputs' stages share, through inv1's gate and the keeper. Q moves by under 0.2 ps with the load on Q_N. The largest difference from the tables is 0.21, 0.18 and 0.20 of the allowance (5 % or 2 ps) at typ, slow and fast, and with equal loads 0.08, 0.08 and 0.06 (``signoff run`` on the drawing of 6c74bdc, rows sw_cnttff_1_other_load and sw_cnttff_1_other_load_equal).
 

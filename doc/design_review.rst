@@ -270,3 +270,8 @@ Each of these faults was found in a cell after it landed, with a failing case, a
      - high
      - Q_N from S\_NQ through an inverter of its own.
      - Row sw_cnttff_1_other_load (crossload_sw_cnttff_1).
+   * - L2
+     - sw_cnttff_1's least-load slews at slow were up to 2.3 ps long, because the characteriser's 10 ps step limit is a quarter of the edge.
+     - low
+     - trtol 0.01 below 20 fF.
+     - Row sw_cnttff_1_least_load (leastload_sw_cnttff_1).

@@ -161,6 +161,8 @@ The least slew at the least and at the greatest load runs the whole sequence fir
 
 At the least load every slew runs the whole sequence, for the hidden energies and the pin capacitance. At the other loads only the steps that switch an output run, each as a transient of its own that starts 50 ps after the operating point of the state before it, since the load moves no other step. Every output must lie within 5 % of its rail at the end of each step, and every transient must reach its end, or the run fails.
 
+Table transients take a step limit of 10 ps below 20 fF and 20 ps above, and those below 20 fF run with trtol 0.01 in place of 0.15. An output edge there lasts 15 to 70 ps, and with trtol 0.15 ngspice steps across it at the 10 ps limit and reads the slew up to 6 % long. The tighter tolerance shortens the steps across each edge only, and costs a least-load transient of sw_cnttff_1 about 7 % more time points, where a step limit short enough for the edge takes four times as many. ``python -m swarm_tally.leastload`` simulates the least-load entries again with step limits of 1 and 0.5 ps (row sw_cnttff_1_least_load), and sw_cnttff_1's slews lie less than 0.7 ps above it at every corner (on the committed views).
+
 .. list-table::
    :header-rows: 1
 
@@ -179,7 +181,7 @@ At the least load every slew runs the whole sequence, for the hidden energies an
 
 The C-element is written as a statetable with ``state_function``, which OpenSTA 3.1 and Yosys read without warning and which signoff's logic, liberty and arcs checks judge. The Verilog model is written from the same function, a primitive that spells out the state table over 0, 1 and x for a cell with memory and a buffered assignment for a combinational output. Its specify delays are cell_rise and cell_fall of the typical Liberty at the second slew and second load of the index (96.6 ps, 23.4 fF), read back from build/views/CELL/CELL__typ.lib.
 
-A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method and trtol 0.15, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high. The nets that inverters drive from an input (in sw_trlat_1 DL1 to DL4, DI, X6 and the four clock nets) get ``.nodeset`` at the level that the input gives them, in the characteriser's tables and races and in the strike bench alike (swarm_tally/spice.py, ``driven``), so a race session also resets where the input levels its probes start from change. Without them ngspice started DI at 0 V against a D of 1, its first Newton iterations failed, and gmin stepping, which drops every nodeset, put the latch in the other state, at the slow corner and on the schematic.
+A latch (sw_trlat_1) is written as the kit writes one, with a ``latch`` group whose ``data_in`` is D and whose ``enable`` is GATE. D to Q is a combinational arc of the transparent phase and GATE to Q a ``rising_edge`` arc. Setup and hold of D against the falling edge of GATE are 4 by 4 tables on the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns on both pins), for both edges of D, and ``min_pulse_width`` of GATE is the least high pulse that stores a changed D, for both stored values. Each entry is found by bisection to 5 ps. A trial passes when Q and every storage net (X1 to X5, NQ) hold their levels 1.5 D to Q delays after the last edge, and for hold Q must never move more than half the swing. A trial may end early once the last edge has passed and Q and every storage net lie within 10 % of the rails of the state the race moves the latch to. A trial that ends before its window in any other way fails the corner, so an output that crosses and comes back is never read as decided. Every search keeps fixed ends, two D to Q delays and the input ramps on either side of the edge (zero below a pulse), and runs both ends of its first bracket at once. The first entry of a table searches between the fixed ends. A hold entry starts 10 ps either side of its setup entry mirrored about the latch's aperture, the sum of setup and hold at the nearest entry where both are known. Inside a table an entry starts 10 ps either side of the sum of its two neighbours less their common neighbour, because each slew adds a share of its own, and in the first row and column it starts from its neighbour carried on along the trend of the entry before it. An end that does not hold is moved out by 40 ps, doubled each time and clipped to the fixed ends, at most eight times. A search whose low end works while its high end fails, or that cannot straddle within its fixed ends, stops the corner with the cell, arc and slews named. The worst over side states is kept. The cell starts each transient at the operating point of its stored value, which ``.nodeset`` on the storage nets sets, and every transient is integrated with the gear method, as signoff's own runs are, because the default step grows past a 40 ps output edge and gave slews up to 11 % high. Its trtol is 0.15, and 0.01 in the table's transients below 20 fF (above). The nets that inverters drive from an input (in sw_trlat_1 DL1 to DL4, DI, X6 and the four clock nets) get ``.nodeset`` at the level that the input gives them, in the characteriser's tables and races and in the strike bench alike (swarm_tally/spice.py, ``driven``), so a race session also resets where the input levels its probes start from change. Without them ngspice started DI at 0 V against a D of 1, its first Newton iterations failed, and gmin stepping, which drops every nodeset, put the latch in the other state, at the slow corner and on the schematic.
 
 An unknown corner, a missing or garbled netlist, an ngspice error, a measurement that does not trigger, an output that does not settle and a transient that ends short each stop views with the cell, corner, arc and table point named, and no Liberty of that cell is left for the corners asked for. No run is bounded in time. Before every transient a deck sets ``stop after N`` time points, four per step limit of its longest transient and 2,000 to spare (``reset`` clears it, so it is set again after each), and a transient that reaches it fails as one that hit its bound. The setwidth and strike benches set the same bound, and their runs that end short fail with their folder named. The characteriser and both benches write their decks, run their sessions and check logs, bounds and ends through swarm_tally/spice.py, which also holds the bracketed bisection with fixed ends that the constraint and SET-width searches share, and none of them imports from another.
 

@@ -18,9 +18,12 @@ RAMP = spice.RAMP
 TAIL_NS = 0.1
 STEP_PS = 10
 MAX_STEP_PS = 20
-# below this load an output edge lasts a few tens of ps, which the coarser step measured up to 7 % slow
+# Below FINE_LOAD_PF an output edge lasts a few tens of ps, which a step limit of 10 ps read up to 7 % long. A
+# step limit short enough to resolve it takes about four times the points of the whole least-load column, so the
+# truncation error is held tighter there instead, which shortens the steps across an edge only.
 FINE_STEP_PS = 10
 FINE_LOAD_PF = 0.02
+FINE_TRTOL = 0.01
 SETTLED = 0.05
 HELD = 0.1
 SOLVER = spice.SOLVER
@@ -282,6 +285,11 @@ def step_limit(load_pf):
     return FINE_STEP_PS if load_pf < FINE_LOAD_PF else MAX_STEP_PS
 
 
+def tolerance(load_pf):
+    """The truncation error tolerance (trtol) of a table transient into a load."""
+    return FINE_TRTOL if load_pf < FINE_LOAD_PF else spice.TRTOL
+
+
 def edges(steps, windows, lead=LEAD_NS):
     """Start of each step's window and the end of the last, in ns."""
     starts = [lead]
@@ -332,7 +340,7 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
     """Transients at each point of windows ({(row, column): [ns per step]}, by default every point of the grid with
     the fixed rule's windows), then an operating point of each state. With waves, each transient writes the supply
     current and the outputs to wave_ROW_COLUMN in the run folder. step_ps replaces the step limit of every
-    transient."""
+    transient, and its truncation error tolerance is then the solver's own."""
     windows = windows if windows is not None else uniform(steps, slews, loads)
     inputs = [port for port in ports if port in logic.inputs]
     outputs = [port for port in ports if port in logic.outputs]
@@ -376,8 +384,8 @@ def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None,
                     level = int(steps[index].rising)
             pairs = " ".join(f"{at * 1e-9:.12g} {share * vdd:g}" for at, share in points + [(transient.stop + 1, level)])
             lines.append(f"alter @v_{_node(pin)}[pwl] = [ {pairs} ]")
-        most = step_limit(load) if step_ps is None else step_ps
-        lines += [f"stop after {limit}", f"tran {STEP_PS}p {transient.stop:.6g}n 0 {most:g}p"]
+        most, trtol = (step_limit(load), tolerance(load)) if step_ps is None else (step_ps, spice.TRTOL)
+        lines += [f"option trtol={trtol:g}", f"stop after {limit}", f"tran {STEP_PS}p {transient.stop:.6g}n 0 {most:g}p"]
         names = []
         for position, index in enumerate(transient.steps):
             step = steps[index]

@@ -27,7 +27,8 @@ TROUBLE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(
 
 # With ngspice's default truncation error the step outgrows a 40 ps output edge and slews come out 7 % high,
 # so every transient integrates by gear with a tighter truncation error, as signoff's own runs do.
-SOLVER = ".option method=gear trtol=0.15"
+TRTOL = 0.15
+SOLVER = f".option method=gear trtol={TRTOL}"
 # a 20 % to 80 % slew is 0.6 of a straight ramp
 RAMP = 0.6
 SUPPLIES = ("VDD", "VSS")

@@ -249,3 +249,15 @@ def test_step_override_sets_every_transient_and_its_bound():
     assert len(runs) == 2 and all(run[-1] == "0.5p" for run in runs)
     planned = characterise.transients(steps, characterise.uniform(steps, [0.0186], [0.001, 0.3]))
     assert text.count(f"stop after {spice.bound(max(run.stop for run in planned), 0.5)}") == 2
+
+
+def test_least_load_transients_hold_the_truncation_error_tighter():
+    assert characterise.tolerance(0.0199) == characterise.FINE_TRTOL
+    assert characterise.tolerance(0.02) == spice.TRTOL
+    assert characterise.FINE_TRTOL < spice.TRTOL
+    steps = characterise.plan(sw_dly_1.LOGIC, "A+ A-")
+    for step_ps, tolerances in ((None, [characterise.FINE_TRTOL, spice.TRTOL]), (0.5, [spice.TRTOL, spice.TRTOL])):
+        lines = characterise.deck("sw_dly_1", DLY_PORTS, CASES / "dly_stub_rc.spice", spice.corner("typ"), steps,
+                                  [0.0186], [0.001, 0.3], sw_dly_1.LOGIC, step_ps=step_ps).splitlines()
+        runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+        assert [lines[index - 2] for index in runs] == [f"option trtol={value:g}" for value in tolerances]

@@ -35,7 +35,7 @@ module sw_trlat_1 (D, GATE, Q);
   specify
     (D => Q) = (1.696, 1.576);
     (GATE => Q) = (0.398, 0.361);
-    $setuphold (negedge GATE, posedge D, 1.479, -1.459);
+    $setuphold (negedge GATE, posedge D, 1.479, -1.454);
     $setuphold (negedge GATE, negedge D, 1.336, -1.296);
     $width (posedge GATE, 0.229);
   endspecify

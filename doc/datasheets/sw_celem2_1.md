@@ -43,10 +43,10 @@ At the least slew and load of the index (18.6 ps, 1 fF), at every corner charact
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| A to Y falling | 32.5 | 49.0 | 24.0 |
-| A to Y rising | 48.3 | 70.6 | 32.1 |
-| B to Y falling | 34.5 | 51.9 | 25.9 |
-| B to Y rising | 49.8 | 73.2 | 33.7 |
+| A to Y falling | 32.7 | 49.4 | 24.1 |
+| A to Y rising | 48.5 | 70.9 | 32.2 |
+| B to Y falling | 34.8 | 52.7 | 26.2 |
+| B to Y rising | 50.3 | 73.8 | 33.7 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 

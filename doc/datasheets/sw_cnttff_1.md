@@ -17,8 +17,8 @@ IQN is the complement of IQ. Q = IQ, Q_N = IQN.
 
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
-| CLK | input | 19.25 |
-| RESET_B | input | 7.21 |
+| CLK | input | 19.27 |
+| RESET_B | input | 7.22 |
 | Q | output |  |
 | Q_N | output |  |
 | VDD | inout |  |
@@ -45,12 +45,12 @@ At the least slew and load of the index (18.6 ps, 1 fF), at every corner charact
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| CLK to Q falling | 359.5 | 584.6 | 236.7 |
-| CLK to Q rising | 425.5 | 688.1 | 270.1 |
-| CLK to Q_N falling | 476.9 | 770.0 | 303.8 |
-| CLK to Q_N rising | 409.8 | 664.2 | 269.4 |
-| RESET_B to Q falling | 2111.0 | 3792.1 | 1334.1 |
-| RESET_B to Q_N rising | 2166.9 | 3881.0 | 1370.2 |
+| CLK to Q falling | 359.9 | 585.6 | 236.9 |
+| CLK to Q rising | 426.2 | 689.2 | 270.9 |
+| CLK to Q_N falling | 477.5 | 771.0 | 304.5 |
+| CLK to Q_N rising | 410.0 | 664.9 | 269.5 |
+| RESET_B to Q falling | 2111.5 | 3793.1 | 1333.6 |
+| RESET_B to Q_N rising | 2167.3 | 3881.9 | 1369.7 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -67,11 +67,11 @@ Recovery and removal of RESET_B rising against CLK rising, the least high and lo
 
 | Check | typ (ps) | slow (ps) |
 |---|---|---|
-| recovery, RESET_B rising | 1876 | 3228 |
-| removal, RESET_B rising | -1866 | -3178 |
+| recovery, RESET_B rising | 1876 | 3229 |
+| removal, RESET_B rising | -1866 | -3179 |
 | least high pulse on CLK | 286 | 488 |
 | least low pulse on CLK | 479 | 851 |
-| least low pulse on RESET_B | 2150 | 3873 |
+| least low pulse on RESET_B | 2150 | 3874 |
 
 ## Energy and leakage
 

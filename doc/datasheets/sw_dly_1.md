@@ -33,8 +33,8 @@ At the least slew and load of the index (18.6 ps, 1 fF), at every corner charact
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| A to Y falling | 1022.4 | 1744.8 | 662.3 |
-| A to Y rising | 964.0 | 1744.7 | 610.1 |
+| A to Y falling | 1023.6 | 1746.0 | 663.0 |
+| A to Y rising | 964.3 | 1745.4 | 610.3 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 

@@ -18,7 +18,7 @@ Q = IQ.
 | Port | Direction | Capacitance at typ (fF) |
 |---|---|---|
 | D | input | 1.43 |
-| GATE | input | 3.54 |
+| GATE | input | 3.55 |
 | Q | output |  |
 | VDD | inout |  |
 | VSS | inout |  |
@@ -42,10 +42,10 @@ At the least slew and load of the index (18.6 ps, 1 fF), at every corner charact
 
 | Arc | typ (ps) | slow (ps) | fast (ps) |
 |---|---|---|---|
-| D to Q falling | 1513.5 | 2591.9 | 973.7 |
-| D to Q rising | 1633.1 | 2931.4 | 1022.8 |
-| GATE to Q falling | 296.9 | 481.1 | 196.5 |
-| GATE to Q rising | 331.6 | 534.3 | 213.1 |
+| D to Q falling | 1514.1 | 2593.4 | 973.9 |
+| D to Q rising | 1633.5 | 2932.6 | 1022.5 |
+| GATE to Q falling | 297.1 | 482.0 | 196.3 |
+| GATE to Q rising | 331.9 | 535.7 | 213.3 |
 
 The largest load on an output is the one at which no output slew passes the greatest input slew of the index (2507 ps), the Liberty's max_capacitance.
 
@@ -61,11 +61,11 @@ Setup and hold of D against GATE falling, and the least high pulse on GATE that 
 
 | Check | typ (ps) | slow (ps) |
 |---|---|---|
-| setup, D rising | 1479 | 2731 |
-| setup, D falling | 1336 | 2317 |
-| hold, D rising | -1459 | -2646 |
-| hold, D falling | -1296 | -2247 |
-| least high pulse on GATE | 229 | 386 |
+| setup, D rising | 1479 | 2732 |
+| setup, D falling | 1336 | 2315 |
+| hold, D rising | -1454 | -2647 |
+| hold, D falling | -1296 | -2245 |
+| least high pulse on GATE | 229 | 383 |
 
 ## Energy and leakage
 
@@ -81,7 +81,7 @@ Internal energy per output transition at the specify point, less the load's CV²
 
 ## Hardening
 
-The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds, or that leaves a storage net more than 10 % of VDD from its level at the end of the strike's window and of its three doublings. It is taken from the strike study doc/strike/sw_trlat_1.rst, written by `python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast` on the netlist extracted at commit f50a6d5. The SET filter width is the widest rectangular pulse on the data input that is not stored, the least over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of the signoff run at commit d508b66. A width at the bench's upper end (2000 ps) means that no pulse up to that width is stored.
+The critical charge of a node class is the least charge, over its nodes, both stored values and every τ pair, that moves an output past VDD/2 while the cell holds, or that leaves a storage net more than 10 % of VDD from its level at the end of the strike's window and of its three doublings. It is taken from the strike study doc/strike/sw_trlat_1.rst, written by `python -m swarm_tally.strike sw_trlat_1 --node all --corner typ,slow,fast` on the netlist extracted at commit f50a6d5. The SET filter width is the widest rectangular pulse on the data input that is not stored, the least over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken from doc/hardening.csv, which `make hardening-figures` copied from the report of the signoff run at commit 6c74bdc with uncommitted changes. A width at the bench's upper end (2000 ps) means that no pulse up to that width is stored.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|

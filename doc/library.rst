@@ -89,7 +89,7 @@ Six inverting stages form the delay, drawn by the generator that also draws the 
      - 610.3
      - 663.0
 
-The delays are from A to Y at 50 % of VDD, with an 18.6 ps input slew and a 1 fF load, the least index values of the kit's tables. They come from benches/delay_sw_dly_1.sp as run by ``signoff run signoff/swarm_tally.toml`` on the extracted netlist (spec row sw_dly_1_delay, build/signoff/swarm_tally/spec/values.csv), on the commit that last changed this table. The row's limit, at least 500 ps for the smaller edge at every corner, is met with 22 % to spare at the fast corner. The slowest edge, 1.75 ns at the slow corner, stays under the 2 ns of the shortest HIT pulse and of the shortest gap between two, which a hit filter needs to return before the next pulse. With the first long stage's PMOS at 0.15 µm, as 76c9951 had it, the falling edge took 2.33 ns at slow. For comparison, the kit's longest delay cell sg13g2_dlygate4sd3_1 gives 240 ps at the fast corner in 16.33 µm² (its Liberty table at the same slew and load).
+The delays are from A to Y at 50 % of VDD, with an 18.6 ps input slew and a 1 fF load, the least index values of the kit's tables. They come from benches/delay_sw_dly_1.sp as run by ``signoff run signoff/swarm_tally.toml`` on the extracted netlist (spec row sw_dly_1_delay, build/signoff/swarm_tally/spec/values.csv), on the commit that last changed this table. The row's limit, at least 500 ps for the smaller edge at every corner, is met with 22 % to spare at the fast corner. The slowest edge, 1.75 ns at the slow corner, stays under the 5 ns of the shortest HIT pulse and of the shortest gap between two, which a hit filter needs to return before the next pulse. With the first long stage's PMOS at 0.15 µm, as 76c9951 had it, the falling edge took 2.33 ns at slow. For comparison, the kit's longest delay cell sg13g2_dlygate4sd3_1 gives 240 ps at the fast corner in 16.33 µm² (its Liberty table at the same slew and load).
 
 Row conventions
 ---------------
@@ -155,7 +155,7 @@ Characterisation
 
 Every cell and corner is characterised at once, and their ngspice sessions, each with one thread in its own folder, share the cores that the process may use (``--workers`` sets another count). The cell's script gives its function, as Liberty expressions of the outputs and, for a cell with memory, a level-sensitive state table, and a sequence of input edges that starts from every input low. The C-element's sequence is B+ A+ A- B- A+ B+ B- A-. Before anything is simulated, the function is walked through every state that single input edges reach, and a sequence that misses an output edge of any input in any side state is refused.
 
-The slews and loads are the kit's 7 by 7 index, read from the kit's typical Liberty (template TIMING_DELAY_7x7ds1). Each input edge is a straight ramp whose 20 % to 80 % time is the index slew. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %. Where an arc occurs in several side states, each table entry keeps the greatest delay, slew and energy.
+The slews and loads are the kit's 7 by 7 index, read from the kit's typical Liberty (template TIMING_DELAY_7x7ds1). Every output of the cell carries the table's load while any arc is measured. Each input edge is a straight ramp whose 20 % to 80 % time is the index slew. Delays are taken from 50 % to 50 % and slews from 20 % to 80 %. Where an arc occurs in several side states, each table entry keeps the greatest delay, slew and energy.
 
 The least slew at the least and at the greatest load runs the whole sequence first, each point in a session of its own, with every step lasting the full ramp plus 3 ns plus 20 ns per pF of load. From these two transients each step's settling is read: the time after its ramp ends at which all but 0.1 % of its supply current (taken as an absolute value, less the leakage at the end of the step) has flowed and every output lies within 0.5 % of its rail. A step still moving in the last tenth of its window has not settled, and the point then runs again with every window doubled, at most three times, or the corner fails. A point at which some measure finds no crossing runs again doubled in the same way, because a latch whose δ outlasts a step's window filters that step as it filters a short pulse (sw_trlat_1 at the slow corner, where δ is about 3 ns). Every other point takes for each step the full ramp plus 1.25 times the settling, read on a straight line in load between the two first points, plus 0.1 ns. The energy of an arc into a large load is a small difference between the supply's charge and the load's, so these shares are small: at the slow corner sw_dly_1 needs 11.5 ns after a rising input at 0.3 pF before its output is within 1 mV of VDD.
 

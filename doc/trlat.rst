@@ -186,7 +186,7 @@ The third cut misses four of the bounds that its issue set from the second cut: 
 SET filter width
 ----------------
 
-The setwidth bench (python -m swarm_tally.setwidth) holds GATE high and applies a rectangular pulse of the opposite level on D. In the middle placement the pulse lies in the transparent phase. In the closing placements it ends 1.5 δ, 1 δ and 0.5 δ before the falling edge of GATE, at the edge and 0.5 δ after it, and Q must hold the old value 2 ns after the latch closes. A high pulse starts from a stored 0 and a low pulse from a stored 1.
+The setwidth bench (python -m swarm_tally.setwidth) holds GATE high and applies a rectangular pulse of the opposite level on D. In the middle placement the pulse lies in the transparent phase. In the closing placements it ends 1.5 δ, 1 δ and 0.5 δ before the falling edge of GATE, at the edge and 0.5 δ after it, and Q must hold the old value 2 ns after the latch closes. This judgement misses a pulse that is stored late. At typ a high pulse narrower than the 0.5 δ figure, ending 0.5 δ before the closing edge, fails: X1 and X5 still differ when the latch closes, and Q flips in hold several nanoseconds later. The widths of the closing placements, and the least widths and the 3-sigma low taken from them, are therefore not bounds on the pulses that are stored. A high pulse starts from a stored 0 and a low pulse from a stored 1.
 
 Widths are bisected to 5 ps between the fixed ends 0 and 2000 ps. The searches of one run go side by side in rounds, one ngspice session a round. The first round holds both ends of each bracket and a run without a pulse, which must leave Q at the old value or the bench stops as broken. At each corner every placement and polarity starts from δ ± 10 %, with δ measured from D to X6 in the same deck. An end that does not hold is moved out by 50 ps, doubled each time and clipped to the fixed ends, at most six times. A case that still filters a 2000 ps pulse is reported as at least 2000 ps, and a bracket whose narrow end is stored while its wide end is filtered stops the bench with the case named. A cell without a delay net, or with δ under 50 ps, is searched from the full range.
 

@@ -205,10 +205,12 @@ def hardened(cell, corners, doc, logic=None):
              "10 % of VDD from its level at the end of the strike's window and of its three doublings. It is taken "
              "from the strike study "
              f"{study.path}, written by `{study.command}` on the netlist extracted at {study.run}. "
-             "The SET filter width is the widest rectangular pulse on the data input that is not stored, the least "
-             "over every placement and both polarities, and the mismatch row gives its 3σ low. Both widths are taken "
+             "The SET filter width is the widest rectangular pulse on the data input after which Q still holds its "
+             "old value 2 ns after GATE closes, the least over the placements of doc/trlat.rst and both polarities. A "
+             "narrower pulse that ends shortly before the closing edge can still be stored, and Q then changes in hold "
+             "several nanoseconds after the close. The mismatch row gives the width's 3σ low. Both widths are taken "
              f"from {figures.path}, which `make hardening-figures` copied from the report of the signoff run at {figures.run}. A width at the bench's upper end ({setwidth.LIMIT_PS} ps) "
-             "means that no pulse up to that width is stored.", "",
+             "means that Q held its old value 2 ns after the close for every pulse up to that width.", "",
              "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
 
     def charge(value):

@@ -5,7 +5,7 @@ from swarm_tally.logic import Logic
 from swarm_tally.cells import sw_dly_1
 
 SUMMARY = ("Time-redundant hardened latch, transparent while GATE is high. D reaches the storage ring twice, "
-           "at once and through δ, so a pulse on D shorter than δ is not stored.")
+           "at once and through δ, so that the latch filters a short pulse on D.")
 PORTS = [("D", "input"), ("GATE", "input"), ("Q", "output"), ("VDD", "inout"), ("VSS", "inout")]
 LOGIC = Logic(("D", "GATE"), {"Q": "IQ"}, "IQ", ("H H : - : H", "L H : - : L", "- L : - : N"),
               latch={"data_in": "D", "enable": "GATE"})

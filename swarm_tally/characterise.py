@@ -19,8 +19,8 @@ TAIL_NS = 0.1
 STEP_PS = 10
 MAX_STEP_PS = 20
 # Below FINE_LOAD_PF an output edge lasts a few tens of ps, which a step limit of 10 ps read up to 7 % long. A
-# step limit short enough to resolve it takes about four times the points of the whole least-load column, so the
-# truncation error is held tighter there instead, which shortens the steps across an edge only.
+# step limit short enough to resolve it gives a least-load transient about four times the points, so the truncation
+# error is held tighter there instead, which shortens the steps across an edge only.
 FINE_STEP_PS = 10
 FINE_LOAD_PF = 0.02
 FINE_TRTOL = 0.01

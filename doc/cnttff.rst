@@ -1,7 +1,7 @@
 sw_cnttff_1, the toggle bit with duplicated reset
 ================================================
 
-sw_cnttff_1 is one bit of a ripple counter. Q toggles on every rising edge of CLK, and RESET_B low clears Q asynchronously. It is a master stage, transparent while CLK is low, and a slave stage, transparent while CLK is high, each built as the third cut of sw_trlat_1 (doc/trlat.rst) with its own input stage, δ, ring of half C-elements, CE1, keeper and two clock paths. The master's D is Q_N and the slave's D is the master's output M_Q. Q_N is driven from the slave's S\_NQ through a node of its own, QC, so that neither output waits for the other's edge and the delay of each output depends on its own load only. Its inverter is as strong as inv1, because Q_N clocks the next bit of the counter.
+sw_cnttff_1 is one bit of a ripple counter. Q toggles on every rising edge of CLK, and RESET_B low clears Q asynchronously. It is a master stage, transparent while CLK is low, and a slave stage, transparent while CLK is high, each built as the third cut of sw_trlat_1 (doc/trlat.rst) with its own input stage, δ, ring of half C-elements, CE1, keeper and two clock paths. The master's D is Q_N and the slave's D is the master's output M_Q. Q_N is driven from the slave's S\_NQ through a node of its own, QC, so that neither output waits for the other's edge. Its inverter is as strong as inv1, because Q_N clocks the next bit of the counter.
 
 RESET_B reaches the storage through two branches, as in "Redundancy hardening design for single event upset tolerance in a dual interlocked storage cell flip-flop" (section 4.1). RB1 is one inverter from RESET_B, and its output R1 drives two NMOS that pull X1 of the master and of the slave to VSS. RB2 takes RESET_B through a delay chain drawn by the δ generator and drives R2, which pulls X5 of both stages to VSS. A reset therefore forces X1 at once and X5 one delay later, and the rings follow. A low pulse on RESET_B shorter than the delay, less the time X1 takes to come back after R1 falls, forces X1 only and is restored. A strike on R1 or on the delay chain forces one node of each stage, which its ring restores.
 
@@ -37,7 +37,7 @@ Circuit
 
 Each stage is the latch's stage, with three differences. The master is transparent while CLK is low, so the first inverter of each of its clock paths drives the write gates' NMOS (G1 and G2) and the second their PMOS (GB1 and GB2), at the latch's sizes swapped so that the opening edge is the fast one. The input stage of both stages is stronger than the latch's: DL1's inverter has the kit inverter's widths (0.74 µm NMOS, 1.12 µm PMOS) in place of 0.3 µm, and DI's inverter has two fingers of those widths. One stage is always open, so a strike on its DL1, on DI, or on X1, which TG1 joins to DI, is an SET on that stage's D (design review finding 35). With the latch's input stage the strike screen of the schematic counted 5 upsets at 250 fC with CLK high at typ, on S\_DL1, S\_DI and S\_X1 (τ 164/50 and 250/50), 2 with DL1 alone widened, and none with both.
 
-QC is a two-finger inverter from S\_NQ, and Q_N a three-finger inverter from QC, so Q_N is two stages behind S\_NQ as Q is one. On the schematic at slow a strike of τ 50/10 ps upset QC from 32 fC with two fingers, as low as Q and Q_N, and from 45 fC with three, which would put a sixth finger on S\_NQ. S\_NQ drives five fingers, inv1's three and QC's two, so CLK to Q is 30 to 40 ps slower at typ than with Q_N as an inverter from Q, while Q_N no longer follows the load on Q (Timing).
+QC is a two-finger inverter from S\_NQ, and Q_N a three-finger inverter from QC, so Q_N is two stages behind S\_NQ and Q one. On the schematic at slow a strike of τ 50/10 ps upset QC from 32 fC with two fingers, as low as Q and Q_N, and from 45 fC with three, which would put a sixth finger on S\_NQ. S\_NQ drives five fingers, inv1's three and QC's two, so CLK to Q is 30 to 40 ps slower at typ than with Q_N as an inverter from Q, while Q_N no longer follows the load on Q (Timing).
 
 The reset devices overpower the write path of the open stage, which the architecture allows in place of gating it. While RESET_B is low and CLK is low, the master is open and its D (Q_N) is 1, so its TG1 and TG2 drive X1 and X5 against the pulls. The pulls are 0.74 µm, the widest NMOS that leaves room for the split gates' pads, and hold M\_X1 at 0.21 V at fast and 0.14 V at slow in the schematic. The cell then draws a static current from VDD. The slave is reset against its ring only, and with CLK high its D, M\_Q, is already 0.
 
@@ -79,7 +79,7 @@ The Liberty files hold CLK to Q and Q_N as rising_edge arcs, RESET_B to Q as a c
 
 RESET_B reaches Q through RB2's delay, because X5 is forced only after it, and the least low pulse on RESET_B that clears a stored 1 (2150 ps at typ, 3874 ps at slow) and the recovery time (1876 and 3229 ps) include it. CLK loads its pin with 19.3 fF at typ, the four clock inverters of the two stages, which a counter's previous bit drives through Q_N. The cell leaks about 3 nW in every state but one: while RESET_B is low with CLK low the master's open write path drives against the pulls, and the cell draws 350 µW at typ, which brings the Liberty's mean leakage over all states to 58 µW (cnttff:reset_current in signoff/pending).
 
-Each output's delay depends on its own load only, which the characteriser's tables assume, since they put the table's load on both outputs. ``python -m swarm_tally.crossload sw_cnttff_1`` measures CLK to Q and to Q_N at 23.4 fF with 96.6 ps on CLK while the other output carries 1 fF, 23.4 fF or its max_capacitance (0.3 pF), and compares each delay with the Liberty's table. Q_N still moves by 10 ps between Q at 1 fF and at 0.3 pF at slow, because Q reaches S\_NQ, the one node that both outputs' stages share, through inv1's gate and the keeper. Q moves by under 0.2 ps with the load on Q_N. The largest difference from the tables is 0.21, 0.18 and 0.20 of the allowance (5 % or 2 ps) at typ, slow and fast, and with equal loads 0.08, 0.08 and 0.06 (``signoff run`` on the drawing of 6c74bdc, rows sw_cnttff_1_other_load and sw_cnttff_1_other_load_equal).
+The characteriser puts the table's load on both outputs, so its tables hold for another load on the other output only as far as each output's delay follows its own load alone. ``python -m swarm_tally.crossload sw_cnttff_1`` measures CLK to Q and to Q_N at 23.4 fF with 96.6 ps on CLK while the other output carries 1 fF, 23.4 fF or its max_capacitance (0.3 pF), and compares each delay with the Liberty's table. Q_N still moves by 10 ps between Q at 1 fF and at 0.3 pF at slow, because Q reaches S\_NQ, the one node that both outputs' stages share, through inv1's gate and the keeper. Q moves by under 0.2 ps with the load on Q_N. The largest difference from the tables is 0.21, 0.18 and 0.20 of the allowance (5 % or 2 ps) at typ, slow and fast, and with equal loads 0.08, 0.08 and 0.06 (``signoff run`` on the drawing of 6c74bdc, rows sw_cnttff_1_other_load and sw_cnttff_1_other_load_equal).
 
 Hardening
 ---------

@@ -161,7 +161,7 @@ The least slew at the least and at the greatest load runs the whole sequence fir
 
 At the least load every slew runs the whole sequence, for the hidden energies and the pin capacitance. At the other loads only the steps that switch an output run, each as a transient of its own that starts 50 ps after the operating point of the state before it, since the load moves no other step. Every output must lie within 5 % of its rail at the end of each step, and every transient must reach its end, or the run fails.
 
-Table transients take a step limit of 10 ps below 20 fF and 20 ps above, and those below 20 fF run with trtol 0.01 in place of 0.15. An output edge there lasts 15 to 70 ps, and with trtol 0.15 ngspice steps across it at the 10 ps limit and reads the slew up to 6 % long. The tighter tolerance shortens the steps across each edge only, and costs a least-load transient of sw_cnttff_1 about 7 % more time points, where a step limit short enough for the edge takes four times as many. ``python -m swarm_tally.leastload`` simulates the least-load entries again with step limits of 1 and 0.5 ps (row sw_cnttff_1_least_load), and sw_cnttff_1's slews lie less than 0.7 ps above it at every corner (on the committed views).
+Table transients take a step limit of 10 ps below 20 fF and 20 ps above, and those below 20 fF run with trtol 0.01 in place of 0.15. An output edge there lasts 15 to 100 ps, and with trtol 0.15 ngspice steps across it at the 10 ps limit and reads the slew up to 7 % long. The tighter tolerance shortens the steps across each edge only, and costs a least-load transient of sw_cnttff_1 about 7 % more time points, where a step limit short enough for the edge takes four times as many. ``python -m swarm_tally.leastload`` simulates the least-load entries again with step limits of 1 and 0.5 ps (row sw_cnttff_1_least_load), and sw_cnttff_1's slews lie less than 0.7 ps above it at every corner (on the committed views).
 
 .. list-table::
    :header-rows: 1

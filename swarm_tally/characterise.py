@@ -336,18 +336,19 @@ def transients(steps, windows, alone=()):
 
 
 def deck(cell, ports, netlist, corner, steps, slews, loads, logic, storage=None, windows=None, waves=False,
-         leakage=True, alone=(), holds=None, step_ps=None):
+         leakage=True, alone=(), holds=None, step_ps=None, header=None):
     """Transients at each point of windows ({(row, column): [ns per step]}, by default every point of the grid with
     the fixed rule's windows), then an operating point of each state. With waves, each transient writes the supply
     current and the outputs to wave_ROW_COLUMN in the run folder. step_ps replaces the step limit of every
-    transient, and its truncation error tolerance is then the solver's own."""
+    transient, and its truncation error tolerance is then the solver's own. header replaces the corner's model,
+    temperature and supply lines."""
     windows = windows if windows is not None else uniform(steps, slews, loads)
     inputs = [port for port in ports if port in logic.inputs]
     outputs = [port for port in ports if port in logic.outputs]
     known = states(logic, steps)
     start_inputs, start_outputs, start_state = known[0]
     phases = phase_params(storage, holds, start_inputs)
-    lines = [f"* characterisation of {cell} at {corner.name}", spice.header(corner.name).rstrip(),
+    lines = [f"* characterisation of {cell} at {corner.name}", (header or spice.header(corner.name)).rstrip(),
              f".include {Path(netlist).resolve()}", ".param load=1f",
              ".param " + " ".join(f"dc_{_node(pin)}={start_inputs[pin]}" for pin in inputs),
              ".param " + " ".join(f"set_{_node(output)}={start_outputs[output] * corner.vdd:g}" for output in outputs),

@@ -172,8 +172,7 @@ def measure(cell, netlist, corner, library, header=None, folder=None, module=Non
     for step_ps in STEPS_PS:
         text = characterise.deck(cell, ports, netlist, corner, steps, [SLEW_NS], [LOAD_PF], module.LOGIC,
                                  getattr(module, "STORAGE", None), {(0, 0): widths}, leakage=False, alone={(0, 0)},
-                                 holds=getattr(module, "HOLDS", None), step_ps=step_ps)
-        text = text.replace(spice.header(corner.name).rstrip(), setting.header.rstrip(), 1)
+                                 holds=getattr(module, "HOLDS", None), step_ps=step_ps, header=setting.header)
         found = spice.checked(text, folder / f"step_{step_ps:g}ps")
         limit = spice.bound(max(stops), step_ps)
         figures = spice.figures(found.output)

@@ -6,7 +6,7 @@ from swarm_tally import FlowError, characterise, crossload, leastload, spice
 from swarm_tally.cells import sw_cnttff_1
 from swarm_tally.leastload import Entry
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 LIBRARY = CASES / "leastload_cnttff.lib"
 STEPS = characterise.plan(sw_cnttff_1.LOGIC, sw_cnttff_1.SEQUENCE)
@@ -180,3 +180,19 @@ def test_command_line_fails_on_a_missing_netlist(tmp_path, capsys):
     assert leastload.main(["sw_cnttff_1", "--netlist", str(tmp_path / "none.spice"), "--liberty", str(LIBRARY),
                            "--folder", str(tmp_path)]) == 1
     assert "none.spice: netlist not found" in capsys.readouterr().err
+
+
+def test_deck_takes_the_header_it_is_given(tmp_path, monkeypatch):
+    header = tmp_path / "signoff.header"
+    header.write_text("* header of the run\n" + spice.header("slow"))
+    decks = []
+
+    def checked(text, folder, *rest, **options):
+        decks.append(text)
+        raise FlowError("stopped before ngspice")
+
+    monkeypatch.setattr(spice, "checked", checked)
+    with pytest.raises(FlowError, match="stopped before ngspice"):
+        leastload.measure("sw_cnttff_1", ROOT / "cells" / "sw_cnttff_1.spice", "slow", LIBRARY, header=header, folder=tmp_path)
+    assert decks[0].splitlines()[1] == "* header of the run"
+    assert "tran 10p" in decks[0] and decks[0].count("* header of the run") == 1
